@@ -1,0 +1,1 @@
+"""Putra, matched layout primitives for IHP SG13G2."""

@@ -1,0 +1,49 @@
+"""Layout primitives: each writes GDS, a SPICE subcircuit and a pin list."""
+
+import json
+import os
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from putra.kit import kit as find_kit
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+
+
+@dataclass
+class Cell:
+    name: str
+    gds: Path
+    spice: Path
+    pins: Path
+
+
+class DrawError(RuntimeError):
+    pass
+
+
+def paths(name, build=BUILD):
+    build = Path(build)
+    return Cell(name, build / "gds" / f"{name}.gds", build / "cells" / f"{name}.spice", build / "cells" / f"{name}.pins")
+
+
+def draw(job, kit_name, cell):
+    """Run the drawing job in KLayout, which holds the kit's PCells."""
+    kit = find_kit(kit_name)
+    cell.gds.parent.mkdir(parents=True, exist_ok=True)
+    job = dict(job, gds=str(cell.gds), name=cell.name)
+    with tempfile.TemporaryDirectory() as folder:
+        job_file = Path(folder) / "job.json"
+        job_file.write_text(json.dumps(job))
+        environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path), PYTHONPATH=str(ROOT),
+                           PYTHONPYCACHEPREFIX=str(Path(folder) / "pycache"))
+        if cell.gds.exists():
+            cell.gds.unlink()
+        result = subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).with_name("klayout_main.py")),
+                                 "-rd", f"job={job_file}", "-rd", f"root={ROOT}"], env=environment, capture_output=True, text=True)
+    if result.returncode or not cell.gds.is_file() or "Traceback" in result.stderr + result.stdout:
+        raise DrawError(f"KLayout failed to draw {cell.name}:\n{result.stdout}\n{result.stderr}")
+    return cell

@@ -1,0 +1,77 @@
+"""Common-centroid differential pair."""
+
+from putra.kit import SUPPORTED, kit as find_kit
+from putra.primitives import BUILD, draw, paths
+from putra.primitives.floorplan import FloorplanError, centroid_rows
+
+DEVICES = {"pmos": ("pmos", "sg13_lv_pmos"), "nmos": ("nmos", "sg13_lv_nmos")}
+
+
+def plan(kind, w, l, fingers, rows=1, dummies=1, split=False):
+    """Group names, drain and gate nets, and the unit order of every row."""
+    if kind not in DEVICES:
+        raise FloorplanError(f"device kind {kind!r} is neither pmos nor nmos")
+    if fingers % 2:
+        raise FloorplanError("each unit holds two fingers, so fingers must be even")
+    if dummies < 1:
+        raise FloorplanError("every row needs a dummy unit at each end")
+    finger_w = w / fingers
+    if finger_w < 0.3 or abs(finger_w * 1000 - round(finger_w * 1000 / 10) * 10) > 1e-6:
+        raise FloorplanError(f"finger width {finger_w:.4g} um must be 0.3 um or more and a multiple of 10 nm")
+    if l < 0.13 or abs(l * 1000 - round(l * 1000 / 10) * 10) > 1e-6:
+        raise FloorplanError(f"length {l} um must be 0.13 um or more and a multiple of 10 nm")
+    if split:
+        groups = {"A1": ("DA1", "GA"), "B1": ("DB1", "GB"), "A2": ("DA2", "GA"), "B2": ("DB2", "GB")}
+        straps = {"left": ["GA", "DA1", "DA2", "S"], "right": ["S", "DB2", "DB1", "GB"]}
+    else:
+        groups = {"A": ("DA", "GA"), "B": ("DB", "GB")}
+        straps = {"left": ["GA", "DA", "S"], "right": ["S", "DB", "GB"]}
+    units = fingers // 2 // (2 if split else 1)
+    if split and (fingers // 2) % 2:
+        raise FloorplanError("a split pair needs an even number of units on each side")
+    order = centroid_rows(list(groups), units, rows)
+    order = [["dummy"] * dummies + row + ["dummy"] * dummies for row in order]
+    return {
+        "finger_w": round(finger_w, 4),
+        "groups": {name: {"drain": drain, "gate": gate} for name, (drain, gate) in groups.items()},
+        "straps": straps,
+        "rows": order,
+    }
+
+
+def subcircuit(name, kind, w, l, fingers, floorplan):
+    """SPICE subcircuit with one device per drain net and the dummies shorted."""
+    model = DEVICES[kind][1]
+    drains = [group["drain"] for group in floorplan["groups"].values()]
+    gates = sorted({group["gate"] for group in floorplan["groups"].values()})
+    body = "S" if kind == "pmos" else "VSS"
+    ports = drains + gates + ["S"] + ([] if kind == "pmos" else ["VSS"])
+    share = len(drains) // 2
+    lines = [f"* {name}: {kind} common-centroid pair, written by putra.primitives.diff_pair",
+             f".subckt {name} {' '.join(ports)}"]
+    for group, nets in floorplan["groups"].items():
+        lines.append(f"XM{group} {nets['drain']} {nets['gate']} S {body} {model} "
+                     f"w={w / share:.4g}u l={l:.4g}u ng={fingers // share}")
+    dummy_units = sum(row.count("dummy") for row in floorplan["rows"])
+    lines.append(f"XMDUMMY S S S {body} {model} w={2 * dummy_units * floorplan['finger_w']:.4g}u "
+                 f"l={l:.4g}u ng={2 * dummy_units}")
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines), ports
+
+
+def diff_pair(name, kind, w, l, fingers, rows=1, dummies=1, split=False, kit=SUPPORTED, build=BUILD):
+    """Draw a pair of total width w (um) per side, or per half-side pair when split.
+
+    The schematic gives each side its full width; a split side is two halves of w / 2.
+    """
+    find_kit(kit)
+    floorplan = plan(kind, w, l, fingers, rows, dummies, split)
+    cell = paths(name, build)
+    text, ports = subcircuit(name, kind, w, l, fingers, floorplan)
+    job = dict(floorplan, generator="diff_pair", device=DEVICES[kind][0], l=l, source="S",
+               pins=str(cell.pins),
+               ring={"kind": "ntap", "tie": "S"} if kind == "pmos" else {"kind": "ptap", "label": "VSS"})
+    cell.pins.parent.mkdir(parents=True, exist_ok=True)
+    draw(job, kit, cell)
+    cell.spice.write_text(text)
+    return cell

@@ -1,0 +1,239 @@
+"""Shapes of the primitives, drawn inside KLayout with the kit's PCells."""
+
+import klayout.db as db
+
+from putra.kit import LAYERS
+
+BUS_WIDTH = 0.4
+BUS_PITCH = 0.8
+BUS_GAP = 0.7
+STRAP_WIDTH = 0.5
+STRAP_PITCH = 1.0
+PAD = 0.29
+VIA = 0.19
+GATE_STRAP = (0.10, 0.60)
+GATE_CONTACT = 0.40
+GATE_BUS_GAP = 1.2
+ROW_SPACE = 0.6
+RING_MARGIN = 1.0
+RING_WIDTH = 0.6
+
+
+class Canvas:
+    """A top cell with shape helpers in um."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def rect(self, name, left, bottom, right, top):
+        self.top.shapes(self.layer(name)).insert(db.DBox(left, bottom, right, top))
+
+    def square(self, name, x, y, size):
+        self.rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square("Metal1", x, y, PAD)
+        self.square("Via1", x, y, VIA)
+        self.square("Metal2", x, y, PAD)
+
+    def via2(self, x, y):
+        self.square("Metal2", x, y, PAD)
+        self.square("Via2", x, y, VIA)
+        self.square("Metal3", x, y, PAD)
+
+    def label(self, metal, text, x, y, box):
+        self.top.shapes(self.layer(metal + ".pin")).insert(db.DBox(*box))
+        self.top.shapes(self.layer(metal + ".text")).insert(db.DText(text, x, y))
+
+    def pcell(self, device, params):
+        cell = self.layout.create_cell(device, "SG13_dev", {key: str(value) for key, value in params.items()})
+        if cell is None:
+            raise RuntimeError(f"the kit's library SG13_dev has no PCell {device}")
+        return cell
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def shapes_of(self, cell, name):
+        boxes = [shape.dbbox() for shape in cell.each_shape(self.layer(name)) if shape.is_box() or shape.is_polygon()]
+        return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+    def bbox(self):
+        return self.top.dbbox()
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+def unit_geometry(canvas, cell):
+    """Contact columns and gate fingers of a two-finger MOS PCell, in um."""
+    columns = []
+    for box in canvas.shapes_of(cell, "Metal1"):
+        if not any(abs(box.left - other.left) < 1e-6 for other in columns):
+            columns.append(box)
+    fingers = []
+    for box in canvas.shapes_of(cell, "GatPoly"):
+        if not any(abs(box.left - other.left) < 1e-6 for other in fingers):
+            fingers.append(box)
+    if len(columns) != 3 or len(fingers) != 2:
+        raise RuntimeError(f"unexpected PCell {cell.name}: {len(columns)} contact columns, {len(fingers)} gates")
+    activ = canvas.shapes_of(cell, "Activ")
+    top = max(box.top for box in activ)
+    bottom = min(box.bottom for box in activ)
+    return columns, fingers, bottom, top
+
+
+def guard_ring(canvas, box, kind, metal_net=None):
+    """A closed tap ring just outside box: 'ntap' on an n-well, 'ptap' in the substrate."""
+    left, bottom, right, top = box.left - RING_MARGIN, box.bottom - RING_MARGIN, box.right + RING_MARGIN, box.top + RING_MARGIN
+    outer = db.DBox(left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
+    inner = db.DBox(left, bottom, right, top)
+    ring = db.Region(outer.to_itype(0.001)) - db.Region(inner.to_itype(0.001))
+    for name in ("Activ", "Metal1"):
+        canvas.top.shapes(canvas.layer(name)).insert(ring)
+    if kind == "ntap":
+        canvas.rect("NWell", outer.left - 0.31, outer.bottom - 0.31, outer.right + 0.31, outer.top + 0.31)
+    elif kind == "ptap":
+        implant = db.Region(outer.enlarged(0.1, 0.1).to_itype(0.001)) - db.Region(inner.enlarged(-0.1, -0.1).to_itype(0.001))
+        canvas.top.shapes(canvas.layer("pSD")).insert(implant)
+    else:
+        raise ValueError(f"unknown ring kind {kind}")
+    middle = RING_WIDTH / 2
+    size, space = 0.16, 0.36
+    for y in (bottom - middle, top + middle):
+        _contact_line(canvas, left - middle, right + middle, y, size, space, horizontal=True)
+    for x in (left - middle, right + middle):
+        _contact_line(canvas, bottom + middle + 0.4, top - middle - 0.4, x, size, space, horizontal=False)
+    if metal_net:
+        canvas.label("Metal1", metal_net, left + 1.0, bottom - middle,
+                     (left + 0.5, bottom - RING_WIDTH, left + 1.5, bottom))
+    return outer, inner
+
+
+def _contact_line(canvas, start, end, across, size, space, horizontal):
+    count = int((end - start - size) // space) + 1
+    offset = start + (end - start - (count - 1) * space) / 2
+    for index in range(count):
+        along = offset + index * space
+        x, y = (along, across) if horizontal else (across, along)
+        canvas.square("Cont", x, y, size)
+
+
+def diff_pair(spec):
+    """Rows of two-finger units in common-centroid order, buses below and above, straps at the sides."""
+    canvas = Canvas(spec["name"])
+    device = spec["device"]
+    unit = canvas.pcell(device, {"w": f"{2 * spec['finger_w']:.3f}u", "l": f"{spec['l']:.3f}u", "ng": 2})
+    columns, fingers, activ_bottom, activ_top = unit_geometry(canvas, unit)
+    pitch = columns[1].left - columns[0].left
+    if abs(columns[2].left - columns[1].left - pitch) > 1e-6:
+        raise RuntimeError("contact columns are not evenly spaced")
+    unit_pitch = 2 * pitch
+    height = activ_top - activ_bottom
+    groups = spec["groups"]
+    drains = [groups[name]["drain"] for name in groups]
+    gates = sorted({groups[name]["gate"] for name in groups}, key=lambda net: spec["straps"]["left"].index(net)
+                   if net in spec["straps"]["left"] else 100 + spec["straps"]["right"].index(net))
+    source = spec["source"]
+    lower = [source] + drains
+    row_depth = BUS_GAP + (len(lower) - 1) * BUS_PITCH + BUS_WIDTH / 2
+    row_rise = height + GATE_BUS_GAP + (len(gates) - 1) * BUS_PITCH + BUS_WIDTH / 2
+    buses = {}
+    row_length = len(spec["rows"][0]) * unit_pitch + (columns[0].right - columns[0].left) + 2 * columns[0].left
+    for number, row in enumerate(spec["rows"]):
+        base = number * (row_rise + ROW_SPACE + row_depth)
+        if len(row) * unit_pitch + 2 * columns[0].left + columns[0].width() != row_length:
+            raise RuntimeError("rows differ in length")
+        bus_y = {net: base - BUS_GAP - index * BUS_PITCH for index, net in enumerate(lower)}
+        bus_y.update({net: base + height + GATE_BUS_GAP + index * BUS_PITCH for index, net in enumerate(gates)})
+        for net, y in bus_y.items():
+            buses.setdefault(net, []).append(y)
+        for index, group in enumerate(row):
+            x0 = index * unit_pitch
+            canvas.place(unit, x0, base - activ_bottom)
+            dummy = group == "dummy"
+            drain = source if dummy else groups[group]["drain"]
+            gate_bus = None if dummy else bus_y[groups[group]["gate"]]
+            for column, net in zip(columns, (source, drain, source)):
+                x = x0 + column.center().x
+                y = bus_y[net]
+                canvas.rect("Metal1", x - column.width() / 2, y, x + column.width() / 2, base + 0.01)
+                canvas.via1(x, y)
+            drain_x = x0 + columns[1].center().x
+            strap_bottom = base + height + GATE_STRAP[0]
+            canvas.rect("GatPoly", x0 + fingers[0].left, strap_bottom, x0 + fingers[1].right, base + height + GATE_STRAP[1])
+            contact_y = base + height + GATE_CONTACT
+            canvas.square("Cont", drain_x, contact_y, 0.16)
+            if dummy:
+                canvas.rect("Metal1", drain_x - PAD / 2, contact_y - PAD / 2, drain_x + PAD / 2, contact_y + PAD / 2)
+                canvas.rect("Metal1", drain_x - columns[1].width() / 2, base + height - 0.01,
+                            drain_x + columns[1].width() / 2, contact_y)
+            else:
+                canvas.rect("Metal1", drain_x - PAD / 2, contact_y - PAD / 2, drain_x + PAD / 2, gate_bus)
+                canvas.via1(drain_x, gate_bus)
+
+    # Straps beside the array
+    array_left, array_right = 0.0, row_length
+    strap_x = {}
+    for index, net in enumerate(spec["straps"]["left"]):
+        strap_x.setdefault(net, []).append(array_left - STRAP_PITCH * (len(spec["straps"]["left"]) - index))
+    for index, net in enumerate(spec["straps"]["right"]):
+        strap_x.setdefault(net, []).append(array_right + STRAP_PITCH * (index + 1))
+    for net, ys in buses.items():
+        xs = strap_x[net]
+        left = min(xs + [array_left]) - STRAP_WIDTH / 2
+        right = max(xs + [array_right]) + STRAP_WIDTH / 2
+        for y in ys:
+            canvas.rect("Metal2", left, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
+            for x in xs:
+                canvas.via2(x, y)
+    array_box = canvas.bbox()
+    strap_spans = {}
+    for net, xs in strap_x.items():
+        low, high = min(buses[net]) - STRAP_WIDTH / 2, max(buses[net]) + STRAP_WIDTH / 2
+        strap_spans[net] = (low, high)
+    ring = spec.get("ring")
+    pins = []
+    if ring:
+        outer, inner = guard_ring(canvas, array_box.enlarged(0.3, 0.3), ring["kind"], ring.get("label"))
+        if ring.get("label"):
+            pins.append((ring["label"], "Metal1", inner.left + 1.0, inner.bottom - RING_WIDTH / 2))
+        tied = ring.get("tie")
+        if tied:
+            ring_y = inner.bottom - RING_WIDTH / 2
+            low, high = strap_spans[tied]
+            strap_spans[tied] = (ring_y - STRAP_WIDTH / 2, high)
+            for x in strap_x[tied]:
+                canvas.via2(x, ring_y)
+                canvas.via1(x, ring_y)
+                canvas.square("Metal2", x, ring_y, 0.4)  # a lone pad needs 0.144 um2 (M2.d)
+    for net, xs in strap_x.items():
+        low, high = strap_spans[net]
+        for x in xs:
+            canvas.rect("Metal3", x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
+        x = xs[0]
+        y = (min(buses[net]) + max(buses[net])) / 2
+        canvas.label("Metal3", net, x, y, (x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high))
+        pins.append((net, "Metal3", x, y))
+    canvas.write(spec["gds"])
+    with open(spec["pins"], "w") as handle:
+        handle.writelines(f"{net} {layer} {x:.3f} {y:.3f}\n" for net, layer, x, y in pins)
+
+
+def run(spec):
+    if spec["generator"] == "diff_pair":
+        diff_pair(spec)
+    elif spec["generator"] == "guard_ring":
+        canvas = Canvas(spec["name"])
+        outer, inner = guard_ring(canvas, db.DBox(*spec["box"]), spec["kind"], spec["label"])
+        canvas.write(spec["gds"])
+        with open(spec["pins"], "w") as handle:
+            handle.write(f"{spec['label']} Metal1 {inner.left + 1.0:.3f} {inner.bottom - RING_WIDTH / 2:.3f}\n")
+    else:
+        raise ValueError(f"unknown generator {spec['generator']}")

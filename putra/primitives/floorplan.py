@@ -1,0 +1,34 @@
+"""Common-centroid unit orders."""
+
+
+class FloorplanError(ValueError):
+    pass
+
+
+def centroid_rows(groups, units_per_group, rows):
+    """Rows of group names whose every group shares one centroid.
+
+    Each row is a palindrome holding every group equally often, so every group's centroid
+    lies at the row's middle in x and at the array's middle in y.
+    """
+    if rows < 1 or units_per_group < 1:
+        raise FloorplanError("rows and units must be positive")
+    if units_per_group % rows:
+        raise FloorplanError(f"{units_per_group} units per group do not split into {rows} rows")
+    per_row = units_per_group // rows
+    if per_row % 2:
+        raise FloorplanError(f"{per_row} units per group in a row is odd, so a row can't be mirrored")
+    half = len(groups) * per_row // 2
+    order = []
+    for row in range(rows):
+        first = [groups[(index + row) % len(groups)] for index in range(half)]
+        order.append(first + first[::-1])
+    return order
+
+
+def centroid(order, group):
+    """The (x, y) centroid of a group in unit pitches."""
+    places = [(x, y) for y, row in enumerate(order) for x, name in enumerate(row) if name == group]
+    if not places:
+        raise FloorplanError(f"group {group} is not in the floorplan")
+    return (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places))

@@ -1,0 +1,121 @@
+"""Kit handling, floorplans and the diff_pair generator."""
+
+import pytest
+
+from putra.kit import KitError, kit
+from putra.primitives.diff_pair import diff_pair, plan, subcircuit
+from putra.primitives.floorplan import FloorplanError, centroid, centroid_rows
+
+
+def test_kit_found():
+    print("reading the installed kit")
+    assert kit().name == "ihp-sg13g2"
+
+
+def test_wrong_kit_refused():
+    with pytest.raises(KitError, match="nokit"):
+        kit("nokit")
+
+
+def test_missing_pdk_root_refused(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        kit()
+
+
+def test_wrong_kit_writes_nothing(tmp_path):
+    print("asking diff_pair for the kit nokit")
+    with pytest.raises(KitError):
+        diff_pair("dp_nokit", "pmos", 10, 0.5, 8, kit="nokit", build=tmp_path)
+    assert not any(tmp_path.rglob("*"))
+
+
+@pytest.mark.parametrize("groups,units,rows", [(["A", "B"], 4, 1), (["A", "B"], 20, 5),
+                                               (["A1", "B1", "A2", "B2"], 10, 5), (["A", "B"], 8, 2)])
+def test_rows_share_centroid(groups, units, rows):
+    order = centroid_rows(groups, units, rows)
+    assert len(order) == rows
+    places = [centroid(order, group) for group in groups]
+    for group in groups:
+        assert sum(row.count(group) for row in order) == units
+    assert all(place == places[0] for place in places)
+
+
+def test_abba_order():
+    assert centroid_rows(["A", "B"], 4, 2) == [["A", "B", "B", "A"], ["B", "A", "A", "B"]]
+
+
+@pytest.mark.parametrize("units,rows", [(3, 1), (6, 2), (4, 3)])
+def test_unmirrorable_rows_refused(units, rows):
+    with pytest.raises(FloorplanError):
+        centroid_rows(["A", "B"], units, rows)
+
+
+def test_missing_group_refused():
+    with pytest.raises(FloorplanError):
+        centroid([["A", "B", "B", "A"]], "C")
+
+
+@pytest.mark.parametrize("arguments", [dict(kind="pmos", w=10, l=0.5, fingers=7),
+                                       dict(kind="pmos", w=10, l=0.5, fingers=8, dummies=0),
+                                       dict(kind="pmos", w=2, l=0.5, fingers=8),
+                                       dict(kind="pmos", w=10.005, l=0.5, fingers=2),
+                                       dict(kind="pmos", w=10, l=0.125, fingers=8),
+                                       dict(kind="nfet", w=10, l=0.5, fingers=8)])
+def test_bad_sizes_refused(arguments):
+    with pytest.raises(FloorplanError):
+        plan(**arguments)
+
+
+def test_every_row_has_end_dummies():
+    floorplan = plan("pmos", 100, 0.5, 40, rows=5)
+    assert all(row[0] == row[-1] == "dummy" for row in floorplan["rows"])
+    assert all(row.count("A") == row.count("B") == 4 for row in floorplan["rows"])
+
+
+def test_subcircuit_sizes_and_no_multiplier():
+    floorplan = plan("pmos", 100, 0.5, 40, rows=5, split=True)
+    text, ports = subcircuit("dp", "pmos", 100, 0.5, 40, floorplan)
+    print(text)
+    assert ports == ["DA1", "DB1", "DA2", "DB2", "GA", "GB", "S"]
+    assert "XMA1 DA1 GA S S sg13_lv_pmos w=50u l=0.5u ng=20" in text
+    assert " m=" not in text
+
+
+def test_nmos_body_is_vss():
+    floorplan = plan("nmos", 10, 1.0, 8, rows=2)
+    text, ports = subcircuit("dp", "nmos", 10, 1.0, 8, floorplan)
+    assert ports[-1] == "VSS"
+    assert "XMA DA GA S VSS sg13_lv_nmos w=10u l=1u ng=8" in text
+
+
+def test_draws_cell(tmp_path):
+    print("drawing a small pair in KLayout")
+    cell = diff_pair("dp_small", "nmos", 4, 0.5, 4, rows=1, build=tmp_path)
+    assert cell.gds.stat().st_size > 1000
+    pins = {line.split()[0] for line in cell.pins.read_text().splitlines()}
+    assert pins == {"DA", "DB", "GA", "GB", "S", "VSS"}
+    assert ".subckt dp_small DA DB GA GB S VSS" in cell.spice.read_text()
+
+
+@pytest.mark.parametrize("kind", ["ntap", "ptap"])
+def test_guard_ring_is_one_loop(tmp_path, kind):
+    import klayout.db as db
+    from putra.primitives.guard_ring import guard_ring
+
+    print(f"drawing an {kind} ring")
+    cell = guard_ring(f"ring_{kind}", (0, 0, 10, 6), kind, "TIE", build=tmp_path)
+    layout = db.Layout()
+    layout.read(str(cell.gds))
+    taps = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(1, 0))).merged()
+    assert taps.count() == 1
+    assert next(taps.each()).holes() == 1
+    assert "TIE Metal1" in cell.pins.read_text()
+
+
+def test_guard_ring_wrong_kit_writes_nothing(tmp_path):
+    from putra.primitives.guard_ring import guard_ring
+
+    with pytest.raises(KitError):
+        guard_ring("ring", (0, 0, 10, 6), "ntap", "TIE", kit="nokit", build=tmp_path)
+    assert not any(tmp_path.rglob("*"))

@@ -1,0 +1,83 @@
+# Putra
+
+Putra is a Python library of matched layout primitives for the IHP SG13G2 1.2 V CMOS process. Each
+primitive is a plain function of sizes that draws the kit's own PCells in KLayout and writes a GDS
+file, a SPICE subcircuit and a pin list. The library is proved by one block, `fc_ota`, a fully
+differential folded-cascode OTA with common-mode feedback for switched-capacitor front ends.
+
+This release holds the first primitives, the differential pair and its guard ring, with the own
+layout checks that guard them. The OTA itself, its sizing and its benches are not built yet, and
+every part of the plan that is missing stands as a row in `signoff/pending`.
+
+## Setting up
+
+You need the machine's EDA tools on the PATH (KLayout, ngspice, Magic, netgen), the kit
+`ihp-sg13g2` under `$PDK_ROOT`, Python 3.11 with the packages of `pyproject.toml` (numpy, scipy,
+pytest, gdstk, jinja2 and the klayout module), and the sign-off command `signoff`. The project
+writes no check of its own where `signoff` makes one, and a design is signed off only when the last
+line of `signoff run signoff/fc_ota.toml` reads `SIGNOFF PASS`.
+
+Two commands build and test everything:
+
+```
+make          # every layout and netlist, under build/
+make test     # unit tests, own layout checks, then signoff run
+```
+
+`.ci/run` installs what is missing, calls `make test` and prints `signoff/pending` at the end.
+
+## Differential pair
+
+`putra.primitives.diff_pair.diff_pair(name, kind, w, l, fingers, rows, dummies, split)` draws a
+PMOS or NMOS pair of total width `w` per side. Every unit is a two-finger PCell, drain in the
+middle and sources at both ends, and neighbouring units share their source diffusion. Each row is a
+palindrome that holds both sides equally often (ABBA, or ABAB BABA for longer rows), so both sides
+share one centroid in x and in y, and every row ends in a dummy unit whose gate, drain and source
+are tied to the common source. With `split=True` each side is divided into two halves with their own
+drains (DA1, DA2, DB1, DB2), all four in one common-centroid array, for the recycling folded
+cascode.
+
+| pin | layer | meaning |
+|---|---|---|
+| DA, DB (DA1, DA2, DB1, DB2 when split) | Metal3 | drains |
+| GA, GB | Metal3 | gates |
+| S | Metal3 | common source, also the n-well of a PMOS pair |
+| VSS | Metal1 | substrate ring of an NMOS pair |
+
+Drains and the common source run on Metal2 buses below each row, gates on Metal2 buses above it,
+and Metal3 straps at both sides join the rows. A PMOS pair sits in its own n-well inside a closed
+ntap ring that ties the well to S, so VSG sees no body effect. An NMOS pair sits inside a closed
+ptap ring labelled VSS.
+
+`putra.primitives.guard_ring.guard_ring(name, box, kind, net)` draws such a ring on its own.
+
+Every generator refuses any kit but `ihp-sg13g2` before it writes a file.
+
+## Gallery
+
+`make primitives` builds these cells, and `signoff run` judges each in drc, lvs and pex.
+
+| cell | device | W per side | L | fingers per side | rows |
+|---|---|---|---|---|---|
+| dp_p100 | pmos | 100 um | 0.5 um | 40 | 5 |
+| dp_p100_split | pmos, split in halves | 100 um | 0.5 um | 40 | 5 |
+| dp_n_cmfb | nmos | 10 um | 1 um | 8 | 2 |
+| dp_p40 | pmos | 40 um | 1 um | 16 | 2 |
+
+## Own layout checks
+
+`make check-layout` runs three checks on every GDS in `build/gds`. They read only the kit's layers,
+so they judge any cell.
+
+| check | fails when |
+|---|---|
+| centroid | the gate-area centroids of two drain groups of a cell differ by more than 1 nm |
+| dummies | a row of devices lacks a dummy at either end |
+| ring closed | the ntap or ptap shapes do not form one closed loop around every device of their kind |
+
+Two faults in `signoff/fc_ota.toml` plant a bug in a copy of the project and must be caught by these
+checks: `centroid_swap` swaps one A and B unit, and `ring_broken` cuts a gap in every guard ring.
+
+## Continuous integration time
+
+The time of `.ci/run` on this machine is given in the section on CI timing of `doc/ci.md`.
