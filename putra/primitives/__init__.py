@@ -38,7 +38,9 @@ def draw(job, kit_name, cell):
     with tempfile.TemporaryDirectory() as folder:
         job_file = Path(folder) / "job.json"
         job_file.write_text(json.dumps(job))
-        environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path), PYTHONPATH=str(ROOT),
+        # Give each run its own TMPDIR, because the kit's PCell library writes and deletes
+        # fixed-name files there while it loads, and parallel runs would race on them.
+        environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path), PYTHONPATH=str(ROOT), TMPDIR=folder,
                            PYTHONPYCACHEPREFIX=str(Path(folder) / "pycache"))
         if cell.gds.exists():
             cell.gds.unlink()
