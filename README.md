@@ -80,4 +80,7 @@ checks: `centroid_swap` swaps one A and B unit, and `ring_broken` cuts a gap in 
 
 ## Continuous integration time
 
-The time of `.ci/run` on this machine is given in the section on CI timing of `doc/ci.md`.
+On this machine (8 cores), `.ci/run` on a clean clone with an empty HOME took 42 s of wall time
+and 2.1 core-minutes (user plus system time), measured on the commit that added the fault
+entries. Most of it is the unit tests and the sign-off run with its two faults. The OTA's
+benches will dominate once they exist, and the time will then be taken again on two cores.
