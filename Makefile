@@ -4,12 +4,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/fc_ota.toml
 
-.PHONY: all primitives check-layout unit test signoff clean
+.PHONY: all primitives netlists tables sizing check-layout unit test signoff clean
 
-all: primitives
+all: primitives netlists
 
 primitives:
 	$(PYTHON) -m putra.primitives.gallery
+
+netlists:
+	$(PYTHON) -m putra.netlist
+
+tables:
+	$(PYTHON) -m putra.gmid
+
+sizing: tables
+	$(PYTHON) -m putra.sizing
 
 check-layout: primitives
 	$(PYTHON) -m putra.checks
@@ -17,7 +26,7 @@ check-layout: primitives
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: primitives
+signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 test: unit check-layout signoff

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the folded-cascode OTA was reviewed before any design work, and a second reading of the
-plan added one case (R11). Each row gives the failing case, its severity, the fix taken into the plan
+plan added one case (R11). The figures quoted from the sizing report come from the ``make sizing``
+run that wrote the committed ``doc/sizing.md``. Each row gives the failing case, its severity, the fix taken into the plan
 or the reason for none, and the test or run that covers it now. A row that says "not covered yet"
 names the step that will cover it, and the same item stands in ``signoff/pending`` until then.
 
@@ -22,25 +23,31 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - NMOS lengths of 1 to 4 um, budgets from measured gm/ID tables, Rsense of 4 MOhm or more, and a
        topology decision between the conventional and the recycling folded cascode, with the
        gain-boosted cascode brought forward if neither holds 58 dB at all 20 points.
-     - Not covered yet. The sizing report of step 1 (``putra:sizing:budgets``) and the loop bench of
-       step 4 (``putra:bench:loop``) will cover it.
+     - The sizing report (``doc/sizing.md``) sizes both forms at all 20 points. No conventional or
+       recycling candidate holds 55 dB everywhere on the tables, so the gain-boosted NMOS cascode was
+       brought forward. Its schematic gives 64.3 to 67.9 dB in ngspice at the 20 points in the run that
+       wrote the report. The loop bench of step 4 (``putra:bench:loop``) will judge it in sign-off.
    * - R2
      - Each output stack needs about 0.42 V at ss and 85 C, so at 1.08 V the window is 0.42 to 0.66 V
        and a 0.6 Vpp swing drives devices out of saturation at each peak.
      - high
      - Headroom from vdss plus 50 mV per device, sinks and sources at gm/ID of 12 or more, cascodes at
        16 to 20, VCM at the middle of the window, 50 mV of VDS margin at each THD peak at 85 C.
-     - Not covered yet. The headroom table of step 1 (``putra:sizing:budgets``) and the closed_loop
-       bench at the 1.08 V points (``putra:bench:closed_loop``).
+     - The sizing report computes the headroom of every device at every point, with each output at
+       VCM plus and minus 0.15 V. The case still holds at 1.08 V. The window that every corner shares
+       is 122 mV wide against the 300 mV needed, and the PMOS and NMOS cascodes miss their 50 mV at the
+       THD peaks at several 1.08 V points (listed in the report and as ``putra:sizing:output_window``).
+       The closed_loop bench of step 4 (``putra:bench:closed_loop``) will show what this costs in THD.
    * - R3
      - VSG of the input pair reaches 0.59 V at ss and -25 C, so a 0.25 V input common mode leaves the
        tail under 0.25 V.
      - medium
      - Input common mode of 0.15 V in every bench, tail at gm/ID of 12 or more, and the pair's n-well
        tied to its common source.
-     - Partly. The gallery cells ``dp_p100``, ``dp_p100_split`` and ``dp_p40`` tie the n-well to the
-       common source through their ntap ring, and ``signoff run`` passes them in lvs with the body on
-       S. The headroom figures wait for step 1 and the offset and loop benches for step 4.
+     - The gallery cells ``dp_p100``, ``dp_p100_split`` and ``dp_p40`` tie the n-well to the common
+       source through their ntap ring, and ``signoff run`` passes them in lvs with the body on S. The
+       sizing report gives the tail at least 300 mV over vdss at every point on the tables. The
+       offset and loop benches of step 4 will cover it in sign-off.
    * - R4
      - One loop-gain probe in one leg of a fully differential loop measures about 0 dB and also
        drives the CMFB loop.
@@ -71,8 +78,11 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - medium
      - About a quarter of each sink under CMFB control through a mirror of 1:2 or less, a degenerated
        error pair, crossover near 25 MHz and mirror poles three times higher.
-     - Not covered yet. The sizing of step 1 and the cmfb bench of step 4 at the five corners. The
-       NMOS error pair exists as the gallery cell ``dp_n_cmfb`` (L of 1 um), clean in drc, lvs and pex.
+     - The sizing puts half of the CMFB-controlled sink current through a 1:2 NMOS mirror and
+       degenerates the error pair with rppd between split tails, which the report sizes for a 25 MHz
+       crossover (23 to 27 MHz on the tables, with 51 to 57 degrees estimated). The cmfb bench of step 4
+       (``putra:bench:cmfb``) will measure it. The NMOS error pair exists as the gallery cell
+       ``dp_n_cmfb`` (L of 1 um), clean in drc, lvs and pex.
    * - R8
      - Gate leakage through a 1 GOhm bias moves the THD bench's input common mode by up to 0.15 V at
        ff and 85 C.
@@ -86,7 +96,11 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - medium
      - Load from the tables with Cgg, drains, sense caps and rppd body, W chosen for the best
        gm1 / (C + Cgg), supply budget raised to 0.7 mA.
-     - Not covered yet. The sizing report of step 1 and the loop bench of step 4.
+     - The sizing report's load holds 1 pF, the opposite input's gates, the drains, the sense
+       capacitor, the whole rppd body at 90 fF per MOhm and 50 fF of wiring, which gives 2.4 to 2.5 pF
+       and a UGF of 112 to 146 MHz on the tables, under the 125 MHz target at 85 C. ngspice gives 145 to
+       199 MHz for the same schematic, because only the end of a long rppd line loads the output at
+       those frequencies. The loop bench of step 4 will judge it.
    * - R10
      - The sign-off run costs about 120 core-minutes on two cores, over the CI limit, mostly in THD
        transients.
@@ -103,8 +117,10 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        half the nominal current against two thirds from the PMOS sources. Every bench starts from a
        solved operating point, so no row would show it.
      - high
-     - The sizing must make the sinks that the input pair does not feed, at full CMFB drive, carry
-       more current than the PMOS sources, and a slow VDD-ramp transient in unity feedback must check
-       the output common mode at all binding points. Nothing was simulated yet, because neither the
-       sized recycling form nor its benches exist.
-     - Not covered yet. Step 1 (``putra:sizing:startup_sinks``) and step 4 (``putra:bench:vdd_ramp``).
+     - The sizing gives every recycling candidate a CMFB sink of at least 1.25 times (K - 1) times
+       half the pair current, so that at full drive the sinks not fed by the pair carry more than the
+       PMOS sources (tested for K of 2 and 3). The chosen form is the gain-boosted conventional folded
+       cascode, whose fixed sinks alone carry more than the PMOS sources, so the case can't arise in
+       it. A slow VDD-ramp transient in unity feedback is still wanted as a start-up bench.
+     - The rule is in ``putra/sizing`` with its test. The ramp bench is not written yet
+       (``putra:bench:vdd_ramp``).

@@ -1,0 +1,95 @@
+{%- macro mos(name, nets, device) -%}
+{%- for index in range(device.count) %}
+XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg13_lv_{{ device.kind }} w={{ "%.4g" % device.w }}u l={{ "%.4g" % device.l }}u ng={{ device.ng }}
+{%- endfor %}
+{%- endmacro -%}
+* fc_ota: fully differential folded-cascode OTA ({{ design.topology }}{{ ", K = %d" % design.k if design.topology == "recycling" else "" }})
+* Rendered by putra.netlist from {{ source }}; do not edit.
+.subckt fc_ota VDD VSS INP INN OUTP OUTN VCM IBIAS
+
+* Bias reference
+{{ mos("N_REFC", "IBIAS IBIAS REF VSS", d.N_REFC) }}
+{{ mos("N_REF", "REF REF VSS VSS", d.N_REF) }}
+{{ mos("N_BP_C", "VBP IBIAS BPX VSS", d.N_BP_C) }}
+{{ mos("N_BP", "BPX REF VSS VSS", d.N_BP) }}
+{{ mos("P_BREF", "BPC VBP VDD VDD", d.P_BREF) }}
+{{ mos("P_BCAS", "VBP VBPC BPC VDD", d.P_BCAS) }}
+{{ mos("N_BPC_C", "VBPC IBIAS BCX VSS", d.N_BPC_C) }}
+{{ mos("N_BPC", "BCX REF VSS VSS", d.N_BPC) }}
+{{ mos("P_BC", "VBPC VBPC VDD VDD", d.P_BC) }}
+{%- if design.topology == "boosted" %}
+{{ mos("P_GB_P", "GP VBP VDD VDD", d.P_GB) }}
+{{ mos("P_GB_N", "GN VBP VDD VDD", d.P_GB) }}
+{{ mos("N_GB_P", "GP FP VSS VSS", d.N_GB) }}
+{{ mos("N_GB_N", "GN FN VSS VSS", d.N_GB) }}
+{%- else %}
+{{ mos("P_BNC", "VBNC VBP VDD VDD", d.P_BNC) }}
+{{ mos("N_BNC", "VBNC VBNC VSS VSS", d.N_BNC) }}
+{%- endif %}
+{%- if design.topology != "recycling" %}
+{{ mos("P_BN", "VBN VBP VDD VDD", d.P_BN) }}
+{{ mos("N_BN", "VBN VBN VSS VSS", d.N_BN) }}
+{%- endif %}
+
+* Input pair and tail
+{{ mos("P_TAIL", "TAIL VBP VDD VDD", d.P_TAIL) }}
+{%- if design.topology == "recycling" %}
+{{ mos("P_IN_PA", "FN INP TAIL TAIL", d.P_IN) }}
+{{ mos("P_IN_PB", "DP INP TAIL TAIL", d.P_IN) }}
+{{ mos("P_IN_NA", "FP INN TAIL TAIL", d.P_IN) }}
+{{ mos("P_IN_NB", "DN INN TAIL TAIL", d.P_IN) }}
+
+* Recycling mirrors, 1:K and cross-coupled
+{{ mos("N_DIO_P", "DP DP VSS VSS", d.N_DIO) }}
+{{ mos("N_DIO_N", "DN DN VSS VSS", d.N_DIO) }}
+{{ mos("N_SINK_P", "FP DP VSS VSS", d.N_SINK) }}
+{{ mos("N_SINK_N", "FN DN VSS VSS", d.N_SINK) }}
+{%- else %}
+{{ mos("P_IN_P", "FN INP TAIL TAIL", d.P_IN) }}
+{{ mos("P_IN_N", "FP INN TAIL TAIL", d.P_IN) }}
+
+* Folding sinks
+{{ mos("N_SINK_P", "FP VBN VSS VSS", d.N_SINK) }}
+{{ mos("N_SINK_N", "FN VBN VSS VSS", d.N_SINK) }}
+{%- endif %}
+{{ mos("N_CMFB_P", "FP CMD VSS VSS", d.N_CMFB) }}
+{{ mos("N_CMFB_N", "FN CMD VSS VSS", d.N_CMFB) }}
+
+* Output stacks
+{%- if design.topology == "boosted" %}
+{{ mos("N_CAS_P", "OUTP GP FP VSS", d.N_CAS) }}
+{{ mos("N_CAS_N", "OUTN GN FN VSS", d.N_CAS) }}
+{%- else %}
+{{ mos("N_CAS_P", "OUTP VBNC FP VSS", d.N_CAS) }}
+{{ mos("N_CAS_N", "OUTN VBNC FN VSS", d.N_CAS) }}
+{%- endif %}
+{{ mos("P_CAS_P", "OUTP VBPC CP VDD", d.P_CAS) }}
+{{ mos("P_CAS_N", "OUTN VBPC CN VDD", d.P_CAS) }}
+{{ mos("P_SRC_P", "CP VBP VDD VDD", d.P_SRC) }}
+{{ mos("P_SRC_N", "CN VBP VDD VDD", d.P_SRC) }}
+
+* Common-mode sense
+{%- for index in range(sense.count) %}
+XR_SP{{ "_%d" % (index + 1) if sense.count > 1 else "" }} {{ "OUTP" if index == 0 else "SP%d" % index }} {{ "SENSE" if index == sense.count - 1 else "SP%d" % (index + 1) }} VSS rppd w={{ "%.4g" % sense.w }}u l={{ "%.4g" % sense.l }}u b=0
+{%- endfor %}
+{%- for index in range(sense.count) %}
+XR_SN{{ "_%d" % (index + 1) if sense.count > 1 else "" }} {{ "OUTN" if index == 0 else "SN%d" % index }} {{ "SENSE" if index == sense.count - 1 else "SN%d" % (index + 1) }} VSS rppd w={{ "%.4g" % sense.w }}u l={{ "%.4g" % sense.l }}u b=0
+{%- endfor %}
+{%- for index in range(cap.count) %}
+XC_SP{{ "_%d" % (index + 1) if cap.count > 1 else "" }} OUTP SENSE cap_cmim w={{ "%.4g" % cap.w }}u l={{ "%.4g" % cap.l }}u
+XC_SN{{ "_%d" % (index + 1) if cap.count > 1 else "" }} OUTN SENSE cap_cmim w={{ "%.4g" % cap.w }}u l={{ "%.4g" % cap.l }}u
+{%- endfor %}
+
+* Common-mode error amplifier and its mirror
+{{ mos("N_CMT_A", "CMTA REF VSS VSS", d.N_CMT) }}
+{{ mos("N_CMT_B", "CMTB REF VSS VSS", d.N_CMT) }}
+{{ mos("N_CM_A", "CMA SENSE CMTA VSS", d.N_CM) }}
+{{ mos("N_CM_B", "CMB VCM CMTB VSS", d.N_CM) }}
+{%- for index in range(degeneration.count) %}
+XR_DEG{{ "_%d" % (index + 1) if degeneration.count > 1 else "" }} {{ "CMTA" if index == 0 else "CMTD%d" % index }} {{ "CMTB" if index == degeneration.count - 1 else "CMTD%d" % (index + 1) }} VSS rppd w={{ "%.4g" % degeneration.w }}u l={{ "%.4g" % degeneration.l }}u b=0
+{%- endfor %}
+{{ mos("P_CMA", "CMA CMA VDD VDD", d.P_CML) }}
+{{ mos("P_CMB", "CMB CMB VDD VDD", d.P_CML) }}
+{{ mos("P_CMM", "CMD CMA VDD VDD", d.P_CMM) }}
+{{ mos("N_CMD", "CMD CMD VSS VSS", d.N_CMD) }}
+.ends fc_ota

@@ -1,0 +1,1 @@
+"""Hand sizing of the folded-cascode OTA from gm/ID tables."""

@@ -1,0 +1,239 @@
+"""Folded-cascode OTA on the gm/ID tables."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+BOLTZMANN = 1.380649e-23
+LOAD = 1e-12
+WIRING = 50e-15
+RPPD_BODY = 90e-15 / 1e6
+CMIM_DENSITY = 1.5e-15
+RPPD_SQUARE = 260.0
+INPUT_COMMON_MODE = 0.15
+PEAK = 0.15
+MARGIN = 0.05
+UNIT_CURRENT = 10e-6
+FINGER_MAX = 5.0
+GAMMA = 2 / 3
+AVT = {"nmos": 3.9e-3, "pmos": 2.2e-3}
+
+
+@dataclass(frozen=True)
+class Choice:
+    """The free parameters of one candidate."""
+
+    topology: str
+    k: int = 1
+    pair_current: float = 120e-6
+    branch_ratio: float = 1.0
+    cmfb_fraction: float = 0.25
+    sink_l: float = 4.0
+    cascode_l: float = 2.0
+    cmfb_l: float = 1.0
+    input_l: float = 0.5
+    source_l: float = 1.0
+    pcascode_l: float = 0.5
+    input_gm_id: float = 16.0
+    sink_gm_id: float = 12.0
+    cascode_gm_id: float = 18.0
+    source_gm_id: float = 12.0
+    pcascode_gm_id: float = 18.0
+    cmfb_pair_current: float = 40e-6
+    cmfb_nmos_ratio: int = 2
+    sense_resistance: float = 4e6
+    sense_capacitance: float = 0.25e-12
+    sink_margin: float = 0.10
+    source_margin: float = 0.10
+    reference_gm_id: float = 14.0
+    error_gm_id: float = 18.0
+    boost_current: float = 10e-6
+    boost_l: float = 1.0
+    fold_target: float = 0.28
+
+    @property
+    def name(self):
+        form = {"conventional": "conventional", "boosted": "gain-boosted"}.get(self.topology, f"recycling K={self.k}")
+        return f"{form}, sink L {self.sink_l:g} um, cascode L {self.cascode_l:g} um, pair {self.pair_current * 1e6:.0f} uA"
+
+
+@dataclass
+class Device:
+    """One device of the OTA: its role, current and sizing targets."""
+
+    name: str
+    kind: str
+    current: float
+    l: float
+    gm_id: float = None
+    vds: float = 0.3
+    vsb: float = 0.0
+    count: int = 1
+    w: float = None
+    ng: int = 1
+    unit_of: str = None
+
+
+@dataclass
+class Operating:
+    gm: float
+    gds: float
+    vgs: float
+    vdss: float
+    vth: float
+    cgg: float
+    cdd: float
+    id_w: float
+    current: float
+
+
+def currents(choice):
+    """Branch currents per side, from the pair current and the topology."""
+    pair = choice.pair_current
+    if choice.topology == "recycling":
+        diode = pair / 2
+        recycled = choice.k * pair / 2
+        cmfb = _cmfb_current(choice)
+        branch = recycled + cmfb - pair / 2
+        return {"input": pair / 2, "diode": diode, "sink": recycled, "cmfb": cmfb, "branch": branch}
+    branch = choice.branch_ratio * pair
+    total = pair + branch
+    cmfb = _round_cmfb(choice, choice.cmfb_fraction * total)
+    return {"input": pair, "diode": 0.0, "sink": total - cmfb, "cmfb": cmfb, "branch": branch}
+
+
+def _cmfb_current(choice):
+    """CMFB sink current of the recycling form.
+
+    The sinks that the input pair does not feed must, at full CMFB drive (twice nominal), carry
+    more than the PMOS source, or a slow supply ramp can leave both outputs at VDD.
+    """
+    least = (choice.k - 1) * choice.pair_current / 2
+    return _round_cmfb(choice, max(least * 1.25, choice.cmfb_fraction * choice.k * choice.pair_current / 2))
+
+
+def _round_cmfb(choice, wanted):
+    step = choice.cmfb_nmos_ratio * choice.cmfb_pair_current / 2
+    return max(1, math.ceil(wanted / step - 1e-9)) * step
+
+
+def startup_margin(choice):
+    """Full-drive current of the sinks not fed by the input pair, over the PMOS source current."""
+    flows = currents(choice)
+    fixed = flows["sink"] if choice.topology != "recycling" else 0.0
+    return (fixed + 2 * flows["cmfb"]) / flows["branch"]
+
+
+def units(current):
+    count = current / UNIT_CURRENT
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise ValueError(f"{current * 1e6:.3g} uA is no whole number of {UNIT_CURRENT * 1e6:.0f} uA units")
+    return round(count)
+
+
+def devices(choice):
+    """Every device with its current per instance set, its length and its target.
+
+    A device with unit_of copies that unit's width and length, count times, so mirrors are made of
+    identical instances. The others are sized from their own gm/ID target.
+    """
+    flows = currents(choice)
+    cmfb_pair = choice.cmfb_pair_current
+    cmfb_diode = flows["cmfb"] / choice.cmfb_nmos_ratio
+    mirror_ratio = cmfb_diode / (cmfb_pair / 2)
+    if abs(mirror_ratio - round(mirror_ratio)) > 1e-6:
+        raise ValueError(f"CMFB mirror ratio {mirror_ratio:.3g} is not a whole number")
+    unit = UNIT_CURRENT
+    listed = [
+        # Units that the mirrors copy
+        Device("N_REF", "nmos", unit, 2.0, choice.reference_gm_id, vds=0.45),
+        Device("P_UNIT", "pmos", unit, choice.source_l, choice.source_gm_id, vds=0.25),
+        Device("PC_UNIT", "pmos", unit, choice.pcascode_l, choice.pcascode_gm_id, vds=0.3, vsb=0.25),
+
+        # Bias generator
+        Device("N_REFC", "nmos", unit, 1.0, choice.reference_gm_id, vds=0.3, vsb=0.3),
+        Device("N_BP", "nmos", 2 * unit, 2.0, unit_of="N_REF", count=2),
+        Device("N_BP_C", "nmos", 2 * unit, 1.0, unit_of="N_REFC", count=2),
+        Device("N_BPC", "nmos", unit, 2.0, unit_of="N_REF"),
+        Device("N_BPC_C", "nmos", unit, 1.0, unit_of="N_REFC"),
+        Device("P_BREF", "pmos", 2 * unit, choice.source_l, unit_of="P_UNIT", count=2),
+        Device("P_BCAS", "pmos", 2 * unit, choice.pcascode_l, unit_of="PC_UNIT", count=2),
+        Device("P_BC", "pmos", unit, 4.0, vds=0.6),
+
+        # Signal path
+        Device("P_TAIL", "pmos", 2 * choice.pair_current, choice.source_l, unit_of="P_UNIT",
+               count=units(2 * choice.pair_current), vds=0.35),
+        Device("P_IN", "pmos", flows["input"], choice.input_l, choice.input_gm_id, vds=0.4),
+        Device("N_CAS", "nmos", flows["branch"], choice.cascode_l, choice.cascode_gm_id, vds=0.3, vsb=0.25),
+        Device("P_CAS", "pmos", flows["branch"], choice.pcascode_l, unit_of="PC_UNIT", count=units(flows["branch"])),
+        Device("P_SRC", "pmos", flows["branch"], choice.source_l, unit_of="P_UNIT", count=units(flows["branch"])),
+
+        # Common-mode loop
+        Device("N_CMD", "nmos", cmfb_diode, choice.cmfb_l, choice.sink_gm_id, vds=0.45),
+        Device("N_CMFB", "nmos", flows["cmfb"], choice.cmfb_l, unit_of="N_CMD", count=choice.cmfb_nmos_ratio, vds=0.25),
+        Device("N_CMT", "nmos", cmfb_pair / 2, 2.0, unit_of="N_REF", count=units(cmfb_pair / 2)),
+        Device("N_CM", "nmos", cmfb_pair / 2, 1.0, choice.error_gm_id, vds=0.3, vsb=0.15),
+        Device("P_CML", "pmos", cmfb_pair / 2, 1.0, 10.0, vds=0.6),
+        Device("P_CMM", "pmos", cmfb_diode, 1.0, unit_of="P_CML", count=round(mirror_ratio)),
+    ]
+    if choice.topology == "boosted":
+        listed += [Device("N_GB", "nmos", choice.boost_current, choice.boost_l, vds=0.65),
+                   Device("P_GB", "pmos", choice.boost_current, choice.source_l, unit_of="P_UNIT",
+                          count=units(choice.boost_current), vds=0.45)]
+    else:
+        listed += [Device("P_BNC", "pmos", unit, choice.source_l, unit_of="P_UNIT"),
+                   Device("N_BNC", "nmos", unit, choice.cascode_l, vds=0.5)]
+    if choice.topology == "recycling":
+        listed += [Device("N_DIO", "nmos", flows["diode"], choice.sink_l, choice.sink_gm_id, vds=0.45),
+                   Device("N_SINK", "nmos", flows["sink"], choice.sink_l, unit_of="N_DIO", count=choice.k, vds=0.25)]
+    else:
+        listed += [Device("P_BN", "pmos", unit, choice.source_l, unit_of="P_UNIT"),
+                   Device("N_BN", "nmos", unit, choice.sink_l, choice.sink_gm_id, vds=0.45),
+                   Device("N_SINK", "nmos", flows["sink"], choice.sink_l, unit_of="N_BN",
+                          count=units(flows["sink"]), vds=0.25)]
+    return {device.name: device for device in listed}
+
+
+@dataclass
+class Point:
+    """One binding point: process corner, temperature and supply."""
+
+    corner: str
+    temp: float
+    vdd: float
+
+    def __str__(self):
+        return f"{self.corner} {self.temp:g} C {self.vdd:.2f} V"
+
+
+def binding_points(corners=("tt", "ss", "ff", "sf", "fs")):
+    return [Point(corner, temp, vdd) for corner in corners for temp in (-25, 85) for vdd in (1.08, 1.32)]
+
+
+NOMINAL = Point("tt", 27, 1.2)
+
+
+@dataclass
+class Figures:
+    """Budgets of one candidate at one point."""
+
+    point: Point
+    gain_db: float
+    ugf_hz: float
+    phase_margin: float
+    rout: float
+    rout_down: float
+    rout_up: float
+    gm: float
+    load: float
+    poles: dict
+    margins: dict
+    window: tuple
+    vcm: float
+    sigma_vos: float
+    noise: float
+    supply: float
+    cmfb_crossover: float
+    cmfb_margin: float
+    cmfb_share: float
+    nodes: dict
+    operating: dict = field(repr=False)

@@ -1,0 +1,71 @@
+"""Design table for the schematic template."""
+
+import math
+
+from putra.sizing.circuit import CMIM_DENSITY, RPPD_SQUARE
+
+RESISTOR_WIDTH = 0.5
+SEGMENT_MAX = 100.0
+TEMPLATE_DEVICES = ("N_REF", "N_REFC", "N_BP", "N_BP_C", "N_BPC", "N_BPC_C", "P_BREF", "P_BCAS", "P_BC", "P_TAIL", "P_IN",
+                    "N_CAS", "P_CAS", "P_SRC", "N_CMD", "N_CMFB", "N_CMT", "N_CM", "P_CML", "P_CMM")
+FORM_DEVICES = {"recycling": ("P_BNC", "N_BNC", "N_DIO", "N_SINK"),
+                "conventional": ("P_BNC", "N_BNC", "P_BN", "N_BN", "N_SINK"),
+                "boosted": ("N_GB", "P_GB", "P_BN", "N_BN", "N_SINK")}
+
+
+def resistor(resistance):
+    """Series rppd segments of one width for a resistance in Ohm."""
+    length = resistance / RPPD_SQUARE * RESISTOR_WIDTH
+    count = max(1, math.ceil(length / SEGMENT_MAX - 1e-9))
+    return {"w": RESISTOR_WIDTH, "l": round(length / count, 2), "count": count}
+
+
+def capacitor(capacitance):
+    """One square cap_cmim for a capacitance in F."""
+    side = round(math.sqrt(capacitance / CMIM_DENSITY), 2)
+    return {"w": side, "l": side, "count": 1}
+
+
+def table(choice, sized, degeneration, vcm):
+    """The design as nested dicts, ready to write as TOML and render."""
+    names = TEMPLATE_DEVICES + FORM_DEVICES[choice.topology]
+    devices = {}
+    for name in names:
+        device = sized[name]
+        devices[name] = {"kind": device.kind, "w": round(device.w, 3), "l": device.l, "ng": device.ng,
+                         "count": device.count if device.unit_of else 1, "current_ua": round(device.current * 1e6, 3)}
+    return {
+        "design": {"topology": choice.topology, "k": choice.k, "pair_current_ua": round(choice.pair_current * 1e6, 3),
+                   "vcm_low": round(vcm[0], 3), "vcm_high": round(vcm[1], 3)},
+        "devices": devices,
+        "sense": resistor(choice.sense_resistance),
+        "cap": capacitor(choice.sense_capacitance),
+        "degeneration": resistor(max(2 * degeneration, 1e3)),
+    }
+
+
+def to_toml(data, header):
+    """TOML text of a two-level table, numbers and strings only."""
+    lines = [f"# {line}" if line else "#" for line in header.splitlines()] + [""]
+
+    def value(item):
+        if isinstance(item, bool):
+            return "true" if item else "false"
+        if isinstance(item, str):
+            return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
+        if isinstance(item, float):
+            return repr(round(item, 6))
+        return str(item)
+
+    for section, content in data.items():
+        scalars = {key: item for key, item in content.items() if not isinstance(item, dict)}
+        tables = {key: item for key, item in content.items() if isinstance(item, dict)}
+        if scalars:
+            lines.append(f"[{section}]")
+            lines += [f"{key} = {value(item)}" for key, item in scalars.items()]
+            lines.append("")
+        for key, item in tables.items():
+            lines.append(f"[{section}.{key}]")
+            lines += [f"{name} = {value(entry)}" for name, entry in item.items()]
+            lines.append("")
+    return "\n".join(lines)

@@ -1,0 +1,343 @@
+"""Widths at the nominal point and budgets at every point."""
+
+import math
+from dataclasses import replace
+
+from putra.sizing.relations import Small, Stack
+from putra.sizing.circuit import (AVT, BOLTZMANN, CMIM_DENSITY, FINGER_MAX, GAMMA, INPUT_COMMON_MODE, LOAD, MARGIN,
+                                  NOMINAL, PEAK, RPPD_BODY, WIRING, Figures, Operating, devices)
+
+CMFB_CROSSOVER = 25e6
+
+
+class SizingError(ValueError):
+    pass
+
+
+def fingers(width):
+    """Finger count and finger width (10 nm grid, at most FINGER_MAX) for a total width in um."""
+    if width < 0.15:
+        raise SizingError(f"width {width:.3g} um is under the kit's 0.15 um")
+    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    finger = max(0.3 if count > 1 else 0.15, round(width / count, 2))
+    return count, finger
+
+
+class Sized(dict):
+    """Devices by name, with the error pair's source degeneration in Ohm per side."""
+
+    degeneration = 0.0
+
+
+def size(choice, tables):
+    """Widths of every device at the nominal point, from its gm/ID target or its unit."""
+    sized = Sized(devices(choice))
+    point = NOMINAL
+
+    # Size devices with their own gm/ID target
+    for device in sized.values():
+        if device.gm_id is not None and device.unit_of is None:
+            density = tables.at_gm_id(device.kind, point.corner, point.temp, l=device.l, vds=device.vds,
+                                      vsb=device.vsb, gm_id=device.gm_id).id_w
+            device.ng, finger = fingers(device.current / density)
+            device.w = device.ng * finger
+
+    # Copy units into the mirrors
+    for device in sized.values():
+        if device.unit_of:
+            unit = sized[device.unit_of]
+            device.w, device.ng, device.l = unit.w, unit.ng, unit.l
+
+    # Set the cascode bias diodes from the wanted headroom
+    sink = sized["N_SINK"]
+    sink_unit = sized[sink.unit_of]
+    sink_point = tables.at_id_w("nmos", point.corner, point.temp, l=sink.l, vds=0.3, vsb=0.0,
+                                id_w=sink_unit.current / sink_unit.w)
+    fold = sink_point.vdss + choice.sink_margin
+    cascode = tables.at_id_w("nmos", point.corner, point.temp, l=sized["N_CAS"].l, vds=0.3, vsb=fold,
+                             id_w=sized["N_CAS"].current / sized["N_CAS"].w)
+    if choice.topology == "boosted":
+        booster = sized["N_GB"]
+        density = tables.at_vgs("nmos", point.corner, point.temp, l=booster.l, vds=choice.fold_target + cascode.vgs,
+                                vsb=0.0, vgs=choice.fold_target).id_w
+        booster.ng, finger = fingers(booster.current / density)
+        booster.w = booster.ng * finger
+    else:
+        _diode(sized["N_BNC"], tables, point, cascode.vgs + fold)
+    source = sized["P_UNIT"]
+    source_point = tables.at_id_w("pmos", point.corner, point.temp, l=source.l, vds=0.3, vsb=0.0,
+                                  id_w=source.current / source.w)
+    drop = source_point.vdss + choice.source_margin
+    pcascode = sized["PC_UNIT"]
+    pcascode_point = tables.at_id_w("pmos", point.corner, point.temp, l=pcascode.l, vds=0.3, vsb=drop,
+                                    id_w=pcascode.current / pcascode.w)
+    _diode(sized["P_BC"], tables, point, pcascode_point.vgs + drop)
+
+    # Degenerate the error pair for the CMFB crossover
+    nominal = evaluate(choice, sized, tables, point, 0.6)
+    sized.degeneration = choice_degeneration(choice, sized, nominal.operating, nominal.load)
+    return sized
+
+
+def _diode(device, tables, point, vgs):
+    density = tables.at_vgs(device.kind, point.corner, point.temp, l=device.l, vds=vgs, vsb=0.0, vgs=vgs).id_w
+    device.ng, finger = fingers(device.current / density)
+    device.w = device.ng * finger
+
+
+class Bench:
+    """Operating points of the sized devices at one point, on the tables."""
+
+    def __init__(self, sized, tables, point):
+        self.sized, self.tables, self.point = sized, tables, point
+
+    def width(self, name):
+        device = self.sized[name]
+        return device.w * (device.count if device.unit_of else 1)
+
+    def at(self, name, vds, vsb=0.0, current=None):
+        device = self.sized[name]
+        current = device.current if current is None else current
+        width = self.width(name)
+        found = self.tables.at_id_w(device.kind, self.point.corner, self.point.temp, l=device.l,
+                                    vds=_clip(vds, 0.05, 1.32), vsb=_clip(vsb, 0.0, 0.4), id_w=current / width)
+        gm = found.gm_id * current
+        return Operating(gm=gm, gds=gm / found.gm_gds, vgs=found.vgs, vdss=found.vdss, vth=found.vth,
+                         cgg=found.cgg_w * width, cdd=found.cdd_w * width, id_w=found.id_w, current=current)
+
+    def mirrored(self, name, vgs, vds, vsb=0.0):
+        """A mirror output: its current follows from the reference's VGS at its own VDS."""
+        device = self.sized[name]
+        density = self.tables.at_vgs(device.kind, self.point.corner, self.point.temp, l=device.l,
+                                     vds=_clip(vds, 0.05, 1.32), vsb=_clip(vsb, 0.0, 0.4), vgs=vgs).id_w
+        return self.at(name, vds, vsb, current=density * self.width(name))
+
+    def diode(self, name, current=None):
+        found = self.at(name, 0.45, current=current)
+        return self.at(name, found.vgs, current=current)
+
+
+def _clip(value, low, high):
+    return min(max(value, low), high)
+
+
+def evaluate(choice, sized, tables, point, vcm):
+    """Budgets of a sized candidate at one point and VCM, with mirror currents taken at their own VDS."""
+    bench = Bench(sized, tables, point)
+    vdd = point.vdd
+    op = {}
+
+    # Bias voltages
+    op["P_BC"] = bench.diode("P_BC")
+    vbpc = vdd - op["P_BC"].vgs
+    if choice.topology != "boosted":
+        op["N_BNC"] = bench.diode("N_BNC")
+        vbnc = op["N_BNC"].vgs
+
+    # PMOS reference and the top of the output stack
+    drop = 0.25
+    for _ in range(4):
+        op["P_CAS"] = bench.at("P_CAS", 0.3, vsb=drop)
+        drop = vdd - (vbpc + op["P_CAS"].vgs)
+    op["P_BREF"] = bench.at("P_BREF", drop)
+    reference = op["P_BREF"].vgs
+    vbp = vdd - reference
+    op["P_SRC"] = bench.mirrored("P_SRC", reference, drop)
+    branch = op["P_SRC"].current
+
+    # NMOS folding node, set by the booster's VGS or by the cascode bias
+    fold, gate = 0.25, 0.6
+    for _ in range(4):
+        op["N_CAS"] = bench.at("N_CAS", 0.3, vsb=fold, current=branch)
+        if choice.topology == "boosted":
+            op["P_GB"] = bench.mirrored("P_GB", reference, vdd - gate)
+            op["N_GB"] = bench.at("N_GB", gate, current=op["P_GB"].current)
+            fold = op["N_GB"].vgs
+            gate = fold + op["N_CAS"].vgs
+        else:
+            fold = vbnc - op["N_CAS"].vgs
+            gate = vbnc
+
+    # Input pair and tail
+    tail = INPUT_COMMON_MODE + 0.5
+    for _ in range(3):
+        op["P_TAIL"] = bench.mirrored("P_TAIL", reference, vdd - tail)
+        half = op["P_TAIL"].current / (4 if choice.topology == "recycling" else 2)
+        op["P_IN"] = bench.at("P_IN", tail - fold, current=half)
+        tail = INPUT_COMMON_MODE + op["P_IN"].vgs
+
+    # Sinks, mirrored from their diode
+    diode = None
+    if choice.topology == "recycling":
+        op["N_DIO"] = bench.diode("N_DIO", current=half)
+        diode = op["N_DIO"].vgs
+        op["P_IN_B"] = bench.at("P_IN", tail - diode, current=half)
+        op["N_SINK"] = bench.mirrored("N_SINK", diode, fold)
+    else:
+        op["N_BN"] = bench.diode("N_BN")
+        for _ in range(2):
+            op["P_BN"] = bench.mirrored("P_BN", reference, vdd - op["N_BN"].vgs)
+            op["N_BN"] = bench.diode("N_BN", current=op["P_BN"].current)
+        op["N_SINK"] = bench.mirrored("N_SINK", op["N_BN"].vgs, fold)
+
+    # Common-mode loop: the CMFB sinks take what the other branches leave
+    op["N_REF"] = bench.diode("N_REF")
+    op["P_CML"] = bench.diode("P_CML")
+    op["N_CM"] = bench.at("N_CM", 0.3, vsb=0.15)
+    for _ in range(2):
+        common_source = vcm - op["N_CM"].vgs
+        op["N_CMT"] = bench.mirrored("N_CMT", op["N_REF"].vgs, common_source)
+        op["N_CM"] = bench.at("N_CM", vdd - op["P_CML"].vgs - common_source, vsb=common_source,
+                              current=op["N_CMT"].current)
+    op["N_CMD"] = bench.diode("N_CMD")
+    op["P_CMM"] = bench.at("P_CMM", vdd - op["N_CMD"].vgs)
+    needed = half + branch - op["N_SINK"].current
+    nominal = sized["N_CMFB"].current
+    op["N_CMFB"] = bench.at("N_CMFB", fold, current=max(needed, 0.05 * nominal))
+    mirror_ratio = sized["P_CMM"].count
+    degenerated = sized.degeneration
+    loop_gm = op["N_CM"].gm / (1 + op["N_CM"].gm * degenerated) / 2 * mirror_ratio * choice.cmfb_nmos_ratio
+    shift = (needed - nominal) / loop_gm
+    output = vcm + shift
+
+    # Output stacks at the swing peaks
+    low, high = output - PEAK, output + PEAK
+    op["N_CAS"] = bench.at("N_CAS", output - fold, vsb=fold, current=branch)
+    op["P_CAS"] = bench.at("P_CAS", (vdd - drop) - output, vsb=drop, current=branch)
+    ncas_low = bench.at("N_CAS", low - fold, vsb=fold, current=branch)
+    pcas_high = bench.at("P_CAS", (vdd - drop) - high, vsb=drop, current=branch)
+
+    # Headroom of each device, VDS over vdss
+    margins = {
+        "P_TAIL": (vdd - tail) - op["P_TAIL"].vdss,
+        "P_IN": (tail - fold) - op["P_IN"].vdss,
+        "N_SINK": fold - op["N_SINK"].vdss,
+        "N_CMFB": fold - op["N_CMFB"].vdss,
+        "N_CAS at the low peak": (low - fold) - ncas_low.vdss,
+        "P_CAS at the high peak": ((vdd - drop) - high) - pcas_high.vdss,
+        "P_SRC": drop - op["P_SRC"].vdss,
+        "N_CMT": common_source - op["N_CMT"].vdss,
+        "N_CM": (vdd - op["P_CML"].vgs - common_source) - op["N_CM"].vdss,
+    }
+    if diode is not None:
+        margins["P_IN half to the diode"] = (tail - diode) - op["P_IN_B"].vdss
+    window = (fold + ncas_low.vdss + MARGIN, (vdd - drop) - pcas_high.vdss - MARGIN)
+
+    # Output resistance
+    down = _parallel(1 / op["N_SINK"].gds, 1 / op["N_CMFB"].gds, 1 / op["P_IN"].gds)
+    boost = 0.0
+    if choice.topology == "boosted":
+        boost = op["N_GB"].gm / (op["N_GB"].gds + op["P_GB"].gds)
+    rout_down = (1 / op["N_CAS"].gds) * (1 + (1 + boost) * op["N_CAS"].gm * down)
+    rout_up = (1 / op["P_CAS"].gds) * (1 + op["P_CAS"].gm / op["P_SRC"].gds)
+    rout = _parallel(rout_down, rout_up, choice.sense_resistance)
+
+    # Transconductance and load
+    if choice.topology == "recycling":
+        gm = (1 + choice.k) * op["P_IN"].gm
+        input_gates = 2 * op["P_IN"].cgg
+    else:
+        gm = op["P_IN"].gm
+        input_gates = op["P_IN"].cgg
+    sense_body = RPPD_BODY * choice.sense_resistance
+    load = (LOAD + input_gates + op["N_CAS"].cdd + op["P_CAS"].cdd + choice.sense_capacitance + sense_body + WIRING)
+    ugf = gm / (2 * math.pi * load)
+    gain_db = 20 * math.log10(gm * rout)
+
+    # Second poles
+    fold_cap = op["N_CAS"].cgg + op["N_SINK"].cdd + op["N_CMFB"].cdd + op["P_IN"].cdd + WIRING / 2
+    if choice.topology == "boosted":
+        fold_cap += op["N_GB"].cgg
+    poles = {"folding node": op["N_CAS"].gm / (2 * math.pi * fold_cap),
+             "PMOS cascode node": op["P_CAS"].gm / (2 * math.pi * (op["P_CAS"].cgg + op["P_SRC"].cdd + WIRING / 2))}
+    phase = 90.0 - sum(math.degrees(math.atan(ugf / pole)) for pole in poles.values())
+    if diode is not None:
+        mirror_cap = op["N_DIO"].cgg + op["N_SINK"].cgg + op["N_DIO"].cdd + op["P_IN_B"].cdd + WIRING / 2
+        poles["recycling mirror"] = op["N_DIO"].gm / (2 * math.pi * mirror_cap)
+        zero = (1 + choice.k) * poles["recycling mirror"]
+        phase -= math.degrees(math.atan(ugf / poles["recycling mirror"]) - math.atan(ugf / zero))
+
+    # Offset, noise and supply
+    sigma = _offset(choice, sized, op, gm)
+    noise_current = op["P_IN"].gm + op["N_SINK"].gm + op["N_CMFB"].gm + op["P_SRC"].gm
+    if diode is not None:
+        noise_current += choice.k ** 2 * (op["P_IN_B"].gm + op["N_DIO"].gm)
+    noise = math.sqrt(2 * 4 * BOLTZMANN * (273.15 + point.temp) * GAMMA * noise_current / gm ** 2)
+    supply = (sized["N_REF"].current + sized["N_BP"].current + sized["N_BPC"].current + op["P_TAIL"].current
+              + 2 * branch + 2 * op["N_CMT"].current + op["P_CMM"].current)
+    if choice.topology == "boosted":
+        supply += 2 * op["P_GB"].current
+    else:
+        supply += sized["P_BNC"].current
+    if choice.topology != "recycling":
+        supply += op["P_BN"].current
+
+    # Common-mode loop
+    cm_load = load - choice.sense_capacitance
+    crossover = loop_gm / (2 * math.pi * cm_load)
+    cm_poles = {
+        "error amplifier load": op["P_CML"].gm / (2 * math.pi * (op["P_CML"].cgg * 2 + op["P_CMM"].cgg + op["N_CM"].cdd)),
+        "CMFB mirror": op["N_CMD"].gm / (2 * math.pi * (op["N_CMD"].cgg + 2 * op["N_CMFB"].cgg + op["P_CMM"].cdd)),
+    }
+    cm_margin = 90.0 - sum(math.degrees(math.atan(crossover / pole)) for pole in (*cm_poles.values(), poles["folding node"]))
+    poles.update({f"CMFB {name}": value for name, value in cm_poles.items()})
+
+    nodes = {"VBP": vbp, "VBPC": vbpc, "VBNC": gate, "CP": vdd - drop, "FP": fold, "TAIL": tail,
+             "CMT": common_source, "DP": diode, "OUT": output}
+    return Figures(point=point, gain_db=gain_db, ugf_hz=ugf, phase_margin=phase, rout=rout, rout_down=rout_down,
+                   rout_up=rout_up, gm=gm, load=load, poles=poles, margins=margins, window=window, vcm=vcm,
+                   sigma_vos=sigma, noise=noise, supply=supply, cmfb_crossover=crossover, cmfb_margin=cm_margin,
+                   cmfb_share=needed / nominal, nodes=nodes, operating=op)
+
+
+def choice_degeneration(choice, sized, op, load):
+    """Source resistance per side of the error pair that puts the CMFB crossover near 25 MHz."""
+    mirror_ratio = sized["P_CMM"].count
+    wanted = 2 * 2 * math.pi * CMFB_CROSSOVER * (load - choice.sense_capacitance) / (mirror_ratio * choice.cmfb_nmos_ratio)
+    gm = op["N_CM"].gm
+    return max(0.0, (gm / wanted - 1) / gm)
+
+
+def _parallel(*values):
+    return 1 / sum(1 / value for value in values)
+
+
+def _sigma_vt(device):
+    """Threshold mismatch of one instance, in V, with W and L in um."""
+    return AVT[device.kind] / math.sqrt(device.w * device.l)
+
+
+def _offset(choice, sized, op, gm):
+    """Input-referred sigma of the offset, in V, from the mismatch of each matched pair."""
+    terms = []
+    input_sigma = _sigma_vt(sized["P_IN"])
+    if choice.topology == "recycling":
+        # A halves feed the folding nodes, B halves feed the diodes and come back K times larger
+        terms.append(op["P_IN"].gm * input_sigma)
+        terms.append(choice.k * op["P_IN"].gm * input_sigma)
+        unit = sized["N_DIO"]
+        terms.append(choice.k * op["N_DIO"].gm * _sigma_vt(unit))
+        terms.append(op["N_SINK"].gm * _sigma_vt(unit) / math.sqrt(choice.k))
+    else:
+        terms.append(op["P_IN"].gm * input_sigma)
+        terms.append(op["N_SINK"].gm * _sigma_vt(sized["N_BN"]) / math.sqrt(sized["N_SINK"].count))
+    terms.append(op["N_CMFB"].gm * _sigma_vt(sized["N_CMD"]) / math.sqrt(choice.cmfb_nmos_ratio))
+    terms.append(op["P_SRC"].gm * _sigma_vt(sized["P_UNIT"]) / math.sqrt(sized["P_SRC"].count))
+    return math.sqrt(2 * sum(term ** 2 for term in terms)) / gm
+
+
+def stack(choice, figures):
+    """The relation inputs of one point, read from the tables."""
+    op = figures.operating
+
+    def small(name):
+        device = op[name]
+        return Small(gm=device.gm, gds=device.gds, vgs=device.vgs, vth=device.vth, vdss=device.vdss)
+
+    sink, cmfb = op["N_SINK"], op["N_CMFB"]
+    sinks = Small(gm=sink.gm + cmfb.gm, gds=sink.gds + cmfb.gds, vgs=sink.vgs, vth=sink.vth, vdss=sink.vdss)
+    boost = op["N_GB"].gm / (op["N_GB"].gds + op["P_GB"].gds) if choice.topology == "boosted" else 0.0
+    point = figures.point
+    return Stack(vdd=point.vdd, temp=point.temp, fold=figures.nodes["FP"], vb_p=point.vdd - figures.nodes["VBPC"],
+                 vb_n=figures.nodes["VBNC"], inputs=small("P_IN"), ncas=small("N_CAS"), sinks=sinks,
+                 pcas=small("P_CAS"), psrc=small("P_SRC"), booster_gain=boost)

@@ -6,8 +6,9 @@ file, a SPICE subcircuit and a pin list. The library is proved by one block, `fc
 differential folded-cascode OTA with common-mode feedback for switched-capacitor front ends.
 
 This release holds the first primitives, the differential pair and its guard ring, with the own
-layout checks that guard them. The OTA itself, its sizing and its benches are not built yet, and
-every part of the plan that is missing stands as a row in `signoff/pending`.
+layout checks that guard them, and the hand sizing of the OTA with its rendered schematic. The
+OTA's benches and layout are not built yet, and every part of the plan that is missing stands as a
+row in `signoff/pending`.
 
 ## Setting up
 
@@ -20,9 +21,19 @@ line of `signoff run signoff/fc_ota.toml` reads `SIGNOFF PASS`.
 Two commands build and test everything:
 
 ```
-make          # every layout and netlist, under build/
+make          # every layout and netlist
 make test     # unit tests, own layout checks, then signoff run
 ```
+
+Layouts go to `build/`, and the schematic `cells/fc_ota.spice` is rendered from the committed
+sizes in `designs/fc_ota.toml`. Two more targets rebuild the sizing from the kit's models:
+
+| target | what it does | cost on this machine |
+|---|---|---|
+| `make tables` | 630 ngspice sweeps into the gm/ID tables in `build/gmid` (about 300 MB) | 53 s, about 6 core-minutes |
+| `make sizing` | the tables, then the topology decision, `designs/fc_ota.toml`, `cells/fc_ota.spice` and `doc/sizing.md` | 2 min 12 s, 9.2 core-minutes |
+
+The costs were measured with `/usr/bin/time -v make sizing` on the commit that added the sizing.
 
 `.ci/run` installs what is missing, calls `make test` and prints `signoff/pending` at the end.
 
@@ -77,6 +88,30 @@ so they judge any cell.
 
 Two faults in `signoff/fc_ota.toml` plant a bug in a copy of the project and must be caught by these
 checks: `centroid_swap` swaps one A and B unit, and `ring_broken` cuts a gap in every guard ring.
+
+## Hand sizing
+
+`putra.gmid` sweeps sg13_lv_nmos and sg13_lv_pmos over VGS, VDS, L (0.13 to 4 um) and reverse body
+bias at the five process corners and at -25, 27 and 85 C, and stores ID/W, gm/ID, gm/gds, vdss,
+VTH, Cgg and Cdd per width. A lookup outside the swept range raises an error and never extrapolates.
+
+`putra.sizing` sizes every device of the OTA from its gm/ID target, current and length, for the
+conventional folded cascode and the recycling form with K of 2 and 3, over sink lengths of 2 to 4 um,
+NMOS cascode lengths of 0.5 to 2 um and two pair currents. Every candidate is judged on the tables at
+the 20 binding points. No conventional or recycling candidate holds 55 dB of gain everywhere, so the
+gain-boosted NMOS cascode is brought forward, and it is the chosen form. Each NMOS cascode's gate is
+driven by a one-transistor booster whose gate is the folding node. The report `doc/sizing.md` holds
+the decision, the budgets at every point, the chosen VCM at each supply, the operating point of the
+rendered schematic in ngspice, the four textbook relations against that operating point, and every
+miss.
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V; the substrate is VSS |
+| INP, INN | input | differential input at 0.15 V common mode |
+| OUTP, OUTN | output | differential output |
+| VCM | input | output common mode: 0.605 V at 1.08 V and 0.726 V at 1.32 V |
+| IBIAS | input | 10 uA sourced into the block |
 
 ## Continuous integration time
 
