@@ -115,7 +115,8 @@ miss.
 
 ## Continuous integration time
 
-On this machine (8 cores), `.ci/run` on a clean clone with an empty HOME took 42 s of wall time
-and 2.1 core-minutes (user plus system time), measured on the commit that added the fault
-entries. Most of it is the unit tests and the sign-off run with its two faults. The OTA's
-benches will dominate once they exist, and the time will then be taken again on two cores.
+On this machine (8 cores), `.ci/run` on a clean clone with an empty HOME took 60 s of wall time
+and 2.9 core-minutes (user plus system time), measured on the commit that added the hand sizing.
+Most of it is the unit tests, which sweep small gm/ID tables and run the sized schematic once, and
+the sign-off run with its two faults. `make sizing` is not part of `.ci/run`. The OTA's benches
+will dominate once they exist, and the time will then be taken again on two cores.
