@@ -6,6 +6,13 @@ from putra.primitives.floorplan import FloorplanError, centroid_rows
 
 DEVICES = {"pmos": ("pmos", "sg13_lv_pmos"), "nmos": ("nmos", "sg13_lv_nmos")}
 
+GALLERY = {
+    "dp_p100": dict(kind="pmos", w=100, l=0.5, fingers=40, rows=5),
+    "dp_p100_split": dict(kind="pmos", w=100, l=0.5, fingers=40, rows=5, split=True),
+    "dp_n_cmfb": dict(kind="nmos", w=10, l=1.0, fingers=8, rows=2),
+    "dp_p40": dict(kind="pmos", w=40, l=1.0, fingers=16, rows=2),
+}
+
 
 def plan(kind, w, l, fingers, rows=1, dummies=1, split=False):
     """Group names, drain and gate nets, and the unit order of every row."""
@@ -68,7 +75,7 @@ def diff_pair(name, kind, w, l, fingers, rows=1, dummies=1, split=False, kit=SUP
     floorplan = plan(kind, w, l, fingers, rows, dummies, split)
     cell = paths(name, build)
     text, ports = subcircuit(name, kind, w, l, fingers, floorplan)
-    job = dict(floorplan, generator="diff_pair", device=DEVICES[kind][0], l=l, source="S",
+    job = dict(floorplan, drawer="putra.primitives.drawing:diff_pair", device=DEVICES[kind][0], l=l, source="S",
                pins=str(cell.pins),
                ring={"kind": "ntap", "tie": "S"} if kind == "pmos" else {"kind": "ptap", "label": "VSS"})
     cell.pins.parent.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,7 @@
 """Shapes of the primitives, drawn inside KLayout with the kit's PCells."""
 
+import importlib
+
 import klayout.db as db
 
 from putra.kit import LAYERS
@@ -226,14 +228,15 @@ def diff_pair(spec):
         handle.writelines(f"{net} {layer} {x:.3f} {y:.3f}\n" for net, layer, x, y in pins)
 
 
+def ring_cell(spec):
+    canvas = Canvas(spec["name"])
+    outer, inner = guard_ring(canvas, db.DBox(*spec["box"]), spec["kind"], spec["label"])
+    canvas.write(spec["gds"])
+    with open(spec["pins"], "w") as handle:
+        handle.write(f"{spec['label']} Metal1 {inner.left + 1.0:.3f} {inner.bottom - RING_WIDTH / 2:.3f}\n")
+
+
 def run(spec):
-    if spec["generator"] == "diff_pair":
-        diff_pair(spec)
-    elif spec["generator"] == "guard_ring":
-        canvas = Canvas(spec["name"])
-        outer, inner = guard_ring(canvas, db.DBox(*spec["box"]), spec["kind"], spec["label"])
-        canvas.write(spec["gds"])
-        with open(spec["pins"], "w") as handle:
-            handle.write(f"{spec['label']} Metal1 {inner.left + 1.0:.3f} {inner.bottom - RING_WIDTH / 2:.3f}\n")
-    else:
-        raise ValueError(f"unknown generator {spec['generator']}")
+    """Call the drawer that the job names as module:function."""
+    module, name = spec["drawer"].split(":")
+    getattr(importlib.import_module(module), name)(spec)

@@ -1,25 +1,32 @@
 """Gallery cells signed off beside the OTA."""
 
+import importlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from putra.primitives.diff_pair import diff_pair
+# Each generator module lists its own gallery cells in GALLERY
+MODULES = ("diff_pair",)
 
-GALLERY = {
-    "dp_p100": dict(kind="pmos", w=100, l=0.5, fingers=40, rows=5),
-    "dp_p100_split": dict(kind="pmos", w=100, l=0.5, fingers=40, rows=5, split=True),
-    "dp_n_cmfb": dict(kind="nmos", w=10, l=1.0, fingers=8, rows=2),
-    "dp_p40": dict(kind="pmos", w=40, l=1.0, fingers=16, rows=2),
-}
 
-GENERATORS = {"dp": diff_pair}
+def gallery():
+    """Every gallery cell as name -> (generator, arguments)."""
+    cells = {}
+    for name in MODULES:
+        module = importlib.import_module(f"putra.primitives.{name}")
+        for cell, arguments in module.GALLERY.items():
+            if cell in cells:
+                raise ValueError(f"gallery cell {cell} is listed twice")
+            cells[cell] = (getattr(module, name), arguments)
+    return cells
 
 
 def build(names=None, jobs=4):
-    names = names or list(GALLERY)
+    cells = gallery()
+    names = names or list(cells)
 
     def one(name):
-        cell = diff_pair(name, **GALLERY[name])
+        generator, arguments = cells[name]
+        cell = generator(name, **arguments)
         print(f"built {name}: {cell.gds.name}, {cell.spice.name}, {cell.pins.name}", flush=True)
         return cell
 

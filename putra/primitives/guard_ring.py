@@ -16,7 +16,7 @@ def guard_ring(name, box, kind, net, kit=SUPPORTED, build=BUILD):
         raise ValueError(f"box {box} is empty")
     cell = paths(name, build)
     cell.pins.parent.mkdir(parents=True, exist_ok=True)
-    draw({"generator": "guard_ring", "box": list(box), "kind": kind, "label": net, "pins": str(cell.pins)}, kit, cell)
+    draw({"drawer": "putra.primitives.drawing:ring_cell", "box": list(box), "kind": kind, "label": net, "pins": str(cell.pins)}, kit, cell)
     cell.spice.write_text(f"* {name}: {kind} ring, written by putra.primitives.guard_ring\n"
                           f".subckt {name} {net}\n.ends {name}\n")
     return cell
