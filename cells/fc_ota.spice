@@ -4,12 +4,12 @@
 
 * Bias reference
 
-XMN_REFC IBIAS IBIAS REF VSS sg13_lv_nmos w=4.66u l=1u ng=1
+XMN_REFC IBIAS IBIAS REF VSS sg13_lv_nmos w=4.66u l=1u ng=2
 
 XMN_REF REF REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
 
-XMN_BP_C_1 VBP IBIAS BPX VSS sg13_lv_nmos w=4.66u l=1u ng=1
-XMN_BP_C_2 VBP IBIAS BPX VSS sg13_lv_nmos w=4.66u l=1u ng=1
+XMN_BP_C_1 VBP IBIAS BPX VSS sg13_lv_nmos w=4.66u l=1u ng=2
+XMN_BP_C_2 VBP IBIAS BPX VSS sg13_lv_nmos w=4.66u l=1u ng=2
 
 XMN_BP_1 BPX REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
 XMN_BP_2 BPX REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
@@ -20,11 +20,11 @@ XMP_BREF_2 BPC VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
 XMP_BCAS_1 VBP VBPC BPC VDD sg13_lv_pmos w=19.4u l=0.5u ng=4
 XMP_BCAS_2 VBP VBPC BPC VDD sg13_lv_pmos w=19.4u l=0.5u ng=4
 
-XMN_BPC_C VBPC IBIAS BCX VSS sg13_lv_nmos w=4.66u l=1u ng=1
+XMN_BPC_C VBPC IBIAS BCX VSS sg13_lv_nmos w=4.66u l=1u ng=2
 
 XMN_BPC BCX REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
 
-XMP_BC VBPC VBPC VDD VDD sg13_lv_pmos w=10.14u l=4u ng=3
+XMP_BC VBPC VBPC VDD VDD sg13_lv_pmos w=10.16u l=4u ng=4
 
 XMP_GB_P GP VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
 
@@ -36,7 +36,7 @@ XMN_GB_N GN FN VSS VSS sg13_lv_nmos w=9.92u l=1u ng=2
 
 XMP_BN VBN VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
 
-XMN_BN VBN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
+XMN_BN VBN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
 
 * Input pair and tail
 
@@ -71,39 +71,39 @@ XMP_IN_N FP INN TAIL TAIL sg13_lv_pmos w=156.8u l=0.5u ng=32
 
 * Folding sinks
 
-XMN_SINK_P_1 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_2 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_3 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_4 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_5 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_6 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_7 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_8 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_9 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_10 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_11 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_12 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_13 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_14 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_15 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_P_16 FP VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
+XMN_SINK_P_1 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_2 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_3 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_4 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_5 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_6 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_7 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_8 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_9 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_10 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_11 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_12 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_13 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_14 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_15 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_P_16 FP VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
 
-XMN_SINK_N_1 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_2 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_3 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_4 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_5 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_6 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_7 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_8 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_9 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_10 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_11 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_12 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_13 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_14 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_15 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
-XMN_SINK_N_16 FN VBN VSS VSS sg13_lv_nmos w=13.26u l=2u ng=3
+XMN_SINK_N_1 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_2 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_3 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_4 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_5 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_6 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_7 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_8 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_9 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_10 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_11 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_12 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_13 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_14 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_15 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
+XMN_SINK_N_16 FN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
 
 XMN_CMFB_P_1 FP CMD VSS VSS sg13_lv_nmos w=27.84u l=1u ng=6
 XMN_CMFB_P_2 FP CMD VSS VSS sg13_lv_nmos w=27.84u l=1u ng=6
@@ -335,17 +335,17 @@ XMN_CMT_A_2 CMTA REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
 XMN_CMT_B_1 CMTB REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
 XMN_CMT_B_2 CMTB REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
 
-XMN_CM_A CMA SENSE CMTA VSS sg13_lv_nmos w=20.25u l=1u ng=5
+XMN_CM_A CMA SENSE CMTA VSS sg13_lv_nmos w=20.22u l=1u ng=6
 
-XMN_CM_B CMB VCM CMTB VSS sg13_lv_nmos w=20.25u l=1u ng=5
+XMN_CM_B CMB VCM CMTB VSS sg13_lv_nmos w=20.22u l=1u ng=6
 XR_DEG CMTA CMTB VSS rppd w=0.5u l=11.41u b=0
 
-XMP_CMA CMA CMA VDD VDD sg13_lv_pmos w=14.28u l=1u ng=3
+XMP_CMA CMA CMA VDD VDD sg13_lv_pmos w=14.28u l=1u ng=4
 
-XMP_CMB CMB CMB VDD VDD sg13_lv_pmos w=14.28u l=1u ng=3
+XMP_CMB CMB CMB VDD VDD sg13_lv_pmos w=14.28u l=1u ng=4
 
-XMP_CMM_1 CMD CMA VDD VDD sg13_lv_pmos w=14.28u l=1u ng=3
-XMP_CMM_2 CMD CMA VDD VDD sg13_lv_pmos w=14.28u l=1u ng=3
+XMP_CMM_1 CMD CMA VDD VDD sg13_lv_pmos w=14.28u l=1u ng=4
+XMP_CMM_2 CMD CMA VDD VDD sg13_lv_pmos w=14.28u l=1u ng=4
 
 XMN_CMD CMD CMD VSS VSS sg13_lv_nmos w=27.84u l=1u ng=6
 .ends fc_ota

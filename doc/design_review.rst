@@ -25,7 +25,7 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        gain-boosted cascode brought forward if neither holds 58 dB at all 20 points.
      - The sizing report (``doc/sizing.md``) sizes both forms at all 20 points. No conventional or
        recycling candidate holds 55 dB everywhere on the tables, so the gain-boosted NMOS cascode was
-       brought forward. Its schematic gives 64.3 to 67.9 dB in ngspice at the 20 points in the run that
+       brought forward. Its schematic gives 64.2 to 67.8 dB in ngspice at the 20 points in the run that
        wrote the report. The loop bench of step 4 (``putra:bench:loop``) will judge it in sign-off.
    * - R2
      - Each output stack needs about 0.42 V at ss and 85 C, so at 1.08 V the window is 0.42 to 0.66 V
@@ -99,7 +99,7 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - The sizing report's load holds 1 pF, the opposite input's gates, the drains, the sense
        capacitor, the whole rppd body at 90 fF per MOhm and 50 fF of wiring, which gives 2.4 to 2.5 pF
        and a UGF of 112 to 146 MHz on the tables, under the 125 MHz target at 85 C. ngspice gives 145 to
-       199 MHz for the same schematic, because only the end of a long rppd line loads the output at
+       198 MHz for the same schematic, because only the end of a long rppd line loads the output at
        those frequencies. The loop bench of step 4 will judge it.
    * - R10
      - The sign-off run costs about 120 core-minutes on two cores, over the CI limit, mostly in THD

@@ -167,7 +167,7 @@ def test_units_refuse_fractions():
         units(15e-6)
 
 
-@pytest.mark.parametrize("width, expected", [(12.0, (3, 4.0)), (4.0, (1, 4.0)), (5.01, (2, 2.5))])
+@pytest.mark.parametrize("width, expected", [(12.0, (4, 3.0)), (4.0, (2, 2.0)), (10.01, (4, 2.5)), (0.5, (1, 0.5))])
 def test_fingers(width, expected):
     count, finger = fingers(width)
     assert (count, finger) == pytest.approx(expected, abs=0.006)

@@ -127,6 +127,34 @@ def _contact_line(canvas, start, end, across, size, space, horizontal):
         canvas.square("Cont", x, y, size)
 
 
+def column_to_bus(canvas, x, width, edge, bus):
+    """A contact column carried on Metal1 from the row's edge to a Metal2 bus."""
+    canvas.rect("Metal1", x - width / 2, min(edge, bus), x + width / 2, max(edge, bus))
+    canvas.via1(x, bus)
+
+
+def gate_strap(canvas, x0, fingers, edge, side):
+    """Poly joining a unit's two gates beyond the row's edge, with one contact; returns its place."""
+    near, far = edge + side * GATE_STRAP[0], edge + side * GATE_STRAP[1]
+    canvas.rect("GatPoly", x0 + fingers[0].left, min(near, far), x0 + fingers[1].right, max(near, far))
+    contact = (x0 + (fingers[0].right + fingers[1].left) / 2, edge + side * GATE_CONTACT)
+    canvas.square("Cont", *contact, 0.16)
+    return contact
+
+
+def gate_to_bus(canvas, contact, bus):
+    x, y = contact
+    canvas.rect("Metal1", x - PAD / 2, min(y - PAD / 2, bus), x + PAD / 2, max(y + PAD / 2, bus))
+    canvas.via1(x, bus)
+
+
+def gate_to_drain(canvas, contact, column_width, edge):
+    """Tie a dummy's gate pad to its own drain column."""
+    x, y = contact
+    canvas.rect("Metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    canvas.rect("Metal1", x - column_width / 2, min(y, edge), x + column_width / 2, max(y, edge))
+
+
 def diff_pair(spec):
     """Rows of two-finger units in common-centroid order, buses below and above, straps at the sides."""
     canvas = Canvas(spec["name"])
@@ -163,25 +191,18 @@ def diff_pair(spec):
             drain = source if dummy else groups[group]["drain"]
             gate_bus = None if dummy else bus_y[groups[group]["gate"]]
             for column, net in zip(columns, (source, drain, source)):
-                x = x0 + column.center().x
-                y = bus_y[net]
-                canvas.rect("Metal1", x - column.width() / 2, y, x + column.width() / 2, base + 0.01)
-                canvas.via1(x, y)
-            drain_x = x0 + columns[1].center().x
-            strap_bottom = base + height + GATE_STRAP[0]
-            canvas.rect("GatPoly", x0 + fingers[0].left, strap_bottom, x0 + fingers[1].right, base + height + GATE_STRAP[1])
-            contact_y = base + height + GATE_CONTACT
-            canvas.square("Cont", drain_x, contact_y, 0.16)
+                column_to_bus(canvas, x0 + column.center().x, column.width(), base + 0.01, bus_y[net])
+            contact = gate_strap(canvas, x0, fingers, base + height, 1)
             if dummy:
-                canvas.rect("Metal1", drain_x - PAD / 2, contact_y - PAD / 2, drain_x + PAD / 2, contact_y + PAD / 2)
-                canvas.rect("Metal1", drain_x - columns[1].width() / 2, base + height - 0.01,
-                            drain_x + columns[1].width() / 2, contact_y)
+                gate_to_drain(canvas, contact, columns[1].width(), base + height - 0.01)
             else:
-                canvas.rect("Metal1", drain_x - PAD / 2, contact_y - PAD / 2, drain_x + PAD / 2, gate_bus)
-                canvas.via1(drain_x, gate_bus)
+                gate_to_bus(canvas, contact, gate_bus)
 
-    # Straps beside the array
-    array_left, array_right = 0.0, row_length
+    finish(canvas, spec, buses, 0.0, row_length)
+
+
+def finish(canvas, spec, buses, array_left, array_right):
+    """Metal3 straps beside the array joining each net's buses, the guard ring, the labels and the files."""
     strap_x = {}
     for index, net in enumerate(spec["straps"]["left"]):
         strap_x.setdefault(net, []).append(array_left - STRAP_PITCH * (len(spec["straps"]["left"]) - index))

@@ -15,12 +15,17 @@ class SizingError(ValueError):
 
 
 def fingers(width):
-    """Finger count and finger width (10 nm grid, at most FINGER_MAX) for a total width in um."""
+    """Finger count and finger width (10 nm grid, at most FINGER_MAX) for a total width in um.
+
+    Fingers come in pairs, as the layout's units are two fingers sharing a drain; a device under
+    0.6 um keeps one finger, because a finger under 0.3 um loses its contacts in the kit's PCell.
+    """
     if width < 0.15:
         raise SizingError(f"width {width:.3g} um is under the kit's 0.15 um")
-    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
-    finger = max(0.3 if count > 1 else 0.15, round(width / count, 2))
-    return count, finger
+    if width < 0.6:
+        return 1, round(width, 2)
+    count = 2 * max(1, math.ceil(width / (2 * FINGER_MAX) - 1e-9))
+    return count, round(width / count, 2)
 
 
 class Sized(dict):

@@ -110,7 +110,7 @@ miss.
 | VDD, VSS | supply | 1.08 V to 1.32 V; the substrate is VSS |
 | INP, INN | input | differential input at 0.15 V common mode |
 | OUTP, OUTN | output | differential output |
-| VCM | input | output common mode: 0.605 V at 1.08 V and 0.726 V at 1.32 V |
+| VCM | input | output common mode: 0.605 V at 1.08 V and 0.727 V at 1.32 V |
 | IBIAS | input | 10 uA sourced into the block |
 
 ## Continuous integration time
