@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/fc_ota.toml
 
-.PHONY: all primitives netlists tables sizing check-layout unit test signoff clean
+.PHONY: all primitives primitives-doc netlists tables sizing check-layout unit test signoff clean
 
 all: primitives netlists
 
@@ -19,6 +19,9 @@ tables:
 
 sizing: tables
 	$(PYTHON) -m putra.sizing
+
+primitives-doc: primitives
+	$(PYTHON) -m putra.primitives.summary
 
 check-layout: primitives
 	$(PYTHON) -m putra.checks

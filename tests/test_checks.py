@@ -8,6 +8,7 @@ import gdstk
 import pytest
 
 from putra.checks import centroid, dummies, ring_closed, run
+from putra.checks.__main__ import main
 
 ROOT = Path(__file__).resolve().parents[1]
 PITCH = 1600
@@ -289,6 +290,474 @@ def test_ring_fails_on_a_device_outside(tmp_path, kind, tap):
     assert f"1 of 7 {kind.upper()} gates lie outside the {tap} loop" in result.message
 
 
+# Cascode mirrors
+
+MIRROR_ROW = 4000
+MIRRORS = {
+    "1:1": ["dummy", "R", "O1", "O1", "R", "dummy"],
+    "1:2": ["dummy", "O1", "R", "O1", "O1", "R", "O1", "dummy"],
+    "1:3": ["dummy", "O1", "O1", "R", "O1", "O1", "R", "O1", "O1", "dummy"],
+}
+
+
+def draw_mos(cell, x, y, kind, gate_below):
+    """Diffusion, gate and contacts of one device centred on y, its gate contact below or above."""
+    cell.add(gdstk.rectangle(um(x, y - 500), um(x + 1200, y + 500), layer=1))
+    if gate_below:
+        cell.add(gdstk.rectangle(um(x + 400, y - 1200), um(x + 800, y + 700), layer=5))
+        cell.add(gdstk.rectangle(um(x + 520, y - 1080), um(x + 680, y - 920), layer=6))
+    else:
+        cell.add(gdstk.rectangle(um(x + 400, y - 700), um(x + 800, y + 1200), layer=5))
+        cell.add(gdstk.rectangle(um(x + 520, y + 920), um(x + 680, y + 1080), layer=6))
+    for left in (x + 120, x + 920):
+        cell.add(gdstk.rectangle(um(left, y - 80), um(left + 160, y + 80), layer=6))
+    if kind == "pmos":
+        cell.add(gdstk.rectangle(um(x - 200, y - 700), um(x + 1400, y + 700), layer=14))
+
+
+def tie_dummy(cell, x, y, gate_y):
+    """Metal1 joining the gate, source and drain of a dummy."""
+    low, high = min(y, gate_y) - 100, max(y, gate_y) + 100
+    cell.add(gdstk.rectangle(um(x + 100, gate_y - 100), um(x + 1100, gate_y + 100), layer=8))
+    for left in (x + 100, x + 900):
+        cell.add(gdstk.rectangle(um(left, low), um(left + 200, high), layer=8))
+
+
+def write_mirror(path, names, kind="nmos", moves=None, missing=(), rows=("mirror", "cascode")):
+    """A planted cascode mirror; moves maps (row, index) to a shift in nm, missing lists (row, index) to leave out."""
+    moves = moves or {}
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("mirror")
+    active = [index for index, group in enumerate(names) if group != "dummy"]
+
+    # Mirror row on G and the S bus, each drain carried up to its cascode
+    for index, group in enumerate(names):
+        if "mirror" not in rows or ("mirror", index) in missing:
+            continue
+        x = index * PITCH + moves.get(("mirror", index), 0)
+        draw_mos(cell, x, 0, kind, gate_below=True)
+        if group == "dummy":
+            tie_dummy(cell, x, 0, -1000)
+            continue
+        cell.add(gdstk.rectangle(um(x + 500, -1100), um(x + 700, -900), layer=8))
+        cell.add(gdstk.Label("G", um(x + 600, -1000), layer=8, texttype=25))
+        cell.add(gdstk.rectangle(um(x + 100, -2000), um(x + 300, 100), layer=8))
+        cell.add(gdstk.rectangle(um(x + 105, -1895), um(x + 295, -1705), layer=19))
+        cell.add(gdstk.rectangle(um(x + 900, -100), um(x + 1100, MIRROR_ROW + 100), layer=8))
+    if "mirror" in rows:
+        left, right = min(active) * PITCH, max(active) * PITCH + 400
+        cell.add(gdstk.rectangle(um(left, -2000), um(right, -1600), layer=10))
+        cell.add(gdstk.Label("S", um(left + 200, -1800), layer=10, texttype=25))
+
+    # Cascode row on GC, each drain labelled
+    for index, group in enumerate(names):
+        if "cascode" not in rows or ("cascode", index) in missing:
+            continue
+        x = index * PITCH + moves.get(("cascode", index), 0)
+        draw_mos(cell, x, MIRROR_ROW, kind, gate_below=False)
+        if group == "dummy":
+            tie_dummy(cell, x, MIRROR_ROW, MIRROR_ROW + 1000)
+            continue
+        cell.add(gdstk.rectangle(um(x + 500, MIRROR_ROW + 900), um(x + 700, MIRROR_ROW + 1100), layer=8))
+        cell.add(gdstk.Label("GC", um(x + 600, MIRROR_ROW + 1000), layer=8, texttype=25))
+        cell.add(gdstk.rectangle(um(x + 100, MIRROR_ROW - 100), um(x + 300, MIRROR_ROW + 100), layer=8))
+        cell.add(gdstk.Label("D_" + group, um(x + 200, MIRROR_ROW), layer=8, texttype=25))
+
+    # Well and tap ring
+    box = (-300, -2200, len(names) * PITCH, MIRROR_ROW + 1300)
+    if kind == "pmos":
+        cell.add(gdstk.rectangle(um(box[0] - 5000, box[1] - 5000), um(box[2] + 5000, box[3] + 5000), layer=31))
+    draw_ring(cell, box, kind)
+    library.write_gds(str(path))
+    return path
+
+
+def mirror_message(kind, distances=("0.000", "0.000"), groups=2):
+    upper = kind.upper()
+    return (f"{upper} G: worst (D_O1)-(D_R) {distances[0]} nm over {groups} groups; "
+            f"{upper} GC: worst D_O1-D_R {distances[1]} nm over {groups} groups")
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("ratio", MIRRORS)
+def test_centroid_passes_on_a_cascode_mirror(tmp_path, kind, ratio):
+    result = check("centroid", write_mirror(tmp_path / "mirror.gds", MIRRORS[ratio], kind))
+    assert result.passed
+    assert result.message == mirror_message(kind)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("ratio", MIRRORS)
+@pytest.mark.parametrize("row", ["mirror", "cascode"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("extra, passed", [(-1, True), (0, True), (1, False)])
+def test_centroid_limit_on_a_mirror_unit(tmp_path, kind, ratio, row, sign, extra, passed):
+    names = MIRRORS[ratio]
+    outputs = names.count("O1")
+
+    # Move one output unit by its group's size in nm to move the group by 1 nm
+    shift = outputs + extra
+    path = write_mirror(tmp_path / "moved.gds", names, kind, moves={(row, names.index("O1")): sign * shift})
+    result = check("centroid", path)
+    distance = f"{shift / outputs:.3f}"
+    assert result.passed is passed
+    assert result.message == mirror_message(kind, (distance, "0.000") if row == "mirror" else ("0.000", distance))
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("ratio", MIRRORS)
+def test_centroid_fails_on_a_swapped_mirror_column(tmp_path, kind, ratio):
+    names = list(MIRRORS[ratio])
+    first = names.index("R")
+    names[first], names[first + 1] = names[first + 1], names[first]
+    references = [index for index, group in enumerate(names) if group == "R"]
+    outputs = [index for index, group in enumerate(names) if group == "O1"]
+    distance = abs(sum(references) / len(references) - sum(outputs) / len(outputs)) * PITCH
+    result = check("centroid", write_mirror(tmp_path / "swapped.gds", names, kind))
+    assert not result.passed
+    assert result.message == mirror_message(kind, (f"{distance:.3f}", f"{distance:.3f}"))
+
+
+@pytest.mark.parametrize("first, second, worst", [(6, 2, "D_O2-D_R 3.000"), (2, 6, "D_O1-D_R 3.000")])
+def test_centroid_reports_the_worst_mirror_pair(tmp_path, first, second, worst):
+    names = ["dummy", "O2", "R", "O1", "O1", "R", "O2", "dummy"]
+    result = check("centroid", write_mirror(tmp_path / "three.gds", names,
+                                            moves={("cascode", 1): first, ("cascode", 3): second}))
+    assert not result.passed
+    assert "NMOS G: worst (D_O1)-(D_O2) 0.000 nm over 3 groups" in result.message
+    assert f"NMOS GC: worst {worst} nm over 3 groups" in result.message
+
+
+def test_centroid_takes_a_cascode_row_alone(tmp_path):
+    result = check("centroid", write_mirror(tmp_path / "cascode.gds", MIRRORS["1:2"], rows=("cascode",)))
+    assert result.passed
+    assert result.message == "worst D_O1-D_R 0.000 nm over 2 groups"
+
+
+def test_centroid_fails_on_a_mirror_row_alone(tmp_path):
+    result = check("centroid", write_mirror(tmp_path / "mirror.gds", MIRRORS["1:1"], rows=("mirror",)))
+    assert not result.passed
+    assert "drain net $" in result.message
+    assert "has no label" in result.message
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_dummies_pass_on_a_cascode_mirror(tmp_path, kind):
+    result = check("dummies", write_mirror(tmp_path / "mirror.gds", MIRRORS["1:3"], kind))
+    assert result.passed
+    assert result.message == "2 rows, each with a dummy at both ends"
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("row, number", [("mirror", 1), ("cascode", 2)])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_dummies_fail_on_a_mirror_row_end(tmp_path, kind, row, number, side):
+    names = MIRRORS["1:1"]
+    end = 0 if side == "left" else len(names) - 1
+    result = check("dummies", write_mirror(tmp_path / "end.gds", names, kind, missing=[(row, end)]))
+    other = "right" if side == "left" else "left"
+    assert not result.passed
+    assert f"row {number} {side} end" in result.message
+    assert f"{other} end" not in result.message
+    assert f"row {3 - number}" not in result.message
+
+
+# Capacitor arrays
+
+CAP_PITCH = (4500, 3500)
+CAP_RING = [["dummy"] * 6, ["dummy", "C1", "C2", "C2", "C1", "dummy"],
+            ["dummy", "C2", "C1", "C1", "C2", "dummy"], ["dummy"] * 6]
+
+
+def draw_plate(cell, cx, cy, top, height=2000, plate=True):
+    """One MIM unit on its own Metal5 plate; top None ties the plates together as a dummy."""
+    left, right, bottom, high = cx - 1000, cx + 1000, cy - height // 2, cy + height // 2
+    cell.add(gdstk.rectangle(um(left, bottom), um(right, high), layer=36))
+    if plate:
+        cell.add(gdstk.rectangle(um(left - 300, bottom - 300), um(right + 300, high + 300), layer=67))
+    cell.add(gdstk.rectangle(um(cx - 200, cy - 200), um(cx + 200, cy + 200), layer=129))
+    cell.add(gdstk.rectangle(um(left, bottom), um(right, high), layer=126))
+
+    # Short a dummy through a top via on its own bottom plate
+    if top is None:
+        cell.add(gdstk.rectangle(um(right, cy - 200), um(right + 250, cy + 200), layer=126))
+        cell.add(gdstk.rectangle(um(right + 50, cy - 100), um(right + 200, cy + 100), layer=125))
+        return
+
+    # Top plate down to a Metal3 pin beside the unit
+    cell.add(gdstk.rectangle(um(right, cy - 200), um(right + 1300, cy + 200), layer=126))
+    cell.add(gdstk.rectangle(um(right + 1000, cy - 100), um(right + 1200, cy + 100), layer=125))
+    for layer in (67, 50, 30):
+        cell.add(gdstk.rectangle(um(right + 900, cy - 200), um(right + 1300, cy + 200), layer=layer))
+    for layer in (66, 49):
+        cell.add(gdstk.rectangle(um(right + 1000, cy - 100), um(right + 1200, cy + 100), layer=layer))
+    cell.add(gdstk.Label(top, um(right + 1100, cy), layer=30, texttype=25))
+
+    # Bottom plate down to the common pin
+    for layer in (50, 30):
+        cell.add(gdstk.rectangle(um(right, bottom - 300), um(right + 300, bottom), layer=layer))
+    for layer in (66, 49):
+        cell.add(gdstk.rectangle(um(right + 50, bottom - 250), um(right + 250, bottom - 50), layer=layer))
+    cell.add(gdstk.Label("CB", um(right + 150, bottom - 150), layer=30, texttype=25))
+
+
+def write_caps(path, grid, moves=None, heights=None, bare=(), gap=None):
+    """A planted MIM array, rows from the bottom; None leaves a place empty, moves shift (row, column) by (dx, dy) nm."""
+    moves, heights = moves or {}, heights or {}
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("caps")
+    for number, names in enumerate(grid):
+        for index, name in enumerate(names):
+            if name is None:
+                continue
+            dx, dy = moves.get((number, index), (0, 0))
+            draw_plate(cell, index * CAP_PITCH[0] + dx, number * CAP_PITCH[1] + dy, None if name == "dummy" else name,
+                       heights.get((number, index), 2000), (number, index) not in bare)
+    columns = max(len(names) for names in grid)
+    draw_ring(cell, (-1500, -2600, (columns - 1) * CAP_PITCH[0] + 2500, (len(grid) - 1) * CAP_PITCH[1] + 2500), "nmos", gap)
+    library.write_gds(str(path))
+    return path
+
+
+def test_centroid_passes_on_a_ringed_cap_array(tmp_path):
+    result = check("centroid", write_caps(tmp_path / "caps.gds", CAP_RING))
+    assert result.passed
+    assert result.message == "worst C1-C2 0.000 nm over 2 groups"
+
+
+@pytest.mark.parametrize("move, passed, distance", [
+    ((2, 0), True, "0.500"), ((4, 0), True, "1.000"), ((5, 0), False, "1.250"),
+    ((-5, 0), False, "1.250"), ((0, 4), True, "1.000"), ((0, -5), False, "1.250"),
+])
+def test_centroid_limit_on_a_cap_unit(tmp_path, move, passed, distance):
+    result = check("centroid", write_caps(tmp_path / "moved.gds", CAP_RING, moves={(1, 1): move}))
+    assert result.passed is passed
+    assert result.message == f"worst C1-C2 {distance} nm over 2 groups"
+
+
+def test_centroid_fails_on_a_swapped_cap_unit(tmp_path):
+    grid = [list(row) for row in CAP_RING]
+    grid[1][1], grid[1][2] = grid[1][2], grid[1][1]
+    result = check("centroid", write_caps(tmp_path / "swapped.gds", grid))
+    assert not result.passed
+    assert result.message == "worst C1-C2 2250.000 nm over 2 groups"
+
+
+@pytest.mark.parametrize("shift_a, shift_b, worst", [
+    (6, 2, "C1-C3 3.000"), (2, 6, "C2-C3 3.000"), (3, -3, "C1-C2 3.000"),
+])
+def test_centroid_reports_the_worst_cap_pair(tmp_path, shift_a, shift_b, worst):
+    grid = [["dummy", "C1", "C2", "C3", "C3", "C2", "C1", "dummy"]]
+    result = check("centroid", write_caps(tmp_path / "three.gds", grid, moves={(0, 1): (shift_a, 0), (0, 2): (shift_b, 0)}))
+    assert not result.passed
+    assert result.message == f"worst {worst} nm over 3 groups"
+
+
+@pytest.mark.parametrize("tall, passed, distance", [(4000, True, "0.000"), (2000, False, "4500.000")])
+def test_centroid_weights_caps_by_area(tmp_path, tall, passed, distance):
+    grid = [["dummy", "C2", "C1", None, "C1", None, None, "C2", "dummy"]]
+    result = check("centroid", write_caps(tmp_path / "weights.gds", grid, heights={(0, 1): tall}))
+    assert result.passed is passed
+    assert result.message == f"worst C1-C2 {distance} nm over 2 groups"
+
+
+def test_dummies_pass_on_cap_arrays(tmp_path):
+    result = check("dummies", write_caps(tmp_path / "ring.gds", CAP_RING))
+    assert result.passed
+    assert result.message == "4 rows, each with a dummy at both ends; CMIM first and last rows all dummies"
+    plain = [["dummy", "C1", "C2", "C2", "C1", "dummy"]] * 3
+    result = check("dummies", write_caps(tmp_path / "plain.gds", plain))
+    assert result.passed
+    assert result.message == "3 rows, each with a dummy at both ends"
+
+
+@pytest.mark.parametrize("side, index", [("left", 0), ("right", 5)])
+@pytest.mark.parametrize("number", [1, 2, 3, 4])
+def test_dummies_fail_on_a_missing_cap_end(tmp_path, side, index, number):
+    grid = [list(row) for row in CAP_RING]
+    grid[number - 1][index] = None
+    result = check("dummies", write_caps(tmp_path / "end.gds", grid))
+    other = "right" if side == "left" else "left"
+    assert not result.passed
+    assert f"row {number} {side} end" in result.message
+    assert f"{other} end" not in result.message
+
+
+@pytest.mark.parametrize("filled", [1, 4])
+def test_dummies_fail_on_an_active_ring_row(tmp_path, filled):
+    grid = [list(row) for row in CAP_RING]
+    grid[filled - 1] = ["dummy", "C1", "C2", "C2", "C1", "dummy"]
+    result = check("dummies", write_caps(tmp_path / "filled.gds", grid))
+    assert not result.passed
+    assert result.message.startswith(f"row {filled} of the dummy ring holds 4 active units, first at ")
+    assert f"row {5 - filled}" not in result.message
+
+
+# Resistor arrays
+
+RES_PITCH = 1500
+
+
+def draw_body(cell, cx, dy, width, dummy, heads=2):
+    """One rppd unit with a Metal1 pad on each head; a dummy's heads share one Metal1 strip."""
+    left, right = cx - width // 2, cx + width // 2
+    cell.add(gdstk.rectangle(um(left, dy), um(right, dy + 2000), layer=128))
+    for bottom in (-430, 2000)[:heads]:
+        cell.add(gdstk.rectangle(um(left, dy + bottom), um(right, dy + bottom + 430), layer=5))
+        cell.add(gdstk.rectangle(um(left + 70, dy + bottom + 70), um(right - 70, dy + bottom + 230), layer=6))
+        cell.add(gdstk.rectangle(um(left + 20, dy + bottom), um(right - 20, dy + bottom + 300), layer=8))
+    if dummy:
+        cell.add(gdstk.rectangle(um(left + 20, dy - 430), um(right - 20, dy + 2430), layer=8))
+
+
+def write_resistors(path, names, moves=None, widths=None, unlabelled=(), headless=(), taps=(), gap=None):
+    """A planted rppd row: each group a series chain on Metal2 links, from COM to a pin named after the group.
+
+    taps lists (group, link) pairs whose Metal2 link gets the label TAP.
+    """
+    moves, widths = moves or {}, widths or {}
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("resistors")
+    centers = {}
+    for index, name in enumerate(names):
+        if name is None:
+            continue
+        dx, dy = moves.get(index, (0, 0))
+        centers[index] = (index * RES_PITCH + dx, dy)
+        draw_body(cell, *centers[index], widths.get(index, 500), name == "dummy", 1 if index in headless else 2)
+
+    # Chain each group with links alternating above and below the row
+    tracks = {"top": 0, "bottom": 0}
+    for group in sorted({name for name in names if name not in (None, "dummy")}):
+        chain = [index for index, name in enumerate(names) if name == group]
+        for number, (first, second) in enumerate(zip(chain, chain[1:])):
+            side = "top" if number % 2 == 0 else "bottom"
+            y = 3130 + 600 * tracks[side] if side == "top" else -1130 - 600 * tracks[side]
+            tracks[side] += 1
+            for index in (first, second):
+                cx, dy = centers[index]
+                pad = dy + (2280 if side == "top" else -280)
+                cell.add(gdstk.rectangle(um(cx - 100, min(pad, y)), um(cx + 100, max(pad, y)), layer=8))
+                cell.add(gdstk.rectangle(um(cx - 95, y - 95), um(cx + 95, y + 95), layer=19))
+            cell.add(gdstk.rectangle(um(centers[first][0] - 150, y - 150), um(centers[second][0] + 150, y + 150), layer=10))
+            if (group, number) in taps:
+                cell.add(gdstk.Label("TAP", um(centers[first][0], y), layer=10, texttype=25))
+
+        # Label the free head at each end of the chain
+        last = "bottom" if len(chain) % 2 == 0 else "top"
+        for index, side, text in ((chain[0], "bottom", "COM"), (chain[-1], last, group)):
+            if text in unlabelled:
+                continue
+            cx, dy = centers[index]
+            cell.add(gdstk.Label(text, um(cx, dy + (2280 if side == "top" else -280)), layer=8, texttype=25))
+    rise = max(dy for _, dy in centers.values())
+    top = max(2430 + rise, 3130 + 600 * tracks["top"])
+    draw_ring(cell, (-1000, -1130 - 600 * tracks["bottom"], (len(names) - 1) * RES_PITCH + 1000, top), "nmos", gap)
+    library.write_gds(str(path))
+    return path
+
+
+RES_PAIR = ["dummy", "B", "A", "B", "B", "A", "B", "dummy"]
+
+
+def test_centroid_passes_on_a_resistor_array(tmp_path):
+    result = check("centroid", write_resistors(tmp_path / "resistors.gds", RES_PAIR))
+    assert result.passed
+    assert result.message == "worst A-B 0.000 nm over 2 groups"
+
+
+@pytest.mark.parametrize("move, passed, distance", [
+    ((3, 0), True, "0.750"), ((4, 0), True, "1.000"), ((5, 0), False, "1.250"),
+    ((-5, 0), False, "1.250"), ((0, 4), True, "1.000"), ((0, -5), False, "1.250"),
+])
+def test_centroid_limit_on_a_resistor_unit(tmp_path, move, passed, distance):
+    result = check("centroid", write_resistors(tmp_path / "moved.gds", RES_PAIR, moves={1: move}))
+    assert result.passed is passed
+    assert result.message == f"worst A-B {distance} nm over 2 groups"
+
+
+def test_centroid_fails_on_a_swapped_resistor_unit(tmp_path):
+    names = list(RES_PAIR)
+    names[1], names[2] = names[2], names[1]
+    result = check("centroid", write_resistors(tmp_path / "swapped.gds", names))
+    assert not result.passed
+    assert result.message == "worst A-B 1125.000 nm over 2 groups"
+
+
+@pytest.mark.parametrize("shift_a, shift_b, worst", [
+    (6, 2, "A-C 3.000"), (2, 6, "B-C 3.000"), (3, -3, "A-B 3.000"),
+])
+def test_centroid_reports_the_worst_resistor_pair(tmp_path, shift_a, shift_b, worst):
+    names = ["dummy", "A", "B", "C", "C", "B", "A", "dummy"]
+    result = check("centroid", write_resistors(tmp_path / "three.gds", names, moves={1: (shift_a, 0), 2: (shift_b, 0)}))
+    assert not result.passed
+    assert result.message == f"worst {worst} nm over 3 groups"
+
+
+@pytest.mark.parametrize("wide, passed, distance", [(1000, True, "0.000"), (500, False, "1500.000")])
+def test_centroid_weights_resistors_by_area(tmp_path, wide, passed, distance):
+    names = ["dummy", "B", "A", None, "A", None, None, "B", "dummy"]
+    result = check("centroid", write_resistors(tmp_path / "weights.gds", names, widths={1: wide}))
+    assert result.passed is passed
+    assert result.message == f"worst A-B {distance} nm over 2 groups"
+
+
+def test_centroid_splits_a_chain_at_a_labelled_link(tmp_path):
+    result = check("centroid", write_resistors(tmp_path / "tapped.gds", RES_PAIR, taps=[("B", 1)]))
+    assert not result.passed
+    assert result.message == "worst B/TAP-COM/TAP 4500.000 nm over 3 groups"
+
+
+def test_centroid_fails_on_an_unlabelled_chain_end(tmp_path):
+    result = check("centroid", write_resistors(tmp_path / "unlabelled.gds", RES_PAIR, unlabelled={"B"}))
+    assert not result.passed
+    assert "resistor net $" in result.message
+    assert "has no label" in result.message
+
+
+def test_dummies_pass_on_a_resistor_array(tmp_path):
+    result = check("dummies", write_resistors(tmp_path / "resistors.gds", RES_PAIR))
+    assert result.passed
+    assert result.message == "1 row, each with a dummy at both ends"
+
+
+@pytest.mark.parametrize("side, names", [("left", [None] + RES_PAIR[1:]), ("right", RES_PAIR[:-1] + [None])])
+def test_dummies_fail_on_a_missing_resistor_end(tmp_path, side, names):
+    result = check("dummies", write_resistors(tmp_path / "end.gds", names))
+    other = "right" if side == "left" else "left"
+    assert not result.passed
+    assert f"row 1 {side} end" in result.message
+    assert f"{other} end" not in result.message
+
+
+@pytest.mark.parametrize("rise, passed", [(1999, True), (2000, False)])
+def test_dummies_resistor_rows_join_on_y_overlap(tmp_path, rise, passed):
+    names = RES_PAIR[:-1] + [None, "dummy"]
+    result = check("dummies", write_resistors(tmp_path / "overlap.gds", names, moves={len(names) - 1: (0, rise)}))
+    assert result.passed is passed
+    if not passed:
+        assert "row 1 right end" in result.message
+
+
+PASSIVES = {
+    "CMIM": lambda path, **options: write_caps(path, CAP_RING, **options),
+    "RPPD": lambda path, **options: write_resistors(path, RES_PAIR, **options),
+}
+
+
+@pytest.mark.parametrize("kind", PASSIVES)
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("gap, passed", [(0, True), (1, False)])
+def test_ring_around_passive_units(tmp_path, kind, side, gap, passed):
+    result = check("ring", PASSIVES[kind](tmp_path / "ring.gds", gap=(side, gap)))
+    assert result.passed is passed
+    if passed:
+        assert result.message.startswith("ptap loop holds ")
+        assert result.message.endswith(f" {kind} units")
+    else:
+        assert "ptap loop is open" in result.message
+
+
 # Inputs a check cannot judge
 
 def garbled(path):
@@ -318,13 +787,27 @@ def two_tops(path):
     return path
 
 
+def truncated_copy(write):
+    def make(path):
+        data = write(path).read_bytes()
+        path.write_bytes(data[:len(data) // 2])
+        return path
+
+    return make
+
+
 @pytest.mark.parametrize("name", CHECKS)
 @pytest.mark.parametrize("make, reason", [
     (lambda path: path, "no such file"),
     (garbled, "cannot read"),
     (truncated, "cannot read"),
+    (truncated_copy(lambda path: write_mirror(path, MIRRORS["1:2"])), "cannot read"),
+    (truncated_copy(lambda path: write_caps(path, CAP_RING)), "cannot read"),
+    (truncated_copy(lambda path: write_resistors(path, RES_PAIR)), "cannot read"),
     (empty_cell, "no MOS devices"),
     (two_tops, "2 top cells"),
+    (lambda path: write_caps(path, CAP_RING, bare=[(1, 1)]), "MIM plate at x 4.500 y 3.500 lies on 0 Metal5 nets, not one"),
+    (lambda path: write_resistors(path, RES_PAIR, headless=[2]), "resistor body at x 3.000 y 1.000 touches 1 poly head, not two"),
 ])
 def test_unjudgeable_input_fails(tmp_path, name, make, reason):
     result = CHECKS[name](make(tmp_path / "bad.gds"))
@@ -348,23 +831,91 @@ def test_command_line_reports_each_check(tmp_path):
         assert any(line.startswith(f"FAIL {name} missing:") for line in lines)
 
 
+# Kit rules on the command line
+
+def kit_module(tmp_path, monkeypatch, text):
+    """A kit-rules module of a name no other test uses, importable from tmp_path."""
+    name = "planted_kit_rules_" + "".join(character for character in tmp_path.name if character.isalnum())
+    (tmp_path / f"{name}.py").write_text(text)
+    monkeypatch.syspath_prepend(str(tmp_path))
+    return name
+
+
+PASSING_RULE = """
+from putra.checks import Result
+
+def even(path):
+    return Result("even", "case", True, "fine")
+"""
+
+
+def run_main(capsys, paths, module):
+    code = main([str(path) for path in paths], module=module)
+    output = capsys.readouterr().out
+    print(output)
+    return code, output.splitlines()
+
+
+def test_kit_rules_may_be_missing(tmp_path, capsys):
+    good = write_case(tmp_path / "good.gds", row(PAIR))
+    code, lines = run_main(capsys, [good], "planted_kit_rules_that_do_not_exist")
+    assert code == 0
+    assert lines[0].startswith("note: planted_kit_rules_that_do_not_exist is missing")
+    assert lines[-1] == "0 of 3 checks failed on 1 files"
+
+
+def test_kit_rules_without_a_tuple_are_skipped(tmp_path, monkeypatch, capsys):
+    good = write_case(tmp_path / "good.gds", row(PAIR))
+    code, lines = run_main(capsys, [good], kit_module(tmp_path, monkeypatch, "RULES = ()\n"))
+    assert code == 0
+    assert "defines no KIT_RULES" in lines[0]
+
+
+@pytest.mark.parametrize("rules, passed, line", [
+    ("(even,)", True, "PASS even case: fine"),
+    ("(even, odd)", False, "FAIL odd case: 3 is odd"),
+    ("(even, broken)", False, "FAIL broken good: ZeroDivisionError in the kit rule: division by zero"),
+    ("(even, silent)", False, "FAIL silent good: the kit rule returned None, not a Result"),
+])
+def test_kit_rules_run_on_each_file(tmp_path, monkeypatch, capsys, rules, passed, line):
+    text = PASSING_RULE + f"""
+def odd(path):
+    return Result("odd", "case", False, "3 is odd")
+
+def broken(path):
+    return 1 / 0
+
+def silent(path):
+    return None
+
+KIT_RULES = {rules}
+"""
+    good = write_case(tmp_path / "good.gds", row(PAIR))
+    code, lines = run_main(capsys, [good, good], kit_module(tmp_path, monkeypatch, text))
+    count = len([name for name in rules.strip("()").split(",") if name.strip()])
+    assert code == (0 if passed else 1)
+    assert lines.count(line) == 2
+    assert lines.count("PASS even case: fine") == 2
+    assert lines[-1] == f"{0 if passed else 2} of {2 * (3 + count)} checks failed on 2 files"
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("raise RuntimeError('half written')\n", "RuntimeError: half written"),
+    ("import putra.no_such_module\n", "ModuleNotFoundError"),
+    ("KIT_RULES = [print]\n", "KIT_RULES must be a tuple of functions"),
+    ("KIT_RULES = (1,)\n", "KIT_RULES must be a tuple of functions"),
+])
+def test_broken_kit_rules_fail(tmp_path, monkeypatch, capsys, text, reason):
+    good = write_case(tmp_path / "good.gds", row(PAIR))
+    module = kit_module(tmp_path, monkeypatch, text)
+    code, lines = run_main(capsys, [good], module)
+    assert code == 1
+    assert lines[0].startswith(f"FAIL kit_rules: cannot load {module}: ")
+    assert reason in lines[0]
+    assert lines[-1] == "1 of 4 checks failed on 1 files"
+
+
 # Gallery cells
-
-@pytest.fixture(scope="module")
-def gallery():
-    from putra.primitives.gallery import GALLERY
-
-    # Build the gallery and require a fresh file per cell
-    paths = {name: ROOT / "build" / "gds" / f"{name}.gds" for name in GALLERY}
-    before = {name: path.stat().st_mtime_ns if path.exists() else None for name, path in paths.items()}
-    print("building the gallery")
-    done = subprocess.run([sys.executable, "-m", "putra.primitives.gallery"], cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    for name, path in paths.items():
-        assert path.is_file(), f"the gallery did not write {path}"
-        assert path.stat().st_mtime_ns != before[name], f"the gallery did not rewrite {path}"
-    return paths
-
 
 def test_gallery_cells_pass(gallery):
     failed = []
@@ -381,5 +932,8 @@ def test_command_line_passes_the_gallery(gallery):
     done = subprocess.run([sys.executable, "-m", "putra.checks", *map(str, gallery.values())],
                           cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, done.stderr)
+    lines = done.stdout.splitlines()
     assert done.returncode == 0
-    assert sum(line.startswith("PASS ") for line in done.stdout.splitlines()) == 3 * len(gallery)
+    assert not [line for line in lines if line.startswith("FAIL ")]
+    assert sum(line.startswith(f"PASS {name} ") for line in lines for name in CHECKS) == 3 * len(gallery)
+

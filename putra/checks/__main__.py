@@ -1,31 +1,72 @@
 """Checks on generated GDS."""
 
 import argparse
+import importlib
+import importlib.util
 import sys
 from pathlib import Path
 
-from putra.checks import run
+from putra.checks import Result, run
+from putra.checks.rules import cell_name
 
 GDS = Path(__file__).resolve().parents[2] / "build" / "gds"
+KIT_RULES = "putra.checks.kit_rules"
 
 
-def main(argv=None):
+def kit_rules(module=KIT_RULES):
+    """The module's KIT_RULES, or None while the module or its KIT_RULES is missing; a broken module raises."""
+    if importlib.util.find_spec(module) is None:
+        return None
+    rules = getattr(importlib.import_module(module), "KIT_RULES", None)
+    if rules is None:
+        return None
+    if not isinstance(rules, tuple) or not all(callable(rule) for rule in rules):
+        raise TypeError(f"KIT_RULES must be a tuple of functions, not {rules!r}")
+    return rules
+
+
+def apply(rule, path):
+    """One kit rule on one file; an error inside the rule fails it."""
+    name = getattr(rule, "check", rule.__name__)
+    try:
+        result = rule(path)
+    except Exception as error:
+        return Result(name, cell_name(path), False, f"{type(error).__name__} in the kit rule: {error}")
+    if not isinstance(result, Result):
+        return Result(name, cell_name(path), False, f"the kit rule returned {result!r}, not a Result")
+    return result
+
+
+def main(argv=None, module=KIT_RULES):
     parser = argparse.ArgumentParser(prog="python3 -m putra.checks",
-                                     description="Run the centroid, dummies and ring checks on GDS files.")
+                                     description="Run the centroid, dummies and ring checks and the kit rules on GDS files.")
     parser.add_argument("gds", nargs="*", help=f"GDS files (default: every {GDS}/*.gds)")
     arguments = parser.parse_args(argv)
-    paths = arguments.gds or sorted(GDS.glob("*.gds"))
+    paths = [Path(path) for path in arguments.gds] or sorted(GDS.glob("*.gds"))
     if not paths:
         print(f"FAIL checks: no GDS files in {GDS}", flush=True)
         return 1
 
+    # Load the kit rules
+    failed = total = 0
+    try:
+        rules = kit_rules(module)
+    except Exception as error:
+        print(f"FAIL kit_rules: cannot load {module}: {type(error).__name__}: {error}", flush=True)
+        failed = total = 1
+        rules = ()
+    if rules is None:
+        print(f"note: {module} is missing or defines no KIT_RULES, so no kit rules ran", flush=True)
+        rules = ()
+
     # Check each file in turn
-    failed = 0
     for path in paths:
-        for result in run(path):
+        results = run(path) + [apply(rule, path) for rule in rules]
+        for result in results:
             print(result, flush=True)
             failed += not result.passed
-    print(f"{failed} of {3 * len(paths)} checks failed on {len(paths)} files", flush=True)
+        total += len(results)
+    print(f"{failed} of {total} checks failed on {len(paths)} files", flush=True)
     return 1 if failed else 0
 
 

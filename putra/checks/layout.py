@@ -1,4 +1,4 @@
-"""Flattened cells and their MOS devices."""
+"""Flattened cells and their devices."""
 
 from dataclasses import dataclass
 from fractions import Fraction
@@ -9,8 +9,10 @@ import klayout.db as db
 
 from putra.kit import LAYERS
 
-DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell")
+DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell",
+         "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM", "Vmim", "PolyRes")
 LABELS = ("Metal1.text", "Metal2.text", "Metal3.text")
+TERMINALS = {"NMOS": ("G", "S", "D"), "PMOS": ("G", "S", "D"), "CMIM": ("T", "B"), "RPPD": ("A", "B")}
 
 
 class CheckError(RuntimeError):
@@ -27,26 +29,39 @@ class Net:
         return self.name or f"${self.cluster}"
 
 
+def net_of(net):
+    return Net(net.name or ("net", net.cluster_id), net.cluster_id, net.name or "")
+
+
 @dataclass(frozen=True)
 class Device:
+    """A MOS gate, a MIM plate or a resistor body; ends are the diffusions, plates or heads."""
+
     kind: str
-    gate: Net
-    source: Net
-    drain: Net
+    gate: Net | None
+    ends: tuple
     box: db.Box
     area2: int
     moment6: tuple
 
     @property
+    def passive(self):
+        return self.gate is None
+
+    @property
+    def nets(self):
+        return self.ends if self.passive else (self.gate,) + self.ends
+
+    @property
     def dummy(self):
-        return self.gate.cluster == self.source.cluster == self.drain.cluster
+        return len({net.cluster for net in self.nets}) == 1
 
     def where(self, dbu):
         center = self.box.center()
         return f"x {center.x * float(dbu):.3f} y {center.y * float(dbu):.3f}"
 
     def __str__(self):
-        return f"{self.kind} G={self.gate} S={self.source} D={self.drain}"
+        return " ".join([self.kind] + [f"{name}={net}" for name, net in zip(TERMINALS[self.kind], self.nets)])
 
 
 def polygon_moments(polygon):
@@ -64,6 +79,18 @@ def polygon_moments(polygon):
         sign = (1 if area2 > 0 else -1) * (1 if number == 0 else -1)
         total = [total[0] + sign * area2, total[1] + sign * x6, total[2] + sign * y6]
     return total
+
+
+def inner_point(polygon, dbu):
+    """A point strictly inside a polygon, in um: the vertex mean of its first trapezoid."""
+    points = list(polygon.decompose_trapezoids()[0].each_point())
+    return db.DPoint(sum(point.x for point in points) / len(points) * dbu,
+                     sum(point.y for point in points) / len(points) * dbu)
+
+
+def unit(kind, ends, polygon):
+    area2, x6, y6 = polygon_moments(polygon)
+    return Device(kind, None, tuple(ends), polygon.bbox(), area2, (x6, y6))
 
 
 class Design:
@@ -102,27 +129,37 @@ class Design:
         layers["ngate"] = gates - layers["NWell"] - layers["pSD"]
         layers["ntap"] = (layers["Activ"] & layers["NWell"]) - layers["pSD"]
         layers["ptap"] = (layers["Activ"] & layers["pSD"]) - layers["NWell"]
+        layers["cmim"] = layers["MIM"].merged()
+        layers["rppd"] = layers["PolyRes"].merged().interacting(layers["GatPoly"])
         return layers
 
     @cached_property
     def devices(self):
-        """Every MOS gate as a device, with its terminal nets, sorted by position."""
+        """Every MOS gate, MIM plate and resistor body as a device with its nets, sorted by position."""
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         layers = {name: l2n.make_layer(self.index(name), name) for name in DRAWN}
         labels = [l2n.make_text_layer(self.index(name), name) for name in LABELS]
 
         # Split diffusion by implant and well
-        activ, poly, nwell, psd = layers["Activ"], layers["GatPoly"], layers["NWell"], layers["pSD"]
+        activ, nwell, psd = layers["Activ"], layers["NWell"], layers["pSD"]
+        poly = layers["GatPoly"] - layers["PolyRes"]
         gates = activ & poly
         diffusion = activ - poly
         pdiff = diffusion & nwell & psd
         ndiff = diffusion - nwell - psd
         ntap = (diffusion & nwell) - psd
         ptap = (diffusion & psd) - nwell
-        for name, region in (("pdiff", pdiff), ("ndiff", ndiff), ("ntap", ntap), ("ptap", ptap)):
+        for name, region in (("pdiff", pdiff), ("ndiff", ndiff), ("ntap", ntap), ("ptap", ptap), ("poly", poly)):
             l2n.register(region, name)
 
-        # Extract devices of both kinds
+        # Split the top vias into plate vias and plain ones
+        mim = layers["MIM"]
+        plate_via = (layers["Vmim"] + layers["TopVia1"]) & mim
+        top_via = layers["TopVia1"] - plate_via
+        l2n.register(plate_via, "plate_via")
+        l2n.register(top_via, "top_via")
+
+        # Extract transistors of both kinds
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor("PMOS"), {"SD": pdiff, "G": gates & nwell & psd, "tG": poly})
         l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": ndiff, "G": gates - nwell - psd, "tG": poly})
 
@@ -131,10 +168,15 @@ class Design:
         for conductor in (pdiff, ndiff, ntap, ptap, poly):
             l2n.connect(conductor)
             l2n.connect(conductor, cont)
-        stack = [layers[name] for name in ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")]
+        stack = [layers[name] for name in ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+                                           "Via3", "Metal4", "Via4", "Metal5")]
+        stack += [top_via, layers["TopMetal1"]]
         for lower, upper in zip(stack, stack[1:]):
             l2n.connect(upper)
             l2n.connect(lower, upper)
+        l2n.connect(mim)
+        l2n.connect(mim, plate_via)
+        l2n.connect(plate_via, layers["TopMetal1"])
         for metal, text in zip((layers["Metal1"], layers["Metal2"], layers["Metal3"]), labels):
             l2n.connect(metal, text)
         l2n.extract_netlist()
@@ -143,6 +185,11 @@ class Design:
         except RuntimeError as error:
             raise CheckError(f"extraction failed: {error}") from None
 
+        devices = self._transistors(l2n, poly) + self._plates(l2n, mim, layers["Metal5"])
+        devices += self._bodies(l2n, poly)
+        return sorted(devices, key=lambda item: (item.box.center().y, item.box.center().x))
+
+    def _transistors(self, l2n, poly):
         circuit = l2n.netlist().circuit_by_name(self.top.name)
         if circuit is None:
             return []
@@ -158,7 +205,7 @@ class Design:
                 net = device.net_for_terminal(device.device_class().terminal_id(name))
                 if net is None:
                     raise CheckError(f"device {device.expanded_name()} has no {name} net")
-                terminals[name] = Net(net.name or ("net", net.cluster_id), net.cluster_id, net.name or "")
+                terminals[name] = net_of(net)
             trans = to_dbu * device.trans * from_dbu
             shapes = internal.cell(device.device_abstract.cell_index()).shapes(gate_layer)
             polygons = [shape.polygon.transformed(trans) for shape in shapes.each() if shape.is_polygon() or shape.is_box()]
@@ -169,7 +216,7 @@ class Design:
             for polygon in polygons:
                 moments = [total + part for total, part in zip(moments, polygon_moments(polygon))]
                 box += polygon.bbox()
-            devices.append(Device(device.device_class().name, terminals["G"], terminals["S"], terminals["D"],
+            devices.append(Device(device.device_class().name, terminals["G"], (terminals["S"], terminals["D"]),
                                   box, moments[0], (moments[1], moments[2])))
             drawn.insert(polygons)
 
@@ -177,7 +224,41 @@ class Design:
         extracted = self.layers["pgate"] | self.layers["ngate"]
         if not (drawn ^ extracted).is_empty():
             raise CheckError("the extracted gates do not match the drawn gates")
-        return sorted(devices, key=lambda item: (item.box.center().y, item.box.center().x))
+        return devices
+
+    def _probe(self, l2n, layer, polygon):
+        net = l2n.probe_net(layer, inner_point(polygon, self.layout.dbu))
+        if net is None:
+            raise CheckError(f"no net found inside the shape at {self._where(polygon)}")
+        return net_of(net)
+
+    def _where(self, polygon):
+        center = polygon.bbox().center()
+        return f"x {center.x * self.layout.dbu:.3f} y {center.y * self.layout.dbu:.3f}"
+
+    def _plates(self, l2n, mim, metal5):
+        """Each MIM plate, with its own net on top and the Metal5 net under it."""
+        units = []
+        for plate in self.layers["cmim"].each():
+            under = self.layers["Metal5"] & db.Region(plate)
+            nets = {net.cluster: net for net in (self._probe(l2n, metal5, piece) for piece in under.each())}
+            if len(nets) != 1:
+                raise CheckError(f"MIM plate at {self._where(plate)} lies on {len(nets)} Metal5 nets, not one")
+            units.append(unit("CMIM", (self._probe(l2n, mim, plate), *nets.values()), plate))
+        return units
+
+    def _bodies(self, l2n, poly):
+        """Each resistor body, with the nets of the two poly heads that touch it."""
+        heads = (self.layers["GatPoly"] - self.layers["PolyRes"]).merged()
+        units = []
+        for body in self.layers["rppd"].each():
+            touching = sorted(heads.interacting(db.Region(body)).each(),
+                              key=lambda head: (head.bbox().center().y, head.bbox().center().x))
+            if len(touching) != 2:
+                found = f"{len(touching)} poly head{'' if len(touching) == 1 else 's'}"
+                raise CheckError(f"resistor body at {self._where(body)} touches {found}, not two")
+            units.append(unit("RPPD", [self._probe(l2n, poly, head) for head in touching], body))
+        return units
 
 
 def design(source):

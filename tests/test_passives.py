@@ -1,0 +1,183 @@
+"""Capacitor and resistor arrays."""
+
+import pytest
+
+from putra.kit import KitError
+from putra.primitives import cap_array, res_array
+from putra.primitives.floorplan import FloorplanError, centroid
+
+
+def core_rows(floorplan):
+    return [row for row in floorplan["rows"] if set(row) != {"dummy"}]
+
+
+# Refuse the wrong kit
+
+@pytest.mark.parametrize("generator,arguments", [(cap_array.cap_array, (10, 10, 4)),
+                                                 (res_array.res_array, (0.5, 20, 2))])
+def test_wrong_kit_writes_nothing(tmp_path, generator, arguments):
+    print(f"asking {generator.__name__} for the kit nokit")
+    with pytest.raises(KitError, match="nokit"):
+        generator("nokit_cell", *arguments, kit="nokit", build=tmp_path)
+    assert not any(tmp_path.rglob("*"))
+
+
+# Check the size limits
+
+@pytest.mark.parametrize("arguments", [dict(unit_w=2.39, unit_l=10, units=4),
+                                       dict(unit_w=10, unit_l=2.39, units=4),
+                                       dict(unit_w=10.005, unit_l=10, units=4),
+                                       dict(unit_w=75.01, unit_l=75, units=4),
+                                       dict(unit_w=10, unit_l=10, units=0),
+                                       dict(unit_w=10, unit_l=10, units=3),
+                                       dict(unit_w=10, unit_l=10, units=4, dummy_ring=0)])
+def test_cap_bad_sizes_refused(arguments):
+    print(f"planning a capacitor array of {arguments}")
+    with pytest.raises(FloorplanError):
+        cap_array.plan(**arguments)
+
+
+@pytest.mark.parametrize("arguments", [dict(unit_w=2.4, unit_l=2.4, units=2),
+                                       dict(unit_w=75, unit_l=75, units=2),
+                                       dict(unit_w=10, unit_l=10, units=2)])
+def test_cap_sizes_at_the_limits_accepted(arguments):
+    assert cap_array.plan(**arguments)["rows"]
+
+
+@pytest.mark.parametrize("arguments", [dict(unit_w=0.49, unit_l=10, units=2),
+                                       dict(unit_w=0.5, unit_l=0.49, units=2),
+                                       dict(unit_w=0.505, unit_l=10, units=2),
+                                       dict(unit_w=0.5, unit_l=10, units=0),
+                                       dict(unit_w=0.5, unit_l=10, units=5),
+                                       dict(unit_w=0.5, unit_l=10, units=2, dummies=0)])
+def test_res_bad_sizes_refused(arguments):
+    print(f"planning a resistor array of {arguments}")
+    with pytest.raises(FloorplanError):
+        res_array.plan(**arguments)
+
+
+def test_res_sizes_at_the_limits_accepted():
+    assert res_array.plan(0.5, 0.5, 2)["order"]
+
+
+# Check the capacitor floorplans
+
+@pytest.mark.parametrize("unit_w,unit_l,units,dummy_ring", [(10, 10, 2, 1), (10, 10, 4, 1), (10, 10, 8, 1),
+                                                            (6, 12, 4, 2), (40, 10, 8, 1), (10, 40, 8, 1)])
+def test_cap_centroid_and_dummy_ring(unit_w, unit_l, units, dummy_ring):
+    floorplan = cap_array.plan(unit_w, unit_l, units, dummy_ring)
+    rows = floorplan["rows"]
+    print(f"{units} units of {unit_w} x {unit_l} um:", *(" ".join(name[0] for name in row) for row in rows), sep="\n  ")
+    assert centroid(rows, "A") == centroid(rows, "B")
+    assert sum(row.count("A") for row in rows) == sum(row.count("B") for row in rows) == units
+    assert all(len(row) == len(rows[0]) for row in rows)
+    for depth in range(dummy_ring):
+        assert set(rows[depth]) == set(rows[-1 - depth]) == {"dummy"}
+        assert all(row[depth] == row[-1 - depth] == "dummy" for row in rows)
+
+
+def test_cap_rows_follow_the_unit_shape():
+    wide = core_rows(cap_array.plan(40, 10, 8))
+    tall = core_rows(cap_array.plan(10, 40, 8))
+    print(f"wide units: {len(wide)} rows; tall units: {len(tall)} rows")
+    assert (len(wide), len(tall)) == (4, 2)
+
+
+def test_cap_subcircuit_top_plate_first():
+    floorplan = cap_array.plan(10, 10, 4)
+    text, ports = cap_array.subcircuit("cap", 10, 10, floorplan)
+    assert ports == ["AT", "AB", "BT", "BB", "VSS"]
+    assert text.count(" AT AB cap_cmim w=10u l=10u") == text.count(" BT BB cap_cmim w=10u l=10u") == 4
+    assert text.count(" VSS VSS cap_cmim") == 4 * 6 - 8
+    assert " m=" not in text
+
+
+# Check the resistor floorplans
+
+@pytest.mark.parametrize("units,dummies", [(2, 1), (8, 1), (32, 1), (4, 2)])
+def test_res_centroid_and_end_dummies(units, dummies):
+    floorplan = res_array.plan(0.5, 10, units, dummies)
+    order = floorplan["order"]
+    print(f"{units} units, {dummies} dummies:", " ".join(name[0] for name in order))
+    assert centroid([order], "A") == centroid([order], "B")
+    assert order[:dummies] == order[-dummies:] == ["dummy"] * dummies
+    core = order[dummies:-dummies]
+    assert core == core[::-1]
+    assert all(core[index] != core[index + 1] for index in range(units - 1))
+    for group in ("A", "B"):
+        columns = floorplan["chains"][group]["columns"]
+        assert columns == sorted(columns) and len(columns) == units
+        assert all(order[column] == group for column in columns)
+
+
+def test_res_subcircuit_chains():
+    floorplan = res_array.plan(0.5, 20, 2)
+    text, ports = res_array.subcircuit("res", 0.5, 20, floorplan)
+    assert ports == ["A1", "A2", "B1", "B2", "VSS"]
+    for line in ("XRA1 A1 A_1 VSS rppd w=0.5u l=20u", "XRA2 A_1 A2 VSS rppd w=0.5u l=20u",
+                 "XRB2 B_1 B2 VSS rppd w=0.5u l=20u", "XRD2 VSS VSS VSS rppd w=0.5u l=20u"):
+        assert line in text
+    assert " m=" not in text
+
+
+# Draw small cells
+
+def test_cap_draws_cell(tmp_path):
+    print("drawing the smallest capacitor pair in KLayout")
+    cell = cap_array.cap_array("cap_small", 2.4, 2.4, 2, build=tmp_path)
+    pins = {line.split()[0]: line.split()[1] for line in cell.pins.read_text().splitlines()}
+    assert pins == {"AT": "Metal3", "AB": "Metal3", "BT": "Metal3", "BB": "Metal3", "VSS": "Metal1"}
+    assert ".subckt cap_small AT AB BT BB VSS" in cell.spice.read_text()
+
+
+def test_res_draws_cell(tmp_path):
+    print("drawing a small resistor pair in KLayout")
+    cell = res_array.res_array("res_small", 0.5, 2, 2, build=tmp_path)
+    pins = {line.split()[0]: line.split()[1] for line in cell.pins.read_text().splitlines()}
+    assert pins == {"A1": "Metal2", "A2": "Metal2", "B1": "Metal2", "B2": "Metal2", "VSS": "Metal1"}
+    assert ".subckt res_small A1 A2 B1 B2 VSS" in cell.spice.read_text()
+
+
+# Measure drawn values
+
+def test_cap_drawn_value(tmp_path):
+    arguments = cap_array.GALLERY["cap_u4_10"]
+    cell = cap_array.cap_array("cap_u4_10", **arguments, build=tmp_path)
+    values = cap_array.drawn_value("cap_u4_10", **arguments, build=tmp_path)
+    hand = 4 * 10 * 10 * 1.5
+    print(f"{cell.name}: A {values['A']:.1f} fF, B {values['B']:.1f} fF, by hand {hand:.1f} fF")
+    assert values["A"] == pytest.approx(hand, rel=0.02)
+    assert values["B"] == pytest.approx(hand, rel=0.02)
+
+
+def test_res_drawn_value(tmp_path):
+    arguments = res_array.GALLERY["res_u8_10_w1"]
+    cell = res_array.res_array("res_u8_10_w1", **arguments, build=tmp_path)
+    values = res_array.drawn_value("res_u8_10_w1", **arguments, build=tmp_path)
+    hand = 260 * 10 / 1.0 * 8
+    print(f"{cell.name}: A {values['A']:.0f} Ohm, B {values['B']:.0f} Ohm, by hand {hand:.0f} Ohm")
+    assert values["A"] == pytest.approx(hand, rel=0.02)
+    assert values["B"] == pytest.approx(hand, rel=0.02)
+
+
+@pytest.mark.parametrize("module,arguments", [(cap_array, (10, 10, 4)), (res_array, (0.5, 20, 2))])
+def test_drawn_value_of_missing_gds_fails(tmp_path, module, arguments):
+    print(f"reading a missing GDS with {module.__name__}")
+    with pytest.raises(ValueError, match="can't read"):
+        module.drawn_value("absent", *arguments, build=tmp_path)
+
+
+@pytest.mark.parametrize("module,arguments", [(cap_array, (10, 10, 4)), (res_array, (0.5, 20, 2))])
+def test_drawn_value_of_garbled_gds_fails(tmp_path, module, arguments):
+    print(f"reading a garbled GDS with {module.__name__}")
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "garbled.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 20)
+    with pytest.raises(ValueError, match="can't read"):
+        module.drawn_value("garbled", *arguments, build=tmp_path)
+
+
+def test_drawn_value_of_other_cell_fails(tmp_path):
+    print("reading a 2-unit resistor pair as an 8-unit one")
+    res_array.res_array("res_other", 0.5, 2, 2, build=tmp_path)
+    with pytest.raises(ValueError, match="PolyRes bodies"):
+        res_array.drawn_value("res_other", 0.5, 2, 8, build=tmp_path)

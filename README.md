@@ -5,8 +5,9 @@ primitive is a plain function of sizes that draws the kit's own PCells in KLayou
 file, a SPICE subcircuit and a pin list. The library is proved by one block, `fc_ota`, a fully
 differential folded-cascode OTA with common-mode feedback for switched-capacitor front ends.
 
-This release holds the first primitives, the differential pair and its guard ring, with the own
-layout checks that guard them, and the hand sizing of the OTA with its rendered schematic. The
+This release holds the primitives (differential pair, cascode mirror, capacitor array, resistor
+array and guard ring) with the own layout checks that guard them, and the hand sizing of the OTA
+with its rendered schematic. The
 OTA's benches and layout are not built yet, and every part of the plan that is missing stands as a
 row in `signoff/pending`.
 
@@ -62,29 +63,66 @@ ptap ring labelled VSS.
 
 `putra.primitives.guard_ring.guard_ring(name, box, kind, net)` draws such a ring on its own.
 
-Every generator refuses any kit but `ihp-sg13g2` before it writes a file.
+## Cascode mirror
+
+`putra.primitives.cascode_mirror.cascode_mirror(name, kind, w, l, cascode_w, cascode_l, ratio, dummies)`
+draws a reference and one or more outputs in identical two-finger units of width `w`, with `ratio`
+giving the units of each (for example `(1, 3)`). The mirror row shares its source diffusion and holds
+the units as a palindrome in which the reference and the outputs alternate, so every output's
+centroid sits on the reference's; a group with an odd count takes the centre, and when more than
+one count is odd all are doubled. The cascode row above repeats the order in separate units, and
+both rows end in dummies. The mirror dummies are tied to S and the cascode dummies to VBC.
+
+| pin | layer | meaning |
+|---|---|---|
+| DR | Metal3 | reference drain, at the top of its cascode |
+| DO1, DO2, ... | Metal3 | output drains |
+| G | Metal3 | mirror gates; tie to DR for a low-voltage cascode mirror |
+| VBC | Metal3 | cascode gates |
+| S | Metal3 | sources, tied to the guard ring (n-well for PMOS, substrate for NMOS) |
+
+Each inner node has one Metal2 bus for the mirror drains and one for the cascode sources, joined
+on Metal3 at both ends of the array, because the two rows lie at different pitches.
+
+## Capacitor and resistor arrays
+
+`putra.primitives.cap_array.cap_array(name, unit_w, unit_l, units, dummy_ring)` draws two
+capacitors A and B of `units` cmim units each in a common-centroid array inside a ring of dummy
+units, whose plates are on VSS. Both plates of each capacitor come down to Metal3 pins (AT, AB, BT,
+BB) through via stacks inside the array. A unit side is at least 2.4 um, because the kit's cmim
+PCell fails TM1.a below that.
+
+`putra.primitives.res_array.res_array(name, unit_w, unit_l, units, dummies)` draws two resistors A
+and B of `units` rppd units in series, side by side in an ABAB order that is mirrored at the middle,
+so both share one centroid, with dummy units at both ends tied to VSS. The ends are the Metal2 pins
+A1, A2, B1 and B2. Both arrays sit in a ptap ring labelled VSS, and both need an even unit count.
 
 ## Gallery
 
-`make primitives` builds these cells, and `signoff run` judges each in drc, lvs and pex.
-
-| cell | device | W per side | L | fingers per side | rows |
-|---|---|---|---|---|---|
-| dp_p100 | pmos | 100 um | 0.5 um | 40 | 5 |
-| dp_p100_split | pmos, split in halves | 100 um | 0.5 um | 40 | 5 |
-| dp_n_cmfb | nmos | 10 um | 1 um | 8 | 2 |
-| dp_p40 | pmos | 40 um | 1 um | 16 | 2 |
+`make primitives` builds every gallery cell, and `signoff run` judges each in drc, lvs and pex.
+`make primitives-doc` writes `doc/primitives.md`, which gives each cell's sizes, area, centroid
+offset and, for the arrays, the drawn value against the kit's nominal. The gallery holds four
+differential pairs (the OTA's input pair, its split form, the CMFB pair and one more PMOS size),
+five cascode mirrors (1:1, 1:2, 1:3, 1:2:2 and the OTA's PMOS source mirror), five capacitor arrays
+(including the OTA's 0.25 pF sense capacitors) and four resistor arrays (including a pair of 1 MOhm
+and the OTA's 4 MOhm sense resistors).
 
 ## Own layout checks
 
-`make check-layout` runs three checks on every GDS in `build/gds`. They read only the kit's layers,
+`make check-layout` runs five checks on every GDS in `build/gds`. They read only the kit's layers,
 so they judge any cell.
 
 | check | fails when |
 |---|---|
-| centroid | the gate-area centroids of two drain groups of a cell differ by more than 1 nm |
-| dummies | a row of devices lacks a dummy at either end |
+| centroid | the centroids of two matched groups differ by more than 1 nm; groups are the two sides of a pair, the reference and outputs of a mirror (in both rows), or the two capacitors or resistors of an array |
+| dummies | a row of matched devices or units lacks a dummy at either end, or a capacitor array's dummy ring is incomplete |
 | ring closed | the ntap or ptap shapes do not form one closed loop around every device of their kind |
+| latchup | any part of N+ Activ outside an n-well lies more than 20 um from a contacted substrate tie (LU.b) |
+| wide_metal | the space beside a wide line is under its limit (M1.e, M1.f, M2.e to M5.f, TM2.bR) |
+
+The wide-metal check also judges two wide lines that face each other. The kit's own DRC deck
+passes such a pair on Metal1 and Metal3 at a space under the limit, because its separation check
+shields them, so this check is the one that covers that case.
 
 Two faults in `signoff/fc_ota.toml` plant a bug in a copy of the project and must be caught by these
 checks: `centroid_swap` swaps one A and B unit, and `ring_broken` cuts a gap in every guard ring.
