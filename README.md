@@ -153,8 +153,9 @@ miss.
 
 ## Continuous integration time
 
-On this machine (8 cores), `.ci/run` on a clean clone with an empty HOME took 60 s of wall time
-and 2.9 core-minutes (user plus system time), measured on the commit that added the hand sizing.
-Most of it is the unit tests, which sweep small gm/ID tables and run the sized schematic once, and
-the sign-off run with its two faults. `make sizing` is not part of `.ci/run`. The OTA's benches
-will dominate once they exist, and the time will then be taken again on two cores.
+On this machine (8 cores), `.ci/run` on a clean clone with an empty HOME took 158 s of wall time
+and 9.4 core-minutes (user plus system time), measured on the commit that added the capacitor and
+resistor arrays. Most of it is the unit tests, which build the gallery, sweep small gm/ID tables and
+run the sized schematic once, and the sign-off run, whose two faults rebuild and recheck every
+gallery cell. `make sizing` is not part of `.ci/run`. The OTA's benches will dominate once they
+exist, and the time will then be taken again on two cores.
