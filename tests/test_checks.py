@@ -9,6 +9,7 @@ import pytest
 
 from putra.checks import centroid, dummies, ring_closed, run
 from putra.checks.__main__ import main
+from unreadable import garbled, two_tops
 
 ROOT = Path(__file__).resolve().parents[1]
 PITCH = 1600
@@ -760,11 +761,6 @@ def test_ring_around_passive_units(tmp_path, kind, side, gap, passed):
 
 # Inputs a check cannot judge
 
-def garbled(path):
-    path.write_bytes(b"this is not a GDS stream\n" * 8)
-    return path
-
-
 def truncated(path):
     data = write_case(path, row(PAIR)).read_bytes()
     path.write_bytes(data[:len(data) // 2])
@@ -775,14 +771,6 @@ def empty_cell(path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("metal_only")
     cell.add(gdstk.rectangle((0, 0), (5, 1), layer=8))
-    library.write_gds(str(path))
-    return path
-
-
-def two_tops(path):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    for name in ("first", "second"):
-        library.new_cell(name).add(gdstk.rectangle((0, 0), (5, 1), layer=8))
     library.write_gds(str(path))
     return path
 

@@ -1,7 +1,5 @@
 """Latch-up and wide-metal rules on planted and generated cells."""
 
-import subprocess
-import sys
 import warnings
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import pytest
 
 from putra.checks.kit_rules import KIT_RULES, latchup, wide_metal
 from putra.checks.layout import Design
+from unreadable import garbled, no_cell, two_tops
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECKS = {"latchup": latchup, "wide_metal": wide_metal}
@@ -255,11 +254,6 @@ def test_wide_metal_passes_without_metal(tmp_path):
 
 # Inputs the checks cannot judge
 
-def garbled(path):
-    path.write_bytes(b"this is not a GDS stream\n" * 8)
-    return path
-
-
 def truncated(path):
     data = write(path, tie(0, 0) + nplus(3, 0) + pair("Metal1", 0.35, 0.21, run=2)).read_bytes()
     path.write_bytes(data[:len(data) // 2])
@@ -268,19 +262,6 @@ def truncated(path):
 
 def empty_cell(path):
     return write(path, [])
-
-
-def no_cell(path):
-    gdstk.Library(unit=1e-6, precision=1e-9).write_gds(str(path))
-    return path
-
-
-def two_tops(path):
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    for name in ("first", "second"):
-        library.new_cell(name).add(gdstk.rectangle((0, 0), (5, 1), layer=8))
-    library.write_gds(str(path))
-    return path
 
 
 @pytest.mark.parametrize("name", CHECKS)

@@ -1,8 +1,6 @@
 """Device sweeps in ngspice."""
 
 import os
-import shutil
-import subprocess
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
@@ -10,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from putra import ngspice
 from putra.kit import kit as find_kit
 
 KINDS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -89,25 +88,10 @@ quit
 
 def run_ngspice(text, folder, kit_name="ihp-sg13g2"):
     """Run one deck in a fresh folder and return the ngspice log."""
-    kit = find_kit(kit_name)
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    (folder / "deck.cir").write_text(text)
-
-    # Override PDK for the child, because the machine sets it to another kit
-    environment = dict(os.environ, PDK=kit.name, PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-
-    # Read the log as well as the exit code, because ngspice exits 0 after errors in a control block
-    if result.returncode or "error" in log.lower():
-        raise SweepError(f"ngspice failed in {folder} (exit {result.returncode}):\n{log[-2000:]}")
-    return log
+    try:
+        return ngspice.run(folder, text, kit_name=kit_name)
+    except ngspice.NgspiceError as error:
+        raise SweepError(str(error)) from None
 
 
 def read_sweep(path, kind):

@@ -1,7 +1,7 @@
 """Folded-cascode OTA on the gm/ID tables."""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 BOLTZMANN = 1.380649e-23
 LOAD = 1e-12

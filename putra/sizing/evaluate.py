@@ -1,10 +1,9 @@
 """Widths at the nominal point and budgets at every point."""
 
 import math
-from dataclasses import replace
 
 from putra.sizing.relations import Small, Stack
-from putra.sizing.circuit import (AVT, BOLTZMANN, CMIM_DENSITY, FINGER_MAX, GAMMA, INPUT_COMMON_MODE, LOAD, MARGIN,
+from putra.sizing.circuit import (AVT, BOLTZMANN, FINGER_MAX, GAMMA, INPUT_COMMON_MODE, LOAD, MARGIN,
                                   NOMINAL, PEAK, RPPD_BODY, WIRING, Figures, Operating, devices)
 
 CMFB_CROSSOVER = 25e6

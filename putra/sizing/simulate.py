@@ -1,12 +1,8 @@
 """Operating point and open-loop response of the schematic in ngspice."""
 
-import os
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
-from putra.kit import kit as find_kit
+from putra import ngspice
 
 RES_CAP = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
 QUANTITIES = ("ids", "gm", "gds", "vds", "vdss", "vgs", "vth", "cgg", "cdd")
@@ -78,23 +74,10 @@ def deck(point, vcm, devices, load=1e-12, nodes=()):
 
 def run(folder, deck_text, schematic_text):
     """Run one deck in its own folder with one thread; returns the printed values by name."""
-    kit = find_kit()
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    (folder / "fc_ota.spice").write_text(schematic_text)
-    (folder / "bench.sp").write_text(deck_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(text)
-    if result.returncode:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise SimulationError(f"ngspice reported {errors[0]!r} in {folder}")
+    try:
+        text = ngspice.run(folder, deck_text, files={"fc_ota.spice": schematic_text}, name="bench.sp")
+    except ngspice.NgspiceError as error:
+        raise SimulationError(str(error)) from None
     return parse(text, folder)
 
 
