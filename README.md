@@ -7,9 +7,8 @@ differential folded-cascode OTA with common-mode feedback for switched-capacitor
 
 This release holds the primitives (differential pair, cascode mirror, capacitor array, resistor
 array and guard ring) with the own layout checks that guard them, and the hand sizing of the OTA
-with its rendered schematic. The
-OTA's benches and layout are not built yet, and every part of the plan that is missing stands as a
-row in `signoff/pending`.
+with its rendered schematic. The OTA's benches and layout are not built yet, and every part of the
+plan that is missing stands as a row in `signoff/pending`.
 
 ## Setting up
 
