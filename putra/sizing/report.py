@@ -146,6 +146,11 @@ def write(path, chosen, assessed, reasons, results, data, seconds):
     for name in MAPPING:
         lines += [f"### {name.capitalize()}", ""]
         lines += _table(["index", "device"], [[index, device] for index, device in MAPPING[name].items()])
+        if name == "cascode window, NMOS" and choice.topology == "boosted":
+            lines += ["In the gain-boosted form only the lower edge applies. The booster, not a diode, sets the "
+                      "cascode gate, and the NMOS reference N_BN has no cascode, so the upper edge, which keeps a "
+                      "reference cascode in saturation, bounds nothing here and a window marked as failing is "
+                      "expected.", ""]
         tolerance = TOLERANCE[name]
         lines += [f"Tolerance: {tolerance * 1e3:.0f} mV on each edge and on Vb." if name.startswith("cascode")
                   else f"Tolerance: {tolerance * 100:.0f} %.", ""]

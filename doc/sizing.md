@@ -401,6 +401,8 @@ Tolerance: 30 mV on each edge and on Vb.
 | 2 | N_CAS (its cascode) |
 | Vb | the N_CAS gate (booster output or VBNC) |
 
+In the gain-boosted form only the lower edge applies. The booster, not a diode, sets the cascode gate, and the NMOS reference N_BN has no cascode, so the upper edge, which keeps a reference cascode in saturation, bounds nothing here and a window marked as failing is expected.
+
 Tolerance: 30 mV on each edge and on Vb.
 
 | point | hand | operating point | ratio | verdict |
@@ -452,4 +454,4 @@ Every design target that the chosen candidate misses on the tables, every figure
 - cascode window, NMOS at sf 85 C 1.32 V: an edge differs by 33 mV, over the 30 mV allowed
 - cascode window, NMOS at fs 85 C 1.32 V: an edge differs by 31 mV, over the 30 mV allowed
 
-The tables, the search over 72 candidates and the ngspice runs took 104 s of wall time in the run that wrote this report.
+The tables, the search over 72 candidates and the ngspice runs took 92 s of wall time in the run that wrote this report.
