@@ -259,7 +259,7 @@ The rendered schematic `cells/fc_ota.spice` was run at every point with the kit'
 
 ## Relations
 
-Each relation is computed twice at every point: by hand from the tables, and from ngspice's operating point of the same schematic. The ratio is the operating-point value over the hand value; for a cascode window it is the ratio of Vb, and the verdict compares both edges and Vb in volts. The relations are those of CMOS Linear Integrated Circuits, sections 9-7 (folded cascode), 7-8 (noise of single-stage amplifiers) and chapter 5 (low-voltage cascode mirror).
+Each relation is computed twice at every point: as a hand calculation on the tables, and from ngspice's operating point of the same schematic. The ratio is the operating-point value over the hand value; for a cascode window it is the ratio of Vb, and the verdict compares both edges and Vb in volts. The relations are those of CMOS Linear Integrated Circuits, sections 9-7 (folded cascode), 7-8 (noise of single-stage amplifiers) and chapter 5 (low-voltage cascode mirror).
 
 ### Output resistance
 
