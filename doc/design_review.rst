@@ -121,6 +121,9 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        half the pair current, so that at full drive the sinks not fed by the pair carry more than the
        PMOS sources (tested for K of 2 and 3). The chosen form is the gain-boosted conventional folded
        cascode, whose fixed sinks alone carry more than the PMOS sources, so the case can't arise in
-       it. A slow VDD-ramp transient in unity feedback is still wanted as a start-up bench.
+       it. The deck ``tests/cases/vdd_ramp.sp`` ramps VDD to 1.08 V over 100 us in unity feedback
+       with VCM already at 0.605 V. Run once in ngspice on the schematic of commit bb00c48 at -25 C,
+       it settled the output common mode at 0.610, 0.601 and 0.593 V at ss, tt and ff, and never
+       rose above its final value. A ramp bench at every binding point is still wanted.
      - The rule is in ``putra/sizing`` with its test. The ramp bench is not written yet
        (``putra:bench:vdd_ramp``).
