@@ -266,7 +266,7 @@ def nominal_tables(tmp_path_factory):
     print("building tt 27 C tables for the lengths of the chosen form")
     out = tmp_path_factory.mktemp("gmid")
     build(out, kinds=("nmos", "pmos"), corners=("tt",), temps=(27,), lengths=(0.5, 1.0, 2.0, 4.0),
-          vsbs=(0.0, 0.2, 0.4), jobs=None)
+          vsbs=(0.0, 0.2, 0.4, 0.6), jobs=None)
     return Tables(out)
 
 

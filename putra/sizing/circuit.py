@@ -237,3 +237,4 @@ class Figures:
     cmfb_share: float
     nodes: dict
     operating: dict = field(repr=False)
+    notes: list = field(default_factory=list)

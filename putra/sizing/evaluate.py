@@ -7,6 +7,7 @@ from putra.sizing.circuit import (AVT, BOLTZMANN, FINGER_MAX, GAMMA, INPUT_COMMO
                                   NOMINAL, PEAK, RPPD_BODY, WIRING, Figures, Operating, devices)
 
 CMFB_CROSSOVER = 25e6
+TABLE_VDS = 0.05
 
 
 class SizingError(ValueError):
@@ -94,17 +95,25 @@ class Bench:
 
     def __init__(self, sized, tables, point):
         self.sized, self.tables, self.point = sized, tables, point
+        self.notes = []
 
     def width(self, name):
         device = self.sized[name]
         return device.w * (device.count if device.unit_of else 1)
+
+    def vds(self, name, vds):
+        """VDS for a lookup; a device deep in triode is read at the table's lowest VDS, and noted."""
+        if vds < TABLE_VDS:
+            self.notes.append(f"{name} at VDS {vds * 1e3:.0f} mV was read at the table's {TABLE_VDS * 1e3:.0f} mV")
+            return TABLE_VDS
+        return vds
 
     def at(self, name, vds, vsb=0.0, current=None):
         device = self.sized[name]
         current = device.current if current is None else current
         width = self.width(name)
         found = self.tables.at_id_w(device.kind, self.point.corner, self.point.temp, l=device.l,
-                                    vds=_clip(vds, 0.05, 1.32), vsb=_clip(vsb, 0.0, 0.4), id_w=current / width)
+                                    vds=self.vds(name, vds), vsb=vsb, id_w=current / width)
         gm = found.gm_id * current
         return Operating(gm=gm, gds=gm / found.gm_gds, vgs=found.vgs, vdss=found.vdss, vth=found.vth,
                          cgg=found.cgg_w * width, cdd=found.cdd_w * width, id_w=found.id_w, current=current)
@@ -113,16 +122,12 @@ class Bench:
         """A mirror output: its current follows from the reference's VGS at its own VDS."""
         device = self.sized[name]
         density = self.tables.at_vgs(device.kind, self.point.corner, self.point.temp, l=device.l,
-                                     vds=_clip(vds, 0.05, 1.32), vsb=_clip(vsb, 0.0, 0.4), vgs=vgs).id_w
+                                     vds=self.vds(name, vds), vsb=vsb, vgs=vgs).id_w
         return self.at(name, vds, vsb, current=density * self.width(name))
 
     def diode(self, name, current=None):
         found = self.at(name, 0.45, current=current)
         return self.at(name, found.vgs, current=current)
-
-
-def _clip(value, low, high):
-    return min(max(value, low), high)
 
 
 def evaluate(choice, sized, tables, point, vcm):
@@ -291,7 +296,7 @@ def evaluate(choice, sized, tables, point, vcm):
     return Figures(point=point, gain_db=gain_db, ugf_hz=ugf, phase_margin=phase, rout=rout, rout_down=rout_down,
                    rout_up=rout_up, gm=gm, load=load, poles=poles, margins=margins, window=window, vcm=vcm,
                    sigma_vos=sigma, noise=noise, supply=supply, cmfb_crossover=crossover, cmfb_margin=cm_margin,
-                   cmfb_share=needed / nominal, nodes=nodes, operating=op)
+                   cmfb_share=needed / nominal, nodes=nodes, operating=op, notes=bench.notes)
 
 
 def choice_degeneration(choice, sized, op, load):

@@ -184,6 +184,9 @@ def write(path, chosen, assessed, reasons, results, data, seconds):
                 op_misses.append(f"ngspice {name} at {result.point}: {value:.4g} against {target:.4g}")
     every = chosen.misses + op_misses + relation_misses
     lines += [f"- {miss}" for miss in every] or ["None."]
+    edges = [f"- {figure.point}: {note}" for figure in chosen.figures for note in figure.notes]
+    lines += ["", "Table lookups of the chosen candidate that fell outside the swept range and were read at its "
+              "edge, each a device already out of saturation:", ""] + (edges or ["None."])
     lines += ["", f"The tables, the search over {len(assessed)} candidates and the ngspice runs took "
               f"{seconds:.0f} s of wall time in the run that wrote this report.", ""]
     path.write_text("\n".join(lines))

@@ -30,10 +30,10 @@ sizes in `designs/fc_ota.toml`. Two more targets rebuild the sizing from the kit
 
 | target | what it does | cost on this machine |
 |---|---|---|
-| `make tables` | 630 ngspice sweeps into the gm/ID tables in `build/gmid` (about 300 MB) | 53 s, about 6 core-minutes |
-| `make sizing` | the tables, then the topology decision, `designs/fc_ota.toml`, `cells/fc_ota.spice` and `doc/sizing.md` | 2 min 12 s, 9.2 core-minutes |
+| `make tables` | 840 ngspice sweeps into the gm/ID tables in `build/gmid` (about 400 MB) | 74 s |
+| `make sizing` | the tables, then the topology decision, `designs/fc_ota.toml`, `cells/fc_ota.spice` and `doc/sizing.md` | 2 min 43 s, 12.5 core-minutes |
 
-The costs were measured with `/usr/bin/time -v make sizing` on the commit that added the sizing.
+The costs were measured with `/usr/bin/time -v make sizing` on the commit that took the body-bias axis to 0.6 V.
 
 `.ci/run` installs what is missing, calls `make test` and prints `signoff/pending` at the end.
 

@@ -80,7 +80,7 @@ Every candidate was sized at tt, 27 C and 1.2 V and then judged on the tables at
 | gain-boosted NMOS cascode | 2 | 2 | 140 | 65.4 | 118 | 17 | 0.65 | 0.739 | 1 limits, 4 targets, shortfall 1.65 |
 | gain-boosted NMOS cascode | 2 | 1 | 120 | 64.5 | 111 | 46 | 0.72 | 0.656 | 1 limits, 3 targets, shortfall 1.2 |
 | gain-boosted NMOS cascode | 2 | 1 | 140 | 64.9 | 123 | 43 | 0.65 | 0.739 | 1 limits, 4 targets, shortfall 1.23 |
-| gain-boosted NMOS cascode | 2 | 0.5 | 120 | 63.9 | 112 | 56 | 0.72 | 0.656 | chosen |
+| gain-boosted NMOS cascode | 2 | 0.5 | 120 | 63.9 | 112 | 56 | 0.72 | 0.655 | chosen |
 | gain-boosted NMOS cascode | 2 | 0.5 | 140 | 64.2 | 125 | 53 | 0.65 | 0.739 | 1 limits, 4 targets, shortfall 1.06 |
 
 ## Budgets at the binding points
@@ -94,7 +94,7 @@ The best candidate of each form is shown at every point. The load holds 1 pF, th
 | tt -25 C 1.08 V | 47.6 (miss) | 161 | 2.60 | 54 (miss) | P_SRC 55 | 0.372 to 0.744 | 0.67 | 5.3 | 0.715 (miss) | 26, 56 |
 | tt -25 C 1.32 V | 48.9 (miss) | 163 | 2.59 | 54 (miss) | P_SRC 55 | 0.370 to 0.985 | 0.66 | 5.2 | 0.724 (miss) | 27, 55 |
 | tt 85 C 1.08 V | 44.4 (miss) | 125 | 2.56 | 54 (miss) | N_CAS at the low peak -34 (miss) | 0.485 to 0.657 | 0.62 | 7.1 | 0.710 (miss) | 23, 53 |
-| tt 85 C 1.32 V | 45.6 (miss) | 127 | 2.56 | 54 (miss) | P_SRC 64 | 0.481 to 0.898 | 0.62 | 7.1 | 0.717 (miss) | 24, 53 |
+| tt 85 C 1.32 V | 45.6 (miss) | 127 | 2.56 | 54 (miss) | P_SRC 64 | 0.481 to 0.898 | 0.62 | 7.1 | 0.716 (miss) | 24, 53 |
 | ss -25 C 1.08 V | 47.6 (miss) | 161 | 2.58 | 54 (miss) | P_CAS at the high peak 45 (miss) | 0.372 to 0.743 | 0.67 | 5.3 | 0.711 (miss) | 26, 57 |
 | ss -25 C 1.32 V | 48.9 (miss) | 164 | 2.58 | 54 (miss) | P_SRC 56 | 0.370 to 0.984 | 0.67 | 5.2 | 0.721 (miss) | 27, 56 |
 | ss 85 C 1.08 V | 44.5 (miss) | 125 | 2.55 | 55 (miss) | N_CAS at the low peak -21 (miss) | 0.485 to 0.654 | 0.62 | 7.1 | 0.708 (miss) | 23, 54 |
@@ -160,7 +160,7 @@ The best candidate of each form is shown at every point. The load holds 1 pF, th
 | fs -25 C 1.08 V | 51.2 (miss) | 264 | 2.71 | 31 (miss) | P_SRC 55 | 0.371 to 0.743 | 0.58 | 5.5 | 0.982 (miss) | 26, 49 |
 | fs -25 C 1.32 V | 52.7 (miss) | 269 | 2.70 | 31 (miss) | P_SRC 55 | 0.369 to 0.984 | 0.57 | 5.4 | 0.990 (miss) | 26, 49 |
 | fs 85 C 1.08 V | 48.6 (miss) | 204 | 2.68 | 32 (miss) | N_CAS at the low peak -30 (miss) | 0.484 to 0.656 | 0.56 | 7.4 | 0.979 (miss) | 24, 43 |
-| fs 85 C 1.32 V | 50.0 (miss) | 207 | 2.67 | 32 (miss) | P_SRC 65 | 0.480 to 0.897 | 0.55 | 7.4 | 0.984 (miss) | 25, 43 |
+| fs 85 C 1.32 V | 50.0 (miss) | 207 | 2.67 | 32 (miss) | P_SRC 65 | 0.480 to 0.897 | 0.55 | 7.4 | 0.984 (miss) | 24, 43 |
 
 ### gain-boosted NMOS cascode, sink L 2 um, cascode L 0.5 um, pair 120 uA
 
@@ -175,7 +175,7 @@ The best candidate of each form is shown at every point. The load holds 1 pF, th
 | ss 85 C 1.08 V | 63.9 | 112 (miss) | 2.42 | 57 (miss) | P_CAS at the high peak -42 (miss) | 0.506 to 0.653 | 0.69 | 7.7 | 0.637 | 23, 53 |
 | ss 85 C 1.32 V | 66.1 | 114 (miss) | 2.42 | 57 (miss) | P_SRC 66 | 0.504 to 0.895 | 0.68 | 7.7 | 0.644 | 23, 53 |
 | ff -25 C 1.08 V | 65.7 | 144 | 2.48 | 56 (miss) | N_CAS at the low peak 46 (miss) | 0.444 to 0.745 | 0.72 | 5.7 | 0.647 | 27, 55 |
-| ff -25 C 1.32 V | 67.6 | 146 | 2.48 | 56 (miss) | P_SRC 53 | 0.442 to 0.986 | 0.72 | 5.7 | 0.656 | 27, 55 |
+| ff -25 C 1.32 V | 67.6 | 146 | 2.48 | 56 (miss) | P_SRC 53 | 0.442 to 0.986 | 0.72 | 5.7 | 0.655 | 27, 55 |
 | ff 85 C 1.08 V | 64.3 | 114 (miss) | 2.44 | 56 (miss) | P_CAS at the high peak -37 (miss) | 0.421 to 0.660 | 0.69 | 7.6 | 0.643 | 24, 52 |
 | ff 85 C 1.32 V | 66.3 | 115 (miss) | 2.44 | 56 (miss) | N_SINK 52 | 0.419 to 0.901 | 0.68 | 7.6 | 0.648 | 24, 51 |
 | sf -25 C 1.08 V | 65.3 | 143 | 2.48 | 56 (miss) | N_CAS at the low peak -18 (miss) | 0.508 to 0.745 | 0.72 | 5.8 | 0.644 | 26, 57 |
@@ -454,4 +454,8 @@ Every design target that the chosen candidate misses on the tables, every figure
 - cascode window, NMOS at sf 85 C 1.32 V: an edge differs by 33 mV, over the 30 mV allowed
 - cascode window, NMOS at fs 85 C 1.32 V: an edge differs by 31 mV, over the 30 mV allowed
 
-The tables, the search over 72 candidates and the ngspice runs took 92 s of wall time in the run that wrote this report.
+Table lookups of the chosen candidate that fell outside the swept range and were read at its edge, each a device already out of saturation:
+
+None.
+
+The tables, the search over 72 candidates and the ngspice runs took 88 s of wall time in the run that wrote this report.
