@@ -119,3 +119,15 @@ def test_guard_ring_wrong_kit_writes_nothing(tmp_path):
     with pytest.raises(KitError):
         guard_ring("ring", (0, 0, 10, 6), "ntap", "TIE", kit="nokit", build=tmp_path)
     assert not any(tmp_path.rglob("*"))
+
+
+@pytest.mark.parametrize("value, least, refused", [(0.3, 0.3, False), (0.29, 0.3, True), (0.305, 0.3, True),
+                                                   (2.4, 2.4, False), (2.39, 2.4, True), (12.34, 2.4, False)])
+def test_size_grid(value, least, refused):
+    from putra.primitives.floorplan import check_size
+
+    if refused:
+        with pytest.raises(FloorplanError):
+            check_size(value, least, "side")
+    else:
+        check_size(value, least, "side")

@@ -4,7 +4,7 @@ import math
 
 from putra.kit import LAYERS, SUPPORTED, kit as find_kit
 from putra.primitives import BUILD, draw, paths
-from putra.primitives.floorplan import FloorplanError, centroid_rows
+from putra.primitives.floorplan import FloorplanError, centroid_rows, check_size
 from putra.primitives.passive_drawing import read_boxes
 
 # Refuse sides under 2.4 um although the kit allows 1.14 um: with a single row of Vmim the
@@ -36,8 +36,7 @@ GALLERY = {
 def plan(unit_w, unit_l, units, dummy_ring=1):
     """Unit pitches and the rows of the array, dummy ring included, at the squarest row count."""
     for side in (unit_w, unit_l):
-        if side < MIN_SIDE or abs(side * 100 - round(side * 100)) > 1e-6:
-            raise FloorplanError(f"unit side {side} um must be {MIN_SIDE} um or more and a multiple of 10 nm")
+        check_size(side, MIN_SIDE, "unit side")
     if unit_w * unit_l > MAX_AREA:
         raise FloorplanError(f"unit area {unit_w * unit_l:.4g} um2 is over the {MAX_AREA:.0f} um2 of one MIM")
     if units < 2 or units % 2:

@@ -2,7 +2,7 @@
 
 from putra.kit import SUPPORTED, kit as find_kit
 from putra.primitives import BUILD, draw, paths
-from putra.primitives.floorplan import FloorplanError
+from putra.primitives.floorplan import FloorplanError, check_size
 
 DEVICES = {"pmos": ("pmos", "sg13_lv_pmos"), "nmos": ("nmos", "sg13_lv_nmos")}
 
@@ -47,11 +47,8 @@ def plan(kind, w, l, cascode_w, cascode_l, ratio, dummies=1):
     if dummies < 1:
         raise FloorplanError("every row needs a dummy unit at each end")
     for width, length, what in ((w, l, "mirror"), (cascode_w, cascode_l, "cascode")):
-        finger = width / 2
-        if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise FloorplanError(f"{what} finger width {finger:.4g} um must be 0.3 um or more on a 10 nm grid")
-        if length < 0.13 or abs(length * 100 - round(length * 100)) > 1e-6:
-            raise FloorplanError(f"{what} length {length} um must be 0.13 um or more on a 10 nm grid")
+        check_size(width / 2, 0.3, f"{what} finger width")
+        check_size(length, 0.13, f"{what} length")
     groups = ["R"] + [f"O{index}" for index in range(1, len(ratio))]
     order = mirrored_order(groups, list(ratio))
     nets = {"R": {"drain": "DR", "inner": "XR"}}

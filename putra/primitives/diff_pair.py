@@ -2,7 +2,7 @@
 
 from putra.kit import SUPPORTED, kit as find_kit
 from putra.primitives import BUILD, draw, paths
-from putra.primitives.floorplan import FloorplanError, centroid_rows
+from putra.primitives.floorplan import FloorplanError, centroid_rows, check_size
 
 DEVICES = {"pmos": ("pmos", "sg13_lv_pmos"), "nmos": ("nmos", "sg13_lv_nmos")}
 
@@ -23,10 +23,8 @@ def plan(kind, w, l, fingers, rows=1, dummies=1, split=False):
     if dummies < 1:
         raise FloorplanError("every row needs a dummy unit at each end")
     finger_w = w / fingers
-    if finger_w < 0.3 or abs(finger_w * 1000 - round(finger_w * 1000 / 10) * 10) > 1e-6:
-        raise FloorplanError(f"finger width {finger_w:.4g} um must be 0.3 um or more and a multiple of 10 nm")
-    if l < 0.13 or abs(l * 1000 - round(l * 1000 / 10) * 10) > 1e-6:
-        raise FloorplanError(f"length {l} um must be 0.13 um or more and a multiple of 10 nm")
+    check_size(finger_w, 0.3, "finger width")
+    check_size(l, 0.13, "length")
     if split:
         groups = {"A1": ("DA1", "GA"), "B1": ("DB1", "GB"), "A2": ("DA2", "GA"), "B2": ("DB2", "GB")}
         straps = {"left": ["GA", "DA1", "DA2", "S"], "right": ["S", "DB2", "DB1", "GB"]}

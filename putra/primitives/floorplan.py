@@ -32,3 +32,9 @@ def centroid(order, group):
     if not places:
         raise FloorplanError(f"group {group} is not in the floorplan")
     return (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places))
+
+
+def check_size(value, least, what):
+    """Refuse a size in um under least or off the 10 nm grid."""
+    if value < least or abs(value * 100 - round(value * 100)) > 1e-6:
+        raise FloorplanError(f"{what} {value:.4g} um must be {least} um or more and a multiple of 10 nm")

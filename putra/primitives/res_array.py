@@ -2,7 +2,7 @@
 
 from putra.kit import LAYERS, SUPPORTED, kit as find_kit
 from putra.primitives import BUILD, draw, paths
-from putra.primitives.floorplan import FloorplanError, centroid_rows
+from putra.primitives.floorplan import FloorplanError, centroid_rows, check_size
 from putra.primitives.passive_drawing import read_boxes
 
 MIN_SIDE = 0.5
@@ -24,8 +24,7 @@ GALLERY = {
 def plan(unit_w, unit_l, units, dummies=1):
     """Unit pitch, the row order with its end dummies, and the series chain of each resistor."""
     for side in (unit_w, unit_l):
-        if side < MIN_SIDE or abs(side * 100 - round(side * 100)) > 1e-6:
-            raise FloorplanError(f"unit side {side} um must be {MIN_SIDE} um or more and a multiple of 10 nm")
+        check_size(side, MIN_SIDE, "unit side")
     if units < 2 or units % 2:
         raise FloorplanError(f"{units} units per resistor: two resistors share a centroid only with an even count")
     if dummies < 1 or dummies != int(dummies):
