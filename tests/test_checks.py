@@ -9,6 +9,8 @@ import pytest
 
 from putra.checks import centroid, dummies, ring_closed, run
 from putra.checks.__main__ import main
+from putra.checks.layout import Net
+from putra.checks.rules import Member, paired
 from unreadable import garbled, two_tops
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -463,6 +465,152 @@ def test_dummies_fail_on_a_mirror_row_end(tmp_path, kind, row, number, side):
     assert f"row {3 - number}" not in result.message
 
 
+# Differential cascode mirrors
+
+DIFFERENTIAL = ["dummy", "A", "B", "B", "A", "dummy"]
+
+
+def write_differential(path, names, moves=None, gates=None):
+    """A planted sink row on G with a cascode over each sink.
+
+    gates maps an index to its cascode's gate CN, whose drain is then DN, or to None for no cascode.
+    """
+    moves, gates = moves or {}, gates or {}
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("differential")
+    active = [index for index, side in enumerate(names) if side != "dummy"]
+
+    # Sinks on G and the S bus, each drain labelled with its side's inner node and carried up to its cascode
+    for index, side in enumerate(names):
+        x = index * PITCH + moves.get(("sink", index), 0)
+        draw_mos(cell, x, 0, "nmos", gate_below=True)
+        if side == "dummy":
+            tie_dummy(cell, x, 0, -1000)
+            continue
+        cell.add(gdstk.rectangle(um(x + 500, -1100), um(x + 700, -900), layer=8))
+        cell.add(gdstk.Label("G", um(x + 600, -1000), layer=8, texttype=25))
+        cell.add(gdstk.rectangle(um(x + 100, -2000), um(x + 300, 100), layer=8))
+        cell.add(gdstk.rectangle(um(x + 105, -1895), um(x + 295, -1705), layer=19))
+        cell.add(gdstk.rectangle(um(x + 900, -100), um(x + 1100, MIRROR_ROW + 100), layer=8))
+        cell.add(gdstk.Label("X" + side, um(x + 1000, 0), layer=8, texttype=25))
+    left, right = min(active) * PITCH, max(active) * PITCH + 400
+    cell.add(gdstk.rectangle(um(left, -2000), um(right, -1600), layer=10))
+    cell.add(gdstk.Label("S", um(left + 200, -1800), layer=10, texttype=25))
+
+    # Cascodes with a gate of their own side, each drain labelled
+    for index, side in enumerate(names):
+        gate = gates.get(index, "C" + side)
+        if gate is None:
+            continue
+        x = index * PITCH + moves.get(("cascode", index), 0)
+        draw_mos(cell, x, MIRROR_ROW, "nmos", gate_below=False)
+        if side == "dummy":
+            tie_dummy(cell, x, MIRROR_ROW, MIRROR_ROW + 1000)
+            continue
+        cell.add(gdstk.rectangle(um(x + 500, MIRROR_ROW + 900), um(x + 700, MIRROR_ROW + 1100), layer=8))
+        cell.add(gdstk.Label(gate, um(x + 600, MIRROR_ROW + 1000), layer=8, texttype=25))
+        cell.add(gdstk.rectangle(um(x + 100, MIRROR_ROW - 100), um(x + 300, MIRROR_ROW + 100), layer=8))
+        cell.add(gdstk.Label("D" + gate[1:], um(x + 200, MIRROR_ROW), layer=8, texttype=25))
+    draw_ring(cell, (-300, -2200, len(names) * PITCH, MIRROR_ROW + 1300), "nmos")
+    library.write_gds(str(path))
+    return path
+
+
+def differential_message(cascodes="0.000", sinks="0.000"):
+    return f"NMOS CA/CB: worst DA/XA-DB/XB {cascodes} nm over 2 groups; NMOS G: worst XA-XB {sinks} nm over 2 groups"
+
+
+def test_centroid_pairs_the_cascodes_of_two_sides(tmp_path):
+    result = check("centroid", write_differential(tmp_path / "pair.gds", DIFFERENTIAL))
+    assert result.passed
+    assert result.message == differential_message()
+
+
+@pytest.mark.parametrize("side", ["A", "B"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("extra, passed", [(-1, True), (0, True), (1, False)])
+def test_centroid_limit_on_a_cascode_of_one_side(tmp_path, side, sign, extra, passed):
+    # Move one of the side's two cascodes by twice the limit, plus or minus 1 nm
+    shift = 2 + extra
+    moves = {("cascode", DIFFERENTIAL.index(side)): sign * shift}
+    result = check("centroid", write_differential(tmp_path / "moved.gds", DIFFERENTIAL, moves))
+    assert result.passed is passed
+    assert result.message == differential_message(cascodes=f"{shift / 2:.3f}")
+
+
+@pytest.mark.parametrize("cascode, sink, value", [(6, 2, 3.0), (2, 6, 3.0), (4, 2, 2.0), (2, 4, 2.0)])
+def test_centroid_reports_the_worse_of_sinks_and_cascodes(tmp_path, cascode, sink, value):
+    moves = {("cascode", 1): cascode, ("sink", 2): sink}
+    result = check("centroid", write_differential(tmp_path / "both.gds", DIFFERENTIAL, moves))
+    assert not result.passed
+    assert result.message == differential_message(f"{cascode / 2:.3f}", f"{sink / 2:.3f}")
+    assert result.value == pytest.approx(value)
+
+
+@pytest.mark.parametrize("first, second, worst", [(6, 2, "DA/XA-DC/XC 3.000"), (2, 6, "DB/XB-DC/XC 3.000")])
+def test_centroid_reports_the_worst_cascode_pair(tmp_path, first, second, worst):
+    names = ["dummy", "A", "B", "C", "C", "B", "A", "dummy"]
+    moves = {("cascode", 1): first, ("cascode", 2): second}
+    result = check("centroid", write_differential(tmp_path / "three.gds", names, moves))
+    assert not result.passed
+    assert result.message == f"NMOS CA/CB/CC: worst {worst} nm over 3 groups; NMOS G: worst XA-XB 0.000 nm over 3 groups"
+
+
+def test_centroid_fails_on_a_lone_cascode_set(tmp_path):
+    gates = {index: None for index, side in enumerate(DIFFERENTIAL) if side == "B"}
+    result = check("centroid", write_differential(tmp_path / "lone.gds", DIFFERENTIAL, gates=gates))
+    assert not result.passed
+    assert result.message == "NMOS CA: found 1 drain group, need two or more: all 2 active devices lie between DA and XA"
+
+
+def test_centroid_keeps_two_cascode_sets_of_one_side_apart(tmp_path):
+    # CA and CC share XA, so they form a set of their own, and CB is left alone
+    names = ["dummy", "A", "A", "B", "B", "A", "A", "dummy"]
+    result = check("centroid", write_differential(tmp_path / "same.gds", names, gates={2: "CC", 5: "CC"}))
+    assert not result.passed
+    assert result.message == "NMOS CB: found 1 drain group, need two or more: all 2 active devices lie between DB and XB"
+
+
+def members(*ends):
+    return [Member([index], {key: Net(key, index, key) for key in keys}) for index, keys in enumerate(ends)]
+
+
+def labels(parts):
+    return sorted(sorted(key for member in part for key in member.ends) for part in parts)
+
+
+SINKS = members(("S", "XA"), ("S", "XB"), ("S", "XA"), ("S", "XB"))
+
+
+@pytest.mark.parametrize("hanging, joined", [
+    ([("XA", "DA"), ("XB", "DB")], True),
+    ([("XB", "DB"), ("XA", "DA")], True),
+    ([("XA", "DA")], False),
+    ([("XA", "DA"), ("XA", "DC")], False),
+    ([("XA", "XB"), ("XB", "DB")], False),
+])
+def test_paired_joins_one_set_on_each_group(hanging, joined):
+    parts = [SINKS] + [members(ends, ends) for ends in hanging]
+    found = paired(parts)
+    print(labels(found))
+    cascodes = [part for part in found if part is not SINKS]
+    assert any(part is SINKS for part in found)
+    assert len(cascodes) == (1 if joined else len(hanging))
+
+
+def test_paired_leaves_two_sets_on_one_group_apart():
+    # The matched set's groups hold two nets each, so two sets can hang on one group through different nets
+    matched = members(("XA", "DA"), ("XB", "DB"))
+    parts = [matched, members(("XA", "Y"), ("XA", "Y")), members(("DA", "Z"), ("DA", "Z")),
+             members(("XB", "W"), ("XB", "W"))]
+    found = paired(parts)
+    print(labels(found))
+    assert len(found) == 4
+    found = paired(parts[:2] + parts[3:])
+    print(labels(found))
+    assert labels(found) == [["DA", "DB", "XA", "XB"], ["W", "W", "XA", "XA", "XB", "XB", "Y", "Y"]]
+
+
 # Capacitor arrays
 
 CAP_PITCH = (4500, 3500)
@@ -790,6 +938,7 @@ def truncated_copy(write):
     (garbled, "cannot read"),
     (truncated, "cannot read"),
     (truncated_copy(lambda path: write_mirror(path, MIRRORS["1:2"])), "cannot read"),
+    (truncated_copy(lambda path: write_differential(path, DIFFERENTIAL)), "cannot read"),
     (truncated_copy(lambda path: write_caps(path, CAP_RING)), "cannot read"),
     (truncated_copy(lambda path: write_resistors(path, RES_PAIR)), "cannot read"),
     (empty_cell, "no MOS devices"),

@@ -126,11 +126,49 @@ def matched_sets(active):
 
         # Link transistors by gate, then gate sets that share a net held by each of their devices
         by_gate = joined(members, lambda member: {member.devices[0].gate.key})
-        for part in joined(by_gate, common):
-            group = [member for gate_set in part for member in gate_set]
+        parts = [[member for gate_set in part for member in gate_set] for part in joined(by_gate, common)]
+        for group in paired(parts):
             gates = sorted({str(member.devices[0].gate) for member in group})
             sets.append((f"{kind} {'/'.join(gates)}", kind, group))
     return sorted(sets, key=lambda item: item[0])
+
+
+def group_keys(members):
+    """The net keys of each group of a set: the nets of a member that not every member holds."""
+    shared = common(members)
+    return {frozenset(set(member.ends) - shared) for member in members}
+
+
+def paired(parts):
+    """Join sets of one group each that hang on different groups of one matched set.
+
+    Such a set holds a net of one group of the matched set on every device, as the cascodes of a
+    differential mirror hold their own side's inner node. The sets hanging on one matched set are
+    joined only when each hangs on a group of its own; two on one group, one alone, or one that
+    touches more than one group stay apart.
+    """
+    keys = [group_keys(part) for part in parts]
+    matched = [index for index, groups in enumerate(keys) if len(groups) > 1]
+    hanging = defaultdict(lambda: defaultdict(list))
+    for index, part in enumerate(parts):
+        if len(keys[index]) > 1:
+            continue
+        held = common(part)
+        places = [(owner, group) for owner in matched for group in keys[owner] if group & held]
+        if len(places) == 1:
+            owner, group = places[0]
+            hanging[owner][group].append(index)
+
+    # Join the sets of each matched set that has one on each of two or more groups
+    taken = set()
+    result = []
+    for groups in hanging.values():
+        if len(groups) < 2 or any(len(indices) > 1 for indices in groups.values()):
+            continue
+        indices = sorted(indices[0] for indices in groups.values())
+        taken.update(indices)
+        result.append([member for index in indices for member in parts[index]])
+    return result + [part for index, part in enumerate(parts) if index not in taken]
 
 
 def series_name(key, members, active, nets):
