@@ -4,12 +4,15 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/fc_ota.toml
 
-.PHONY: all primitives primitives-doc netlists tables sizing check-layout unit test signoff clean
+.PHONY: all primitives routes primitives-doc netlists tables sizing check-layout unit test signoff clean
 
-all: primitives netlists
+all: primitives routes netlists
 
 primitives:
 	$(PYTHON) -m putra.primitives.gallery
+
+routes:
+	$(PYTHON) -m putra.route.gallery
 
 netlists:
 	$(PYTHON) -m putra.netlist
@@ -23,7 +26,7 @@ sizing: tables
 primitives-doc: primitives
 	$(PYTHON) -m putra.primitives.summary
 
-check-layout: primitives
+check-layout: primitives routes
 	$(PYTHON) -m putra.checks
 
 unit:

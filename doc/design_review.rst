@@ -127,3 +127,69 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        rose above its final value. A ramp bench at every binding point is still wanted.
      - The rule is in ``putra/sizing`` with its test. The ramp bench is not written yet
        (``putra:bench:vdd_ramp``).
+
+A second reading of the plan, before the router and the OTA layout, added six cases (R12 to R17).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - ``cascode_mirror`` can't draw the boosted NMOS section. It has one cascode gate for all
+       outputs, hides the folding nodes, has one gate group and puts both outputs' straps on one
+       side. At 2:32:32 it is 335 um wide.
+     - high
+     - A differential form of the mirror with a cascode gate per side, the inner nodes as pins, a
+       second gate group and the two sides' straps at mirror-image places, drawn as a gallery cell at
+       the OTA's sizes before the router uses it.
+     - ``differential_mirror`` draws ``cm_n_fold`` at the sizes of ``designs/fc_ota.toml`` in
+       five rows (111 by 63 um), with pins CA and CB, XA and XB, and the CMFB group H. ``signoff run``
+       passes it in drc, lvs and pex, and ``make check-layout`` passes it in the centroid, dummies,
+       ring, latch-up and wide-metal checks. The routed cell ``rt_fold`` routes the input pair's
+       drains onto XA and XB as one mirrored pair, clean in drc, lvs, pex and the mirror-route check.
+       ``tests/test_differential_mirror.py`` holds the floorplan, the refusals and the mirror-image
+       pins.
+   * - R13
+     - Two full-width Metal2 buses per folding node, FP beside FN, cost about 86 fF to ground and
+       75 fF to the partner per side, and push the phase margin under 60 degrees.
+     - high
+     - Partner coupling counted twice, one bus per folding node, the pair 1.2 um apart or shielded, a
+       compact sink block, and the loop run on the schematic with the budget's capacitances before
+       drawing.
+     - Partly. ``differential_mirror`` never puts an XA bus beside an XB bus without an S bus between
+       them or 1.2 um of space, and refuses a drawing that would. The case still holds in the drawn
+       cells. Summed from Magic's extraction in ``signoff run`` on the commit that added the router,
+       the wiring of ``cm_n_fold`` puts 99 fF on each folding node (3.9 fF between them), and
+       ``rt_fold`` puts 143 and 141 fF on FN and FP with 13 fF between them, against 50 fF per side.
+       Most of it is the 0.4 um space to the neighbouring S buses and the input pair's adjacent DA and
+       DB buses. The row ``putra:budget:folding_nodes`` stands in ``signoff/pending``, and the budget
+       run waits for the OTA layout (``putra:layout:fc_ota``).
+   * - R14
+     - A ground-only per-layer estimator reads a bus at 0.4 um space about 13 times low, because the
+       sidewall coupling is over 90 % of it.
+     - high
+     - Sidewall coupling by spacing from the ITF, with hand checks of two parallel Metal2 lines and of
+       one crossing, ground and partner coupling compared separately within 20 %.
+     - Not covered yet. The extraction step (``putra:extract:own`` and ``putra:extract:compare``).
+   * - R15
+     - No bench prints a swing, and the gain of the gain-2 bench sits within 0.3 % of 2 whatever the
+       open-loop gain, so the model match can't catch a factor of 2 in swing.
+     - medium
+     - A swing bench, and the model checked at tt and at ss, 85 C, 1.08 V, one point unfitted.
+     - Not covered yet. The remaining benches and the views (``putra:views:veriloga``).
+   * - R16
+     - The fault "W halved on MP_IN_P alone" can't be planted, because ``designs/fc_ota.toml`` has one
+       P_IN entry and ``diff_pair`` takes one width.
+     - high
+     - P_IN_P and P_IN_N as separate entries and a width per side in ``diff_pair``.
+     - Not covered yet. The binding benches and the OTA layout (``putra:fault:w_halved_one_thd``).
+   * - R17
+     - The virtual-ground rule of the closed_loop bench has 2.1 mV of margin at ff, 85 C and 1.32 V.
+     - medium
+     - The intended value computed from the measured output common mode.
+     - Not covered yet. The binding benches (``putra:bench:closed_loop``).

@@ -23,3 +23,19 @@ def gallery():
         assert path.is_file(), f"the gallery did not write {path}"
         assert path.stat().st_mtime_ns != before[name], f"the gallery did not rewrite {path}"
     return paths
+
+
+@pytest.fixture(scope="session")
+def routed():
+    """Every routed gallery cell built once, each file freshly written."""
+    from putra.route.gallery import GALLERY
+
+    paths = {name: ROOT / "build" / "gds" / f"{name}.gds" for name in GALLERY}
+    before = {name: path.stat().st_mtime_ns if path.exists() else None for name, path in paths.items()}
+    print("building the routed gallery")
+    done = subprocess.run([sys.executable, "-m", "putra.route.gallery"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for name, path in paths.items():
+        assert path.is_file(), f"the routed gallery did not write {path}"
+        assert path.stat().st_mtime_ns != before[name], f"the routed gallery did not rewrite {path}"
+    return paths

@@ -7,7 +7,10 @@ import sys
 from pathlib import Path
 
 from putra.checks import Result, run
+from putra.checks.layout import CheckError
+from putra.checks.routes import has_routes, mirror_routes
 from putra.checks.rules import cell_name
+from putra.route.gallery import GALLERY as ROUTED
 
 GDS = Path(__file__).resolve().parents[2] / "build" / "gds"
 KIT_RULES = "putra.checks.kit_rules"
@@ -37,9 +40,19 @@ def apply(rule, path):
     return result
 
 
+def routed(path):
+    """A cell must pass the mirror-route check when it is a routed gallery cell or holds routes."""
+    if path.stem in ROUTED:
+        return True
+    try:
+        return has_routes(path)
+    except CheckError:
+        return False
+
+
 def main(argv=None, module=KIT_RULES):
     parser = argparse.ArgumentParser(prog="python3 -m putra.checks",
-                                     description="Run the centroid, dummies and ring checks and the kit rules on GDS files.")
+                                     description="Run the centroid, dummies, ring and mirror-route checks and the kit rules on GDS files.")
     parser.add_argument("gds", nargs="*", help=f"GDS files (default: every {GDS}/*.gds)")
     arguments = parser.parse_args(argv)
     paths = [Path(path) for path in arguments.gds] or sorted(GDS.glob("*.gds"))
@@ -62,6 +75,8 @@ def main(argv=None, module=KIT_RULES):
     # Check each file in turn
     for path in paths:
         results = run(path) + [apply(rule, path) for rule in rules]
+        if routed(path):
+            results.append(mirror_routes(path))
         for result in results:
             print(result, flush=True)
             failed += not result.passed

@@ -236,14 +236,14 @@ def finish(canvas, spec, buses, array_left, array_right):
                 canvas.via2(x, ring_y)
                 canvas.via1(x, ring_y)
                 canvas.square("Metal2", x, ring_y, 0.4)  # a lone pad needs 0.144 um2 (M2.d)
+    # Label every strap, so that a router finds a net on both sides
     for net, xs in strap_x.items():
         low, high = strap_spans[net]
+        y = (min(buses[net]) + max(buses[net])) / 2
         for x in xs:
             canvas.rect("Metal3", x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
-        x = xs[0]
-        y = (min(buses[net]) + max(buses[net])) / 2
-        canvas.label("Metal3", net, x, y, (x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high))
-        pins.append((net, "Metal3", x, y))
+            canvas.label("Metal3", net, x, y, (x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high))
+            pins.append((net, "Metal3", x, y))
     canvas.write(spec["gds"])
     with open(spec["pins"], "w") as handle:
         handle.writelines(f"{net} {layer} {x:.3f} {y:.3f}\n" for net, layer, x, y in pins)

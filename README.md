@@ -5,10 +5,11 @@ primitive is a plain function of sizes that draws the kit's own PCells in KLayou
 file, a SPICE subcircuit and a pin list. The library is proved by one block, `fc_ota`, a fully
 differential folded-cascode OTA with common-mode feedback for switched-capacitor front ends.
 
-This release holds the primitives (differential pair, cascode mirror, capacitor array, resistor
-array and guard ring) with the own layout checks that guard them, and the hand sizing of the OTA
-with its rendered schematic. The OTA's benches and layout are not built yet, and every part of the
-plan that is missing stands as a row in `signoff/pending`.
+This release holds the primitives (differential pair, cascode mirror and its differential form,
+capacitor array, resistor array and guard ring), the router that joins them, the own layout checks
+that guard both, and the hand sizing of the OTA with its rendered schematic. The OTA's benches and
+layout are not built yet, and every part of the plan that is missing stands as a row in
+`signoff/pending`.
 
 ## Setting up
 
@@ -83,6 +84,37 @@ both rows end in dummies. The mirror dummies are tied to S and the cascode dummi
 Each inner node has one Metal2 bus for the mirror drains and one for the cascode sources, joined
 on Metal3 at both ends of the array, because the two rows lie at different pitches.
 
+## Differential cascode mirror
+
+`putra.primitives.differential_mirror.differential_mirror(name, kind, w, l, ratio, rows, second, cascode, dummies)`
+draws the OTA's folding section: two matched sides A and B of sinks, each side with its own
+cascodes, and the references they mirror. `ratio` gives the reference units and the units per side
+of the first gate group (the folding sinks), which are split over `rows` rows. `second` is an
+optional second gate group with its own `w`, `l` and `ratio` (the CMFB part of the sinks), drawn as
+one row in the middle of the others. `cascode` gives the width, length and units per side of the
+cascode row above the sinks. Every row is a palindrome that ends in dummies, the reference units sit
+in the centre of rows placed symmetrically about the middle, and the rows lie symmetric about the
+middle row, so every group of the sinks shares one centroid. The cascodes of A and B alternate in
+their row.
+
+| pin | layer | meaning |
+|---|---|---|
+| DA, DB | Metal3 | cascode drains, the outputs |
+| XA, XB | Metal3 | inner nodes (the folding nodes): sink drains and cascode sources of each side |
+| CA, CB | Metal3 | cascode gates, one per side, so that a booster can drive each |
+| G, DR | Metal3 | first group's gate and its reference drain; tie them for a diode |
+| H, HR | Metal3 | second group's gate and its reference drain (with `second` only) |
+| S | Metal3 | sources, tied to the guard ring |
+
+The straps of A lie on the left and those of B on the right, at mirror-image places with equal
+spans, so a route drawn to one side mirrors onto the other. The straps of XA to CB reach 1 um above
+the guard ring and those of G to HR 1 um below it, where a router meets them from outside. Partner
+buses never lie side by side: an S bus runs between an XA and an XB bus, or they keep 1.2 um apart.
+When the array is taller than the ring alone can tie (LU.b), tap fingers reach in from both sides of
+the ring between the middle rows. At the OTA's sizes the cell `cm_n_fold` is 111 by 63 um. N_CAS has
+7 two-finger units per side, an odd count that no palindrome holds for two sides, so it is drawn as
+6 units of 11.32 um (67.92 um against 67.9 um).
+
 ## Capacitor and resistor arrays
 
 `putra.primitives.cap_array.cap_array(name, unit_w, unit_l, units, dummy_ring)` draws two
@@ -96,20 +128,63 @@ and B of `units` rppd units in series, side by side in an ABAB order that is mir
 so both share one centroid, with dummy units at both ends tied to VSS. The ends are the Metal2 pins
 A1, A2, B1 and B2. Both arrays sit in a ptap ring labelled VSS, and both need an even unit count.
 
+## Router
+
+`putra.route` joins the pins of placed primitives in one KLayout cell. `Block(name, axis)` holds the
+cell, `place()` copies a built primitive into it centred on the axis (upside down with
+`flip=True`), maps every pin of the primitive to a net of the block and drops the primitive's own
+labels, so that each net carries the block's name only. `route(net, points, layers, currents)`
+draws a path through the points. Metal1 and Metal3 run horizontally and Metal2 vertically, a
+layer change gets a Via1 or Via2 array (both for Metal1 to Metal3), and an end marked `"pin"` must
+lie on a pin of the net and lands on that pin's layer. `port()` labels a net as a port of the block,
+and `subcircuit()` writes the block's schematic from the primitives' own subcircuits.
+
+A differential pair of nets is routed once: `route(..., partner="FP")` draws the route of FN and
+its mirror image about the axis for FP, and refuses the pair, naming both pins, when the mirror
+image of an end's pin is not a pin of the partner. A net whose route is its own mirror image (the
+tail from both source straps) takes itself as partner. Each routed net lies in its own subcell,
+named `CELL$route$NET`, or `CELL$route$NET$PARTNER` for a mirrored pair, with the net's label on
+its first wire, and the cell's prBoundary is drawn symmetric about the axis. The mirror-route check
+reads these.
+
+Wire widths follow the largest current that any branch of the route carries, given by the caller
+in uA (the OTA layout takes them from `designs/fc_ota.toml`). Routes are drawn for twice the kit's
+DC current density limits of its technology LEF (1 mA/um on Metal1, 2 mA/um on Metal2 and Metal3,
+0.4 mA per via), on a 10 nm step and never under the kit's minimum width.
+
+| layer | minimum width | width leaves the minimum above |
+|---|---|---|
+| Metal1 | 0.16 um | 80 uA |
+| Metal2, Metal3 | 0.20 um | 200 uA |
+| Via1, Via2 | one cut | 200 uA, then one cut more for each 200 uA |
+
+`tracks()` gives the centres of parallel wires at the least pitch that keeps their via landings
+apart (0.61 um on Metal2 for one cut). A negative, missing or non-numeric current is refused.
+
 ## Gallery
 
 `make primitives` builds every gallery cell, and `signoff run` judges each in drc, lvs and pex.
 `make primitives-doc` writes `doc/primitives.md`, which gives each cell's sizes, area, centroid
 offset and, for the arrays, the drawn value against the kit's nominal. The gallery holds four
 differential pairs (the OTA's input pair, its split form, the CMFB pair and one more PMOS size),
-five cascode mirrors (1:1, 1:2, 1:3, 1:2:2 and the OTA's PMOS source mirror), five capacitor arrays
-(including the OTA's 0.25 pF sense capacitors) and four resistor arrays (including a pair of 1 MOhm
-and the OTA's 4 MOhm sense resistors).
+five cascode mirrors (1:1, 1:2, 1:3, 1:2:2 and the OTA's PMOS source mirror), two differential
+cascode mirrors (the OTA's NMOS folding section `cm_n_fold` and a small PMOS one), five capacitor
+arrays (including the OTA's 0.25 pF sense capacitors) and four resistor arrays (including a pair of
+1 MOhm and the OTA's 4 MOhm sense resistors).
+
+`make routes` builds two routed cells from their own copies of the primitives, and `signoff run`
+judges them in drc, lvs and pex too.
+
+| cell | content | what it tests |
+|---|---|---|
+| `rt_fold` | the OTA's input pair over `cm_n_fold`, at the sizes and currents of `designs/fc_ota.toml` | pair drains to the folding nodes, mirrored; the 240 uA tail drawn 0.24 um wide on Metal2 with two cuts per via; outputs and cascode gates on least-pitch tracks; both diodes tied under the array; FP and FN left internal |
+| `rt_cross` | an NMOS pair under a cross-coupled PMOS pair | drains mirrored through Metal2, Metal3 and Metal2; two nets that cross twice, one on Metal1 and one on Metal3 |
 
 ## Own layout checks
 
-`make check-layout` runs five checks on every GDS in `build/gds`. They read only the kit's layers,
-so they judge any cell.
+`make check-layout` runs five checks on every GDS in `build/gds`, and the mirror-route check on
+every routed cell and every cell that holds routes. They read only the kit's layers and the router's
+cell names, so they judge any cell.
 
 | check | fails when |
 |---|---|
@@ -118,13 +193,19 @@ so they judge any cell.
 | ring closed | the ntap or ptap shapes do not form one closed loop around every device of their kind |
 | latchup | any part of N+ Activ outside an n-well lies more than 20 um from a contacted substrate tie (LU.b) |
 | wide_metal | the space beside a wide line is under its limit (M1.e, M1.f, M2.e to M5.f, TM2.bR) |
+| mirror_routes | a route of a mirrored pair, reflected about the axis (the middle of the prBoundary), differs from its partner's on any layer, or its label does not land on the partner's; a route lacks its label or its partner; the cell has no pair, no prBoundary or more than one |
 
 The wide-metal check also judges two wide lines that face each other. The kit's own DRC deck
 passes such a pair on Metal1 and Metal3 at a space under the limit, because its separation check
 shields them, so this check is the one that covers that case.
 
-Two faults in `signoff/fc_ota.toml` plant a bug in a copy of the project and must be caught by these
-checks: `centroid_swap` swaps one A and B unit, and `ring_broken` cuts a gap in every guard ring.
+The centroid check takes the cascodes of a matched pair as matched too: two gate sets of one group
+each are joined when they hang on different groups of one matched set, as the A and B cascodes of
+the differential mirror do.
+
+Three faults in `signoff/fc_ota.toml` plant a bug in a copy of the project: `centroid_swap` swaps one
+A and B unit and `ring_broken` cuts a gap in every guard ring, which these checks must catch, and
+`metal2_spacing_cut` spaces the router's tracks by the wire alone, which must fail drc on `rt_fold`.
 
 ## Hand sizing
 
