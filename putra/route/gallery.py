@@ -20,10 +20,9 @@ def devices(design=DESIGN):
         return tomllib.load(handle)["devices"]
 
 
-def units(device, per_side=1):
-    """Two-finger units of a device and their width, for count instances of ng fingers."""
-    count = device["count"] * device["ng"] // 2 * per_side
-    return count, round(device["w"] * 2 / device["ng"], 4)
+def units(device):
+    """Two-finger units of a device's count instances of ng fingers, and the width of one unit."""
+    return device["count"] * device["ng"] // 2, round(device["w"] * 2 / device["ng"], 4)
 
 
 def parts(name, build=BUILD):

@@ -233,9 +233,9 @@ miss.
 
 ## Continuous integration time
 
-On this machine (8 cores), `.ci/run` on a clean clone with an empty HOME took 158 s of wall time
-and 9.4 core-minutes (user plus system time), measured on the commit that added the capacitor and
-resistor arrays. Most of it is the unit tests, which build the gallery, sweep small gm/ID tables and
-run the sized schematic once, and the sign-off run, whose two faults rebuild and recheck every
-gallery cell. `make sizing` is not part of `.ci/run`. The OTA's benches will dominate once they
-exist, and the time will then be taken again on two cores.
+On this machine (8 cores), `.ci/run` on a clean clone with an empty HOME took 160 s of wall time
+and 9.1 core-minutes (user plus system time from `/usr/bin/time -v`), measured on the commit that
+added the router. Most of it is the unit tests, which build the gallery and the routed cells, sweep
+small gm/ID tables and run the sized schematic once, and the sign-off run, whose three faults
+rebuild and recheck the gallery or the routed cells. `make sizing` is not part of `.ci/run`. The
+OTA's benches will dominate once they exist, and the time will then be taken again on two cores.
