@@ -209,3 +209,15 @@ def test_the_tail_is_drawn_wider_than_the_minimum(routed):
     print(cell, widths, len(cuts), "cuts")
     assert widths == {0.24}
     assert len(cuts) == 8
+
+
+def test_a_jog_is_the_route_through_its_corners(tmp_path):
+    first, second = Block("jog"), Block("route")
+    for block in (first, second):
+        block.place("f", fake(tmp_path), {"A": "NA", "B": "NB"}, 0.0)
+    start = next(pin for pin in first.pins if pin.name == "A").end("top")
+    end = (-8.0, 14.0)
+    jogged = first.jog("NA", start, end, 12.0, [10], ends=("pin", "Metal2"))
+    routed = second.route("NA", [start, (start[0], 12.0), (-8.0, 12.0), end], ["Metal2", "Metal3", "Metal2"], [10],
+                          ends=("pin", "Metal2"))
+    assert jogged == routed

@@ -20,8 +20,9 @@ def gallery():
     return cells
 
 
-def build(names=None, jobs=4):
-    cells = gallery()
+def build(names=None, jobs=4, cells=None):
+    """Build the named cells, or all, of cells (name -> (generator, arguments), the gallery by default)."""
+    cells = cells or gallery()
     names = names or list(cells)
 
     def one(name):

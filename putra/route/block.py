@@ -243,6 +243,11 @@ class Block:
             self.draw(partner, net, shapes, mirrored=True)
         return shapes
 
+    def jog(self, net, start, end, level, currents, partner=None, ends=("pin", "pin")):
+        """A route from start straight along Metal2 to y = level, across on Metal3 and along Metal2 to end."""
+        return self.route(net, [start, (start[0], level), (end[0], level), end], ["Metal2", "Metal3", "Metal2"],
+                          currents, partner=partner, ends=ends)
+
     def check_partner(self, net, partner, pin, x, y):
         mirrored = (2 * self.axis - x, y)
         candidates = [other for other in self.pins_of(partner) if other.layer == pin.layer and other.holds(*mirrored)]

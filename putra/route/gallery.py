@@ -2,11 +2,10 @@
 
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 
-from putra.primitives import BUILD, ROOT, paths
+from putra.primitives import BUILD, ROOT, gallery, paths
 from putra.primitives.diff_pair import diff_pair
 from putra.primitives.differential_mirror import differential_mirror
 from putra.route.block import Block
@@ -47,8 +46,7 @@ def cross(name="rt_cross", build=BUILD):
     channel = bottom.box.top
     start = pin(block, "n", "DA").end("top")
     end = pin(block, "p", "DA").end("bottom")
-    block.route("OUTN", [start, (start[0], channel + 2.5), (end[0], channel + 2.5), end],
-                ["Metal2", "Metal3", "Metal2"], SIGNAL, partner="OUTP")
+    block.jog("OUTN", start, end, channel + 2.5, SIGNAL, partner="OUTP")
 
     # Cross the gates over to the far drains, one net on Metal1 and one on Metal3
     gate = pin(block, "p", "GA").end("bottom")
@@ -91,8 +89,7 @@ def fold(name="rt_fold", build=BUILD, design=DESIGN):
     # Folding nodes: pair drains down to the sinks, mirrored
     drain = pin(block, "pair", "DA").end("bottom")
     node = pin(block, "fold", "XA").end("top")
-    block.route("FN", [drain, (drain[0], channel + 3.0), (node[0], channel + 3.0), node],
-                ["Metal2", "Metal3", "Metal2"], [pair["current_ua"]], partner="FP")
+    block.jog("FN", drain, node, channel + 3.0, [pair["current_ua"]], partner="FP")
 
     # Tail: both source straps to the axis, the route its own mirror image. The source strap ends on
     # the ring's tie via, so the route lands 0.7 um above it, where its cuts and pad keep their space.
@@ -113,9 +110,7 @@ def fold(name="rt_fold", build=BUILD, design=DESIGN):
     for net, gate, drain_strap, depth, device in (("VBN", "G", "DR", 2.0, "N_BN"), ("CMD", "H", "HR", 3.0, "N_CMD")):
         start = pin(block, "fold", gate).end("bottom")
         end = pin(block, "fold", drain_strap).end("bottom")
-        level = bottom.box.bottom - depth
-        block.route(net, [start, (start[0], level), (end[0], level), end], ["Metal2", "Metal3", "Metal2"],
-                    [sizes[device]["current_ua"]], partner=net)
+        block.jog(net, start, end, bottom.box.bottom - depth, [sizes[device]["current_ua"]], partner=net)
 
     for net in ("INP", "INN", "TAIL", "VBN", "CMD", "VSS"):
         block.port(net)
@@ -142,15 +137,7 @@ GALLERY = {"rt_cross": cross, "rt_fold": fold}
 
 
 def build(names=None, jobs=2):
-    names = names or list(GALLERY)
-
-    def one(name):
-        cell = GALLERY[name](name)
-        print(f"built {name}: {cell.gds.name}, {cell.spice.name}, {cell.pins.name}", flush=True)
-        return cell
-
-    with ThreadPoolExecutor(jobs) as pool:
-        return list(pool.map(one, names))
+    return gallery.build(names, jobs, {name: (generator, {}) for name, generator in GALLERY.items()})
 
 
 if __name__ == "__main__":
