@@ -326,6 +326,15 @@ def tie_dummy(cell, x, y, gate_y):
         cell.add(gdstk.rectangle(um(left, low), um(left + 200, high), layer=8))
 
 
+def mirror_unit(cell, x):
+    """A mirror unit's gate pad on G, its source down to the S bus and its drain up to the cascode row."""
+    cell.add(gdstk.rectangle(um(x + 500, -1100), um(x + 700, -900), layer=8))
+    cell.add(gdstk.Label("G", um(x + 600, -1000), layer=8, texttype=25))
+    cell.add(gdstk.rectangle(um(x + 100, -2000), um(x + 300, 100), layer=8))
+    cell.add(gdstk.rectangle(um(x + 105, -1895), um(x + 295, -1705), layer=19))
+    cell.add(gdstk.rectangle(um(x + 900, -100), um(x + 1100, MIRROR_ROW + 100), layer=8))
+
+
 def write_mirror(path, names, kind="nmos", moves=None, missing=(), rows=("mirror", "cascode")):
     """A planted cascode mirror; moves maps (row, index) to a shift in nm, missing lists (row, index) to leave out."""
     moves = moves or {}
@@ -342,11 +351,7 @@ def write_mirror(path, names, kind="nmos", moves=None, missing=(), rows=("mirror
         if group == "dummy":
             tie_dummy(cell, x, 0, -1000)
             continue
-        cell.add(gdstk.rectangle(um(x + 500, -1100), um(x + 700, -900), layer=8))
-        cell.add(gdstk.Label("G", um(x + 600, -1000), layer=8, texttype=25))
-        cell.add(gdstk.rectangle(um(x + 100, -2000), um(x + 300, 100), layer=8))
-        cell.add(gdstk.rectangle(um(x + 105, -1895), um(x + 295, -1705), layer=19))
-        cell.add(gdstk.rectangle(um(x + 900, -100), um(x + 1100, MIRROR_ROW + 100), layer=8))
+        mirror_unit(cell, x)
     if "mirror" in rows:
         left, right = min(active) * PITCH, max(active) * PITCH + 400
         cell.add(gdstk.rectangle(um(left, -2000), um(right, -1600), layer=10))
@@ -487,11 +492,7 @@ def write_differential(path, names, moves=None, gates=None):
         if side == "dummy":
             tie_dummy(cell, x, 0, -1000)
             continue
-        cell.add(gdstk.rectangle(um(x + 500, -1100), um(x + 700, -900), layer=8))
-        cell.add(gdstk.Label("G", um(x + 600, -1000), layer=8, texttype=25))
-        cell.add(gdstk.rectangle(um(x + 100, -2000), um(x + 300, 100), layer=8))
-        cell.add(gdstk.rectangle(um(x + 105, -1895), um(x + 295, -1705), layer=19))
-        cell.add(gdstk.rectangle(um(x + 900, -100), um(x + 1100, MIRROR_ROW + 100), layer=8))
+        mirror_unit(cell, x)
         cell.add(gdstk.Label("X" + side, um(x + 1000, 0), layer=8, texttype=25))
     left, right = min(active) * PITCH, max(active) * PITCH + 400
     cell.add(gdstk.rectangle(um(left, -2000), um(right, -1600), layer=10))
