@@ -9,6 +9,17 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def command_line(paths):
+    """Run the own checks' command line on paths; it must pass them all. Returns its lines."""
+    done = subprocess.run([sys.executable, "-m", "putra.checks", *map(str, paths)], cwd=ROOT, capture_output=True,
+                          text=True)
+    print(done.stdout, done.stderr)
+    lines = done.stdout.splitlines()
+    assert done.returncode == 0
+    assert not [line for line in lines if line.startswith("FAIL ")]
+    return lines
+
+
 def built(module, names, what):
     """Run a gallery module once and return its cells' GDS paths, each freshly written."""
     paths = {name: ROOT / "build" / "gds" / f"{name}.gds" for name in names}

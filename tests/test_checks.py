@@ -11,6 +11,7 @@ from putra.checks import centroid, dummies, ring_closed, run
 from putra.checks.__main__ import main
 from putra.checks.layout import Net
 from putra.checks.rules import Member, paired
+from conftest import command_line
 from unreadable import garbled, two_tops
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -1067,11 +1068,6 @@ def test_gallery_cells_pass(gallery):
 
 
 def test_command_line_passes_the_gallery(gallery):
-    done = subprocess.run([sys.executable, "-m", "putra.checks", *map(str, gallery.values())],
-                          cwd=ROOT, capture_output=True, text=True)
-    print(done.stdout, done.stderr)
-    lines = done.stdout.splitlines()
-    assert done.returncode == 0
-    assert not [line for line in lines if line.startswith("FAIL ")]
+    lines = command_line(gallery.values())
     assert sum(line.startswith(f"PASS {name} ") for line in lines for name in CHECKS) == 3 * len(gallery)
 

@@ -1,17 +1,12 @@
 """Router: widths from branch currents, routes between pins, mirrored pairs."""
 
-import subprocess
-import sys
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
+from conftest import command_line
 from putra.kit import LAYERS, KitError
 from putra.primitives import Cell
 from putra.route import Block, RouteError, branch_current, via_count, wire_width
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 # Widths
@@ -189,12 +184,7 @@ def test_tracks_on_other_layers_are_refused():
 # Routed gallery
 
 def test_routed_gallery_passes_every_own_check(routed):
-    done = subprocess.run([sys.executable, "-m", "putra.checks", *map(str, routed.values())],
-                          cwd=ROOT, capture_output=True, text=True)
-    print(done.stdout, done.stderr)
-    lines = done.stdout.splitlines()
-    assert done.returncode == 0
-    assert not [line for line in lines if line.startswith("FAIL ")]
+    lines = command_line(routed.values())
     for name in routed:
         assert any(line.startswith(f"PASS mirror_routes {name}: ") and " 0 pairs and 0 " not in line for line in lines)
 
