@@ -26,7 +26,8 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - The sizing report (``doc/sizing.md``) sizes both forms at all 20 points. No conventional or
        recycling candidate holds 55 dB everywhere on the tables, so the gain-boosted NMOS cascode was
        brought forward. Its schematic gives 64.2 to 67.8 dB in ngspice at the 20 points in the run that
-       wrote the report. The loop bench of step 4 (``putra:bench:loop``) will judge it in sign-off.
+       wrote the report. In ``signoff run`` the loop bench (``benches/loop.sp``) gives 64.2 to 67.8 dB
+       on the schematic at the 20 points. The extracted netlist waits for the OTA layout.
    * - R2
      - Each output stack needs about 0.42 V at ss and 85 C, so at 1.08 V the window is 0.42 to 0.66 V
        and a 0.6 Vpp swing drives devices out of saturation at each peak.
@@ -37,7 +38,9 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        VCM plus and minus 0.15 V. The case still holds at 1.08 V. The window that every corner shares
        is 122 mV wide against the 300 mV needed, and the PMOS and NMOS cascodes miss their 50 mV at the
        THD peaks at several 1.08 V points (listed in the report and as ``putra:sizing:output_window``).
-       The closed_loop bench of step 4 (``putra:bench:closed_loop``) will show what this costs in THD.
+       In ``signoff run`` the closed_loop bench gives -98.6 to -69.9 dB of THD at 0.6 Vpp on the
+       schematic, so the narrow shared window costs no THD row, because each corner's own window is
+       wider. The 1.0 Vpp bench is still to come (``putra:bench:large_swing``).
    * - R3
      - VSG of the input pair reaches 0.59 V at ss and -25 C, so a 0.25 V input common mode leaves the
        tail under 0.25 V.
@@ -46,15 +49,21 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        tied to its common source.
      - The gallery cells ``dp_p100``, ``dp_p100_split`` and ``dp_p40`` tie the n-well to the common
        source through their ntap ring, and ``signoff run`` passes them in lvs with the body on S. The
-       sizing report gives the tail at least 300 mV over vdss at every point on the tables. The
-       offset and loop benches of step 4 will cover it in sign-off.
+       sizing report gives the tail at least 300 mV over vdss at every point on the tables. Every
+       bench holds the inputs at 0.15 V, and the offset, supply and loop benches pass on the
+       schematic at sf and ss at both temperatures and supplies in ``signoff run``.
    * - R4
      - One loop-gain probe in one leg of a fully differential loop measures about 0 dB and also
        drives the CMFB loop.
      - high
      - A probe in each leg, driven in antiphase, checked once against an open-loop run held by a
        1 TH inductor.
-     - Not covered yet. Step 4 (``putra:bench:loop`` and ``putra:bench:loop_reference``).
+     - ``benches/loop.sp`` drives a Tian probe in each feedback path in antiphase and combines the
+       voltage and current loop gains of the differential mode. ``tests/test_loop_reference.py`` runs
+       it at tt against ``tests/cases/loop_open.sp``, an open-loop run held through 1 TH whose
+       outputs carry the inputs of a second copy. The two agree within 0.01 dB, 0.7 % and 0.2 degrees.
+       Three planted bugs fail the comparison: a probe in one leg, a reference without the second
+       copy (UGF 31 % high, phase margin 11 degrees low) and current probes turned round.
    * - R5
      - The tail-open fault can't fail the supply-current row, a maximum, and the W-halved fault can't
        fail sigma(Vos) when the design has margin.
@@ -62,9 +71,12 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - Fault entries keep their expected result: W halved on one device fails THD, tail open is caught
        by lvs and by the project's lower bound on the supply current, and the rows that can't catch
        stay as listed misses with their figures.
-     - Not covered yet. The OTA faults wait for steps 4 and 5 (``putra:fault:*`` rows). The two
-       faults of this step, ``centroid_swap`` and ``ring_broken``, are caught by the own checks in
-       ``signoff run``.
+     - Partly. ``signoff run`` plants the W-halved faults. W halved on MP_IN_P alone fails the THD
+       row at five points (-52.2 dB at ss, 85 C, 1.08 V). Against sigma(Vos) it is a listed miss at
+       0.81 mV, and W halved on both devices is one at 0.86 mV, against 0.66 mV clean. The supply
+       bench feeds the project's lower bound of 0.315 mA, half the sized 0.63 mA, which the schematic
+       holds with 0.636 mA. The tail-open and cascode-short faults wait for the OTA layout
+       (``putra:fault:tail_open``, ``putra:fault:cascode_short``).
    * - R6
      - The CMFB loop can't be broken at the sense node in a sign-off bench, because that node is
        inside the extracted cell.
@@ -89,7 +101,9 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - medium
      - Every bench capacitor shunted by an ideal resistor of 10 MOhm or less with the same time
        constant, and the bench fails when the virtual-ground common mode moves more than 10 mV.
-     - Not covered yet. Step 4 (``putra:bench:closed_loop``).
+     - ``benches/closed_loop.sp`` shunts its 1 pF input caps with 5 MOhm and its 0.5 pF feedback caps
+       with 10 MOhm. ``benches/fft.py`` prints ``vg_cm_v`` and exits with an error when it lies more
+       than 10 mV from the divider's value. ``tests/test_fft.py`` holds both sides of the limit.
    * - R9
      - The UGF load left out the input gate, which adds 0.5 to 1 pF per side, so the UGF falls to
        104 to 118 MHz against the 125 MHz target.
@@ -100,15 +114,16 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        capacitor, the whole rppd body at 90 fF per MOhm and 50 fF of wiring, which gives 2.4 to 2.5 pF
        and a UGF of 112 to 146 MHz on the tables, under the 125 MHz target at 85 C. ngspice gives 145 to
        198 MHz for the same schematic, because only the end of a long rppd line loads the output at
-       those frequencies. The loop bench of step 4 will judge it.
+       those frequencies. The loop bench, in which the block's own inputs load its outputs, gives
+       133 to 180 MHz on the schematic in ``signoff run``.
    * - R10
      - The sign-off run costs about 120 core-minutes on two cores, over the CI limit, mostly in THD
        transients.
      - medium
      - Budgets in core-minutes, the 1.0 Vpp THD in its own bench at the five corners, 7 or 11 cycles
        in 512 points, and ``.ci/run`` timed on two cores once the OTA benches exist.
-     - Partly. The README records the time of ``.ci/run`` on this machine for the primitives alone.
-       The two-core timing waits for the OTA benches (``putra:ci:two_core_time``).
+     - The THD transient records 7 periods in 512 points after one period of settling and takes
+       about 2 s. The README records the time of ``.ci/run`` on two cores with the binding benches.
    * - R11
      - The recycling form with K = 3 at ss and -25 C, in unity feedback, can start with VCM already
        at 0.54 V while VDD ramps slowly. At 0.7 V the input pair starves, so do the recycling sinks
@@ -187,9 +202,13 @@ A second reading of the plan, before the router and the OTA layout, added six ca
        P_IN entry and ``diff_pair`` takes one width.
      - high
      - P_IN_P and P_IN_N as separate entries and a width per side in ``diff_pair``.
-     - Not covered yet. The binding benches and the OTA layout (``putra:fault:w_halved_one_thd``).
+     - Partly. ``designs/fc_ota.toml`` has P_IN_P and P_IN_N, rendered into MP_IN_P and MP_IN_N, and
+       the fault ``w_halved_one_thd`` halves MP_IN_P alone. ``diff_pair`` still takes one width, and
+       ``rt_fold`` refuses unequal sides. A width per side waits for the OTA layout.
    * - R17
      - The virtual-ground rule of the closed_loop bench has 2.1 mV of margin at ff, 85 C and 1.32 V.
      - medium
      - The intended value computed from the measured output common mode.
-     - Not covered yet. The binding benches (``putra:bench:closed_loop``).
+     - ``benches/fft.py`` takes the intended value from the measured output and source common
+       modes through the Rs to Rf divider. In one run of the bench at ff, 85 C and 1.32 V through
+       ``putra.bench``, the schematic's virtual grounds sat 0.89 mV above it. ``tests/test_fft.py`` checks the divider against a hand value.

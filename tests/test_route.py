@@ -211,3 +211,14 @@ def test_a_jog_is_the_route_through_its_corners(tmp_path):
     routed = second.route("NA", [start, (start[0], 12.0), (-8.0, 12.0), end], ["Metal2", "Metal3", "Metal2"], [10],
                           ends=("pin", "Metal2"))
     assert jogged == routed
+
+
+def test_the_folded_pair_refuses_unequal_sides(tmp_path):
+    from putra.route import gallery
+
+    text = (gallery.DESIGN).read_text()
+    start = text.index("[devices.P_IN_N]")
+    design = tmp_path / "fc_ota.toml"
+    design.write_text(text[:start] + text[start:].replace("w = 156.8", "w = 78.4", 1))
+    with pytest.raises(RouteError, match="P_IN_P and P_IN_N differ"):
+        gallery.fold(build=tmp_path / "build", design=design)

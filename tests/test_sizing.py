@@ -219,7 +219,7 @@ def test_render_refuses_a_missing_device():
 
 def test_render_refuses_a_garbled_device():
     data = committed()
-    data["devices"]["P_IN"]["kind"] = "pfet"
+    data["devices"]["P_IN_P"]["kind"] = "pfet"
     with pytest.raises(NetlistError):
         render(data)
 
@@ -285,3 +285,14 @@ def test_budgets_agree_with_ngspice_at_tt(nominal_tables, tmp_path):
     assert 0.6 < figure.ugf_hz / result.ugf_hz < 1.0
     assert figure.supply == pytest.approx(result.supply, rel=0.1)
     assert abs(figure.nodes["FP"] - result.stack.fold) < 0.03
+
+
+def test_each_input_device_renders_from_its_own_entry():
+    data = committed()
+    assert data["devices"]["P_IN_P"] == data["devices"]["P_IN_N"]
+    data["devices"]["P_IN_P"]["w"] = data["devices"]["P_IN_P"]["w"] / 2
+    lines = {line.split()[0]: line for line in render(data).splitlines() if line.startswith("XMP_IN_")}
+    print("\n".join(lines.values()))
+    assert set(lines) == {"XMP_IN_P", "XMP_IN_N"}
+    assert f"w={data['devices']['P_IN_P']['w']:.4g}u" in lines["XMP_IN_P"]
+    assert f"w={data['devices']['P_IN_N']['w']:.4g}u" in lines["XMP_IN_N"]

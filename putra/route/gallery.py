@@ -9,6 +9,7 @@ from putra.primitives import BUILD, ROOT, gallery, paths
 from putra.primitives.diff_pair import diff_pair
 from putra.primitives.differential_mirror import differential_mirror
 from putra.route.block import Block
+from putra.route.width import RouteError
 
 SIGNAL = [10.0]
 DESIGN = ROOT / "designs" / "fc_ota.toml"
@@ -65,7 +66,11 @@ def fold(name="rt_fold", build=BUILD, design=DESIGN):
     """The OTA's input pair over its NMOS folding section, at the sizes and currents of designs/fc_ota.toml."""
     sizes = devices(design)
     folder = parts(name, build)
-    pair = sizes["P_IN"]
+    pair = sizes["P_IN_P"]
+
+    # Refuse unequal sides, because diff_pair draws one width for both
+    if sizes["P_IN_N"] != pair:
+        raise RouteError(f"P_IN_P and P_IN_N differ in {design}, and diff_pair takes one size for both")
     upper = diff_pair(f"{name}_pair", "pmos", w=pair["w"], l=pair["l"], fingers=pair["ng"], rows=4, build=folder)
     sink_units, sink_w = units(sizes["N_SINK"])
     reference_units, _ = units(sizes["N_BN"])

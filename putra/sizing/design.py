@@ -11,6 +11,7 @@ TEMPLATE_DEVICES = ("N_REF", "N_REFC", "N_BP", "N_BP_C", "N_BPC", "N_BPC_C", "P_
 FORM_DEVICES = {"recycling": ("P_BNC", "N_BNC", "N_DIO", "N_SINK"),
                 "conventional": ("P_BNC", "N_BNC", "P_BN", "N_BN", "N_SINK"),
                 "boosted": ("N_GB", "P_GB", "P_BN", "N_BN", "N_SINK")}
+SIDES = {"P_IN": ("P_IN_P", "P_IN_N")}
 
 
 def resistor(resistance):
@@ -32,8 +33,12 @@ def table(choice, sized, degeneration, vcm):
     devices = {}
     for name in names:
         device = sized[name]
-        devices[name] = {"kind": device.kind, "w": round(device.w, 3), "l": device.l, "ng": device.ng,
-                         "count": device.count if device.unit_of else 1, "current_ua": round(device.current * 1e6, 3)}
+        entry = {"kind": device.kind, "w": round(device.w, 3), "l": device.l, "ng": device.ng,
+                 "count": device.count if device.unit_of else 1, "current_ua": round(device.current * 1e6, 3)}
+
+        # Give each side of the input pair its own entry, so that one side can be changed alone
+        for side in SIDES.get(name, (name,)):
+            devices[side] = dict(entry)
     return {
         "design": {"topology": choice.topology, "k": choice.k, "pair_current_ua": round(choice.pair_current * 1e6, 3),
                    "vcm_low": round(vcm[0], 3), "vcm_high": round(vcm[1], 3)},

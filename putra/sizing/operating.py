@@ -10,7 +10,7 @@ from putra.sizing import simulate
 from putra.sizing.relations import Small, Stack
 
 ROLES = {
-    "inputs": ("P_IN", "P_IN_P", "P_IN_PA"),
+    "inputs": ("P_IN_P", "P_IN_P", "P_IN_PA"),
     "ncas": ("N_CAS", "N_CAS_P", None),
     "sink": ("N_SINK", "N_SINK_P", None),
     "cmfb": ("N_CMFB", "N_CMFB_P", None),

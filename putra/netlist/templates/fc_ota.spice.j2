@@ -34,10 +34,10 @@ XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg1
 * Input pair and tail
 {{ mos("P_TAIL", "TAIL VBP VDD VDD", d.P_TAIL) }}
 {%- if design.topology == "recycling" %}
-{{ mos("P_IN_PA", "FN INP TAIL TAIL", d.P_IN) }}
-{{ mos("P_IN_PB", "DP INP TAIL TAIL", d.P_IN) }}
-{{ mos("P_IN_NA", "FP INN TAIL TAIL", d.P_IN) }}
-{{ mos("P_IN_NB", "DN INN TAIL TAIL", d.P_IN) }}
+{{ mos("P_IN_PA", "FN INP TAIL TAIL", d.P_IN_P) }}
+{{ mos("P_IN_PB", "DP INP TAIL TAIL", d.P_IN_P) }}
+{{ mos("P_IN_NA", "FP INN TAIL TAIL", d.P_IN_N) }}
+{{ mos("P_IN_NB", "DN INN TAIL TAIL", d.P_IN_N) }}
 
 * Recycling mirrors, 1:K and cross-coupled
 {{ mos("N_DIO_P", "DP DP VSS VSS", d.N_DIO) }}
@@ -45,8 +45,8 @@ XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg1
 {{ mos("N_SINK_P", "FP DP VSS VSS", d.N_SINK) }}
 {{ mos("N_SINK_N", "FN DN VSS VSS", d.N_SINK) }}
 {%- else %}
-{{ mos("P_IN_P", "FN INP TAIL TAIL", d.P_IN) }}
-{{ mos("P_IN_N", "FP INN TAIL TAIL", d.P_IN) }}
+{{ mos("P_IN_P", "FN INP TAIL TAIL", d.P_IN_P) }}
+{{ mos("P_IN_N", "FP INN TAIL TAIL", d.P_IN_N) }}
 
 * Folding sinks
 {{ mos("N_SINK_P", "FP VBN VSS VSS", d.N_SINK) }}

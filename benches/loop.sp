@@ -1,0 +1,55 @@
+* fc_ota loop gain in unity differential feedback
+
+* Output common mode from the sizing's straight line through its two supply points
+.param supply = {vdd}
+.param vcm_low = 0.605
+.param vcm_high = 0.727
+.param vcm_set = {vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}
+.param shift = {0.15 - vcm_set}
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VCM vcm 0 {vcm_set}
+XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
+CLP outp 0 1p
+CLN outn 0 1p
+
+* Feedback paths, each level-shifted to the 0.15 V input common mode, with a probe at the input end
+VSHP yp outp {shift}
+VPRP inn yp DC 0 AC 0
+IPRP 0 inn DC 0 AC 0
+VSHN yn outn {shift}
+VPRN inp yn DC 0 AC 0
+IPRN 0 inp DC 0 AC 0
+
+.control
+* Inject voltage in both legs in antiphase
+alter @vprp[acmag] = 1
+alter @vprn[acmag] = 1
+alter @vprn[acphase] = 180
+ac dec 40 100 10G
+let vx = (v(inn) - v(inp)) / 2
+
+* Inject current in both legs in antiphase
+alter @vprp[acmag] = 0
+alter @vprn[acmag] = 0
+alter @iprp[acmag] = 1
+alter @iprn[acmag] = 1
+alter @iprn[acphase] = 180
+ac dec 40 100 10G
+let ix = (i(vprp) - i(vprn)) / 2
+
+* Combine the voltage and current loop gains into the differential loop gain
+let tv = 1 / ac1.vx - 1
+let ti = ix / (1 - ix)
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac dc_gain_db find loop_db at=100
+meas ac ugf_hz when loop_db=0
+meas ac phase_deg find loop_deg at=ugf_hz
+let ugf_mhz = ugf_hz / 1e6
+let pm_deg = 180 + phase_deg
+print ugf_mhz pm_deg
+.endc
+.end

@@ -1,0 +1,27 @@
+* fc_ota input offset in unity differential feedback
+
+* Output common mode from the sizing's straight line through its two supply points
+.param supply = {vdd}
+.param vcm_low = 0.605
+.param vcm_high = 0.727
+.param vcm_set = {vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}
+.param shift = {0.15 - vcm_set}
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VCM vcm 0 {vcm_set}
+XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
+CLP outp 0 1p
+CLN outn 0 1p
+
+* Feedback paths, each level-shifted to the 0.15 V input common mode
+VSHP inn outp {shift}
+VSHN inp outn {shift}
+
+.control
+op
+* The loop settles the input at the offset, within 1 / (1 + A) of it
+let vos_mv = 1000 * (v(inp) - v(inn))
+print vos_mv
+.endc
+.end

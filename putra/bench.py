@@ -1,0 +1,82 @@
+"""Bench decks run outside the sign-off, for the project's own one-point comparisons."""
+
+import re
+from pathlib import Path
+
+from putra import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "fc_ota.spice"
+PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
+FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)", re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck(text, corner="tt", temp=27, vdd=1.2):
+    """The bench with the kit's models, temperature, supply and schematic put in front of it."""
+    if corner not in PASSIVES:
+        raise BenchError(f"unknown corner {corner!r}")
+    title, _, body = text.partition("\n")
+    passive = PASSIVES[corner]
+    header = [title, f".lib cornerMOSlv.lib mos_{corner}", f".lib cornerRES.lib res_{passive}",
+              f".lib cornerCAP.lib cap_{passive}", f".temp {temp}", f".param vdd={vdd}", ".include fc_ota.spice"]
+    return "\n".join(header) + "\n" + body
+
+
+def run(folder, text, corner="tt", temp=27, vdd=1.2, schematic=SCHEMATIC):
+    """Run a bench at one point in its own folder; returns the log."""
+    try:
+        return ngspice.run(folder, deck(text, corner, temp, vdd), files={"fc_ota.spice": Path(schematic).read_text()},
+                           name="bench.sp")
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
+
+
+def figures(log, names):
+    """The named figures printed as 'name = number'; each must be printed once as a finite number."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).lower() in names:
+            name = match.group(1).lower()
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{name} is not a number in {line.strip()!r}") from None
+            if name in found or value != value or abs(value) == float("inf"):
+                raise BenchError(f"{name} is printed twice or is not finite")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"the log prints no {', '.join(missing)}")
+    return found
+
+
+LOOP_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg")
+GAIN_TOLERANCE_DB = 1.0
+UGF_TOLERANCE = 0.10
+PHASE_TOLERANCE_DEG = 3.0
+
+
+def compare_loop(loop, reference):
+    """Differences of the loop bench from the open-loop reference that exceed their tolerance."""
+    for name in LOOP_FIGURES:
+        for figures in (loop, reference):
+            if not isinstance(figures.get(name), (int, float)):
+                raise BenchError(f"no {name} to compare")
+    if reference["ugf_mhz"] <= 0:
+        raise BenchError("the reference has no unity-gain frequency")
+    misses = []
+    gain = loop["dc_gain_db"] - reference["dc_gain_db"]
+    if abs(gain) > GAIN_TOLERANCE_DB:
+        misses.append(f"gain differs by {gain:+.2f} dB")
+    ugf = loop["ugf_mhz"] / reference["ugf_mhz"] - 1
+    if abs(ugf) > UGF_TOLERANCE:
+        misses.append(f"UGF differs by {100 * ugf:+.1f} %")
+    phase = loop["pm_deg"] - reference["pm_deg"]
+    if abs(phase) > PHASE_TOLERANCE_DEG:
+        misses.append(f"phase margin differs by {phase:+.1f} deg")
+    return misses

@@ -7,8 +7,9 @@ differential folded-cascode OTA with common-mode feedback for switched-capacitor
 
 This release holds the primitives (differential pair, cascode mirror and its differential form,
 capacitor array, resistor array and guard ring), the router that joins them, the own layout checks
-that guard both, and the hand sizing of the OTA with its rendered schematic. The OTA's benches and
-layout are not built yet, and every part of the plan that is missing stands as a row in
+that guard both, the hand sizing of the OTA with its rendered schematic, and the sign-off benches
+of the six binding rows, which the schematic meets at every point. The OTA's layout and its other
+benches are not built yet, and every part of the plan that is missing stands as a row in
 `signoff/pending`.
 
 ## Setting up
@@ -230,6 +231,49 @@ miss.
 | OUTP, OUTN | output | differential output |
 | VCM | input | output common mode: 0.605 V at 1.08 V and 0.727 V at 1.32 V |
 | IBIAS | input | 10 uA sourced into the block |
+
+## Benches
+
+The sign-off benches in `benches/` are plain ngspice decks that `signoff run` runs on the schematic
+now and on the extracted netlist once the layout exists. Each feeds the block from `{vdd}`, sources
+10 uA into IBIAS from VDD, loads each output with 1 pF and takes VCM from the sizing's straight line
+through 0.605 V at 1.08 V and 0.727 V at 1.32 V. Each binding row runs at the 20 points, and
+sigma(Vos) over 30 mismatch samples at tt at the four supply and temperature ends.
+
+| bench | circuit | prints |
+|---|---|---|
+| `loop` | unity differential feedback, each path level-shifted to the 0.15 V input common mode, a Tian probe at the input end of each path, driven in antiphase | `dc_gain_db`, `ugf_mhz`, `pm_deg` |
+| `closed_loop` | gain 2 with cap_cmim input caps of 1 pF and feedback caps of 0.5 pF, shunted by 5 and 10 MOhm, 0.6 Vpp differential output at 1 MHz | `thd_db`, `gain_v`, `vg_cm_v` (from `benches/fft.py`) |
+| `offset` | unity feedback without probes, operating point | `vos_mv` |
+| `supply` | as offset | `idd_ma`, the reference current included |
+
+The loop bench injects a voltage in both probes, then a current, and combines the two loop gains of
+the differential mode as T = (Tv Ti - 1) / (Tv + Ti + 2). A probe in one leg would read about 0 dB and
+would also drive the common-mode loop. The block's own inputs load its outputs, as they do in unity
+feedback.
+
+The closed-loop transient settles for one period and then records 7 periods in 512 points.
+`benches/fft.py` reads the record, refuses one that is not 512 uniform points over those periods, and
+sums every harmonic below half the sample rate. It also fails when the virtual grounds lie more than
+10 mV from the value of the Rs to Rf divider, taken from the measured output and source common modes.
+The bench lists `thd_db` under `as_printed`, because a THD in dB meets its maximum by being negative.
+
+Two comparisons are run once, at one point, by the unit tests through `putra.bench`, which puts the
+kit's models in front of a bench outside the sign-off.
+
+| comparison | against | tolerance |
+|---|---|---|
+| loop bench at tt | `tests/cases/loop_open.sp`, the open-loop gain held through 1 TH, each output loaded by the opposite input of a second copy of the block | 1 dB, 10 % of UGF, 3 degrees |
+| `fft.py` at ss, 85 C, 1.08 V | ngspice's `fourier` on the same record | 1 dB |
+
+Three planted bugs in `tests/cases` must fail the loop comparison: a probe in one leg, a reference
+without the second copy and current probes turned round.
+
+The faults `w_halved_one_thd`, `w_halved_one_sigma` and `w_halved_both` halve the input device's
+width in `designs/fc_ota.toml`, on MP_IN_P alone or on both. The first must fail the THD row. The
+other two are listed misses, because sigma(Vos) is taken about the mean and the design holds a wide
+margin. The project's own goal bounds the least supply current at 0.315 mA, half the sized 0.63 mA,
+through the stretch row `supply_current_floor`, so that an open tail cannot pass unseen.
 
 ## Continuous integration time
 

@@ -203,7 +203,8 @@ Each row is one instance; a count above one repeats the instance, which keeps mi
 | P_BCAS | pmos | 19.4 | 0.5 | 4 | 2 | 20 |
 | P_BC | pmos | 10.16 | 4 | 4 | 1 | 10 |
 | P_TAIL | pmos | 25.38 | 1 | 6 | 24 | 240 |
-| P_IN | pmos | 156.8 | 0.5 | 32 | 1 | 120 |
+| P_IN_P | pmos | 156.8 | 0.5 | 32 | 1 | 120 |
+| P_IN_N | pmos | 156.8 | 0.5 | 32 | 1 | 120 |
 | N_CAS | nmos | 67.9 | 0.5 | 14 | 1 | 120 |
 | P_CAS | pmos | 19.4 | 0.5 | 4 | 12 | 120 |
 | P_SRC | pmos | 25.38 | 1 | 6 | 12 | 120 |
@@ -458,4 +459,4 @@ Table lookups of the chosen candidate that fell outside the swept range and were
 
 None.
 
-The tables, the search over 72 candidates and the ngspice runs took 88 s of wall time in the run that wrote this report.
+The tables, the search over 72 candidates and the ngspice runs took 70 s of wall time in the run that wrote this report.
