@@ -277,9 +277,9 @@ through the stretch row `supply_current_floor`, so that an open tail cannot pass
 
 ## Continuous integration time
 
-On this machine (8 cores), `.ci/run` on a clean clone with an empty HOME took 160 s of wall time
-and 9.1 core-minutes (user plus system time from `/usr/bin/time -v`), measured on the commit that
-added the router. Most of it is the unit tests, which build the gallery and the routed cells, sweep
-small gm/ID tables and run the sized schematic once, and the sign-off run, whose three faults
-rebuild and recheck the gallery or the routed cells. `make sizing` is not part of `.ci/run`. The
-OTA's benches will dominate once they exist, and the time will then be taken again on two cores.
+On two cores of this machine (`taskset -c 0,1`), `.ci/run` on a clean clone with an empty HOME took
+691 s of wall time and 21.6 core-minutes (user plus system time from `/usr/bin/time -v`), measured
+on commit 2a6726d, the first with the binding benches. The sign-off run took most of it: 183 s for
+the six binding rows on the schematic (20 points each, and 120 Monte Carlo operating points) and
+365 s for the six faults, three of which rerun a row's bench at every point. The budget is 110
+core-minutes. `make sizing` is not part of `.ci/run`.
