@@ -17,6 +17,9 @@ XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
 CLP outp 0 1p
 CLN outn 0 1p
 
+* Start the operating point with the outputs at VCM, because gmin stepping fails at fs, 85 C, 1.08 V
+.nodeset v(outp)={vcm_set} v(outn)={vcm_set}
+
 * Differential sine of 0.3 Vpp, so the output swings 0.6 Vpp differential
 VSP srcp 0 DC {source_cm} SIN({source_cm} {amplitude} {frequency})
 VSN srcn 0 DC {source_cm} SIN({source_cm} {-amplitude} {frequency})

@@ -95,19 +95,20 @@ def measure(data, cycles, frequency, ratio):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", help="wrdata file (default: closed_loop.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--data", default="closed_loop.dat", help="wrdata file, taken in $SIGNOFF_DIR when relative")
     parser.add_argument("--cycles", type=int, default=7)
     parser.add_argument("--frequency", type=float, default=1e6)
     parser.add_argument("--ratio", type=float, default=2.0, help="Rf / Rs of the bench")
     options = parser.parse_args(arguments)
-    if options.data is None:
+    data = Path(options.data)
+    if not data.is_absolute():
         if "SIGNOFF_DIR" not in os.environ:
-            print("fft.py: no --data and no SIGNOFF_DIR", file=sys.stderr)
+            print(f"fft.py: {data} is relative and SIGNOFF_DIR is not set", file=sys.stderr)
             return 2
-        options.data = Path(os.environ["SIGNOFF_DIR"]) / "closed_loop.dat"
+        data = Path(os.environ["SIGNOFF_DIR"]) / data
 
     try:
-        figures = measure(read(options.data), options.cycles, options.frequency, options.ratio)
+        figures = measure(read(data), options.cycles, options.frequency, options.ratio)
     except RecordError as error:
         print(f"fft.py: {error}", file=sys.stderr)
         return 1

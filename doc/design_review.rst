@@ -83,7 +83,16 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - high
      - T = H / (1 - H) from the VCM to output common-mode response, with a VCM step for the sign,
        checked once against a schematic bench with the sense node brought out.
-     - Not covered yet. Step 4 (``putra:bench:cmfb`` and ``putra:bench:cmfb_reference``).
+     - Partly. ``benches/cmfb.sp`` reads the loop in two AC runs, VCM driven and then a common-mode
+       current into both outputs, and breaks it at the mirror output CMD. Its 10 mV VCM step moves
+       the output common mode by 8.5 to 9.0 mV at the five corners, the project's row ``cmfb_step``,
+       so the loop has the sign of negative feedback everywhere. ``tests/test_stretch_references.py``
+       compares the bench at tt with ``tests/cases/cmfb_open.sp``, a Tian probe between the sense node
+       and the error pair's gate brought out of the schematic. The crossover agrees within 6.3 %, but
+       the phase margin reads 3.3 degrees low against 3 allowed, a listed miss
+       (``putra:bench:cmfb_reference``). H / (1 - H) as first planned reads 17 dB of DC loop gain
+       against 30 dB, because the degenerated error pair also answers the common mode of its gates,
+       and a planted case keeps that form failing.
    * - R7
      - An error pair of 0.2 mS mirrored 1:16 into the sinks puts the common-mode crossover near
        94 MHz, beside the mirror pole, for 10 to 35 degrees of phase margin.
@@ -92,8 +101,11 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        error pair, crossover near 25 MHz and mirror poles three times higher.
      - The sizing puts half of the CMFB-controlled sink current through a 1:2 NMOS mirror and
        degenerates the error pair with rppd between split tails, which the report sizes for a 25 MHz
-       crossover (23 to 27 MHz on the tables, with 51 to 57 degrees estimated). The cmfb bench of step 4
-       (``putra:bench:cmfb``) will measure it. The NMOS error pair exists as the gallery cell
+       crossover (23 to 27 MHz on the tables, with 51 to 57 degrees estimated). In ``signoff run`` the
+       cmfb bench gives a crossover of 17 to 25 MHz and 89 to 95 degrees at the five corners on the
+       schematic. The output common mode overshoots a VCM step by 105 to 126 %, because between
+       100 kHz and a few MHz the bypassed sense resistors keep the sense node from following the
+       outputs. The NMOS error pair exists as the gallery cell
        ``dp_n_cmfb`` (L of 1 um), clean in drc, lvs and pex.
    * - R8
      - Gate leakage through a 1 GOhm bias moves the THD bench's input common mode by up to 0.15 V at
@@ -140,9 +152,11 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        it. The deck ``tests/cases/vdd_ramp.sp`` ramps VDD to 1.08 V over 100 us in unity feedback
        with VCM already at 0.605 V. Run once in ngspice on the schematic of commit bb00c48 at -25 C,
        it settled the output common mode at 0.610, 0.601 and 0.593 V at ss, tt and ff, and never
-       rose above its final value. A ramp bench at every binding point is still wanted.
-     - The rule is in ``putra/sizing`` with its test. The ramp bench is not written yet
-       (``putra:bench:vdd_ramp``).
+       rose above its final value.
+     - The rule is in ``putra/sizing`` with its test. ``benches/vdd_ramp.sp`` ramps VDD over 100 us
+       in unity feedback with VCM present at all 20 points, and the project's row ``vdd_ramp`` fails
+       when the output common mode ends more than 50 mV from VCM. In ``signoff run`` the schematic
+       ends 1.2 to 25.9 mV from VCM, its static CMFB offset.
 
 A second reading of the plan, before the router and the OTA layout, added six cases (R12 to R17).
 
@@ -197,7 +211,10 @@ A second reading of the plan, before the router and the OTA layout, added six ca
        open-loop gain, so the model match can't catch a factor of 2 in swing.
      - medium
      - A swing bench, and the model checked at tt and at ss, 85 C, 1.08 V, one point unfitted.
-     - Not covered yet. The remaining benches and the views (``putra:views:veriloga``).
+     - Partly. ``benches/swing.sp`` sweeps the gain-2 stage's differential input at DC and prints
+       ``swing_vpp``, the output range over which the incremental gain stays within 10 % of its value
+       at zero. In ``signoff run`` the schematic gives 1.12 to 1.74 V at the five corners (the
+       project's stretch row ``swing``). The model match waits for the views (``putra:views:veriloga``).
    * - R16
      - The fault "W halved on MP_IN_P alone" can't be planted, because ``designs/fc_ota.toml`` has one
        P_IN entry and ``diff_pair`` takes one width.

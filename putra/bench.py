@@ -15,21 +15,24 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(text, corner="tt", temp=27, vdd=1.2):
+def deck(text, corner="tt", temp=27, vdd=1.2, passive=None):
     """The bench with the kit's models, temperature, supply and schematic put in front of it."""
     if corner not in PASSIVES:
         raise BenchError(f"unknown corner {corner!r}")
+    passive = passive or PASSIVES[corner]
+    if passive not in ("typ", "bcs", "wcs"):
+        raise BenchError(f"unknown passive corner {passive!r}")
     title, _, body = text.partition("\n")
-    passive = PASSIVES[corner]
     header = [title, f".lib cornerMOSlv.lib mos_{corner}", f".lib cornerRES.lib res_{passive}",
               f".lib cornerCAP.lib cap_{passive}", f".temp {temp}", f".param vdd={vdd}", ".include fc_ota.spice"]
     return "\n".join(header) + "\n" + body
 
 
-def run(folder, text, corner="tt", temp=27, vdd=1.2, schematic=SCHEMATIC):
+def run(folder, text, corner="tt", temp=27, vdd=1.2, schematic=SCHEMATIC, passive=None):
     """Run a bench at one point in its own folder; returns the log."""
     try:
-        return ngspice.run(folder, deck(text, corner, temp, vdd), files={"fc_ota.spice": Path(schematic).read_text()},
+        return ngspice.run(folder, deck(text, corner, temp, vdd, passive),
+                           files={"fc_ota.spice": Path(schematic).read_text()},
                            name="bench.sp")
     except ngspice.NgspiceError as error:
         raise BenchError(str(error)) from None
@@ -80,3 +83,29 @@ def compare_loop(loop, reference):
     if abs(phase) > PHASE_TOLERANCE_DEG:
         misses.append(f"phase margin differs by {phase:+.1f} deg")
     return misses
+
+
+NOISE_RATIO = (1.0, 2.0)
+
+
+def compare_noise(bench_nv, relation_nv):
+    """Misses of the noise bench against the sizing's thermal relation, as a ratio window."""
+    for value in (bench_nv, relation_nv):
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise BenchError(f"noise density {value!r} is not a positive number")
+    ratio = bench_nv / relation_nv
+    low, high = NOISE_RATIO
+    if not low <= ratio <= high:
+        return [f"the bench reads {ratio:.3f} times the relation, outside {low:g} to {high:g}"]
+    return []
+
+
+def sense_brought_out(schematic):
+    """The schematic as fc_ota_sense, with the sense node and the error pair's gate as separate ports."""
+    header = ".subckt fc_ota VDD VSS INP INN OUTP OUTN VCM IBIAS"
+    gates = re.findall(r"^XMN_CM_A CMA SENSE ", schematic, re.M)
+    if schematic.count(header) != 1 or len(gates) != 1:
+        raise BenchError("the schematic has no single fc_ota header and MN_CM_A gate on SENSE")
+    text = schematic.replace(header, header.replace("fc_ota", "fc_ota_sense") + " SENSE SENSEG")
+    text = text.replace("XMN_CM_A CMA SENSE ", "XMN_CM_A CMA SENSEG ")
+    return text.replace(".ends fc_ota", ".ends fc_ota_sense")

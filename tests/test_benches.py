@@ -30,7 +30,7 @@ def test_bench_takes_vcm_from_the_sizing(path):
     assert text.startswith("* ")
     assert parameter(text, "vcm_low") == sized["vcm_low"]
     assert parameter(text, "vcm_high") == sized["vcm_high"]
-    assert "VDD vdd 0 {vdd}" in text
+    assert re.search(r"^VDD vdd 0 .*\{vdd\}", text, re.M)
     assert "IBIAS vdd ibias 10u" in text
     assert not re.search(r"^\.(lib|include)", text, re.M | re.I)
 
@@ -54,3 +54,28 @@ def test_bench_deck_puts_the_point_in_front():
     assert ".lib cornerMOSlv.lib mos_ss" in lines and ".lib cornerRES.lib res_wcs" in lines
     assert ".temp 85" in lines and ".param vdd=1.08" in lines
     assert lines[-1] == "VDD vdd 0 {vdd}"
+
+
+def test_bench_deck_takes_crossed_passives():
+    text = bench.deck("* title\n", corner="ss", passive="bcs")
+    assert ".lib cornerRES.lib res_bcs" in text and ".lib cornerCAP.lib cap_bcs" in text
+    with pytest.raises(bench.BenchError, match="unknown passive"):
+        bench.deck("* title\n", corner="ss", passive="slow")
+
+
+@pytest.mark.parametrize("name, value, missed", [("dc_gain_db", 54.99, True), ("dc_gain_db", 55.01, False),
+                                                 ("ugf_mhz", 99.9, True), ("ugf_mhz", 100.1, False),
+                                                 ("pm_deg", 59.99, True), ("pm_deg", 60.01, False)])
+def test_crossing_verdict_at_each_limit(name, value, missed):
+    from putra import crossings
+
+    figures = dict({"dc_gain_db": 65.0, "ugf_mhz": 150.0, "pm_deg": 70.0}, **{name: value})
+    assert (crossings.misses(figures) == [name]) == missed
+    assert bool(crossings.misses(figures)) == missed
+
+
+def test_crossing_verdict_refuses_a_missing_figure():
+    from putra import crossings
+
+    with pytest.raises(KeyError):
+        crossings.misses({"dc_gain_db": 65.0, "ugf_mhz": 150.0})

@@ -127,10 +127,14 @@ def test_missing_column_fails(tmp_path):
         measured(path)
 
 
-def test_no_data_and_no_run_folder_fails(monkeypatch, capsys):
+def test_relative_data_needs_the_run_folder(monkeypatch, capsys, tmp_path):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert fft.main([]) == 2
-    assert "no --data" in capsys.readouterr().err
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+    record(tmp_path, name="large_swing.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert fft.main(["--data", "large_swing.dat"]) == 0
+    assert "thd_db = " in capsys.readouterr().out
 
 
 def test_thd_agrees_with_ngspice_fourier(tmp_path):

@@ -13,6 +13,9 @@ XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
 CLP outp 0 1p
 CLN outn 0 1p
 
+* Start the operating point with the outputs at VCM, because gmin stepping fails at fs, 85 C, 1.08 V
+.nodeset v(outp)={vcm_set} v(outn)={vcm_set}
+
 * Close the loop at DC through 1 TH and drive the inputs in antiphase above a few mHz
 LFP outn fbn 1T
 CFP fbn 0 1

@@ -1,0 +1,62 @@
+* fc_ota common-mode feedback loop
+
+* Output common mode from the sizing's straight line through its two supply points
+.param supply = {vdd}
+.param vcm_low = 0.605
+.param vcm_high = 0.727
+.param vcm_set = {vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}
+.param shift = {0.15 - vcm_set}
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VCM vcm 0 DC {vcm_set} AC 0 PULSE({vcm_set} {vcm_set + 0.01} 100n 10n 10n 1 2)
+XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
+CLP outp 0 1p
+CLN outn 0 1p
+
+* Start the operating point with the outputs at VCM, because gmin stepping fails at fs, 85 C, 1.08 V
+.nodeset v(outp)={vcm_set} v(outn)={vcm_set}
+
+* Feedback paths, each level-shifted to the 0.15 V input common mode
+VSHP inn outp {shift}
+VSHN inp outn {shift}
+
+* Common-mode current into both outputs, for the second run
+IOP 0 outp DC 0 AC 0
+ION 0 outn DC 0 AC 0
+
+.control
+* Drive VCM and read the path from the CMFB mirror's output CMD back to the output common mode
+alter @vcm[acmag] = 1
+ac dec 40 1k 10G
+let back = (v(outp) + v(outn)) / 2 / v(xdut.cmd)
+
+* Drive the outputs and read the path from the output common mode through the error pair to CMD
+alter @vcm[acmag] = 0
+alter @iop[acmag] = 1
+alter @ion[acmag] = 1
+ac dec 40 1k 10G
+let forth = v(xdut.cmd) / ((v(outp) + v(outn)) / 2)
+
+* The loop broken at CMD, with the sign of negative feedback taken out
+let loop = -1 * ac1.back * forth
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac dc_gain_db find loop_db at=1e3
+meas ac ugf_hz when loop_db=0
+meas ac phase_deg find loop_deg at=ugf_hz
+let ugf_mhz = ugf_hz / 1e6
+let pm_deg = 180 + phase_deg
+print ugf_mhz pm_deg
+
+* Step VCM by 10 mV; a loop of the wrong sign never settles onto the step
+tran 2n 5u
+let common = (v(outp) + v(outn)) / 2
+meas tran start_v find common at=99n
+meas tran peak_v max common from=100n to=5u
+meas tran end_v find common at=5u
+let step_change_mv = 1000 * (end_v - start_v)
+let step_overshoot_pct = 100 * (peak_v - end_v) / (end_v - start_v)
+print step_change_mv step_overshoot_pct
+.endc
+.end

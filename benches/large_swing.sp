@@ -1,0 +1,48 @@
+* fc_ota THD in a gain-2 capacitive stage at 1.0 Vpp differential output
+
+* Output common mode from the sizing's straight line, and the source common mode that puts the
+* virtual grounds at 0.15 V through the Rs : Rf divider
+.param supply = {vdd}
+.param vcm_low = 0.605
+.param vcm_high = 0.727
+.param vcm_set = {vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}
+.param source_cm = {(3 * 0.15 - vcm_set) / 2}
+.param amplitude = 0.125
+.param frequency = 1e6
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VCM vcm 0 {vcm_set}
+XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
+CLP outp 0 1p
+CLN outn 0 1p
+
+* Start the operating point with the outputs at VCM, because gmin stepping fails at fs, 85 C, 1.08 V
+.nodeset v(outp)={vcm_set} v(outn)={vcm_set}
+
+* Differential sine of 0.5 Vpp, so the output swings 1.0 Vpp differential
+VSP srcp 0 DC {source_cm} SIN({source_cm} {amplitude} {frequency})
+VSN srcn 0 DC {source_cm} SIN({source_cm} {-amplitude} {frequency})
+
+* Input caps 2C and feedback caps C, each shunted by a resistor of the same time constant
+XCSP srcp inp cap_cmim w=25.82u l=25.82u
+XCSN srcn inn cap_cmim w=25.82u l=25.82u
+RSP srcp inp 5Meg
+RSN srcn inn 5Meg
+XCFP outn inp cap_cmim w=18.26u l=18.26u
+XCFN outp inn cap_cmim w=18.26u l=18.26u
+RFP outn inp 10Meg
+RFN outp inn 10Meg
+
+.options reltol=1e-5
+
+.control
+* Settle for one period, then record 7 periods in 512 points
+tran 13.671875n 7.986328125u 1u
+linearize outp outn inp inn srcp srcn
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata large_swing.dat outp outn inp inn srcp srcn
+.endc
+.end

@@ -1,0 +1,41 @@
+* fc_ota common-mode and supply rejection in unity differential feedback
+
+* Output common mode from the sizing's straight line through its two supply points
+.param supply = {vdd}
+.param vcm_low = 0.605
+.param vcm_high = 0.727
+.param vcm_set = {vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}
+.param shift = {0.15 - vcm_set}
+
+VDD vdd 0 DC {vdd} AC 0
+IBIAS vdd ibias 10u
+VCM vcm 0 {vcm_set}
+XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
+CLP outp 0 1p
+CLN outn 0 1p
+
+* Start the operating point with the outputs at VCM, because gmin stepping fails at fs, 85 C, 1.08 V
+.nodeset v(outp)={vcm_set} v(outn)={vcm_set}
+
+* Feedback paths, each level-shifted to the 0.15 V input common mode and able to carry a common signal
+VSHP inn outp DC {shift} AC 0
+VSHN inp outn DC {shift} AC 0
+
+.control
+* Move both inputs together; in unity feedback the differential output is the common signal over
+* CMRR, within 1 / (1 + A) of it
+alter @vshp[acmag] = 1
+alter @vshn[acmag] = 1
+ac lin 1 1e6 1e6
+let common_gain = v(outp) - v(outn)
+
+* Move the supply alone
+alter @vshp[acmag] = 0
+alter @vshn[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 1e6 1e6
+let cmrr_1mhz_db = -db(ac1.common_gain)
+let psrr_1mhz_db = -db(v(outp) - v(outn))
+print cmrr_1mhz_db psrr_1mhz_db
+.endc
+.end

@@ -1,0 +1,49 @@
+* fc_ota output swing of the gain-2 capacitive stage
+
+* Output common mode from the sizing's straight line, and the source common mode that puts the
+* virtual grounds at 0.15 V through the Rs : Rf divider
+.param supply = {vdd}
+.param vcm_low = 0.605
+.param vcm_high = 0.727
+.param vcm_set = {vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}
+.param source_cm = {(3 * 0.15 - vcm_set) / 2}
+
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VCM vcm 0 {vcm_set}
+XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
+CLP outp 0 1p
+CLN outn 0 1p
+
+* Start the operating point with the outputs at VCM, because gmin stepping fails at fs, 85 C, 1.08 V
+.nodeset v(outp)={vcm_set} v(outn)={vcm_set}
+
+* Differential DC input about the source common mode
+VD vd 0 0
+BSP srcp 0 V = source_cm + V(vd) / 2
+BSN srcn 0 V = source_cm - V(vd) / 2
+
+* The closed_loop bench's network; at DC only the resistors set the gain
+XCSP srcp inp cap_cmim w=25.82u l=25.82u
+XCSN srcn inn cap_cmim w=25.82u l=25.82u
+RSP srcp inp 5Meg
+RSN srcn inn 5Meg
+XCFP outn inp cap_cmim w=18.26u l=18.26u
+XCFN outp inn cap_cmim w=18.26u l=18.26u
+RFP outn inp 10Meg
+RFN outp inn 10Meg
+
+.control
+dc vd -0.6 0.6 2m
+let output = v(outp) - v(outn)
+let gain = deriv(output)
+meas dc gain_zero find gain at=0
+let relative = gain / gain_zero
+
+* Take the edges where the incremental gain first falls 10 % on either side of zero
+meas dc low_v find output when relative=0.9 rise=last to=0
+meas dc high_v find output when relative=0.9 fall=1 from=0
+let swing_vpp = high_v - low_v
+print swing_vpp
+.endc
+.end

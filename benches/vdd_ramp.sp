@@ -1,0 +1,30 @@
+* fc_ota slow supply ramp in unity differential feedback
+
+* Output common mode from the sizing's straight line through its two supply points
+.param supply = {vdd}
+.param vcm_low = 0.605
+.param vcm_high = 0.727
+.param vcm_set = {vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}
+.param shift = {0.15 - vcm_set}
+
+* Ramp VDD over 100 us with VCM already at its final value, the case in which a form can latch
+VDD vdd 0 PWL(0 0 100u {vdd} 150u {vdd})
+IBIAS vdd ibias 10u
+VCM vcm 0 {vcm_set}
+XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
+CLP outp 0 1p
+CLN outn 0 1p
+
+* Feedback paths, each level-shifted to the 0.15 V input common mode
+VSHP inn outp {shift}
+VSHN inp outn {shift}
+
+.control
+tran 0.2u 150u uic
+let common = (v(outp) + v(outn)) / 2
+meas tran common_end find common at=150u
+meas tran reference_end find v(vcm) at=150u
+let ramp_offset_mv = 1000 * abs(common_end - reference_end)
+print ramp_offset_mv
+.endc
+.end

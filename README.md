@@ -8,8 +8,8 @@ differential folded-cascode OTA with common-mode feedback for switched-capacitor
 This release holds the primitives (differential pair, cascode mirror and its differential form,
 capacitor array, resistor array and guard ring), the router that joins them, the own layout checks
 that guard both, the hand sizing of the OTA with its rendered schematic, and the sign-off benches
-of the six binding rows, which the schematic meets at every point. The OTA's layout and its other
-benches are not built yet, and every part of the plan that is missing stands as a row in
+of every row, which the schematic meets at every point except the 1.0 Vpp stretch row at 1.08 V.
+The OTA's layout is not built yet, and every part of the plan that is missing stands as a row in
 `signoff/pending`.
 
 ## Setting up
@@ -246,6 +246,18 @@ sigma(Vos) over 30 mismatch samples at tt at the four supply and temperature end
 | `closed_loop` | gain 2 with cap_cmim input caps of 1 pF and feedback caps of 0.5 pF, shunted by 5 and 10 MOhm, 0.6 Vpp differential output at 1 MHz | `thd_db`, `gain_v`, `vg_cm_v` (from `benches/fft.py`) |
 | `offset` | unity feedback without probes, operating point | `vos_mv` |
 | `supply` | as offset | `idd_ma`, the reference current included |
+| `noise` | as loop, with one probe kept as the noise input and the others shorted, `.noise` at 1 MHz | `vn_1mhz_nv` |
+| `cmfb` | as offset, VCM driven, then a common-mode current into both outputs; a 10 mV VCM step | `dc_gain_db`, `ugf_mhz`, `pm_deg`, `step_change_mv`, `step_overshoot_pct` |
+| `rejection` | as offset, a common signal in both feedback paths, then on VDD, at 1 MHz | `cmrr_1mhz_db`, `psrr_1mhz_db` |
+| `large_swing` | as closed_loop at 1.0 Vpp differential output | `thd_db`, `gain_v`, `vg_cm_v` |
+| `swing` | the closed_loop network with a DC sweep of the differential input | `swing_vpp` |
+| `vdd_ramp` | unity feedback, VDD ramped over 100 us with VCM present | `ramp_offset_mv` |
+
+The stretch rows run at the five corners, and CMRR and PSRR over the 30 mismatch samples at tt.
+The project adds three rows of its own: `swing` (stretch), `vdd_ramp` (at most 50 mV at the 20
+points, so that a form that latches during a slow ramp fails) and `cmfb_step` (the output common
+mode must move 5 to 15 mV after a 10 mV VCM step at every corner, which a loop of the wrong sign
+cannot do).
 
 The loop bench injects a voltage in both probes, then a current, and combines the two loop gains of
 the differential mode as T = (Tv Ti - 1) / (Tv + Ti + 2). A probe in one leg would read about 0 dB and
@@ -265,6 +277,22 @@ kit's models in front of a bench outside the sign-off.
 |---|---|---|
 | loop bench at tt | `tests/cases/loop_open.sp`, the open-loop gain held through 1 TH, each output loaded by the opposite input of a second copy of the block | 1 dB, 10 % of UGF, 3 degrees |
 | `fft.py` at ss, 85 C, 1.08 V | ngspice's `fourier` on the same record | 1 dB |
+| noise bench at tt, 85 C, 1.08 V | the sizing report's input-noise relation (channel thermal noise, gamma 2/3) | 1 to 2 times the relation |
+| cmfb bench at tt | `tests/cases/cmfb_open.sp`, a Tian probe between the sense node and the error pair's gate, brought out of the schematic by `putra.bench.sense_brought_out` | 10 % of crossover, 3 degrees |
+
+The cmfb bench breaks the loop at the mirror output CMD, from the path CMD to the output common mode
+in the VCM run and the path back through the error pair in the output-current run. It reads the
+crossover within 6.3 % of the sense-node probe at tt, but the phase margin 3.3 degrees low, so that
+comparison is a listed miss (`putra:bench:cmfb_reference`). H / (1 - H) from VCM to the output
+common mode, the first plan, is kept as a planted case that fails, because the degenerated error
+pair also answers the common mode of its gates.
+
+Every bench starts its operating point with the outputs at VCM (`.nodeset`), because gmin stepping
+fails at fs, 85 C, 1.08 V and source stepping then takes 18 s.
+
+The loop bench at the corner crossings (slow and cold, fast and hot, and each process with the
+other end's passives) is run once outside CI with `python3 -m putra.crossings`, which writes
+`doc/crossings.md`.
 
 Three planted bugs in `tests/cases` must fail the loop comparison: a probe in one leg, a reference
 without the second copy and current probes turned round.
