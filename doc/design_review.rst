@@ -135,8 +135,9 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - Budgets in core-minutes, the 1.0 Vpp THD in its own bench at the five corners, 7 or 11 cycles
        in 512 points, and ``.ci/run`` timed on two cores once the OTA benches exist.
      - The THD transient records 7 periods in 512 points after one period of settling and takes
-       about 2 s. On two cores, ``.ci/run`` with the binding benches took 691 s and 21.6 core-minutes
-       on commit 2a6726d (README, Continuous integration time).
+       about 2 s, and the 1.0 Vpp transient runs only in its own bench at the five corners. On two
+       cores, ``.ci/run`` with every bench took 586 s and 18.3 core-minutes on commit eddc282
+       (README, Continuous integration time).
    * - R11
      - The recycling form with K = 3 at ss and -25 C, in unity feedback, can start with VCM already
        at 0.54 V while VDD ramps slowly. At 0.7 V the input pair starves, so do the recycling sinks

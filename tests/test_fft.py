@@ -71,7 +71,8 @@ def test_two_harmonics_add_in_power_in_either_order(tmp_path, levels):
 def test_gain_and_divider_against_hand_values(tmp_path):
     figures = measured(record(tmp_path, output_cm=0.62, source_cm=-0.08))
     hand = (2 * -0.08 + 0.62) / 3
-    print(f"gain {figures['gain_v']:.6f}, divider {figures['vg_intended_v']:.6f} V against {hand:.6f} V by hand")
+    print(f"gain {figures['gain_v']:.6f}, divider {figures['vg_intended_v']:.6f} V "
+          f"against {hand:.6f} V from the divider formula")
     assert figures["gain_v"] == pytest.approx(2.0, rel=1e-9)
     assert figures["vg_intended_v"] == pytest.approx(hand, abs=1e-9)
     assert figures["vg_cm_v"] == pytest.approx(hand, abs=1e-9)

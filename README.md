@@ -306,8 +306,9 @@ through the stretch row `supply_current_floor`, so that an open tail cannot pass
 ## Continuous integration time
 
 On two cores of this machine (`taskset -c 0,1`), `.ci/run` on a clean clone with an empty HOME took
-691 s of wall time and 21.6 core-minutes (user plus system time from `/usr/bin/time -v`), measured
-on commit 2a6726d, the first with the binding benches. The sign-off run took most of it: 183 s for
-the six binding rows on the schematic (20 points each, and 120 Monte Carlo operating points) and
-365 s for the six faults, three of which rerun a row's bench at every point. The budget is 110
-core-minutes. `make sizing` is not part of `.ci/run`.
+586 s of wall time and 18.3 core-minutes (user plus system time from `/usr/bin/time -v`), measured
+on commit eddc282, which holds every bench. The sign-off run took most of it: 163 s for every row
+on the schematic (the binding rows at 20 points, 120 Monte Carlo operating points for sigma(Vos),
+the stretch rows at the five corners and 30 samples for CMRR and PSRR) and 278 s for the six
+faults, three of which rerun a row's bench at every point. The budget is 110 core-minutes.
+`make sizing`, `python3 -m putra.crossings` and `python3 -m putra.budget` are not part of `.ci/run`.
