@@ -198,8 +198,11 @@ A second reading of the plan, before the router and the OTA layout, added six ca
        the wiring of ``cm_n_fold`` puts 99 fF on each folding node (3.9 fF between them), and
        ``rt_fold`` puts 143 and 141 fF on FN and FP with 13 fF between them, against 50 fF per side.
        Most of it is the 0.4 um space to the neighbouring S buses and the input pair's adjacent DA and
-       DB buses. The row ``putra:budget:folding_nodes`` stands in ``signoff/pending``, and the budget
-       run waits for the OTA layout (``putra:layout:fc_ota``).
+       DB buses. The row ``putra:budget:folding_nodes`` stands in ``signoff/pending``. The budget run
+       (``python3 -m putra.budget``, ``doc/budget.md``, commit 6a9ae7f) adds the whole budget to the
+       schematic and holds 69.0 and 70.3 degrees at ff and ss, 85 C, 1.08 V, whether the budget is
+       put to ground or between the pairs. With 150 fF on each folding node it still holds 65.9
+       degrees, and with 250 fF 62.5. The OTA layout waits (``putra:layout:fc_ota``).
    * - R14
      - A ground-only per-layer estimator reads a bus at 0.4 um space about 13 times low, because the
        sidewall coupling is over 90 % of it.
