@@ -290,6 +290,9 @@ pair also answers the common mode of its gates.
 Every bench starts its operating point with the outputs at VCM (`.nodeset`), because gmin stepping
 fails at fs, 85 C, 1.08 V and source stepping then takes 18 s.
 
+Before the OTA is drawn, `python3 -m putra.budget` runs the loop bench on the schematic with the
+layout's parasitic budget added at ff and ss, 85 C, 1.08 V, and writes `doc/budget.md`.
+
 The loop bench at the corner crossings (slow and cold, fast and hot, and each process with the
 other end's passives) is run once outside CI with `python3 -m putra.crossings`, which writes
 `doc/crossings.md`.
@@ -300,8 +303,11 @@ without the second copy and current probes turned round.
 The faults `w_halved_one_thd`, `w_halved_one_sigma` and `w_halved_both` halve the input device's
 width in `designs/fc_ota.toml`, on MP_IN_P alone or on both. The first must fail the THD row. The
 other two are listed misses, because sigma(Vos) is taken about the mean and the design holds a wide
-margin. The project's own goal bounds the least supply current at 0.315 mA, half the sized 0.63 mA,
-through the stretch row `supply_current_floor`, so that an open tail cannot pass unseen.
+margin. The fault `cmfb_sign_swapped` swaps the error pair's gates in the schematic template, which
+turns the common-mode loop into positive feedback and must fail the project's row `cmfb_step`.
+
+The project's own goal bounds the least supply current at 0.315 mA, half the sized 0.63 mA, through
+the stretch row `supply_current_floor`, so that an open tail cannot pass unseen.
 
 ## Continuous integration time
 
