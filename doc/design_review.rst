@@ -88,7 +88,8 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        the output common mode by 8.5 to 9.0 mV at the five corners, the project's row ``cmfb_step``,
        so the loop has the sign of negative feedback everywhere. The fault ``cmfb_sign_swapped``
        swaps the error pair's gates and fails that row in ``signoff run``: the output common mode runs
-       490 and 681 mV away from the step at ss and ff, and at two corners the loop never crosses unity. ``tests/test_stretch_references.py``
+       491 to 681 mV away from the step at ss, ff and fs, and at tt and sf the loop never crosses
+       unity, so the bench gives no figure there. ``tests/test_stretch_references.py``
        compares the bench at tt with ``tests/cases/cmfb_open.sp``, a Tian probe between the sense node
        and the error pair's gate brought out of the schematic. The crossover agrees within 6.3 %, but
        the phase margin reads 3.3 degrees low against 3 allowed, a listed miss
