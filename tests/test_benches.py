@@ -79,3 +79,21 @@ def test_crossing_verdict_refuses_a_missing_figure():
 
     with pytest.raises(KeyError):
         crossings.misses({"dc_gain_db": 65.0, "ugf_mhz": 150.0})
+
+
+def test_bench_harness_matches_the_sign_off(tmp_path):
+    """putra.bench, which the comparisons, crossings and budget runs use, gives signoff's own figures."""
+    import subprocess
+
+    result = subprocess.run(["signoff", "sim", "signoff/fc_ota.toml", "loop", "--schematic", "--corner", "ss",
+                             "--at", "temp=-25", "--at", "vdd=1.08"], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-600:])
+    assert result.returncode == 0, result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith("loop ss"))
+    signed = {name: float(value) for name, value in re.findall(r"(dc_gain_db|ugf_mhz|pm_deg)=([-0-9.e+]+)", line)}
+    log = bench.run(tmp_path / "loop", (ROOT / "benches" / "loop.sp").read_text(), "ss", -25, 1.08)
+    own = bench.figures(log, bench.LOOP_FIGURES)
+    print(f"signoff {signed}\nputra   {own}")
+    assert set(signed) == set(bench.LOOP_FIGURES)
+    for name in bench.LOOP_FIGURES:
+        assert own[name] == pytest.approx(signed[name], rel=1e-4)
