@@ -1,6 +1,7 @@
 """Bench decks run outside the sign-off, for the project's own one-point comparisons."""
 
 import re
+import subprocess
 from pathlib import Path
 
 from putra import ngspice
@@ -36,6 +37,14 @@ def run(folder, text, corner="tt", temp=27, vdd=1.2, schematic=SCHEMATIC, passiv
                            name="bench.sp")
     except ngspice.NgspiceError as error:
         raise BenchError(str(error)) from None
+
+
+def commit():
+    """The short hash of the checked-out commit, which the reports of one-off runs name."""
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode or not result.stdout.strip():
+        raise BenchError("no git commit to name the run by")
+    return result.stdout.strip()
 
 
 def figures(log, names):

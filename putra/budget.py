@@ -1,7 +1,6 @@
 """The loop bench on the schematic with the layout's parasitic budget added, run once before drawing."""
 
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -70,8 +69,7 @@ def jobs():
 
 def main():
     folder = ROOT / "build" / "budget"
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = bench.commit()
     start = time.time()
     with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
         results = list(pool.map(lambda job: run_one(folder, *job), jobs()))

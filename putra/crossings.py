@@ -1,7 +1,6 @@
 """The loop bench at the corner crossings that the ranges allow, run once outside CI."""
 
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -48,8 +47,7 @@ def report(results, commit, seconds):
 
 def main():
     folder = ROOT / "build" / "crossings"
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
+    commit = bench.commit()
     start = time.time()
     with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
         results = list(pool.map(lambda crossing: run_one(folder, crossing), CROSSINGS))

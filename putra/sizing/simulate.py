@@ -3,8 +3,8 @@
 import re
 
 from putra import ngspice
+from putra.bench import PASSIVES
 
-RES_CAP = {"tt": "typ", "ss": "wcs", "ff": "bcs", "sf": "typ", "fs": "typ"}
 QUANTITIES = ("ids", "gm", "gds", "vds", "vdss", "vgs", "vth", "cgg", "cdd")
 NODES = ("outp", "outn", "inp", "x1.tail", "x1.fp", "x1.cp", "x1.vbp", "x1.vbpc", "x1.sense")
 
@@ -67,7 +67,7 @@ def deck(point, vcm, devices, load=1e-12, nodes=()):
     for name, (kind, count) in devices.items():
         prefix = f"@n.x1.{instance(name, count)}.nsg13_lv_{kind}"
         lines += [f"print {prefix}[{quantity}]" for quantity in QUANTITIES]
-    res = RES_CAP[point.corner]
+    res = PASSIVES[point.corner]
     return DECK.format(corner=point.corner, res=res, cap=res, temp=point.temp, vdd=point.vdd, vcm=vcm,
                        shift=round(0.15 - vcm, 6), load=load, prints="\n".join(lines))
 
