@@ -1,5 +1,6 @@
 """Shared test fixtures."""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +19,16 @@ def command_line(paths):
     assert done.returncode == 0
     assert not [line for line in lines if line.startswith("FAIL ")]
     return lines
+
+
+def patched_copy(folder, paths, patch):
+    """A copy of some project files with a planted bug from tests/cases applied to it."""
+    for path in paths:
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / path, folder / path)
+    print(f"applying {patch}")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "cases" / patch)], cwd=folder, check=True)
+    return folder
 
 
 def built(module, names, what):

@@ -1,11 +1,8 @@
 """Loop bench against an open-loop run held through 1 TH, at tt."""
 
-import shutil
-import subprocess
-
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, patched_copy
 from putra import bench
 
 LOOP = "benches/loop.sp"
@@ -20,16 +17,6 @@ def run_pair(folder, copy=ROOT):
         log = bench.run(folder / path.replace("/", "_"), (copy / path).read_text())
         found[path] = bench.figures(log, bench.LOOP_FIGURES)
     return found[LOOP], found[REFERENCE]
-
-
-def patched(tmp_path, patch):
-    """A copy of the two decks with a planted bug applied."""
-    copy = tmp_path / "copy"
-    for path in (LOOP, REFERENCE):
-        (copy / path).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / path, copy / path)
-    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "cases" / patch)], cwd=copy, check=True)
-    return copy
 
 
 def moved(name, value):
@@ -82,7 +69,7 @@ def test_loop_bench_agrees_with_open_loop_reference(tmp_path):
 @pytest.mark.parametrize("patch, refusal", [("loop_one_leg.patch", None), ("loop_open_unloaded.patch", None),
                                             ("loop_swapped_probe.patch", "ugf_hz  when")])
 def test_planted_bench_bug_fails_the_comparison(tmp_path, patch, refusal):
-    copy = patched(tmp_path, patch)
+    copy = patched_copy(tmp_path / "copy", (LOOP, REFERENCE), patch)
     if refusal:
         with pytest.raises(bench.BenchError, match=refusal):
             run_pair(tmp_path, copy)

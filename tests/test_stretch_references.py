@@ -1,12 +1,10 @@
 """Noise and CMFB benches against the sizing relation and a loop broken at the sense node."""
 
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, patched_copy
 from putra import bench
 
 NOISE_POINT = ("tt", 85, 1.08)
@@ -81,12 +79,7 @@ def test_cmfb_bench_agrees_with_the_broken_loop(tmp_path):
 
 def test_cmfb_plan_form_fails_the_comparison(tmp_path):
     """H / (1 - H) from VCM to the output common mode, as first planned, misses in gain and phase."""
-    copy = tmp_path / "copy"
-    for path in ("benches/cmfb.sp", "tests/cases/cmfb_open.sp"):
-        (copy / path).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / path, copy / path)
-    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "cases" / "cmfb_plan_form.patch")], cwd=copy,
-                   check=True)
+    copy = patched_copy(tmp_path / "copy", ("benches/cmfb.sp", "tests/cases/cmfb_open.sp"), "cmfb_plan_form.patch")
     try:
         found, reference = cmfb_pair(tmp_path / "runs", copy)
     except bench.BenchError as error:
