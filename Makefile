@@ -4,15 +4,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/fc_ota.toml
 
-.PHONY: all primitives routes primitives-doc netlists tables sizing check-layout unit test signoff clean
+.PHONY: all primitives routes layout picture primitives-doc netlists tables sizing check-layout unit test signoff clean
 
-all: primitives routes netlists
+all: primitives routes layout netlists
 
 primitives:
 	$(PYTHON) -m putra.primitives.gallery
 
 routes:
 	$(PYTHON) -m putra.route.gallery
+
+layout:
+	$(PYTHON) -m putra.layout.fc_ota
+
+picture: layout
+	$(PYTHON) -m putra.layout.picture
 
 netlists:
 	$(PYTHON) -m putra.netlist
@@ -26,7 +32,7 @@ sizing: tables
 primitives-doc: primitives
 	$(PYTHON) -m putra.primitives.summary
 
-check-layout: primitives routes
+check-layout: primitives routes layout
 	$(PYTHON) -m putra.checks
 
 unit:

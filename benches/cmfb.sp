@@ -25,6 +25,11 @@ VSHN inp outn {shift}
 IOP 0 outp DC 0 AC 0
 ION 0 outn DC 0 AC 0
 
+* Solve with KLU: on the extracted netlist it gives the same figures as the default solver to five
+* digits and runs 3 to 7 times faster (OTA layout, Solver). The noise bench keeps the default, because
+* ngspice's .noise fails under KLU.
+.options klu
+
 .control
 * Drive VCM and read the path from the CMFB mirror's output CMD back to the output common mode
 alter @vcm[acmag] = 1

@@ -35,6 +35,10 @@ RFP outn inp 10Meg
 RFN outp inn 10Meg
 
 .options reltol=1e-5
+* Solve with KLU: on the extracted netlist it gives the same figures as the default solver to five
+* digits and runs 3 to 7 times faster (OTA layout, Solver). The noise bench keeps the default, because
+* ngspice's .noise fails under KLU.
+.options klu
 
 .control
 * Settle for one period, then record 7 periods in 512 points

@@ -25,6 +25,11 @@ VSHN yn outn {shift}
 VPRN inp yn DC 0 AC 0
 IPRN 0 inp DC 0 AC 0
 
+* Solve with KLU: on the extracted netlist it gives the same figures as the default solver to five
+* digits and runs 3 to 7 times faster (OTA layout, Solver). The noise bench keeps the default, because
+* ngspice's .noise fails under KLU.
+.options klu
+
 .control
 * Inject voltage in both legs in antiphase
 alter @vprp[acmag] = 1

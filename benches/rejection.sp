@@ -21,6 +21,11 @@ CLN outn 0 1p
 VSHP inn outp DC {shift} AC 0
 VSHN inp outn DC {shift} AC 0
 
+* Solve with KLU: on the extracted netlist it gives the same figures as the default solver to five
+* digits and runs 3 to 7 times faster (OTA layout, Solver). The noise bench keeps the default, because
+* ngspice's .noise fails under KLU.
+.options klu
+
 .control
 * Move both inputs together; in unity feedback the differential output is the common signal over
 * CMRR, within 1 / (1 + A) of it

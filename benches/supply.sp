@@ -21,6 +21,11 @@ CLN outn 0 1p
 VSHP inn outp {shift}
 VSHN inp outn {shift}
 
+* Solve with KLU: on the extracted netlist it gives the same figures as the default solver to five
+* digits and runs 3 to 7 times faster (OTA layout, Solver). The noise bench keeps the default, because
+* ngspice's .noise fails under KLU.
+.options klu
+
 .control
 op
 * The reference current is drawn from VDD too

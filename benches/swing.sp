@@ -33,6 +33,11 @@ XCFN outp inn cap_cmim w=18.26u l=18.26u
 RFP outn inp 10Meg
 RFN outp inn 10Meg
 
+* Solve with KLU: on the extracted netlist it gives the same figures as the default solver to five
+* digits and runs 3 to 7 times faster (OTA layout, Solver). The noise bench keeps the default, because
+* ngspice's .noise fails under KLU.
+.options klu
+
 .control
 dc vd -0.6 0.6 2m
 let output = v(outp) - v(outn)

@@ -227,9 +227,15 @@ A second reading of the plan, before the router and the OTA layout, added six ca
        P_IN entry and ``diff_pair`` takes one width.
      - high
      - P_IN_P and P_IN_N as separate entries and a width per side in ``diff_pair``.
-     - Partly. ``designs/fc_ota.toml`` has P_IN_P and P_IN_N, rendered into MP_IN_P and MP_IN_N, and
-       the fault ``w_halved_one_thd`` halves MP_IN_P alone. ``diff_pair`` still takes one width, and
-       ``rt_fold`` refuses unequal sides. A width per side waits for the OTA layout.
+     - ``designs/fc_ota.toml`` has P_IN_P and P_IN_N, rendered into MP_IN_P and MP_IN_N.
+       ``diff_pair`` takes a width for side B (``w_b``) and then gives every unit its own diffusion,
+       centred on the row's middle line so that both sides keep one centroid (gallery cell
+       ``dp_p40_unequal``, clean in drc and lvs). The OTA layout draws MP_IN_P as side A and MP_IN_N as
+       side B at their own widths. The fault ``w_halved_one_thd`` halves MP_IN_P in the design file and
+       is built with ``make netlists layout``, so the schematic and the layout carry it. In
+       ``signoff run`` it is caught on the extracted netlist: THD reaches -51.9 dB at ss, 85 C, 1.08 V
+       against the -60 dB limit. The same fault against ``sigma_vos`` and the fault with both devices
+       halved stay listed misses in ``signoff/pending`` with their figures.
    * - R17
      - The virtual-ground rule of the closed_loop bench has 2.1 mV of margin at ff, 85 C and 1.32 V.
      - medium

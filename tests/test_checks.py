@@ -1,15 +1,20 @@
 """Own layout checks on planted and generated cells."""
 
+import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 import pytest
 
 from putra.checks import centroid, dummies, ring_closed, run
 from putra.checks.__main__ import main
+from putra.checks.kit_rules import latchup, wide_metal
 from putra.checks.layout import Net
+from putra.checks.routes import mirror_routes
 from putra.checks.rules import Member, paired
 from conftest import command_line
 from unreadable import garbled, two_tops
@@ -81,17 +86,22 @@ def bounds(devices):
     return left, bottom, right, top
 
 
-def draw_ring(cell, box, kind, gap=None, margin=1000, width=500):
-    """Four abutting tap bars; gap=(side, nm) cuts one of them."""
+def draw_ring(cell, box, kind, gap=None, margin=1000, width=500, bars=()):
+    """Four abutting tap bars; gap=(side, nm) cuts one of them.
+
+    bars lists (y, nm) for a bar across the ring at y that stops nm short of it at both ends.
+    """
     left, bottom, right, top = box
     left, bottom, right, top = left - margin, bottom - margin, right + margin, top + margin
-    bars = {
+    sides = {
         "bottom": (left - width, bottom - width, right + width, bottom),
         "top": (left - width, top, right + width, top + width),
         "left": (left - width, bottom, left, top),
         "right": (right, bottom, right + width, top),
     }
-    for side, (x1, y1, x2, y2) in bars.items():
+    for number, (y, short) in enumerate(bars):
+        sides[f"bar {number}"] = (left + short, y, right - short, y + width)
+    for side, (x1, y1, x2, y2) in sides.items():
         pieces = [(x1, y1, x2, y2)]
         if gap and gap[0] == side:
             if side in ("left", "right"):
@@ -107,7 +117,7 @@ def draw_ring(cell, box, kind, gap=None, margin=1000, width=500):
     return left - width, bottom - width, right + width, top + width
 
 
-def write_case(path, devices, kind="pmos", ring="closed", gap=None, outside=(), reverse=False, name="case"):
+def write_case(path, devices, kind="pmos", ring="closed", gap=None, outside=(), reverse=False, name="case", bars=()):
     """A planted cell: devices with source buses per row, a tap ring, and devices outside it."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(name)
@@ -128,7 +138,7 @@ def write_case(path, devices, kind="pmos", ring="closed", gap=None, outside=(), 
         left, bottom, right, top = bounds(devices)
         cell.add(gdstk.rectangle(um(left - 5000, bottom - 5000), um(right + 5000, top + 5000), layer=31))
     if devices and ring in ("closed", "double"):
-        outer = draw_ring(cell, bounds(devices), kind, gap)
+        outer = draw_ring(cell, bounds(devices), kind, gap, bars=bars)
         if ring == "double":
             draw_ring(cell, outer, kind, margin=2000)
 
@@ -292,6 +302,115 @@ def test_ring_fails_on_a_device_outside(tmp_path, kind, tap):
     result = check("ring", write_case(tmp_path / "outside.gds", row(PAIR), kind=kind, outside=outside))
     assert not result.passed
     assert f"1 of 7 {kind.upper()} gates lie outside the {tap} loop" in result.message
+
+
+TWO_ROWS = row(PAIR) + row(PAIR, y=6000)
+BAR = 2300
+
+
+@pytest.mark.parametrize("kind, tap", [("pmos", "ntap"), ("nmos", "ptap")])
+def test_ring_passes_with_a_tap_bar_across(tmp_path, kind, tap):
+    result = check("ring", write_case(tmp_path / "bar.gds", TWO_ROWS, kind=kind, bars=[(BAR, 0)]))
+    assert result.passed
+    assert result.message == f"{tap} loop holds 12 {kind.upper()} gates in 2 holes"
+
+
+@pytest.mark.parametrize("short, passed", [(0, True), (1, False)])
+def test_ring_fails_on_a_bar_that_misses_the_ring(tmp_path, short, passed):
+    result = check("ring", write_case(tmp_path / "bar.gds", TWO_ROWS, bars=[(BAR, short)]))
+    assert result.passed is passed
+    if not passed:
+        assert result.message.startswith("ntap loop is open: 1 of 2 pieces has no hole, the first at x 4.600 y 2.550")
+
+
+@pytest.mark.parametrize("gap, passed", [(0, True), (1, False)])
+def test_ring_fails_on_a_cut_beside_a_bar(tmp_path, gap, passed):
+    # The right side's cut lies above the bar, so the ring keeps one hole and the upper row lies outside it
+    result = check("ring", write_case(tmp_path / "cut.gds", TWO_ROWS, gap=("right", gap), bars=[(BAR, 0)]))
+    assert result.passed is passed
+    if not passed:
+        assert result.message.startswith("6 of 12 PMOS gates lie outside the ntap loop, the first at x 0.600 y 6.000")
+
+
+def write_parts(path, rings, outside=()):
+    """Pairs side by side, each in a ring of its own; rings lists a gap (side, nm) or None and a rise in nm."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("parts")
+    for index, (gap, rise) in enumerate(rings):
+        devices = row(PAIR, y=rise)
+        for unit in devices:
+            unit["x"] += index * 20000
+            draw_device(cell, unit, "nmos")
+        left, bottom, right, top = bounds(devices)
+        cell.add(gdstk.rectangle(um(left, rise - 2000), um(right, rise - 1600), layer=10))
+        cell.add(gdstk.Label("S", um(left + 200, rise - 1800), layer=10, texttype=25))
+        draw_ring(cell, (left, bottom, right, top), "nmos", gap)
+    for unit in outside:
+        draw_device(cell, unit, "nmos")
+    library.write_gds(str(path))
+    return path
+
+
+def test_ring_passes_on_a_loop_per_part(tmp_path):
+    result = ring_closed(write_parts(tmp_path / "parts.gds", [(None, 0), (None, 0)]))
+    print(result)
+    assert result.passed
+    assert result.message == "2 ptap loops hold 12 NMOS gates in 2 holes"
+
+
+CUT = ("left", 1)
+
+
+@pytest.mark.parametrize("rings, first", [
+    ([(CUT, 0), (None, 0)], "x 4.600 y -0.150"),
+    ([(None, 0), (CUT, 0)], "x 24.600 y -0.150"),
+    ([(CUT, 0), (CUT, -100)], "x 24.600 y -0.250"),
+    ([(CUT, -100), (CUT, 0)], "x 4.600 y -0.250"),
+])
+def test_ring_names_the_lowest_open_part(tmp_path, rings, first):
+    result = ring_closed(write_parts(tmp_path / "parts.gds", rings))
+    print(result)
+    opened = sum(gap is not None for gap, _ in rings)
+    assert not result.passed
+    verb = "has" if opened == 1 else "have"
+    assert result.message == f"ptap loop is open: {opened} of 2 pieces {verb} no hole, the first at {first}"
+
+
+@pytest.mark.parametrize("left, right, first", [(12000, 11000, "x 20.600 y 11.000"), (11000, 12000, "x 0.600 y 11.000"),
+                                               (12000, 12000, "x 0.600 y 12.000")])
+def test_ring_fails_on_devices_outside_every_part(tmp_path, left, right, first):
+    outside = [device(0, left), device(20000, right)]
+    result = ring_closed(write_parts(tmp_path / "parts.gds", [(None, 0), (None, 0)], outside=outside))
+    print(result)
+    assert not result.passed
+    assert result.message == f"2 of 14 NMOS gates lie outside every ptap loop, the first at {first}"
+
+
+def test_ring_broken_fault_is_caught(tmp_path):
+    """The planted ring_broken fault, built into a copy of the generators, fails the ring check."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "putra", copy / "putra", ignore=shutil.ignore_patterns("__pycache__"))
+    print("applying tests/faults/ring_broken.patch")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / "ring_broken.patch")], cwd=copy,
+                   check=True)
+    names = ("da_n_small", "dp_n_cmfb")
+    script = ("import sys\n"
+              "from putra.primitives.gallery import gallery\n"
+              "cells = gallery()\n"
+              "for name in sys.argv[2:]:\n"
+              "    generator, arguments = cells[name]\n"
+              "    generator(name, build=sys.argv[1], **arguments)\n"
+              "    print('built', name, flush=True)\n")
+    print(f"building {', '.join(names)} with broken rings")
+    done = subprocess.run([sys.executable, "-c", script, str(tmp_path / "build"), *names], cwd=copy,
+                          env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0
+    for name in names:
+        result = ring_closed(tmp_path / "build" / "gds" / f"{name}.gds")
+        print(result)
+        assert not result.passed
+        assert result.message.startswith("ptap loop is open: ")
 
 
 # Cascode mirrors
@@ -620,8 +739,11 @@ CAP_RING = [["dummy"] * 6, ["dummy", "C1", "C2", "C2", "C1", "dummy"],
             ["dummy", "C2", "C1", "C1", "C2", "dummy"], ["dummy"] * 6]
 
 
-def draw_plate(cell, cx, cy, top, height=2000, plate=True):
-    """One MIM unit on its own Metal5 plate; top None ties the plates together as a dummy."""
+def draw_plate(cell, cx, cy, top, height=2000, plate=True, text=30):
+    """One MIM unit on its own Metal5 plate; top None ties the plates together as a dummy.
+
+    text is the metal layer number of the labels: 30, 50 or 67 puts them on Metal3, Metal4 or Metal5.
+    """
     left, right, bottom, high = cx - 1000, cx + 1000, cy - height // 2, cy + height // 2
     cell.add(gdstk.rectangle(um(left, bottom), um(right, high), layer=36))
     if plate:
@@ -642,17 +764,17 @@ def draw_plate(cell, cx, cy, top, height=2000, plate=True):
         cell.add(gdstk.rectangle(um(right + 900, cy - 200), um(right + 1300, cy + 200), layer=layer))
     for layer in (66, 49):
         cell.add(gdstk.rectangle(um(right + 1000, cy - 100), um(right + 1200, cy + 100), layer=layer))
-    cell.add(gdstk.Label(top, um(right + 1100, cy), layer=30, texttype=25))
+    cell.add(gdstk.Label(top, um(right + 1100, cy), layer=text, texttype=25))
 
     # Bottom plate down to the common pin
     for layer in (50, 30):
         cell.add(gdstk.rectangle(um(right, bottom - 300), um(right + 300, bottom), layer=layer))
     for layer in (66, 49):
         cell.add(gdstk.rectangle(um(right + 50, bottom - 250), um(right + 250, bottom - 50), layer=layer))
-    cell.add(gdstk.Label("CB", um(right + 150, bottom - 150), layer=30, texttype=25))
+    cell.add(gdstk.Label("CB", um(right + 150, bottom - 150), layer=text, texttype=25))
 
 
-def write_caps(path, grid, moves=None, heights=None, bare=(), gap=None):
+def write_caps(path, grid, moves=None, heights=None, bare=(), gap=None, text=30):
     """A planted MIM array, rows from the bottom; None leaves a place empty, moves shift (row, column) by (dx, dy) nm."""
     moves, heights = moves or {}, heights or {}
     library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -663,7 +785,7 @@ def write_caps(path, grid, moves=None, heights=None, bare=(), gap=None):
                 continue
             dx, dy = moves.get((number, index), (0, 0))
             draw_plate(cell, index * CAP_PITCH[0] + dx, number * CAP_PITCH[1] + dy, None if name == "dummy" else name,
-                       heights.get((number, index), 2000), (number, index) not in bare)
+                       heights.get((number, index), 2000), (number, index) not in bare, text)
     columns = max(len(names) for names in grid)
     draw_ring(cell, (-1500, -2600, (columns - 1) * CAP_PITCH[0] + 2500, (len(grid) - 1) * CAP_PITCH[1] + 2500), "nmos", gap)
     library.write_gds(str(path))
@@ -710,6 +832,63 @@ def test_centroid_weights_caps_by_area(tmp_path, tall, passed, distance):
     result = check("centroid", write_caps(tmp_path / "weights.gds", grid, heights={(0, 1): tall}))
     assert result.passed is passed
     assert result.message == f"worst C1-C2 {distance} nm over 2 groups"
+
+
+CAP_SINGLE = [["dummy"] * 4, ["dummy", "C1", "C2", "dummy"], ["dummy"] * 4]
+
+
+def single_message(distance="4500.000", error="0.000"):
+    return (f"one unit per group, judged as mirror images about x 6.750 um: "
+            f"C1-C2 {distance} nm apart, mirror error {error} nm")
+
+
+@pytest.mark.parametrize("text", [50, 67])
+def test_centroid_reads_labels_on_upper_metals(tmp_path, text):
+    result = check("centroid", write_caps(tmp_path / "upper.gds", CAP_RING, text=text))
+    assert result.passed
+    assert result.message == "worst C1-C2 0.000 nm over 2 groups"
+
+
+def test_centroid_fails_on_an_upper_label_beside_its_metal(tmp_path):
+    path = write_caps(tmp_path / "beside.gds", CAP_RING, text=50)
+    layout = db.Layout()
+    layout.read(str(path))
+    for shape in layout.top_cell().shapes(layout.layer(50, 25)).each():
+        if shape.text.string == "C2":
+            shape.text = shape.text.moved(db.Vector(0, 1000))
+    layout.write(str(path))
+    result = check("centroid", path)
+    assert not result.passed
+    assert "plate net $" in result.message and "has no label" in result.message
+
+
+def test_centroid_judges_single_units_as_mirror_images(tmp_path):
+    result = check("centroid", write_caps(tmp_path / "single.gds", CAP_SINGLE))
+    assert result.passed
+    assert result.message == single_message()
+    assert result.value == pytest.approx(4500.0)
+
+
+@pytest.mark.parametrize("place, move, passed, distance, error", [
+    ((1, 1), (1, 0), True, "4499.000", "1.000"),
+    ((1, 2), (-1, 0), True, "4499.000", "1.000"),
+    ((1, 1), (0, 1), True, "4500.000", "1.000"),
+    ((1, 2), (0, -1), True, "4500.000", "1.000"),
+    ((1, 1), (1, 1), False, "4499.000", "1.414"),
+    ((1, 2), (1, 1), False, "4501.000", "1.414"),
+    ((1, 1), (-2, 0), False, "4502.000", "2.000"),
+])
+def test_centroid_mirror_limit_on_single_units(tmp_path, place, move, passed, distance, error):
+    result = check("centroid", write_caps(tmp_path / "moved.gds", CAP_SINGLE, moves={place: move}))
+    assert result.passed is passed
+    assert result.message == single_message(distance, error)
+
+
+@pytest.mark.parametrize("place", [(1, 1), (1, 2)])
+def test_centroid_fails_on_single_units_of_two_sizes(tmp_path, place):
+    result = check("centroid", write_caps(tmp_path / "sizes.gds", CAP_SINGLE, heights={place: 2002}))
+    assert not result.passed
+    assert result.message.endswith("; the C1 and C2 plates differ in size")
 
 
 def test_dummies_pass_on_cap_arrays(tmp_path):
@@ -909,6 +1088,176 @@ def test_ring_around_passive_units(tmp_path, kind, side, gap, passed):
         assert "ptap loop is open" in result.message
 
 
+# Mirror-image rows
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_centroid_leaves_barred_mirror_rows_unjudged(tmp_path, kind):
+    result = check("centroid", write_case(tmp_path / "mirror.gds", TWO_ROWS, kind=kind, bars=[(BAR, 0)]))
+    assert result.passed
+    assert result.message == "not judged (mirror-image rows), 12 gates mirror about x 4.600 um"
+    assert result.value is None
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_centroid_judges_barred_rows_off_their_mirror_image(tmp_path, shift):
+    devices = row(PAIR) + row(PAIR, y=6000, shifts={1: shift})
+    result = check("centroid", write_case(tmp_path / "moved.gds", devices, bars=[(BAR, 0)]))
+    assert result.passed
+    assert result.message == "worst DA-DB 0.250 nm over 2 groups"
+
+
+def test_centroid_judges_mirror_rows_without_a_bar(tmp_path):
+    result = check("centroid", write_case(tmp_path / "plain.gds", TWO_ROWS))
+    assert result.passed
+    assert result.message == "worst DA-DB 0.000 nm over 2 groups"
+
+
+# Chips of placed parts
+
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]
+TEXT_LEVELS = {(8, 25): 0, (10, 25): 1, (30, 25): 2}
+
+
+def paste(source, target):
+    """Every shape of a planted file's one cell into target; its labels are returned, not pasted."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.top_cells()[0]
+    labels = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        shapes = target.shapes(target.layout().layer(info))
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.append(((info.layer, info.datatype), shape.text))
+            else:
+                shapes.insert(shape.polygon)
+    return labels
+
+
+def stack(cell, level, point):
+    """Pads from the labelled metal up to Metal5 at a point, with a via between each two."""
+    layout = cell.layout()
+    for number in range(level, len(METALS)):
+        cell.shapes(layout.layer(*METALS[number])).insert(db.Box(-150, -150, 150, 150).moved(point))
+        if number < len(VIAS):
+            cell.shapes(layout.layer(*VIAS[number])).insert(db.Box(-95, -95, 95, 95).moved(point))
+
+
+def write_chip(path, parts, loose=None):
+    """A chip of planted parts, each moved by (dx, dy) nm under a cell of its own that holds the planted cell.
+
+    parts maps a part name to (GDS, (dx, dy), names). The parts' own labels are dropped, and each is drawn
+    again on Metal5.text over a via stack in a route cell, renamed by names; a name of None leaves it out.
+    loose is a planted GDS whose shapes go straight into the top.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("chip")
+    spots = {}
+    for name, (source, (dx, dy), names) in parts.items():
+        part = layout.create_cell(name)
+        core = layout.create_cell(f"{name}_core")
+        part.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+        place = db.Trans(db.Vector(dx, dy))
+        top.insert(db.CellInstArray(part.cell_index(), place))
+        for layer, text in paste(source, core):
+            net = names.get(text.string, text.string)
+            if net is not None and layer in TEXT_LEVELS:
+                spots.setdefault(net, []).append((TEXT_LEVELS[layer], place * db.Point(text.x, text.y)))
+    for net, points in spots.items():
+        route = layout.create_cell(f"chip$route${net}")
+        top.insert(db.CellInstArray(route.cell_index(), db.Trans()))
+        for level, point in points:
+            stack(route, level, point)
+            route.shapes(layout.layer(67, 25)).insert(db.Text(net, db.Trans(point)))
+    if loose:
+        paste(loose, top)
+    layout.write(str(path))
+    return path
+
+
+SIDES_NAMES = {"DA": "OUTN", "DB": "OUTP"}
+
+
+def pair_part(path, shift=0):
+    return write_case(path, row(PAIR, shifts={1: shift}), kind="nmos")
+
+
+def judge_chip(path):
+    result = centroid(path)
+    print(result)
+    return result
+
+
+def test_centroid_judges_each_part_with_the_chip_names(tmp_path):
+    parts = {"upper": (pair_part(tmp_path / "upper.gds"), (0, 20000), SIDES_NAMES),
+             "lower": (pair_part(tmp_path / "lower.gds"), (0, 0), {"DA": "FN", "DB": "FP"})}
+    result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
+    assert result.passed
+    assert result.cell == "chip"
+    assert result.message == ("lower: worst FN-FP 0.000 nm over 2 groups; "
+                              "upper: worst OUTN-OUTP 0.000 nm over 2 groups")
+
+
+@pytest.mark.parametrize("shift, passed", [(2, True), (3, False)])
+def test_centroid_limit_holds_within_a_part(tmp_path, shift, passed):
+    parts = {"upper": (pair_part(tmp_path / "upper.gds", shift), (0, 20000), SIDES_NAMES),
+             "lower": (pair_part(tmp_path / "lower.gds"), (0, 0), SIDES_NAMES)}
+    result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
+    assert result.passed is passed
+    assert f"upper: worst OUTN-OUTP {shift / 2:.3f} nm over 2 groups" in result.message
+
+
+@pytest.mark.parametrize("upper, lower, value", [(6, 2, 3.0), (2, 6, 3.0), (4, 0, 2.0), (0, 4, 2.0)])
+def test_centroid_reports_the_worst_part(tmp_path, upper, lower, value):
+    parts = {"upper": (pair_part(tmp_path / "upper.gds", upper), (0, 20000), SIDES_NAMES),
+             "lower": (pair_part(tmp_path / "lower.gds", lower), (0, 0), SIDES_NAMES)}
+    result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
+    assert not result.passed
+    assert result.message == (f"lower: worst OUTN-OUTP {lower / 2:.3f} nm over 2 groups; "
+                              f"upper: worst OUTN-OUTP {upper / 2:.3f} nm over 2 groups")
+    assert result.value == pytest.approx(value)
+
+
+def test_centroid_fails_on_a_part_net_the_chip_leaves_unnamed(tmp_path):
+    parts = {"pair": (pair_part(tmp_path / "pair.gds"), (0, 0), {"DA": "OUTN", "DB": None})}
+    result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
+    assert not result.passed
+    assert result.message.startswith("pair: worst ")
+    assert "drain net $" in result.message and "has no label" in result.message
+
+
+def test_centroid_fails_on_a_device_outside_every_part(tmp_path):
+    parts = {"pair": (pair_part(tmp_path / "pair.gds"), (0, 0), SIDES_NAMES)}
+    loose = write_case(tmp_path / "loose.gds", [device(30000, 0, "DA")], kind="nmos", ring=None)
+    result = judge_chip(write_chip(tmp_path / "chip.gds", parts, loose))
+    assert not result.passed
+    assert result.message == ("pair: worst OUTN-OUTP 0.000 nm over 2 groups; "
+                              "1 device body outside every part, the first at x 30.600 y 0.000")
+
+
+def test_centroid_reports_mirror_parts_and_single_caps(tmp_path):
+    mirror = write_case(tmp_path / "mirror.gds", TWO_ROWS, kind="nmos", bars=[(BAR, 0)])
+    caps = write_caps(tmp_path / "caps.gds", CAP_SINGLE)
+    parts = {"bias": (mirror, (0, 40000), {}), "caps": (caps, (0, 0), {"C1": "OUTP", "C2": "OUTN"})}
+    result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
+    assert result.passed
+    assert result.message == ("bias: not judged (mirror-image rows), 12 gates mirror about x 4.600 um; "
+                              "caps: one unit per group, judged as mirror images about x 6.750 um: "
+                              "OUTN-OUTP 4500.000 nm apart, mirror error 0.000 nm")
+
+
+def test_centroid_fails_on_a_part_it_cannot_judge(tmp_path):
+    parts = {"pair": (pair_part(tmp_path / "pair.gds"), (0, 30000), SIDES_NAMES),
+             "res": (write_resistors(tmp_path / "res.gds", RES_PAIR, headless=[2]), (0, 0), {})}
+    result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
+    assert not result.passed
+    assert result.message == ("pair: worst OUTN-OUTP 0.000 nm over 2 groups; "
+                              "res: resistor body at x 3.000 y 1.000 touches 1 poly head, not two")
+
+
 # Inputs a check cannot judge
 
 def truncated(path):
@@ -1071,3 +1420,43 @@ def test_command_line_passes_the_gallery(gallery):
     lines = command_line(gallery.values())
     assert sum(line.startswith(f"PASS {name} ") for line in lines for name in CHECKS) == 3 * len(gallery)
 
+
+
+# The OTA
+
+@pytest.fixture(scope="module")
+def ota(tmp_path_factory):
+    from putra.layout.fc_ota import fc_ota
+
+    print("drawing fc_ota")
+    return fc_ota(build=tmp_path_factory.mktemp("ota")).gds
+
+
+@pytest.mark.parametrize("name", ["dummies", "ring", "latchup", "wide_metal", "mirror_routes"])
+def test_ota_passes(ota, name):
+    checks = {"dummies": dummies, "ring": ring_closed, "latchup": latchup, "wide_metal": wide_metal,
+              "mirror_routes": mirror_routes}
+    result = checks[name](ota)
+    print(result)
+    assert result.passed
+
+
+def test_centroid_judges_the_ota_part_by_part(ota):
+    result = centroid(ota)
+    print(result)
+    parts = ("fc_ota_bias_n", "fc_ota_bias_p", "fc_ota_caps", "fc_ota_deg", "fc_ota_fold", "fc_ota_pair",
+             "fc_ota_res", "fc_ota_top")
+    assert [result.message.index(f"{part}: ") for part in parts] == sorted(result.message.index(f"{part}: ")
+                                                                        for part in parts)
+    assert "fc_ota_bias_n: not judged (mirror-image rows), " in result.message
+    assert "fc_ota_bias_p: not judged (mirror-image rows), " in result.message
+    assert "fc_ota_caps: one unit per group, judged as mirror images about x 31.220 um: OUTN-OUTP " in result.message
+    assert "fc_ota_pair: worst FN-FP 0.000 nm over 2 groups" in result.message
+    assert "has no label" not in result.message
+    assert "outside every part" not in result.message
+
+
+def test_centroid_passes_on_the_ota(ota):
+    result = centroid(ota)
+    print(result)
+    assert result.passed

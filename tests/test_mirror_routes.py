@@ -7,9 +7,9 @@ from putra.checks.layout import CheckError
 from putra.checks.routes import has_routes, mirror_routes
 from unreadable import garbled, no_cell, two_tops
 
-METAL1, METAL2, METAL3, METAL4 = (8, 0), (10, 0), (30, 0), (50, 0)
-VIA2, ODD = (29, 0), (63, 0)
-METAL1_TEXT, METAL3_TEXT = (8, 25), (30, 25)
+METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
+VIA2, VIA3, VIA4, ODD = (29, 0), (49, 0), (66, 0), (63, 0)
+METAL1_TEXT, METAL3_TEXT, METAL4_TEXT, METAL5_TEXT = (8, 25), (30, 25), (50, 25), (67, 25)
 BOUNDARY_LAYER = (189, 4)
 
 BOUNDARY = (1000, -4000, 41000, 16000)
@@ -39,6 +39,19 @@ def mirrored(route, net):
               for layer, (left, bottom, right, top) in route["shapes"]]
     labels = [(layer, net, 2 * AXIS - x, y) for layer, _, x, y in route["labels"]]
     return {"shapes": shapes, "labels": labels, "trans": MIRROR}
+
+
+def upper_route(net, y):
+    """Left-hand route in nm: Metal3 east, Via3, Metal4 north, Via4, Metal5 east to the axis side."""
+    return {
+        "shapes": [(METAL3, (4000, y, 6000, y + 400)),
+                   (VIA3, (5705, y + 105, 5895, y + 295)),
+                   (METAL4, (5600, y, 6000, y + 3000)),
+                   (VIA4, (5705, y + 2705, 5895, y + 2895)),
+                   (METAL5, (5600, y + 2600, 15000, y + 3000))],
+        "labels": [(METAL5_TEXT, net, 10000, y + 2800)],
+        "trans": SHIFT,
+    }
 
 
 def tail_route():
@@ -201,6 +214,87 @@ def test_mirror_routes_fail_on_an_asymmetric_tail(tmp_path):
     cells = routes()
     moved(cells["TAIL$TAIL"], 2, dx=5)
     failed(write(tmp_path / "ota.gds", cells), "TAIL self-mirrored: TAIL has Metal2 at", "its mirror image lacks")
+
+
+# Routes on Metal4 and Metal5
+
+UPPER = {"A": "GP$GN", "B": "GN$GP"}
+
+
+def upper_routes(label=None):
+    """The planted routes and a GP/GN pair on Metal3 to Metal5; label replaces the left route's labels."""
+    cells = routes()
+    left = upper_route("GP", -3500)
+    if label is not None:
+        left["labels"] = label
+    cells["GP$GN"] = left
+    cells["GN$GP"] = mirrored(left, "GN")
+    return cells
+
+
+def test_mirror_routes_pass_on_upper_metals(tmp_path):
+    result = judge(write(tmp_path / "ota.gds", upper_routes()))
+    assert result.passed
+    assert result.message == "3 pairs and 1 self-mirrored route match about x 21.0000 um; 1 lone route not judged"
+
+
+def test_mirror_routes_take_a_label_on_metal4(tmp_path):
+    result = judge(write(tmp_path / "ota.gds", upper_routes([(METAL4_TEXT, "GP", 5800, -2000)])))
+    assert result.passed
+
+
+UPPER_FAULTS = {
+    "Metal4 moved 1 nm in x": (lambda route: moved(route, 2, dx=1), "Metal4 at"),
+    "Metal5 moved 1 nm in y": (lambda route: moved(route, 4, dy=1), "Metal5 at"),
+    "Metal5 1 nm wider": (lambda route: widened(route, 4, 1), "Metal5 at"),
+    "Via3 missing": (lambda route: route["shapes"].pop(1), "Via3 at"),
+    "Via4 missing": (lambda route: route["shapes"].pop(3), "Via4 at"),
+    "extra Metal5": (lambda route: route["shapes"].append((METAL5, (5000, 15000, 6000, 15200))), "Metal5 at"),
+}
+
+
+@pytest.mark.parametrize("side", UPPER)
+@pytest.mark.parametrize("fault", UPPER_FAULTS)
+def test_mirror_routes_fail_on_an_upper_shape_fault(tmp_path, side, fault):
+    change, words = UPPER_FAULTS[fault]
+    cells = upper_routes()
+    change(cells[UPPER[side]])
+    result = failed(write(tmp_path / "ota.gds", cells), "GN/GP: ", words)
+    assert "FN/FP" not in result.message and "OUTN/OUTP" not in result.message
+
+
+@pytest.mark.parametrize("sides", [("A", "B"), ("B", "A")])
+def test_mirror_routes_name_the_lower_layer_first(tmp_path, sides):
+    cells = upper_routes()
+    moved(cells[UPPER[sides[0]]], 4, dy=1)
+    moved(cells[UPPER[sides[1]]], 2, dx=1)
+    result = failed(write(tmp_path / "ota.gds", cells), "(4 differing pieces on 2 layers)")
+    assert result.message.startswith("GN/GP: G")
+    assert result.message.split(" at ")[0].endswith("has Metal4")
+
+
+@pytest.mark.parametrize("side", UPPER)
+@pytest.mark.parametrize("layer, name", [(METAL4_TEXT, "Metal4.text"), (METAL5_TEXT, "Metal5.text")])
+def test_mirror_routes_fail_on_a_moved_upper_label(tmp_path, side, layer, name):
+    cells = upper_routes([(layer, "GP", 5800, -2000)] if layer == METAL4_TEXT else None)
+    _, text, x, y = cells[UPPER[side]]["labels"][0]
+    cells[UPPER[side]]["labels"][0] = (layer, text, x, y + 1)
+    failed(write(tmp_path / "ota.gds", cells), "GN/GP: ", f"label on {name} at", "at its mirror image")
+
+
+def test_mirror_routes_fail_on_a_metal4_label_off_metal4(tmp_path):
+    cells = upper_routes([(METAL4_TEXT, "GP", 10000, -700)])
+    failed(write(tmp_path / "ota.gds", cells), "GN/GP: GP label on Metal4.text at x 10.000 y -0.700 "
+           "lies on no Metal4 shape of ota$route$GP$GN")
+
+
+@pytest.mark.parametrize("side", UPPER)
+def test_mirror_routes_fail_on_an_unlabelled_upper_route(tmp_path, side):
+    cells = upper_routes()
+    net = UPPER[side].split("$")[0]
+    cells[UPPER[side]]["labels"].clear()
+    failed(write(tmp_path / "ota.gds", cells), f"ota$route${UPPER[side]} holds no {net} label on "
+           "Metal1.text, Metal2.text, Metal3.text, Metal4.text, Metal5.text")
 
 
 # Labels

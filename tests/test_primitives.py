@@ -131,3 +131,28 @@ def test_size_grid(value, least, refused):
             check_size(value, least, "side")
     else:
         check_size(value, least, "side")
+
+
+# A width per side
+
+def test_side_b_takes_its_own_width():
+    floorplan = plan("pmos", 20, 1.0, 16, rows=2, w_b=40)
+    text, _ = subcircuit("dp", "pmos", 20, 1.0, 16, floorplan, w_b=40)
+    print(text)
+    assert floorplan["finger_w"] == 1.25 and floorplan["finger_w_b"] == 2.5
+    assert "XMA DA GA S S sg13_lv_pmos w=20u" in text and "XMB DB GB S S sg13_lv_pmos w=40u" in text
+    assert "XMDUMMY S S S S sg13_lv_pmos w=10u" in text
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    (dict(w_b=4.64), "side B finger width"),
+    (dict(w_b=20.005), "side B finger width"),
+    (dict(w_b=40, split=True), "one width for both sides"),
+])
+def test_bad_side_b_widths_are_refused(arguments, reason):
+    with pytest.raises(FloorplanError, match=reason):
+        plan("pmos", 20, 1.0, 16, rows=2, **arguments)
+
+
+def test_least_side_b_width_is_taken():
+    assert plan("pmos", 20, 1.0, 16, rows=2, w_b=4.8)["finger_w_b"] == 0.3

@@ -41,8 +41,8 @@ def test_bad_currents_are_refused(currents):
 
 
 def test_width_on_other_layers_is_refused():
-    with pytest.raises(RouteError, match="Metal4"):
-        wire_width("Metal4", [10])
+    with pytest.raises(RouteError, match="TopMetal1"):
+        wire_width("TopMetal1", [10])
 
 
 # A fake primitive with two Metal3 straps and its subcircuit
@@ -104,7 +104,9 @@ def test_route_width_and_vias_against_a_hand_calculation(tmp_path):
     ([(0, 0), (3, 3)], ["Metal3"], "neither horizontal nor vertical"),
     ([(0, 0), (3, 0)], ["Metal2"], "runs vertically"),
     ([(0, 0), (0, 3)], ["Metal1"], "runs horizontally"),
-    ([(0, 0), (0, 3)], ["Metal4"], "not Metal1 to Metal3"),
+    ([(0, 0), (0, 3)], ["TopMetal1"], "not Metal1 to Metal5"),
+    ([(0, 0), (0, 3)], ["Metal5"], "runs horizontally"),
+    ([(0, 0), (3, 0)], ["Metal4"], "runs vertically"),
     ([(0, 0), (0, 0)], ["Metal2"], "no length"),
     ([(0, 0), (0, 3), (2, 3)], ["Metal2"], "need 2 layers"),
 ])
@@ -177,8 +179,8 @@ def test_tracks_keep_via_landings_apart(layer, currents, pitch):
 
 
 def test_tracks_on_other_layers_are_refused():
-    with pytest.raises(RouteError, match="Metal4"):
-        Block("tracks").tracks(0.0, 2, "Metal4", [10])
+    with pytest.raises(RouteError, match="TopMetal1"):
+        Block("tracks").tracks(0.0, 2, "TopMetal1", [10])
 
 
 # Routed gallery
@@ -213,12 +215,12 @@ def test_a_jog_is_the_route_through_its_corners(tmp_path):
     assert jogged == routed
 
 
-def test_the_folded_pair_refuses_unequal_sides(tmp_path):
+def test_the_folded_pair_refuses_sides_of_two_lengths(tmp_path):
     from putra.route import gallery
 
     text = (gallery.DESIGN).read_text()
     start = text.index("[devices.P_IN_N]")
     design = tmp_path / "fc_ota.toml"
-    design.write_text(text[:start] + text[start:].replace("w = 156.8", "w = 78.4", 1))
-    with pytest.raises(RouteError, match="P_IN_P and P_IN_N differ"):
+    design.write_text(text[:start] + text[start:].replace("l = 0.5", "l = 1.0", 1))
+    with pytest.raises(RouteError, match="differ in width alone"):
         gallery.fold(build=tmp_path / "build", design=design)

@@ -7,11 +7,11 @@ from pathlib import Path
 import klayout.db as db
 
 from putra.checks.kit_rules import where
-from putra.checks.layout import LABELS, CheckError, Design
-from putra.checks.rules import Result, cell_name, count
+from putra.checks.layout import CheckError, Design
+from putra.checks.rules import MARK, METALS, Result, cell_name, count
 from putra.kit import LAYERS
 
-MARK = "$route$"
+LABELS = tuple(f"{metal}.text" for metal in METALS)
 LAYER_NAMES = {pair: name for name, pair in LAYERS.items()}
 
 
@@ -208,7 +208,7 @@ def mirror_routes(source):
     """Each route of a declared pair, reflected about the prBoundary's middle, must equal its partner exactly.
 
     Every layer of a route cell is compared by XOR, with no tolerance, and so are the positions of the net
-    labels on Metal1.text to Metal3.text. A NET$NET route is compared with its own mirror image. Lone routes
+    labels on Metal1.text to Metal5.text. A NET$NET route is compared with its own mirror image. Lone routes
     are counted and their placement is checked, nothing more. Faults are listed pair by pair in name order,
     each with its first difference, so the first pair in name order leads the message whatever the sizes.
     """

@@ -10,8 +10,16 @@ from pathlib import Path
 import klayout.db as db
 
 from putra.checks.layout import CheckError, Design, design
+from putra.kit import LAYERS
 
 CENTROID_LIMIT = Fraction(1, 1000)
+MARK = "$route$"
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+# Metals whose labels the device extraction reads
+NAMED = ("Metal1", "Metal2", "Metal3")
+BODIES = ("pgate", "ngate", "cmim", "rppd")
 TAPS = {"PMOS": ("ntap", "pgate"), "NMOS": ("ptap", "ngate"), "CMIM": (None, "cmim"), "RPPD": (None, "rppd")}
 GROUP_WORDS = {"NMOS": "drain", "PMOS": "drain", "CMIM": "plate", "RPPD": "resistor"}
 
@@ -224,9 +232,45 @@ def centroid_groups(kind, members, active, cell):
     return groups, faults
 
 
-@guarded("centroid")
-def centroid(cell):
-    """Area-weighted centroids of the groups of each matched set must lie within 1 nm of each other."""
+def centers(groups, dbu):
+    """Area-weighted centroid of each group in um, exact."""
+    found = {}
+    for name, devices in groups.items():
+        area2 = sum(device.area2 for device in devices)
+        x6 = sum(device.moment6[0] for device in devices)
+        y6 = sum(device.moment6[1] for device in devices)
+        found[name] = (Fraction(x6, 3 * area2) * dbu, Fraction(y6, 3 * area2) * dbu)
+    return found
+
+
+def single_units(kind, groups):
+    """True for two capacitors of one MIM unit each, which can share no centroid."""
+    return kind == "CMIM" and len(groups) == 2 and all(len(devices) == 1 for devices in groups.values())
+
+
+def mirror_pair(groups, cell, prefix):
+    """Judge two single plates as mirror images about the middle of every plate, dummies included."""
+    plates = cell.layers["cmim"].bbox()
+    axis = Fraction(plates.left + plates.right, 2) * cell.dbu
+    places = centers(groups, cell.dbu)
+    first, second = sorted(groups)
+    (one,), (other,) = groups[first], groups[second]
+    (x1, y1), (x2, y2) = places[first], places[second]
+    distance = float((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5 * 1000
+    squared = (2 * axis - x1 - x2) ** 2 + (y1 - y2) ** 2
+    error = float(squared) ** 0.5 * 1000
+    report = (f"{prefix}one unit per group, judged as mirror images about x {float(axis):.3f} um: "
+              f"{first}-{second} {distance:.3f} nm apart, mirror error {error:.3f} nm")
+
+    # Compare the plates' sizes too, because equal centroids alone allow a turned or resized plate
+    sizes = [(device.box.width(), device.box.height(), device.area2) for device in (one, other)]
+    if sizes[0] != sizes[1]:
+        return report + f"; the {first} and {second} plates differ in size", False, distance
+    return report, squared <= CENTROID_LIMIT ** 2, distance
+
+
+def judge_sets(cell):
+    """Centroids of the matched sets of one primitive."""
     active = [device for device in _devices(cell) if not device.dummy]
     if not active:
         raise CheckError("every device is a dummy, so there are no groups")
@@ -242,16 +286,19 @@ def centroid(cell):
             raise CheckError(prefix + str(error)) from None
         faults += unlabelled
 
+        # Judge two single units as mirror images
+        if single_units(kind, groups):
+            report, fine, distance = mirror_pair(groups, cell, prefix)
+            reports.append(report)
+            passed &= fine
+            largest = max(largest, distance)
+            continue
+
         # Compare every pair of centroids
-        centers = {}
-        for name, devices in groups.items():
-            area2 = sum(device.area2 for device in devices)
-            x6 = sum(device.moment6[0] for device in devices)
-            y6 = sum(device.moment6[1] for device in devices)
-            centers[name] = (Fraction(x6, 3 * area2) * cell.dbu, Fraction(y6, 3 * area2) * cell.dbu)
+        places = centers(groups, cell.dbu)
         worst = None
-        for first, second in combinations(sorted(centers), 2):
-            (x1, y1), (x2, y2) = centers[first], centers[second]
+        for first, second in combinations(sorted(places), 2):
+            (x1, y1), (x2, y2) = places[first], places[second]
             squared = (x1 - x2) ** 2 + (y1 - y2) ** 2
             if worst is None or squared > worst[0]:
                 worst = (squared, first, second)
@@ -261,6 +308,194 @@ def centroid(cell):
         largest = max(largest, distance)
         reports.append(f"{prefix}worst {first}-{second} {distance:.3f} nm over {len(groups)} groups")
     return Result("centroid", cell.name, passed and not faults, "; ".join(reports + faults), largest)
+
+
+def barred(cell):
+    """True when a tap piece has more than one hole, from bars that cross its ring between rows."""
+    return any(piece.holes() > 1 for tap in ("ptap", "ntap") for piece in cell.layers[tap].merged().each())
+
+
+def mirror_rows(cell):
+    """A note when the cell's rows are drawn as mirror images, else None.
+
+    device_array draws partner devices as mirror images, not about a common centroid, and crosses its
+    ring with tap bars between rows. A cell is taken for such rows when its ring has bars and every gate
+    has a gate of the same shape at its mirror image about the cell's middle, and any other cell is judged.
+    Note that a common-centroid array drawn with tap bars would be left unjudged too, and that the nets of
+    mirrored gates are not compared.
+    """
+    gates = cell.layers["pgate"] | cell.layers["ngate"]
+    if gates.is_empty() or not barred(cell):
+        return None
+    box = cell.top.bbox()
+    image = gates.transformed(db.Trans(db.Trans.M90, db.Vector(box.left + box.right, 0)))
+    if not (image ^ gates).is_empty():
+        return None
+    middle = (box.left + box.right) / 2 * float(cell.dbu)
+    return f"not judged (mirror-image rows), {count(gates.count(), 'gate')} mirror about x {middle:.3f} um"
+
+
+def judge_alone(cell):
+    note = mirror_rows(cell)
+    if note:
+        return Result("centroid", cell.name, True, note)
+    return judge_sets(cell)
+
+
+# Chips of placed parts
+
+class Part(Design):
+    """A cell copied out of its file and flattened, with net names from the whole file as labels."""
+
+    def __init__(self, cell, name, texts):
+        self.path = None
+        self.layout = db.Layout()
+        self.layout.dbu = cell.layout().dbu
+        self.top = self.layout.create_cell(cell.name)
+        self.top.copy_tree(cell)
+        self.top.flatten(-1, True)
+        for layer, text in texts:
+            self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(text)
+        self.name = name
+        self.dbu = Fraction(str(self.layout.dbu))
+
+
+def hierarchy(cell):
+    """The file of a design read again with its cells, since the design itself is flat."""
+    layout = db.Layout()
+    try:
+        layout.read(str(cell.path))
+    except RuntimeError as error:
+        raise CheckError(f"cannot read {cell.path.name}: {str(error).split(' in Layout.read')[0]}") from None
+    return layout, layout.top_cells()[0]
+
+
+def placements(layout, top):
+    """Part cells placed in the top, each with its name and transformation.
+
+    A part is a child of the top that is no route and holds cells of its own, which leaves out the
+    device cells that a primitive places directly.
+    """
+    found = []
+    for instance in top.each_inst():
+        child = layout.cell(instance.cell_index)
+        if MARK in child.name or not child.child_cells():
+            continue
+        for trans in instance.cell_inst.each_cplx_trans():
+            found.append((child, trans))
+    names = Counter(child.name for child, _ in found)
+    titled = []
+    for child, trans in sorted(found, key=lambda item: (item[0].name, item[1].disp.x, item[1].disp.y)):
+        title = child.name
+        if names[child.name] > 1:
+            title += f" at x {trans.disp.x * layout.dbu:.3f} y {trans.disp.y * layout.dbu:.3f}"
+        titled.append((title, child, trans))
+    return titled
+
+
+def named_nets(layout, top):
+    """Regions on Metal1 to Metal3 of every labelled net, joined through Metal1 to Metal5."""
+    flat = layout.dup()
+    flat_top = flat.cell(top.cell_index())
+    flat_top.flatten(-1, True)
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
+    layers = {name: l2n.make_layer(flat.layer(*LAYERS[name]), name) for name in STACK}
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(layers[lower])
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(layers[STACK[-1]])
+    for metal in METALS:
+        text = l2n.make_text_layer(flat.layer(*LAYERS[metal + ".text"]), metal + ".text")
+        l2n.connect(layers[metal], text)
+    l2n.extract_netlist()
+    try:
+        l2n.check_extraction_errors()
+    except RuntimeError as error:
+        raise CheckError(f"metal extraction failed: {error}") from None
+    circuit = l2n.netlist().circuit_by_name(flat_top.name)
+
+    # Gather pieces of one name that the metal leaves apart
+    named = defaultdict(lambda: {metal: db.Region() for metal in NAMED})
+    for net in circuit.each_net() if circuit else ():
+        if net.name:
+            for metal in NAMED:
+                named[net.name][metal] += l2n.shapes_of_net(net, layers[metal], True)
+    return named
+
+
+def inside_point(polygon):
+    """A point inside a polygon: the vertex mean of its first trapezoid, on the grid."""
+    points = list(polygon.decompose_trapezoids()[0].each_point())
+    return db.Point(round(sum(point.x for point in points) / len(points)),
+                    round(sum(point.y for point in points) / len(points)))
+
+
+def part_labels(layout, child, trans, named):
+    """Texts in the part's own coordinates, one on each piece of its Metal1 to Metal3 that a named net holds."""
+    back = trans.inverted()
+    texts = []
+    for metal in NAMED:
+        index = layout.find_layer(*LAYERS[metal])
+        if index is None:
+            continue
+        own = db.Region(child.begin_shapes_rec(index)).transformed(trans)
+        for name in sorted(named):
+            for piece in (named[name][metal] & own).merged().each():
+                texts.append((metal + ".text", db.Text(name, db.Trans(inside_point(piece))).transformed(back)))
+    return texts
+
+
+def device_bodies(cell):
+    found = db.Region()
+    for name in BODIES:
+        found += cell.layers[name]
+    return found.merged()
+
+
+def judge_parts(cell, layout, parts, named):
+    """Each part on its own, then the device bodies that no part holds."""
+    reports = []
+    passed = True
+    largest = None
+    covered = db.Region()
+    for title, child, trans in parts:
+        part = Part(child, title, part_labels(layout, child, trans, named))
+        try:
+            result = judge_alone(part)
+        except (CheckError, RuntimeError) as error:
+            result = Result("centroid", title, False, str(error))
+        reports.append(f"{title}: {result.message}")
+        passed &= result.passed
+        if result.value is not None:
+            largest = max(largest or 0.0, result.value)
+        covered += device_bodies(part).transformed(trans)
+
+    # Refuse devices that lie outside every part
+    loose = device_bodies(cell) - covered
+    if not loose.is_empty():
+        first = min(loose.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+        center = first.bbox().center()
+        reports.append(f"{count(loose.count(), 'device body')} outside every part, the first at "
+                       f"x {center.x * float(cell.dbu):.3f} y {center.y * float(cell.dbu):.3f}")
+        passed = False
+    return Result("centroid", cell.name, passed, "; ".join(reports), largest)
+
+
+@guarded("centroid")
+def centroid(cell):
+    """Area-weighted centroids of the groups of each matched set must lie within 1 nm of each other.
+
+    A chip of placed parts is judged part by part, each as its own primitive. Labels on Metal1.text to
+    Metal5.text name the nets, carried through the metal stack to the Metal1 to Metal3 of each part.
+    """
+    if isinstance(cell, Part):
+        return judge_alone(cell)
+    layout, top = hierarchy(cell)
+    named = named_nets(layout, top)
+    parts = placements(layout, top)
+    if not parts:
+        return judge_alone(Part(top, cell.name, part_labels(layout, top, db.ICplxTrans(), named)))
+    return judge_parts(cell, layout, parts, named)
 
 
 def rows(devices):
@@ -325,12 +560,59 @@ def dummies(cell):
                   "; ".join([f"{count(total, 'row')}, each with a dummy at both ends"] + notes))
 
 
+def spot(polygon, dbu):
+    center = polygon.bbox().center()
+    return f"x {center.x * float(dbu):.3f} y {center.y * float(dbu):.3f}"
+
+
+def holes_of(pieces):
+    """Every hole of the pieces, filled."""
+    found = db.Region()
+    for piece in pieces:
+        for index in range(piece.holes()):
+            found.insert(db.Polygon(list(piece.each_point_hole(index))))
+    return found
+
+
+def tap_faults(tap, pieces, dbu):
+    """Every piece must be a loop, and no loop may lie inside another."""
+    loops = [piece for piece in pieces if piece.holes()]
+    open_pieces = [piece for piece in pieces if not piece.holes()]
+    if open_pieces:
+        first = min(open_pieces, key=lambda piece: (piece.bbox().bottom, piece.bbox().left))
+        verb = "has" if len(open_pieces) == 1 else "have"
+        return [f"{tap} loop is open: {len(open_pieces)} of {count(len(pieces), 'piece')} {verb} no hole, "
+                f"the first at {spot(first, dbu)}"]
+
+    # Refuse a loop inside another, which the body test alone would pass
+    for loop in loops:
+        others = holes_of([piece for piece in loops if piece is not loop])
+        if db.Region(loop).inside(others).count():
+            return [f"{tap} is split into {len(pieces)} pieces, {len(loops)} of them loops, "
+                    f"and the loop at {spot(loop, dbu)} lies inside another"]
+    return []
+
+
+def holding(tap, pieces, number, kind, things):
+    holes = sum(piece.holes() for piece in pieces)
+    if len(pieces) == 1 and holes == 1:
+        return f"{tap} loop holds {number} {kind} {things}"
+    if len(pieces) == 1:
+        return f"{tap} loop holds {number} {kind} {things} in {holes} holes"
+    return f"{len(pieces)} {tap} loops hold {number} {kind} {things} in {holes} holes"
+
+
 @guarded("ring")
 def ring_closed(cell):
-    """Each device kind must sit inside one closed loop of its own taps."""
+    """Each device kind must sit inside closed loops of its own taps.
+
+    Every tap piece must be a loop. A piece may hold several holes where tap bars cross it between rows,
+    and a chip holds one loop per part. Every device body must lie inside a hole of some loop.
+    """
     counts = Counter(device.kind for device in _devices(cell))
     faults = []
     notes = []
+    judged = {}
     for kind in sorted(counts):
         tap, body_layer = TAPS[kind]
         bodies = cell.layers[body_layer]
@@ -340,22 +622,26 @@ def ring_closed(cell):
         if tap is None:
             tap = "ntap" if not (bodies & cell.layers["NWell"]).is_empty() else "ptap"
         pieces = list(cell.layers[tap].merged().each())
-        loops = [piece for piece in pieces if piece.holes()]
         if not pieces:
             faults.append(f"no {tap} around the {kind} {things}")
-        elif not loops:
-            faults.append(f"{tap} loop is open: {count(len(pieces), 'piece')}, no hole")
-        elif len(pieces) > 1:
-            faults.append(f"{tap} is split into {len(pieces)} pieces, {len(loops)} of them loops")
-        elif loops[0].holes() > 1:
-            faults.append(f"{tap} loop has {loops[0].holes()} holes, not one")
+            continue
+
+        # Judge each tap layer's pieces once, whatever kinds they hold
+        if tap not in judged:
+            judged[tap] = tap_faults(tap, pieces, cell.dbu)
+            faults += judged[tap]
+        if judged[tap]:
+            continue
+
+        # Find the bodies outside every hole
+        outside = bodies.not_inside(holes_of(pieces))
+        if not outside.is_empty():
+            where = "the" if len(pieces) == 1 else "every"
+            first = min(outside.each(), key=lambda body: (body.bbox().bottom, body.bbox().left))
+            faults.append(f"{outside.count()} of {counts[kind]} {kind} {things} lie outside {where} {tap} loop, "
+                          f"the first at {spot(first, cell.dbu)}")
         else:
-            hole = db.Region(db.Polygon(list(loops[0].each_point_hole(0))))
-            outside = bodies.not_inside(hole)
-            if not outside.is_empty():
-                faults.append(f"{outside.count()} of {counts[kind]} {kind} {things} lie outside the {tap} loop")
-            else:
-                notes.append(f"{tap} loop holds {counts[kind]} {kind} {things}")
+            notes.append(holding(tap, pieces, counts[kind], kind, things))
     if faults:
         return Result("ring", cell.name, False, "; ".join(faults))
     return Result("ring", cell.name, True, "; ".join(notes))

@@ -30,6 +30,8 @@ GALLERY = {
     "cap_u4_6x12": dict(unit_w=6, unit_l=12, units=4),
     # The sense capacitors of designs/fc_ota.toml, 0.25 pF each, as two units
     "cap_sense": dict(unit_w=9.13, unit_l=9.13, units=2),
+    # The same as one unit each, as the OTA draws them
+    "cap_sense_1": dict(unit_w=12.91, unit_l=12.91, units=1, mirrored=True),
 }
 
 
@@ -39,8 +41,9 @@ def plan(unit_w, unit_l, units, dummy_ring=1):
         check_size(side, MIN_SIDE, "unit side")
     if unit_w * unit_l > MAX_AREA:
         raise FloorplanError(f"unit area {unit_w * unit_l:.4g} um2 is over the {MAX_AREA:.0f} um2 of one MIM")
-    if units < 2 or units % 2:
-        raise FloorplanError(f"{units} units per capacitor: two capacitors share a centroid only with an even count")
+    if units < 1 or (units % 2 and units != 1):
+        raise FloorplanError(f"{units} units per capacitor: two capacitors share a centroid only with an even count, "
+                             "and a single unit each sits as mirror images")
     if dummy_ring < 1 or dummy_ring != int(dummy_ring):
         raise FloorplanError("the dummy ring is one unit wide or more")
     pitch_x = round(unit_w + SIDE_SPACE, 3)
@@ -53,7 +56,7 @@ def plan(unit_w, unit_l, units, dummy_ring=1):
         return abs(math.log(width / height))
 
     choices = [rows for rows in range(1, units + 1) if units % rows == 0 and (units // rows) % 2 == 0]
-    core = centroid_rows(["A", "B"], units, min(choices, key=skew))
+    core = centroid_rows(["A", "B"], units, min(choices, key=skew)) if units > 1 else [["A", "B"]]
 
     # Surround the core with dummies
     columns = len(core[0]) + 2 * dummy_ring
@@ -78,24 +81,25 @@ def subcircuit(name, unit_w, unit_l, floorplan):
     return "\n".join(lines), ports
 
 
-def cap_array(name, unit_w, unit_l, units, dummy_ring=1, kit=SUPPORTED, build=BUILD):
+def cap_array(name, unit_w, unit_l, units, dummy_ring=1, mirrored=False, kit=SUPPORTED, build=BUILD):
     """Draw capacitors A and B of units cmim units each; ports AT, AB, BT, BB and VSS.
 
-    The dummy ring has both plates on VSS, which is the ptap ring around the array.
+    The dummy ring has both plates on VSS, which is the ptap ring around the array. mirrored puts B's
+    pins on the right, at the mirror images of A's.
     """
     find_kit(kit)
     floorplan = plan(unit_w, unit_l, units, dummy_ring)
     cell = paths(name, build)
     text, ports = subcircuit(name, unit_w, unit_l, floorplan)
     job = dict(floorplan, drawer="putra.primitives.passive_drawing:cap_array", w=unit_w, l=unit_l,
-               nets=NETS, buses=BUSES, ring="VSS", pins=str(cell.pins))
+               nets=NETS, buses=BUSES, ring="VSS", mirrored=mirrored, pins=str(cell.pins))
     cell.pins.parent.mkdir(parents=True, exist_ok=True)
     draw(job, kit, cell)
     cell.spice.write_text(text)
     return cell
 
 
-def drawn_value(name, unit_w, unit_l, units, dummy_ring=1, build=BUILD):
+def drawn_value(name, unit_w, unit_l, units, dummy_ring=1, mirrored=False, build=BUILD):
     """Capacitance of A and B in fF from the MIM area in the GDS, at the kit's nominal 1.5 fF/um2."""
     floorplan = plan(unit_w, unit_l, units, dummy_ring)
     rows = floorplan["rows"]

@@ -160,6 +160,8 @@ def diff_pair(spec):
     canvas = Canvas(spec["name"])
     device = spec["device"]
     unit = canvas.pcell(device, {"w": f"{2 * spec['finger_w']:.3f}u", "l": f"{spec['l']:.3f}u", "ng": 2})
+    if spec.get("finger_w_b", spec["finger_w"]) != spec["finger_w"]:
+        return unequal_pair(canvas, spec, unit)
     columns, fingers, activ_bottom, activ_top = unit_geometry(canvas, unit)
     pitch = columns[1].left - columns[0].left
     if abs(columns[2].left - columns[1].left - pitch) > 1e-6:
@@ -171,7 +173,7 @@ def diff_pair(spec):
     gates = sorted({groups[name]["gate"] for name in groups}, key=lambda net: spec["straps"]["left"].index(net)
                    if net in spec["straps"]["left"] else 100 + spec["straps"]["right"].index(net))
     source = spec["source"]
-    lower = [source] + drains
+    lower = nested(drains, source)
     row_depth = BUS_GAP + (len(lower) - 1) * BUS_PITCH + BUS_WIDTH / 2
     row_rise = height + GATE_BUS_GAP + (len(gates) - 1) * BUS_PITCH + BUS_WIDTH / 2
     buses = {}
@@ -180,8 +182,10 @@ def diff_pair(spec):
         base = number * (row_rise + ROW_SPACE + row_depth)
         if len(row) * unit_pitch + 2 * columns[0].left + columns[0].width() != row_length:
             raise RuntimeError("rows differ in length")
-        bus_y = {net: base - BUS_GAP - index * BUS_PITCH for index, net in enumerate(lower)}
-        bus_y.update({net: base + height + GATE_BUS_GAP + index * BUS_PITCH for index, net in enumerate(gates)})
+        # Reverse the bus order on alternate rows, so that each side's gate faces the next row's drains as often
+        below, above = (lower, gates) if number % 2 == 0 else (lower[::-1], gates[::-1])
+        bus_y = {net: base - BUS_GAP - index * BUS_PITCH for index, net in enumerate(below)}
+        bus_y.update({net: base + height + GATE_BUS_GAP + index * BUS_PITCH for index, net in enumerate(above)})
         for net, y in bus_y.items():
             buses.setdefault(net, []).append(y)
         for index, group in enumerate(row):
@@ -197,6 +201,65 @@ def diff_pair(spec):
                 gate_to_drain(canvas, contact, columns[1].width(), base + height - 0.01)
             else:
                 gate_to_bus(canvas, contact, gate_bus)
+
+    finish(canvas, spec, buses, 0.0, row_length)
+
+
+def nested(drains, source):
+    """Drain buses of side A, the source bus, then side B's in reverse, so that partner drains never lie side by side."""
+    return [net for net in drains if "A" in net] + [source] + [net for net in reversed(drains) if "B" in net]
+
+
+def unequal_pair(canvas, spec, unit):
+    """Rows of separate units when the two sides differ in width, bottoms aligned, buses as in the shared form."""
+    other = canvas.pcell(spec["device"], {"w": f"{2 * spec['finger_w_b']:.3f}u", "l": f"{spec['l']:.3f}u", "ng": 2})
+    shapes = {}
+    for name, cell in (("A", unit), ("B", other)):
+        columns, fingers, bottom, top = unit_geometry(canvas, cell)
+        shapes[name] = (cell, columns, fingers, bottom, top - bottom, columns[2].right + columns[0].left)
+    groups, source = spec["groups"], spec["source"]
+    drains = [groups[name]["drain"] for name in groups]
+    gates = sorted({groups[name]["gate"] for name in groups}, key=lambda net: spec["straps"]["left"].index(net)
+                   if net in spec["straps"]["left"] else 100 + spec["straps"]["right"].index(net))
+    lower = nested(drains, source)
+    height = max(item[4] for item in shapes.values())
+    row_depth = BUS_GAP + (len(lower) - 1) * BUS_PITCH + BUS_WIDTH / 2
+    row_rise = height + GATE_BUS_GAP + (len(gates) - 1) * BUS_PITCH + BUS_WIDTH / 2
+    gap = 0.6
+    buses = {}
+    row_length = 0.0
+    for number, row in enumerate(spec["rows"]):
+        base = number * (row_rise + ROW_SPACE + row_depth)
+        # Reverse the bus order on alternate rows, so that each side's gate faces the next row's drains as often
+        below, above = (lower, gates) if number % 2 == 0 else (lower[::-1], gates[::-1])
+        bus_y = {net: base - BUS_GAP - index * BUS_PITCH for index, net in enumerate(below)}
+        bus_y.update({net: base + height + GATE_BUS_GAP + index * BUS_PITCH for index, net in enumerate(above)})
+        for net, y in bus_y.items():
+            buses.setdefault(net, []).append(y)
+        # Centre every unit on the row's middle line, so that both sides keep one centroid
+        x = 0.0
+        for group in row:
+            cell, columns, fingers, bottom, unit_height, width = shapes["B" if group.startswith("B") else "A"]
+            floor = base + (height - unit_height) / 2
+            canvas.place(cell, x, floor - bottom)
+            dummy = group == "dummy"
+            drain = source if dummy else groups[group]["drain"]
+            for column, net in zip(columns, (source, drain, source)):
+                column_to_bus(canvas, x + column.center().x, column.width(), floor + 0.01, bus_y[net])
+            contact = gate_strap(canvas, x, fingers, floor + unit_height, 1)
+            if dummy:
+                gate_to_drain(canvas, contact, columns[1].width(), floor + unit_height - 0.01)
+            else:
+                gate_to_bus(canvas, contact, bus_y[groups[group]["gate"]])
+            x += width + gap
+        row_length = max(row_length, x - gap)
+
+        # Fill the implant between the separate PMOS units (pSD.b)
+        spans = [(base + (height - item[4]) / 2 + box.bottom - item[3], base + (height - item[4]) / 2 + box.top - item[3])
+                 for item in shapes.values() for box in canvas.shapes_of(item[0], "pSD")]
+        if spans:
+            reach = max(-box.left for item in shapes.values() for box in canvas.shapes_of(item[0], "pSD"))
+            canvas.rect("pSD", -reach, min(low for low, _ in spans), x - gap + reach, max(high for _, high in spans))
 
     finish(canvas, spec, buses, 0.0, row_length)
 

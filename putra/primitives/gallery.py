@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 # Each generator module lists its own gallery cells in GALLERY
-MODULES = ("diff_pair", "cascode_mirror", "differential_mirror", "cap_array", "res_array")
+MODULES = ("diff_pair", "cascode_mirror", "differential_mirror", "device_array", "cap_array", "res_array")
 
 
 def gallery():

@@ -95,31 +95,53 @@ def cap_array(spec):
             via(canvas, "Metal3", plate_x, levels[bottom_net])
             right = max(right, via_x + PAD / 2)
 
-    # Run the buses to straps left of the array
+    # Run the buses to straps left of the array; a mirrored array has B's straps and a second VSS strap on
+    # the right, at the mirror images of A's
     array_left = bottom_plate.left
-    strap_x = {net: array_left - STRAP_PITCH * (index + 1) for index, net in enumerate(buses)}
+    if spec.get("mirrored"):
+        middle = round(round((array_left + right) / 2 / 0.005) * 0.005, 3)
+        strap_x = {}
+        for index, (first, second) in enumerate((("AT", "BT"), ("AB", "BB"), ("VSS", "VSS"))):
+            x = array_left - STRAP_PITCH * (index + 1)
+            strap_x.setdefault(first, []).append(x)
+            strap_x.setdefault(second, []).append(round(2 * middle - x, 4))
+    else:
+        strap_x = {net: [array_left - STRAP_PITCH * (index + 1)] for index, net in enumerate(buses)}
     for net, levels in bus_y.items():
         for y in levels:
-            canvas.rect("Metal3", strap_x[net] - STRAP_WIDTH / 2, y - BUS_WIDTH / 2, right, y + BUS_WIDTH / 2)
-            via(canvas, "Metal3", strap_x[net], y)
+            xs = strap_x[net]
+            canvas.rect("Metal3", min(xs + [array_left]) - STRAP_WIDTH / 2, y - BUS_WIDTH / 2,
+                        max(xs + [right]) + STRAP_WIDTH / 2, y + BUS_WIDTH / 2)
+            for x in xs:
+                via(canvas, "Metal3", x, y)
 
     # Close the ring and tie the dummies to it
     _, inner = guard_ring(canvas, canvas.bbox(), "ptap", spec["ring"])
     ring_y = inner.bottom - RING_WIDTH / 2
     pins = [(spec["ring"], "Metal1", inner.left + 1.0, ring_y)]
-    for net, levels in bus_y.items():
-        x = strap_x[net]
-        low = min(levels)
-        if net == spec["ring"]:
-            low = ring_y
-            stack(canvas, "Metal1", "Metal4", x, ring_y)
-        canvas.rect("Metal4", x - STRAP_WIDTH / 2, low - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2, max(levels) + STRAP_WIDTH / 2)
+    spans = {net: (min(levels), max(levels)) for net, levels in bus_y.items()}
+    if spec.get("mirrored"):
+        for first, second in (("AT", "BT"), ("AB", "BB")):
+            joined = (min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1]))
+            spans[first] = spans[second] = joined
+    for net, (low, high) in spans.items():
+        for x in strap_x[net]:
+            if net == spec["ring"]:
+                low = ring_y
+                stack(canvas, "Metal1", "Metal4", x, ring_y)
+            box = (x - STRAP_WIDTH / 2, low - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2, high + STRAP_WIDTH / 2)
+            canvas.rect("Metal4", *box)
+
+            # Label every strap when mirrored, so that a mirrored route finds both sides
+            if spec.get("mirrored"):
+                canvas.label("Metal4", net, x, (low + high) / 2, box)
+                pins.append((net, "Metal4", x, (low + high) / 2))
 
     # Label each plate net on its lowest bus
     for net in buses:
-        if net == spec["ring"]:
+        if net == spec["ring"] or spec.get("mirrored"):
             continue
-        x, y = strap_x[net], min(bus_y[net])
+        x, y = strap_x[net][0], min(bus_y[net])
         canvas.label("Metal3", net, x, y, (x - STRAP_WIDTH / 2, y - BUS_WIDTH / 2, x + STRAP_WIDTH / 2, y + BUS_WIDTH / 2))
         pins.append((net, "Metal3", x, y))
     canvas.write(spec["gds"])
@@ -163,12 +185,16 @@ def res_array(spec):
             side = "top" if index % 2 == 0 else "bottom"
             x1, y = drop(first, side, group)
             x2, _ = drop(second, side, group)
-            canvas.rect("Metal2", x1 - PAD / 2, y - TRACK_WIDTH / 2, x2 + PAD / 2, y + TRACK_WIDTH / 2)
+            canvas.rect("Metal2", min(x1, x2) - PAD / 2, y - TRACK_WIDTH / 2, max(x1, x2) + PAD / 2, y + TRACK_WIDTH / 2)
 
-        # Bring both ends out as Metal2 pins
+        # Bring both ends out as Metal2 pins; in a mirrored array the starts drop below every track to one height
         for net, column, side in ((chain["start"], chain["columns"][0], "bottom"),
                                   (chain["end"], chain["columns"][-1], chain["end_side"])):
             x, y = drop(column, side, group)
+            if spec.get("mirrored") and net == chain["start"]:
+                low = min(track_y["bottom", other] for other in spec["chains"]) - TRACK_PITCH
+                canvas.rect("Metal2", x - TRACK_WIDTH / 2, low, x + TRACK_WIDTH / 2, y)
+                y = low
             box = (x - PIN_LENGTH / 2, y - TRACK_WIDTH / 2, x + PIN_LENGTH / 2, y + TRACK_WIDTH / 2)
             canvas.rect("Metal2", *box)
             canvas.label("Metal2", net, x, y, box)
@@ -177,6 +203,12 @@ def res_array(spec):
     # Close the ring and run the dummy ends into it
     _, inner = guard_ring(canvas, canvas.bbox(), "ptap", spec["ring"])
     pins.append((spec["ring"], "Metal1", inner.left + 1.0, inner.bottom - RING_WIDTH / 2))
+
+    # Label the ring at the mirror image too when mirrored
+    if spec.get("mirrored"):
+        x, y = inner.right - 1.0, inner.bottom - RING_WIDTH / 2
+        canvas.label("Metal1", spec["ring"], x, y, (x - 0.5, inner.bottom - RING_WIDTH, x + 0.5, inner.bottom))
+        pins.append((spec["ring"], "Metal1", x, y))
     for column, group in enumerate(order):
         if group != "dummy":
             continue

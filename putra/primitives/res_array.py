@@ -18,11 +18,17 @@ GALLERY = {
     "res_u8_10_w1": dict(unit_w=1.0, unit_l=10, units=8),
     # The 4 MOhm sense resistors of designs/fc_ota.toml
     "res_sense": dict(unit_w=0.5, unit_l=60.1, units=128),
+    # The same pair as mirror images, as the OTA draws it
+    "res_u8_10_mirrored": dict(unit_w=0.5, unit_l=10, units=8, mirrored=True),
 }
 
 
-def plan(unit_w, unit_l, units, dummies=1):
-    """Unit pitch, the row order with its end dummies, and the series chain of each resistor."""
+def plan(unit_w, unit_l, units, dummies=1, mirrored=False):
+    """Unit pitch, the row order with its end dummies, and the series chain of each resistor.
+
+    mirrored runs B's chain from the right, so that B's pins sit at the right end, one unit pitch from
+    the mirror images of A's at the left end; the row keeps its common centroid.
+    """
     for side in (unit_w, unit_l):
         check_size(side, MIN_SIDE, "unit side")
     if units < 2 or units % 2:
@@ -34,9 +40,11 @@ def plan(unit_w, unit_l, units, dummies=1):
     # Enter each chain at the bottom; with an even count it also leaves there
     chains = {}
     for group, (start, end) in ENDS.items():
-        chains[group] = {"columns": [index for index, name in enumerate(order) if name == group],
-                         "start": start, "end": end, "end_side": "bottom"}
-    return {"pitch": round(unit_w + UNIT_SPACE, 3), "order": order, "chains": chains}
+        columns = [index for index, name in enumerate(order) if name == group]
+        if mirrored and group == "B":
+            columns.reverse()
+        chains[group] = {"columns": columns, "start": start, "end": end, "end_side": "bottom"}
+    return {"pitch": round(unit_w + UNIT_SPACE, 3), "order": order, "chains": chains, "mirrored": mirrored}
 
 
 def subcircuit(name, unit_w, unit_l, floorplan):
@@ -56,13 +64,13 @@ def subcircuit(name, unit_w, unit_l, floorplan):
     return "\n".join(lines), ports
 
 
-def res_array(name, unit_w, unit_l, units, dummies=1, kit=SUPPORTED, build=BUILD):
+def res_array(name, unit_w, unit_l, units, dummies=1, mirrored=False, kit=SUPPORTED, build=BUILD):
     """Draw resistors A (A1 to A2) and B (B1 to B2) of units rppd units each, in one row.
 
     The dummies have both ends on VSS, which is the ptap ring and the resistor body.
     """
     find_kit(kit)
-    floorplan = plan(unit_w, unit_l, units, dummies)
+    floorplan = plan(unit_w, unit_l, units, dummies, mirrored)
     cell = paths(name, build)
     text, ports = subcircuit(name, unit_w, unit_l, floorplan)
     job = dict(floorplan, drawer="putra.primitives.passive_drawing:res_array", w=unit_w, l=unit_l,
@@ -73,9 +81,9 @@ def res_array(name, unit_w, unit_l, units, dummies=1, kit=SUPPORTED, build=BUILD
     return cell
 
 
-def drawn_value(name, unit_w, unit_l, units, dummies=1, build=BUILD):
+def drawn_value(name, unit_w, unit_l, units, dummies=1, mirrored=False, build=BUILD):
     """Resistance of A and B in Ohm from the PolyRes squares in the GDS, at the kit's nominal 260 Ohm."""
-    floorplan = plan(unit_w, unit_l, units, dummies)
+    floorplan = plan(unit_w, unit_l, units, dummies, mirrored)
     order = floorplan["order"]
     boxes = read_boxes(paths(name, build).gds, LAYERS["PolyRes"])
     if len(boxes) != len(order):

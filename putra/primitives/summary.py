@@ -33,7 +33,7 @@ def rows(build=BUILD):
         if not cell.gds.is_file():
             raise FileNotFoundError(f"{cell.gds} is missing: run make primitives first")
         offset = centroid(cell.gds)
-        if offset.value is None:
+        if offset.value is None and not offset.passed:
             raise ValueError(f"centroid could not judge {name}: {offset.message}")
         kind = generator.__name__
         drawn = ""
@@ -45,7 +45,8 @@ def rows(build=BUILD):
             drawn = ", ".join(f"{side} {values[side] * scale:.4g} {unit} ({values[side] * scale / nominal(arguments):.4f})"
                               for side in ("A", "B"))
         parameters = ", ".join(f"{key} {value}" for key, value in arguments.items())
-        found.append([name, kind, parameters, f"{area(cell.gds):.0f}", f"{offset.value:.3f}", drawn])
+        shown = "not judged (mirror-image rows)" if offset.value is None else f"{offset.value:.3f}"
+        found.append([name, kind, parameters, f"{area(cell.gds):.0f}", shown, drawn])
     return found
 
 

@@ -1,4 +1,4 @@
-"""Placed primitives joined by Metal1 to Metal3 routes."""
+"""Placed primitives joined by Metal1 to Metal5 routes."""
 
 import math
 import re
@@ -10,18 +10,19 @@ import klayout.db as db
 from putra.kit import LAYERS, SUPPORTED, kit as find_kit
 from putra.route.width import RouteError, via_count, wire_width
 
-HORIZONTAL = ("Metal1", "Metal3")
-VERTICAL = ("Metal2",)
-METALS = ("Metal1", "Metal2", "Metal3")
-CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
+HORIZONTAL = ("Metal1", "Metal3", "Metal5")
+VERTICAL = ("Metal2", "Metal4")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4"}
 VIA = 0.19
 VIA_SPACE = 0.22
 VIA_ENCLOSURE = 0.05
 PAD = 0.40
 TRACK_STEP = 0.01
 
-# Least space between two wires of a layer (kit rules M1.b, M2.b, M3.b)
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
+# Least space between two wires of a layer (kit rules M1.b to M5.b)
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
 DBU = 0.001
 NET_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
@@ -186,7 +187,7 @@ class Block:
     def tracks(self, start, count, layer, currents, step=1):
         """Centres of count parallel wires on layer from start, at the least pitch that keeps their via landings apart."""
         if layer not in SPACE:
-            raise RouteError(f"tracks run on Metal1 to Metal3, not {layer}")
+            raise RouteError(f"tracks run on Metal1 to Metal5, not {layer}")
         columns, rows = via_array(via_count(currents))
         landing = max(PAD, max(columns, rows) * VIA + (max(columns, rows) - 1) * VIA_SPACE + 2 * VIA_ENCLOSURE)
         pitch = max(float(wire_width(layer, currents)), landing) + SPACE[layer]
@@ -214,7 +215,7 @@ class Block:
         # Check each segment's direction and layer
         for index, ((x1, y1), (x2, y2), layer) in enumerate(zip(points, points[1:], layers)):
             if layer not in METALS:
-                raise RouteError(f"{net}: segment {index} is on {layer}, not Metal1 to Metal3")
+                raise RouteError(f"{net}: segment {index} is on {layer}, not Metal1 to Metal5")
             if (nm(x1), nm(y1)) == (nm(x2), nm(y2)):
                 raise RouteError(f"{net}: segment {index} has no length")
             if nm(y1) == nm(y2) and layer not in HORIZONTAL:
@@ -329,6 +330,18 @@ class Block:
         center = box.center()
         self.top.shapes(self.layer(layer + ".text")).insert(db.Text(net, center.x, center.y))
         self.ports.append(net)
+
+    def label(self, net):
+        """Label a routed net once more in the top cell, where a probe into a flattened layout finds it."""
+        for (first, _), cell in self.routes.items():
+            if first != net:
+                continue
+            for metal in METALS:
+                for shape in cell.shapes(self.layer(metal)).each():
+                    center = shape.bbox().center()
+                    self.top.shapes(self.layer(metal + ".text")).insert(db.Text(net, center.x, center.y))
+                    return
+        raise RouteError(f"net {net} has no route to label")
 
     def boundary(self):
         """A prBoundary box symmetric about the axis around everything drawn."""

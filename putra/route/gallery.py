@@ -68,10 +68,11 @@ def fold(name="rt_fold", build=BUILD, design=DESIGN):
     folder = parts(name, build)
     pair = sizes["P_IN_P"]
 
-    # Refuse unequal sides, because diff_pair draws one width for both
-    if sizes["P_IN_N"] != pair:
-        raise RouteError(f"P_IN_P and P_IN_N differ in {design}, and diff_pair takes one size for both")
-    upper = diff_pair(f"{name}_pair", "pmos", w=pair["w"], l=pair["l"], fingers=pair["ng"], rows=4, build=folder)
+    other = sizes["P_IN_N"]
+    if (other["l"], other["ng"]) != (pair["l"], pair["ng"]):
+        raise RouteError(f"P_IN_P and P_IN_N of {design} must differ in width alone")
+    upper = diff_pair(f"{name}_pair", "pmos", w=pair["w"], l=pair["l"], fingers=pair["ng"], rows=4,
+                      w_b=None if other["w"] == pair["w"] else other["w"], build=folder)
     sink_units, sink_w = units(sizes["N_SINK"])
     reference_units, _ = units(sizes["N_BN"])
     cmfb_units, cmfb_w = units(sizes["N_CMFB"])

@@ -4,13 +4,14 @@ import math
 from fractions import Fraction
 
 # DC current density limits of the kit's technology LEF, in mA per um of width and mA per cut
-DENSITY = {"Metal1": Fraction(1), "Metal2": Fraction(2), "Metal3": Fraction(2)}
+DENSITY = {"Metal1": Fraction(1), "Metal2": Fraction(2), "Metal3": Fraction(2), "Metal4": Fraction(2), "Metal5": Fraction(2)}
 VIA_CURRENT = Fraction(2, 5)
 
 # Routes are drawn for twice the current that reaches the kit's limits
 MARGIN = 2
 
-MIN_WIDTH = {"Metal1": Fraction(16, 100), "Metal2": Fraction(20, 100), "Metal3": Fraction(20, 100)}
+MIN_WIDTH = {"Metal1": Fraction(16, 100), "Metal2": Fraction(20, 100), "Metal3": Fraction(20, 100),
+             "Metal4": Fraction(20, 100), "Metal5": Fraction(20, 100)}
 WIDTH_STEP = Fraction(1, 100)
 
 
@@ -36,7 +37,7 @@ def branch_current(currents):
 def wire_width(layer, currents):
     """Width in um for the largest branch current, on the 10 nm step and never under the kit's minimum."""
     if layer not in DENSITY:
-        raise RouteError(f"routes run on Metal1 to Metal3, not {layer}")
+        raise RouteError(f"routes run on Metal1 to Metal5, not {layer}")
     need = MARGIN * branch_current(currents) / 1000 / DENSITY[layer]
     steps = math.ceil(need / WIDTH_STEP)
     return max(MIN_WIDTH[layer], steps * WIDTH_STEP)

@@ -1,0 +1,1 @@
+"""Whole blocks drawn from the primitives and the router."""

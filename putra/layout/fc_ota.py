@@ -1,0 +1,456 @@
+"""The folded-cascode OTA drawn from the primitives."""
+
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import klayout.db as db
+
+from putra.kit import SUPPORTED, kit as find_kit
+from putra.primitives import BUILD, ROOT, paths
+from putra.primitives.cap_array import cap_array
+from putra.primitives.device_array import device_array
+from putra.primitives.diff_pair import diff_pair
+from putra.primitives.differential_mirror import differential_mirror
+from putra.primitives.res_array import res_array
+from putra.route.block import Block, mirror_box
+from putra.route.width import RouteError
+
+DESIGN = ROOT / "designs" / "fc_ota.toml"
+PORTS = ("VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "IBIAS")
+SHORT_PIN = 1.0
+PAD_HALF = 0.2
+WIRE_HALF = 0.1
+
+# Nets of the pairs, whose spines keep SHIELD from the spines of every other net
+QUIET = {"OUTP", "OUTN", "FP", "FN", "GP", "GN"}
+SHIELD = 2.4
+SPINE = 5.0
+
+# Inner nets that benches probe
+PROBED = ("CMD",)
+GAP = 3.0
+TRACK = 0.8
+CLEAR = 0.25
+METAL_SPACE = 0.21
+CUT_SPACE = {"Via3": 0.22, "Via4": 0.22}
+EPSILON = 1e-6
+
+# Branch currents of the routed nets in uA, for wire widths and via counts; the rest carry 20 uA or less
+CURRENTS = {"VDD": 350.0, "VSS": 350.0, "TAIL": 240.0, "OUTP": 120.0, "OUTN": 120.0, "FP": 160.0, "FN": 160.0}
+
+
+def gap(first, second):
+    """Distance between two boxes, 0 when they touch or overlap."""
+    dx = max(0.0, max(first.left, second.left) - min(first.right, second.right))
+    dy = max(0.0, max(first.bottom, second.bottom) - min(first.top, second.top))
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def on(box, x):
+    return abs(box.center().x - x) < 1e-6
+
+
+def load(design=DESIGN):
+    with open(design, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def units(device):
+    """Two-finger units of a device and the width of one, in um."""
+    return device["count"] * device["ng"] // 2, round(device["w"] * 2 / device["ng"], 4)
+
+
+def unit(device, d, g, s, share=1):
+    count, width = units(device)
+    return dict(w=width, l=device["l"], d=d, g=g, s=s, units=count // share)
+
+
+def top_mirror(name, sizes, folder):
+    """P_SRC under P_CAS for both sides, P_BREF as the reference, VDD at the top once flipped."""
+    references, width = units(sizes["P_BREF"])
+    per_side, source_w = units(sizes["P_SRC"])
+    cascodes, cascode_w = units(sizes["P_CAS"])
+    if width != source_w or sizes["P_BREF"]["l"] != sizes["P_SRC"]["l"]:
+        raise RouteError("P_BREF and P_SRC must share one unit to share the mirror rows")
+    return differential_mirror(name, "pmos", w=source_w, l=sizes["P_SRC"]["l"], ratio=(references, per_side),
+                               rows=references, second=None,
+                               cascode=dict(w=cascode_w, l=sizes["P_CAS"]["l"], units=cascodes), build=folder)
+
+
+def bias_p(name, sizes, folder):
+    """Tail, booster loads, VBN source, VBP cascode, VBPC diode and the CMFB loads, in a VDD well."""
+    devices = {
+        "TAIL": unit(sizes["P_TAIL"], "TAIL", "VBP", "VDD"),
+        "GB_P": unit(sizes["P_GB"], "GP", "VBP", "VDD"),
+        "GB_N": unit(sizes["P_GB"], "GN", "VBP", "VDD"),
+        "BN": unit(sizes["P_BN"], "VBN", "VBP", "VDD"),
+        "BCAS": unit(sizes["P_BCAS"], "VBP", "VBPC", "BPC"),
+        "BC": unit(sizes["P_BC"], "VBPC", "VBPC", "VDD"),
+        "CMA": unit(sizes["P_CML"], "CMA", "CMA", "VDD"),
+        "CMB": unit(sizes["P_CML"], "CMB", "CMB", "VDD"),
+        "CMM": unit(sizes["P_CMM"], "CMD", "CMA", "VDD"),
+    }
+    tail = devices["TAIL"]["units"]
+    rows = [["TAIL"] * (tail // 4)] * 4
+    if tail % 4:
+        raise RouteError(f"{tail} tail units do not fill four rows")
+    # The booster loads get a row of their own, so that GP and GN see the same neighbours
+    rows += [["GB_P", "GB_N", "GB_P", "GB_N", "GB_P", "GB_N"],
+             ["CMM", "CMA", "CMB", "CMM", "CMM", "CMA", "CMB", "CMM"],
+             ["BCAS", "BCAS", "BN", "BC", "BN", "BC", "BN", "BCAS", "BCAS"]]
+    return device_array(name, "pmos", devices, rows, "VDD", partners=(("GP", "GN"), ("CMA", "CMB")), build=folder)
+
+
+def bias_n(name, sizes, folder):
+    """The reference, the bias cascodes, the boosters and the CMFB error pair with its tails, in a ptap ring."""
+    devices = {
+        "REFC": unit(sizes["N_REFC"], "IBIAS", "IBIAS", "REF"),
+        "REF": unit(sizes["N_REF"], "REF", "REF", "VSS"),
+        "BP_C": unit(sizes["N_BP_C"], "VBP", "IBIAS", "BPX"),
+        "BP": unit(sizes["N_BP"], "BPX", "REF", "VSS"),
+        "BPC_C": unit(sizes["N_BPC_C"], "VBPC", "IBIAS", "BCX"),
+        "BPC": unit(sizes["N_BPC"], "BCX", "REF", "VSS"),
+        "GB_P": unit(sizes["N_GB"], "GP", "FP", "VSS"),
+        "GB_N": unit(sizes["N_GB"], "GN", "FN", "VSS"),
+        "CMT_A": unit(sizes["N_CMT"], "CMTA", "REF", "VSS"),
+        "CMT_B": unit(sizes["N_CMT"], "CMTB", "REF", "VSS"),
+        "CM_A": unit(sizes["N_CM"], "CMA", "SENSE", "CMTA"),
+        "CM_B": unit(sizes["N_CM"], "CMB", "VCM", "CMTB"),
+    }
+    rows = [["GB_P", "CM_A", "CM_B", "CM_A", "CM_B", "CM_A", "CM_B", "GB_N"],
+            ["BP_C", "REFC", "BPC_C", "BP_C"],
+            ["CMT_A", "CMT_B", "BP", "REF", "BPC", "BP", "CMT_A", "CMT_B"]]
+    return device_array(name, "nmos", devices, rows, "VSS",
+                        partners=(("GP", "GN"), ("FP", "FN"), ("CMA", "CMB"), ("CMTA", "CMTB"), ("SENSE", "VCM")),
+                        build=folder)
+
+
+def fold(name, sizes, folder):
+    sink_units, sink_w = units(sizes["N_SINK"])
+    reference_units, _ = units(sizes["N_BN"])
+    cmfb_units, cmfb_w = units(sizes["N_CMFB"])
+    cmd_units, _ = units(sizes["N_CMD"])
+    cascode = sizes["N_CAS"]
+
+    # N_CAS has an odd unit count per side, which no palindrome holds for two sides, so its width is
+    # drawn in six units of the same total
+    return differential_mirror(name, "nmos", w=sink_w, l=sizes["N_SINK"]["l"], ratio=(reference_units, sink_units),
+                               rows=4, second=dict(w=cmfb_w, l=sizes["N_CMFB"]["l"], ratio=(cmd_units, cmfb_units)),
+                               cascode=dict(w=round(cascode["w"] / 6, 2), l=cascode["l"], units=6), build=folder)
+
+
+def pair(name, sizes, folder):
+    """MP_IN_P as side A (FN, INP) and MP_IN_N as side B, each at its own width."""
+    first, second = sizes["P_IN_P"], sizes["P_IN_N"]
+    if (first["l"], first["ng"], first["count"]) != (second["l"], second["ng"], second["count"]):
+        raise RouteError("P_IN_P and P_IN_N must differ in width alone")
+    return diff_pair(name, "pmos", w=first["w"], l=first["l"], fingers=first["ng"], rows=4,
+                     w_b=None if second["w"] == first["w"] else second["w"], build=folder)
+
+
+def sense_resistors(name, design, folder):
+    """Both sense resistors in one common-centroid row, ends at opposite sides, an even unit count of the same length."""
+    sense = design["sense"]
+    count = sense["count"] + sense["count"] % 2
+    length = round(sense["l"] * sense["count"] / count, 2)
+    return res_array(name, unit_w=sense["w"], unit_l=length, units=count, mirrored=True, build=folder)
+
+
+def degeneration(name, design, folder):
+    """R_DEG as resistor A of a two-unit pair; B lies on VSS at both ends as a dummy."""
+    resistor = design["degeneration"]
+    length = round(resistor["l"] * resistor["count"] / 2, 2)
+    return res_array(name, unit_w=resistor["w"], unit_l=length, units=2, build=folder)
+
+
+def sense_caps(name, design, folder):
+    cap = design["cap"]
+    return cap_array(name, unit_w=cap["w"], unit_l=cap["l"], units=cap["count"], mirrored=True, build=folder)
+
+
+class Router:
+    """Routes over the primitives: a Metal4 spine for each net, Metal5 stubs to the pins' straps."""
+
+    def __init__(self, block, obstacles=()):
+        self.block = block
+        self.current = None
+        self.taken = {"Metal4": [], "Metal5": [], "Via3": [], "Via4": []}
+
+        # A part's own metal over one of its pins belongs to that pin's net
+        for layer, box in obstacles:
+            nets = {item.net for item in block.pins if item.box.overlaps(box)}
+            self.taken[layer].append((nets.pop() if len(nets) == 1 else None, box))
+
+        # Hold the way out of every pin too short for more than one stub height, from the pin outwards
+        # to the block's side, so that no other net's stub lands across it first
+        edge = max(abs(placement.box.left - block.axis) for placement in block.placements) + 50.0 \
+            if block.placements else 50.0
+        for item in block.pins:
+            if item.box.height() < SHORT_PIN:
+                center = item.box.center()
+                outer = block.axis + (edge if center.x > block.axis else -edge)
+                pad = db.DBox(center.x - PAD_HALF, center.y - PAD_HALF, center.x + PAD_HALF, center.y + PAD_HALF)
+                way = db.DBox(min(center.x, outer), center.y - WIRE_HALF, max(center.x, outer), center.y + WIRE_HALF)
+                self.taken["Metal5"] += [(item.net, pad), (item.net, way)]
+                self.taken["Metal4"].append((item.net, pad))
+
+    def free(self, net, shapes, spine=None):
+        """Whether shapes keep their space from other nets and leave no notch or close cut within their own net.
+
+        Pads on the spine at x = spine may lie close to each other, because connect fills the gaps between them.
+        """
+        for layer, box in shapes:
+            for other, taken in self.taken.get(layer, ()):
+                apart = gap(box, taken)
+                if other != net:
+                    if apart < CLEAR - EPSILON:
+                        return False
+                elif layer in CUT_SPACE:
+                    if box != taken and apart < CUT_SPACE[layer] - EPSILON:
+                        return False
+                elif EPSILON < apart < METAL_SPACE - EPSILON and not (spine is not None and on(box, spine) and on(taken, spine)):
+                    return False
+        return True
+
+    def keep(self, net, shapes):
+        for layer, box in shapes:
+            if layer in self.taken:
+                self.taken[layer].append((net, box))
+
+    def mirrored(self, shapes):
+        return [(layer, mirror_box(box, self.block.axis)) for layer, box in shapes]
+
+    def trial(self, net, partner, points, layers, landings, spine=None):
+        currents = [self.current or CURRENTS.get(net, 20.0)]
+        shapes = self.block.shapes(net, points, layers, currents, landings)
+        if not self.free(net, shapes, spine):
+            return None
+        if partner is not None:
+            image = None if spine is None else 2 * self.block.axis - spine
+            if not self.free(partner, self.mirrored(shapes), image):
+                return None
+        return shapes
+
+    def stub_y(self, net, partner, pin, x):
+        """The first height on the pin's strap, from its middle outwards, whose stub meets nothing."""
+        low, high = pin.box.bottom + 0.25, pin.box.top - 0.25
+        middle = round((low + high) / 2, 2)
+        low, high = min(low, middle), max(high, middle)
+        steps = int((high - low) / 0.1)
+        for step in range(steps + 1):
+            y = round(middle + (step // 2 + step % 2) * 0.1 * (1 if step % 2 else -1), 2)
+            if not low <= y <= high:
+                continue
+            x_pin = pin.box.center().x
+            shapes = self.trial(net, partner, [(x_pin, y), (x, y)], ["Metal5"], [pin.layer, "Metal4"], spine=x)
+            if shapes is not None:
+                return y
+        raise RouteError(f"no free stub height on {pin} towards x {x:.2f}: {self.blocking(net, pin, x)}")
+
+    def blocking(self, net, pin, x):
+        y = pin.box.center().y
+        shapes = self.block.shapes(net, [(pin.box.center().x, y), (x, y)], ["Metal5"],
+                                   [self.current or CURRENTS.get(net, 20.0)],
+                                   [pin.layer, "Metal4"])
+        return "; ".join(f"{layer} {box} meets {other} {taken}" for layer, box in shapes
+                         for other, taken in self.taken.get(layer, ()) if not self.free(net, [(layer, box)])
+                         and gap(box, taken) < CLEAR)
+
+    def spine_x(self, net, partner, start, step, low, high):
+        """The first x from start, stepping by step, where a spine from low to high meets nothing.
+
+        A spine of a pair's net keeps SHIELD from every other net's spine and the reverse, because a
+        neighbour on one side only would load the two nets of the pair unequally.
+        """
+        x = start
+        for _ in range(400):
+            shapes = self.trial(net, partner, [(x, low), (x, high)], ["Metal4"], ["Metal4", "Metal4"])
+            if shapes is not None and self.apart(net, shapes) and (
+                    partner is None or self.apart(partner, self.mirrored(shapes))):
+                return round(x, 2)
+            x += step
+        raise RouteError(f"no free spine for {net} from y {low:.2f} to {high:.2f}")
+
+    def apart(self, net, shapes):
+        """Whether the spines in shapes keep SHIELD from the other nets' spines where either net is a pair's."""
+        for layer, box in shapes:
+            if layer != "Metal4" or box.height() < SPINE:
+                continue
+            for other, taken in self.taken["Metal4"]:
+                if other in (net, None) or taken.height() < SPINE or not ({net, other} & QUIET):
+                    continue
+                if gap(box, taken) < SHIELD - EPSILON:
+                    return False
+        return True
+
+    def draw(self, net, partner, points, layers, ends):
+        shapes = self.block.route(net, points, layers, [self.current or CURRENTS.get(net, 20.0)], partner=partner,
+                                  ends=ends)
+        self.keep(net, shapes)
+        if partner is not None:
+            self.keep(partner, self.mirrored(shapes))
+
+    def connect(self, net, pins, side=-1, partner=None, reach=None, current=None):
+        """Join pins through one spine beside the widest primitive they span, on the side given (-1 left).
+
+        current overrides the net's branch current, for ties that carry none.
+        """
+        self.current = current
+        low = min(pin.box.bottom for pin in pins)
+        high = max(pin.box.top for pin in pins)
+        if reach is None:
+            reach = max(max(abs(placement.box.left - self.block.axis), abs(placement.box.right - self.block.axis))
+                        for placement in self.block.placements
+                        if placement.box.top > low and placement.box.bottom < high)
+        x = self.spine_x(net, partner, self.block.axis + side * (reach + 1.0), side * TRACK, low, high)
+        heights = []
+        for pin in pins:
+            y = self.stub_y(net, partner, pin, x)
+            heights.append(y)
+            self.draw(net, partner, [(pin.box.center().x, y), (x, y)], ["Metal5"], ("pin", "Metal4"))
+        if len(heights) > 1:
+            self.draw(net, partner, [(x, min(heights)), (x, max(heights))], ["Metal4"], ("Metal4", "Metal4"))
+
+        # Fill the gaps between pads on the spine that lie closer than the metal space
+        pads = sorted((box for owner, box in self.taken["Metal4"] if owner == net and on(box, x) and box.width() > 0.3
+                       and box.top >= min(heights) - 1 and box.bottom <= max(heights) + 1), key=lambda box: box.bottom)
+        for lower, upper in zip(pads, pads[1:]):
+            if 0 < upper.bottom - lower.top < METAL_SPACE:
+                fill = db.DBox(min(lower.left, upper.left), lower.top, max(lower.right, upper.right), upper.bottom)
+                for layer in ("Metal4", "Metal5"):
+                    self.draw_box(net, partner, layer, fill)
+        return x
+
+    def draw_box(self, net, partner, layer, box):
+        self.block.route_cell(net, partner).shapes(self.block.layer(layer)).insert(box.to_itype(0.001))
+        self.keep(net, [(layer, box)])
+        if partner is not None:
+            image = mirror_box(box, self.block.axis)
+            self.block.route_cell(partner, net).shapes(self.block.layer(layer)).insert(image.to_itype(0.001))
+            self.keep(partner, [(layer, image)])
+
+
+def build_parts(design, folder):
+    sizes = design["devices"]
+    jobs = {"top": (top_mirror, sizes), "bias_p": (bias_p, sizes), "pair": (pair, sizes), "fold": (fold, sizes),
+            "bias_n": (bias_n, sizes), "deg": (degeneration, design), "caps": (sense_caps, design),
+            "res": (sense_resistors, design)}
+    with ThreadPoolExecutor(4) as pool:
+        futures = {part: pool.submit(generator, f"fc_ota_{part}", values, folder)
+                   for part, (generator, values) in jobs.items()}
+        return {part: future.result() for part, future in futures.items()}
+
+
+def pin(block, owner, name, side=-1):
+    """The pin of a placement on the given side of the axis."""
+    found = [item for item in block.pins if item.owner == owner and item.name == name
+             and (item.box.center().x - block.axis) * side > 0]
+    if not found:
+        raise RouteError(f"{owner} has no pin {name} on the {'left' if side < 0 else 'right'}")
+    return min(found, key=lambda item: abs(item.box.center().x - block.axis))
+
+
+def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
+    """Draw the OTA of the design; returns the cell with its GDS, its subcircuit of the parts and its pins."""
+    find_kit(kit)
+    design = load(design)
+    folder = build / "layout" / name
+    parts = build_parts(design, folder)
+    block = Block(name, kit=kit)
+
+    # Stack the parts from the bottom
+    nets = {
+        "res": {"A1": "OUTN", "A2": "SENSE", "B1": "OUTP", "B2": "SENSE", "VSS": "VSS"},
+        "caps": {"AT": "OUTN", "AB": "SENSE", "BT": "OUTP", "BB": "SENSE", "VSS": "VSS"},
+        "deg": {"A1": "CMTA", "A2": "CMTB", "B1": "VSS", "B2": "VSS", "VSS": "VSS"},
+        "bias_n": None,
+        "fold": {"DA": "OUTN", "DB": "OUTP", "XA": "FN", "XB": "FP", "CA": "GN", "CB": "GP",
+                 "G": "VBN", "DR": "VBN", "H": "CMD", "HR": "CMD", "S": "VSS"},
+        "pair": {"DA": "FN", "DB": "FP", "GA": "INP", "GB": "INN", "S": "TAIL"},
+        "bias_p": None,
+        "top": {"DA": "OUTN", "DB": "OUTP", "XA": "CN", "XB": "CP", "CA": "VBPC", "CB": "VBPC",
+                "G": "VBP", "DR": "BPC", "S": "VDD"},
+    }
+    bottom = 0.0
+    for part, mapping in nets.items():
+        cell = parts[part]
+        if mapping is None:
+            ports = open(cell.spice).read().split(".subckt")[1].split("\n")[0].split()[1:]
+            mapping = {port: port for port in ports}
+        placed = block.place(part, cell, mapping, bottom, flip=part == "top")
+        bottom = placed.box.top + GAP
+
+    # Keep routes off the parts' own Metal4 and Metal5, the capacitor plates and their via stacks
+    obstacles = []
+    for layer in ("Metal4", "Metal5"):
+        region = db.Region(block.top.begin_shapes_rec(block.layer(layer))).merged()
+        obstacles += [(layer, polygon.bbox().to_dtype(0.001)) for polygon in region.each()]
+    router = Router(block, obstacles)
+    route(block, router)
+    for net in PORTS:
+        if net not in block.ports:
+            block.port(net, pin=port_pin(block, net))
+    for net in PROBED:
+        block.label(net)
+
+    cell = paths(name, build)
+    block.write(cell.gds)
+    cell.spice.parent.mkdir(parents=True, exist_ok=True)
+    cell.spice.write_text(block.subcircuit("folded-cascode OTA"))
+    cell.pins.write_text("".join(f"{net} {item.layer} {item.box.center().x:.3f} {item.box.center().y:.3f}\n"
+                                 for net in block.ports for item in [port_pin(block, net)]))
+    return cell
+
+
+def port_pin(block, net):
+    owners = {"VDD": "top", "VSS": "bias_n", "INP": "pair", "INN": "pair", "OUTP": "fold", "OUTN": "fold",
+              "VCM": "bias_n", "IBIAS": "bias_n"}
+    found = [item for item in block.pins_of(net) if item.owner == owners[net]]
+    return min(found, key=lambda item: item.box.center().x)
+
+
+def route(block, router):
+    left, right = -1, 1
+
+    # Differential nets, routed on the left and mirrored
+    router.connect("FN", [pin(block, "pair", "DA"), pin(block, "fold", "XA"), pin(block, "bias_n", "FN")],
+                   partner="FP")
+    router.connect("GN", [pin(block, "fold", "CA"), pin(block, "bias_p", "GN"), pin(block, "bias_n", "GN")],
+                   partner="GP")
+    router.connect("OUTN", [pin(block, "top", "DA"), pin(block, "fold", "DA")], partner="OUTP")
+    router.connect("CMA", [pin(block, "bias_p", "CMA"), pin(block, "bias_n", "CMA")], partner="CMB")
+    router.connect("CMTA", [pin(block, "bias_n", "CMTA"), pin(block, "deg", "A1")], partner="CMTB")
+
+    # Self-symmetric nets on both sides
+    router.connect("TAIL", [pin(block, "pair", "S"), pin(block, "bias_p", "TAIL")], partner="TAIL")
+    router.connect("VDD", [pin(block, "top", "S"), pin(block, "bias_p", "VDD")], partner="VDD")
+    router.connect("VSS", [pin(block, "fold", "S"), pin(block, "bias_n", "VSS")], partner="VSS")
+
+    # Bias nets, each drawn on both sides as its own mirror image, so that every pair sees alike neighbours
+    router.connect("VBP", [pin(block, "top", "G"), pin(block, "bias_p", "VBP"), pin(block, "bias_n", "VBP")],
+                   partner="VBP")
+    router.connect("VBPC", [pin(block, "top", "CA"), pin(block, "bias_p", "VBPC"), pin(block, "bias_n", "VBPC")],
+                   partner="VBPC")
+    router.connect("BPC", [pin(block, "top", "DR"), pin(block, "bias_p", "BPC")], partner="BPC")
+    router.connect("VBN", [pin(block, "fold", "G"), pin(block, "fold", "DR"), pin(block, "bias_p", "VBN")],
+                   partner="VBN")
+    router.connect("CMD", [pin(block, "fold", "H"), pin(block, "fold", "HR"), pin(block, "bias_p", "CMD")],
+                   partner="CMD")
+
+    # The sense network below the core
+    router.connect("OUTN", [pin(block, "fold", "DA"), pin(block, "caps", "AT")], partner="OUTP")
+
+    # The resistor pair keeps its common centroid, so B1 lies one unit pitch inside the mirror image of A1
+    router.connect("OUTN", [pin(block, "caps", "AT"), pin(block, "res", "A1")])
+    router.connect("OUTP", [pin(block, "caps", "BT", right), pin(block, "res", "B1", right)], side=right)
+    router.connect("SENSE", [pin(block, "bias_n", "SENSE"), pin(block, "caps", "AB"), pin(block, "res", "B2")])
+    router.connect("SENSE", [pin(block, "bias_n", "SENSE", right), pin(block, "caps", "BB", right),
+                             pin(block, "res", "A2", right)], side=right)
+    router.connect("VSS", [pin(block, "bias_n", "VSS"), pin(block, "deg", "B1"), pin(block, "caps", "VSS"),
+                           pin(block, "res", "VSS")], partner="VSS", current=20.0)
+
+
+if __name__ == "__main__":
+    cell = fc_ota(*sys.argv[1:2])
+    print(f"built {cell.name}: {cell.gds}, {cell.spice}, {cell.pins}")

@@ -1,0 +1,150 @@
+"""The OTA drawn whole: its router over the parts and its top cell."""
+
+import klayout.db as db
+import pytest
+
+from putra.kit import LAYERS, KitError
+from putra.layout import fc_ota as layout
+from putra.layout.fc_ota import CLEAR, CUT_SPACE, METAL_SPACE, PORTS, PROBED, Router, gap
+from putra.route.block import Block
+
+
+# Spacing rules of the router
+
+def box(left, bottom, right, top):
+    return db.DBox(left, bottom, right, top)
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (box(0, 0, 1, 1), box(1.5, 0, 2, 1), 0.5),
+    (box(0, 0, 1, 1), box(1, 0, 2, 1), 0.0),
+    (box(0, 0, 1, 1), box(0.5, 0.5, 2, 2), 0.0),
+    (box(0, 0, 1, 1), box(1.3, 1.4, 2, 2), 0.5),
+])
+def test_gap_is_the_same_in_both_orders(first, second, expected):
+    assert gap(first, second) == pytest.approx(expected)
+    assert gap(second, first) == pytest.approx(expected)
+
+
+def router():
+    return Router(Block("rules"))
+
+
+@pytest.mark.parametrize("layer, owner, apart, allowed", [
+    ("Metal4", "B", CLEAR - 0.01, False),
+    ("Metal4", "B", CLEAR, True),
+    ("Metal5", None, CLEAR - 0.01, False),
+    ("Metal5", "A", METAL_SPACE - 0.01, False),
+    ("Metal5", "A", METAL_SPACE, True),
+    ("Metal5", "A", 0.0, True),
+    ("Via3", "A", CUT_SPACE["Via3"] - 0.01, False),
+    ("Via3", "A", CUT_SPACE["Via3"], True),
+    ("Via4", "B", CLEAR - 0.01, False),
+])
+def test_free_keeps_space_from_other_nets_and_leaves_no_notch(layer, owner, apart, allowed):
+    print(f"{layer}: a shape of {owner} {apart:.2f} um from one of A")
+    rules = router()
+    rules.taken[layer].append((owner, box(0, 0, 0.4, 0.4)))
+    assert rules.free("A", [(layer, box(0.4 + apart, 0, 0.8 + apart, 0.4))]) is allowed
+
+
+def test_a_cut_on_a_cut_of_its_own_net_is_one_cut():
+    rules = router()
+    rules.taken["Via4"].append(("A", box(0, 0, 0.19, 0.19)))
+    assert rules.free("A", [("Via4", box(0, 0, 0.19, 0.19))])
+    assert not rules.free("A", [("Via4", box(0, 0.1, 0.19, 0.29))])
+
+
+def test_pads_on_one_spine_may_lie_close():
+    rules = router()
+    rules.taken["Metal4"].append(("A", box(-0.2, 0, 0.2, 0.4)))
+    close = [("Metal4", box(-0.2, 0.5, 0.2, 0.9))]
+    assert not rules.free("A", close)
+    assert rules.free("A", close, spine=0.0)
+    assert not rules.free("A", close, spine=1.0)
+
+
+# Sizes of the passive parts
+
+def test_sense_resistors_keep_their_length_in_an_even_count(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(layout, "res_array", lambda name, **values: seen.update(values))
+    layout.sense_resistors("res", {"sense": dict(w=0.5, l=99.9, count=77)}, tmp_path)
+    print(seen)
+    assert seen["units"] == 78
+    assert seen["units"] * seen["unit_l"] == pytest.approx(77 * 99.9, rel=1e-4)
+
+
+def test_degeneration_keeps_its_length_in_two_units(tmp_path, monkeypatch):
+    seen = {}
+    monkeypatch.setattr(layout, "res_array", lambda name, **values: seen.update(values))
+    layout.degeneration("deg", {"degeneration": dict(w=0.5, l=11.41, count=1)}, tmp_path)
+    print(seen)
+    assert seen["units"] == 2
+    assert 2 * seen["unit_l"] == pytest.approx(11.41, rel=1e-3)
+
+
+# The whole OTA
+
+@pytest.fixture(scope="module")
+def ota(tmp_path_factory):
+    print("drawing fc_ota")
+    return layout.fc_ota(build=tmp_path_factory.mktemp("ota"))
+
+
+def top_labels(cell):
+    source = db.Layout()
+    source.read(str(cell.gds))
+    top = source.top_cell()
+    labels = {}
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"):
+        index = source.find_layer(*LAYERS[metal + ".text"])
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            labels.setdefault(shape.text.string, []).append(metal)
+    return source, top, labels
+
+
+def test_top_cell_carries_the_ports_and_the_probed_nets(ota):
+    _, _, labels = top_labels(ota)
+    print(labels)
+    assert set(labels) == set(PORTS) | set(PROBED)
+    assert [line.split()[0] for line in ota.pins.read_text().splitlines()] == list(PORTS)
+
+
+def test_ota_is_symmetric_about_its_axis(ota):
+    source, top, _ = top_labels(ota)
+    frame = top.dbbox()
+    print(frame)
+    assert frame.left == pytest.approx(-frame.right, abs=1e-3)
+
+
+def test_wrong_kit_writes_nothing(tmp_path):
+    print("asking for the OTA in the kit nokit")
+    with pytest.raises(KitError, match="nokit"):
+        layout.fc_ota(kit="nokit", build=tmp_path)
+    assert not any(tmp_path.rglob("*"))
+
+
+# The picture
+
+def test_picture_keeps_the_cell_s_aspect(ota, tmp_path):
+    from putra.layout.picture import picture
+
+    png = picture(ota.gds, tmp_path / "ota.png", width=200)
+    header = png.read_bytes()[:24]
+    width, height = int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")
+    source, top, _ = top_labels(ota)
+    frame = top.dbbox().enlarged(2.0, 2.0)
+    print(width, height, frame)
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    assert (width, height) == (200, round(200 * frame.height() / frame.width()))
+
+
+def test_picture_of_a_missing_layout_fails(tmp_path):
+    from putra.layout.picture import picture
+
+    with pytest.raises(FileNotFoundError):
+        picture(tmp_path / "none.gds", tmp_path / "none.png")
+    assert not (tmp_path / "none.png").exists()

@@ -6,11 +6,11 @@ file, a SPICE subcircuit and a pin list. The library is proved by one block, `fc
 differential folded-cascode OTA with common-mode feedback for switched-capacitor front ends.
 
 This release holds the primitives (differential pair, cascode mirror and its differential form,
-capacitor array, resistor array and guard ring), the router that joins them, the own layout checks
-that guard both, the hand sizing of the OTA with its rendered schematic, and the sign-off benches
-of every row, which the schematic meets at every point except the 1.0 Vpp stretch row at 1.08 V.
-The OTA's layout is not built yet, and every part of the plan that is missing stands as a row in
-`signoff/pending`.
+device rows, capacitor array, resistor array and guard ring), the router that joins them, the own
+layout checks that guard them, the hand sizing of the OTA with its rendered schematic, the sign-off
+benches of every row, and the OTA's layout. On the netlist that signoff extracts from that layout,
+every binding row holds at all its points. What the plan still lacks (the own extraction and the
+hand-over views) stands as a row in `signoff/pending`.
 
 ## Setting up
 
@@ -28,7 +28,8 @@ make test     # unit tests, own layout checks, then signoff run
 ```
 
 Layouts go to `build/`, and the schematic `cells/fc_ota.spice` is rendered from the committed
-sizes in `designs/fc_ota.toml`. Two more targets rebuild the sizing from the kit's models:
+sizes in `designs/fc_ota.toml`. `make layout` draws the OTA alone and `make picture` redraws its
+picture in `doc/`. Two more targets rebuild the sizing from the kit's models:
 
 | target | what it does | cost on this machine |
 |---|---|---|
@@ -116,6 +117,27 @@ the ring between the middle rows. At the OTA's sizes the cell `cm_n_fold` is 111
 7 two-finger units per side, an odd count that no palindrome holds for two sides, so it is drawn as
 6 units of 11.32 um (67.92 um against 67.9 um).
 
+## Device rows
+
+`putra.primitives.device_array.device_array(name, kind, devices, rows, ring, partners, dummies)`
+draws the small devices of a block in rows inside one tap ring. `devices` maps each name to its
+two-finger unit (`w`, `l`), its drain, gate and source nets and its unit count, and `rows` lists
+the device names of each row from left to right. Each row is centred on the cell's middle and ends
+in dummies the size of its end units, with every terminal of the dummies on the ring's net, which
+is also the body. Units do not share diffusion, so a row may hold devices of several sizes. Source
+and drain buses run on Metal2 below each row and gate buses above it, one per net, and a tap bar
+crosses the ring between rows. Every net has a Metal3 strap on both sides. The right side is the
+mirror image of the left with the nets of each pair in `partners` swapped, and both straps of a
+pair share one span, so a route drawn to one net mirrors onto its partner.
+
+| pin | layer | meaning |
+|---|---|---|
+| every net of `devices` | Metal3 | one strap on each side |
+| the ring's net | Metal3 | also tied to the ring |
+
+Partner devices are placed as mirror images (for example GB_P and GB_N at mirrored places), not
+in a common centroid.
+
 ## Capacitor and resistor arrays
 
 `putra.primitives.cap_array.cap_array(name, unit_w, unit_l, units, dummy_ring)` draws two
@@ -129,14 +151,21 @@ and B of `units` rppd units in series, side by side in an ABAB order that is mir
 so both share one centroid, with dummy units at both ends tied to VSS. The ends are the Metal2 pins
 A1, A2, B1 and B2. Both arrays sit in a ptap ring labelled VSS, and both need an even unit count.
 
+With `mirrored=True` each array is drawn for routes that mirror about its middle. The capacitor
+array then takes one unit each as well, placed side by side, and brings A's plates to Metal4 straps
+on the left and B's to straps at their mirror images on the right, with VSS on both sides. The
+resistor array keeps its common centroid and runs B's chain from the right, so B1 and B2 sit at the
+right end, one unit pitch from the mirror images of A1 and A2, and both chains' first pins drop to
+one height.
+
 ## Router
 
 `putra.route` joins the pins of placed primitives in one KLayout cell. `Block(name, axis)` holds the
 cell, `place()` copies a built primitive into it centred on the axis (upside down with
 `flip=True`), maps every pin of the primitive to a net of the block and drops the primitive's own
 labels, so that each net carries the block's name only. `route(net, points, layers, currents)`
-draws a path through the points. Metal1 and Metal3 run horizontally and Metal2 vertically, a
-layer change gets a Via1 or Via2 array (both for Metal1 to Metal3), and an end marked `"pin"` must
+draws a path through the points. Metal1, Metal3 and Metal5 run horizontally and Metal2 and Metal4
+vertically, a layer change gets a via array on every level between (Via1 to Via4), and an end marked `"pin"` must
 lie on a pin of the net and lands on that pin's layer. `port()` labels a net as a port of the block,
 and `subcircuit()` writes the block's schematic from the primitives' own subcircuits.
 
@@ -150,14 +179,14 @@ reads these.
 
 Wire widths follow the largest current that any branch of the route carries, given by the caller
 in uA (the OTA layout takes them from `designs/fc_ota.toml`). Routes are drawn for twice the kit's
-DC current density limits of its technology LEF (1 mA/um on Metal1, 2 mA/um on Metal2 and Metal3,
+DC current density limits of its technology LEF (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5,
 0.4 mA per via), on a 10 nm step and never under the kit's minimum width.
 
 | layer | minimum width | width leaves the minimum above |
 |---|---|---|
 | Metal1 | 0.16 um | 80 uA |
-| Metal2, Metal3 | 0.20 um | 200 uA |
-| Via1, Via2 | one cut | 200 uA, then one cut more for each 200 uA |
+| Metal2 to Metal5 | 0.20 um | 200 uA |
+| Via1 to Via4 | one cut | 200 uA, then one cut more for each 200 uA |
 
 `tracks()` gives the centres of parallel wires at the least pitch that keeps their via landings
 apart (0.61 um on Metal2 for one cut). A negative, missing or non-numeric current is refused.
@@ -180,6 +209,23 @@ judges them in drc, lvs and pex too.
 |---|---|---|
 | `rt_fold` | the OTA's input pair over `cm_n_fold`, at the sizes and currents of `designs/fc_ota.toml` | pair drains to the folding nodes, mirrored; the 240 uA tail drawn 0.24 um wide on Metal2 with two cuts per via; outputs and cascode gates on least-pitch tracks; both diodes tied under the array; FP and FN left internal |
 | `rt_cross` | an NMOS pair under a cross-coupled PMOS pair | drains mirrored through Metal2, Metal3 and Metal2; two nets that cross twice, one on Metal1 and one on Metal3 |
+
+## OTA layout
+
+`putra.layout.fc_ota.fc_ota(name, design, kit, build)` draws the whole OTA from the primitives and
+routes it over them on Metal4 and Metal5, symmetric about x = 0. Its top cell carries the ports of
+`cells/fc_ota.spice` in their order.
+
+| port | layer | part |
+|---|---|---|
+| VDD | Metal3 | PMOS source mirror |
+| VSS | Metal3 | NMOS bias rows |
+| INP, INN | Metal3 | input pair |
+| OUTP, OUTN | Metal3 | folding section |
+| VCM, IBIAS | Metal3 | NMOS bias rows |
+
+The page OTA layout in `doc/` shows the floorplan, the routes and the picture, and gives the
+comparison behind the benches' use of the KLU solver.
 
 ## Own layout checks
 

@@ -10,6 +10,7 @@ Every gallery cell is signed off in drc, lvs and pex by `signoff run signoff/fc_
 | dp_p100_split | diff_pair | kind pmos, w 100, l 0.5, fingers 40, rows 5, split True | 1566 | 0.000 |  |
 | dp_n_cmfb | diff_pair | kind nmos, w 10, l 1.0, fingers 8, rows 2 | 451 | 0.000 |  |
 | dp_p40 | diff_pair | kind pmos, w 40, l 1.0, fingers 16, rows 2 | 754 | 0.000 |  |
+| dp_p40_unequal | diff_pair | kind pmos, w 20, l 1.0, fingers 16, rows 2, w_b 40 | 911 | 0.000 |  |
 | cm_n_1_1 | cascode_mirror | kind nmos, w 4, l 1.0, cascode_w 4, cascode_l 0.5, ratio (1, 1) | 465 | 0.000 |  |
 | cm_n_1_2 | cascode_mirror | kind nmos, w 4, l 2.0, cascode_w 4, cascode_l 0.5, ratio (1, 2) | 588 | 0.000 |  |
 | cm_p_1_3 | cascode_mirror | kind pmos, w 5, l 1.0, cascode_w 5, cascode_l 0.5, ratio (1, 3) | 715 | 0.000 |  |
@@ -17,12 +18,15 @@ Every gallery cell is signed off in drc, lvs and pex by `signoff run signoff/fc_
 | cm_p_ota | cascode_mirror | kind pmos, w 8.46, l 1.0, cascode_w 6.46, cascode_l 0.5, ratio (3, 18) | 1560 | 0.000 |  |
 | cm_n_fold | differential_mirror | kind nmos, w 6.64, l 2.0, ratio (2, 32), rows 4, second {'w': 9.28, 'l': 1.0, 'ratio': (3, 6)}, cascode {'w': 11.32, 'l': 0.5, 'units': 6} | 7117 | 0.000 |  |
 | cm_p_diff | differential_mirror | kind pmos, w 5, l 1.0, ratio (2, 4), rows 2, second None, cascode {'w': 5, 'l': 0.5, 'units': 4} | 1266 | 0.000 |  |
+| da_n_small | device_array | kind nmos, ring VSS, partners (('DA', 'DB'), ('GA', 'GB')), devices {'A': {'w': 2.0, 'l': 1.0, 'd': 'DA', 'g': 'GA', 's': 'VSS', 'units': 2}, 'B': {'w': 2.0, 'l': 1.0, 'd': 'DB', 'g': 'GB', 's': 'VSS', 'units': 2}, 'R': {'w': 4.0, 'l': 2.0, 'd': 'GR', 'g': 'GR', 's': 'VSS', 'units': 2}}, rows [['A', 'B', 'B', 'A'], ['R', 'R']] | 633 | not judged (mirror-image rows) |  |
 | cap_u4_10 | cap_array | unit_w 10, unit_l 10, units 4 | 5693 | 0.000 | A 600 fF (1.0000), B 600 fF (1.0000) |
 | cap_u2_10 | cap_array | unit_w 10, unit_l 10, units 2 | 4303 | 0.000 | A 300 fF (1.0000), B 300 fF (1.0000) |
 | cap_u8_10 | cap_array | unit_w 10, unit_l 10, units 8 | 8472 | 0.000 | A 1200 fF (1.0000), B 1200 fF (1.0000) |
 | cap_u4_6x12 | cap_array | unit_w 6, unit_l 12, units 4 | 4680 | 0.000 | A 432 fF (1.0000), B 432 fF (1.0000) |
 | cap_sense | cap_array | unit_w 9.13, unit_l 9.13, units 2 | 3832 | 0.000 | A 250.1 fF (1.0000), B 250.1 fF (1.0000) |
+| cap_sense_1 | cap_array | unit_w 12.91, unit_l 12.91, units 1, mirrored True | 4237 | 16510.000 | A 250 fF (1.0000), B 250 fF (1.0000) |
 | res_u32_62 | res_array | unit_w 0.5, unit_l 62, units 32 | 7010 | 0.000 | A 1032 kOhm (1.0000), B 1032 kOhm (1.0000) |
 | res_u2_20 | res_array | unit_w 0.5, unit_l 20, units 2 | 317 | 0.000 | A 20.8 kOhm (1.0000), B 20.8 kOhm (1.0000) |
 | res_u8_10_w1 | res_array | unit_w 1.0, unit_l 10, units 8 | 654 | 0.000 | A 20.8 kOhm (1.0000), B 20.8 kOhm (1.0000) |
 | res_sense | res_array | unit_w 0.5, unit_l 60.1, units 128 | 26101 | 0.000 | A 4000 kOhm (1.0000), B 4000 kOhm (1.0000) |
+| res_u8_10_mirrored | res_array | unit_w 0.5, unit_l 10, units 8, mirrored True | 520 | 0.000 | A 41.6 kOhm (1.0000), B 41.6 kOhm (1.0000) |
