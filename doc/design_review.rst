@@ -71,12 +71,15 @@ names the step that will cover it, and the same item stands in ``signoff/pending
      - Fault entries keep their expected result: W halved on one device fails THD, tail open is caught
        by lvs and by the project's lower bound on the supply current, and the rows that can't catch
        stay as listed misses with their figures.
-     - Partly. ``signoff run`` plants the W-halved faults. W halved on MP_IN_P alone fails the THD
-       row at five points (-52.2 dB at ss, 85 C, 1.08 V). Against sigma(Vos) it is a listed miss at
-       0.81 mV, and W halved on both devices is one at 0.86 mV, against 0.66 mV clean. The supply
-       bench feeds the project's lower bound of 0.315 mA, half the sized 0.63 mA, which the schematic
-       holds with 0.636 mA. The tail-open and cascode-short faults wait for the OTA layout
-       (``putra:fault:tail_open``, ``putra:fault:cascode_short``).
+     - Partly. ``signoff run`` on commit 978fd09 plants every fault in the schematic and the layout
+       and judges it on the extracted netlist. W halved on MP_IN_P alone fails the THD row at five
+       points (-52.0 dB at ss, 85 C, 1.08 V). Against sigma(Vos) it is a listed miss at 1.03 mV, and
+       W halved on both devices is one at 0.86 mV, against 0.76 mV clean. The tail-open fault fails
+       lvs and is a listed miss on the supply row (0.323 to 0.337 mA). The project's lower bound of
+       0.315 mA does not catch it either, because the CMFB keeps the sinks' current flowing and about
+       0.33 mA remains (the review expected about 0.2 mA), and signoff takes no fault aimed at a
+       goal. Both stand in ``signoff/pending``. The cascode-short fault fails the DC gain row (0.7 dB
+       at ff, 85 C, 1.32 V).
    * - R6
      - The CMFB loop can't be broken at the sense node in a sign-off bench, because that node is
        inside the extracted cell.
@@ -195,17 +198,19 @@ A second reading of the plan, before the router and the OTA layout, added six ca
      - Partner coupling counted twice, one bus per folding node, the pair 1.2 um apart or shielded, a
        compact sink block, and the loop run on the schematic with the budget's capacitances before
        drawing.
-     - Partly. ``differential_mirror`` never puts an XA bus beside an XB bus without an S bus between
-       them or 1.2 um of space, and refuses a drawing that would. The case still holds in the drawn
-       cells. Summed from Magic's extraction in ``signoff run`` on the commit that added the router,
-       the wiring of ``cm_n_fold`` puts 99 fF on each folding node (3.9 fF between them), and
-       ``rt_fold`` puts 143 and 141 fF on FN and FP with 13 fF between them, against 50 fF per side.
-       Most of it is the 0.4 um space to the neighbouring S buses and the input pair's adjacent DA and
-       DB buses. The row ``putra:budget:folding_nodes`` stands in ``signoff/pending``. The budget run
-       (``python3 -m putra.budget``, ``doc/budget.md``, commit 6a9ae7f) adds the whole budget to the
-       schematic and holds 69.0 and 70.3 degrees at ff and ss, 85 C, 1.08 V, whether the budget is
-       put to ground or between the pairs. With 150 fF on each folding node it still holds 65.9
-       degrees, and with 250 fF 62.5. The OTA layout waits (``putra:layout:fc_ota``).
+     - ``differential_mirror`` never puts an XA bus beside an XB bus without an S bus between them
+       or 1.2 um of space, the input pair runs its source bus between its drain buses, and the OTA's
+       device rows nest partner buses about the others. The budget run (``python3 -m putra.budget``,
+       ``doc/budget.md``, commit 6a9ae7f) holds 69.0 and 70.3 degrees at ff and ss, 85 C, 1.08 V with
+       the whole budget on the schematic, and 62.5 degrees with 250 fF on each folding node. The drawn
+       OTA still exceeds the budget. Summed from Magic's extraction in ``signoff run`` on commit
+       978fd09 (``python3 -m putra.parasitics``), the folding nodes carry 168 and 170 fF of load, 4.6
+       fF of it between them (counted twice), against 50 fF, and the booster outputs 70 and 72 fF
+       against 20 fF. On the schematic's loop those loads cost 5.8 degrees at ff, 85 C, 1.08 V, and
+       all three pairs' loads together 2.5 degrees, because the output load moves the crossover down.
+       On the extracted netlist the phase margin holds 66.2 degrees at its worst point (ff, 85 C,
+       1.32 V). The row ``putra:budget:folding_nodes`` stands in ``signoff/pending`` with these
+       figures.
    * - R14
      - A ground-only per-layer estimator reads a bus at 0.4 um space about 13 times low, because the
        sidewall coupling is over 90 % of it.
@@ -233,7 +238,7 @@ A second reading of the plan, before the router and the OTA layout, added six ca
        ``dp_p40_unequal``, clean in drc and lvs). The OTA layout draws MP_IN_P as side A and MP_IN_N as
        side B at their own widths. The fault ``w_halved_one_thd`` halves MP_IN_P in the design file and
        is built with ``make netlists layout``, so the schematic and the layout carry it. In
-       ``signoff run`` it is caught on the extracted netlist: THD reaches -51.9 dB at ss, 85 C, 1.08 V
+       ``signoff run`` on commit 978fd09 it is caught on the extracted netlist: THD reaches -52.0 dB at ss, 85 C, 1.08 V
        against the -60 dB limit. The same fault against ``sigma_vos`` and the fault with both devices
        halved stay listed misses in ``signoff/pending`` with their figures.
    * - R17

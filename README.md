@@ -195,12 +195,13 @@ apart (0.61 um on Metal2 for one cut). A negative, missing or non-numeric curren
 
 `make primitives` builds every gallery cell, and `signoff run` judges each in drc, lvs and pex.
 `make primitives-doc` writes `doc/primitives.md`, which gives each cell's sizes, area, centroid
-offset and, for the arrays, the drawn value against the kit's nominal. The gallery holds four
-differential pairs (the OTA's input pair, its split form, the CMFB pair and one more PMOS size),
-five cascode mirrors (1:1, 1:2, 1:3, 1:2:2 and the OTA's PMOS source mirror), two differential
-cascode mirrors (the OTA's NMOS folding section `cm_n_fold` and a small PMOS one), five capacitor
-arrays (including the OTA's 0.25 pF sense capacitors) and four resistor arrays (including a pair of
-1 MOhm and the OTA's 4 MOhm sense resistors).
+offset and, for the arrays, the drawn value against the kit's nominal. The gallery holds five
+differential pairs (the OTA's input pair, its split form, the CMFB pair, one more PMOS size and that
+size with side B twice as wide), five cascode mirrors (1:1, 1:2, 1:3, 1:2:2 and the OTA's PMOS source
+mirror), two differential cascode mirrors (the OTA's NMOS folding section `cm_n_fold` and a small
+PMOS one), one set of device rows (a mirrored pair beside a diode), six capacitor arrays (including
+the OTA's 0.25 pF sense capacitors as two units each and as one mirrored unit each) and five resistor
+arrays (including a pair of 1 MOhm, the OTA's earlier 4 MOhm sense resistors and a mirrored pair).
 
 `make routes` builds two routed cells from their own copies of the primitives, and `signoff run`
 judges them in drc, lvs and pex too.
@@ -347,13 +348,17 @@ Three planted bugs in `tests/cases` must fail the loop comparison: a probe in on
 without the second copy and current probes turned round.
 
 The faults `w_halved_one_thd`, `w_halved_one_sigma` and `w_halved_both` halve the input device's
-width in `designs/fc_ota.toml`, on MP_IN_P alone or on both. The first must fail the THD row. The
-other two are listed misses, because sigma(Vos) is taken about the mean and the design holds a wide
-margin. The fault `cmfb_sign_swapped` swaps the error pair's gates in the schematic template, which
-turns the common-mode loop into positive feedback and must fail the project's row `cmfb_step`.
+width in `designs/fc_ota.toml`, on MP_IN_P alone or on both, and are built with `make netlists
+layout`, so the schematic and the layout carry them. The first must fail the THD row. The other two
+are listed misses, because sigma(Vos) is taken about the mean and the design holds a wide margin.
+The fault `cmfb_sign_swapped` swaps the error pair's gates in the schematic template and the layout
+generator, which turns the common-mode loop into positive feedback and must fail the project's row
+`cmfb_step`. In the layout generator, `tail_open` leaves out the tail route and must fail lvs, and
+`cascode_short` joins OUTN to FN across the output cascode and must fail the DC gain row.
 
 The project's own goal bounds the least supply current at 0.315 mA, half the sized 0.63 mA, through
-the stretch row `supply_current_floor`, so that an open tail cannot pass unseen.
+the stretch row `supply_current_floor`. It does not catch an open tail, which leaves about 0.33 mA
+flowing, and signoff takes no fault aimed at a goal; both stand in `signoff/pending`.
 
 ## Continuous integration time
 
