@@ -181,3 +181,48 @@ def test_drawn_value_of_other_cell_fails(tmp_path):
     res_array.res_array("res_other", 0.5, 2, 2, build=tmp_path)
     with pytest.raises(ValueError, match="PolyRes bodies"):
         res_array.drawn_value("res_other", 0.5, 2, 8, build=tmp_path)
+
+
+# Arrays drawn for mirrored routes
+
+def pin_table(cell):
+    table = {}
+    for line in cell.pins.read_text().splitlines():
+        net, layer, x, y = line.split()
+        table.setdefault(net, []).append((layer, float(x), float(y)))
+    return table
+
+
+def test_one_capacitor_unit_each_sits_as_mirror_images():
+    floorplan = cap_array.plan(12.91, 12.91, 1)
+    print(floorplan["rows"])
+    assert core_rows(floorplan) == [["dummy", "A", "B", "dummy"]]
+
+
+def test_mirrored_capacitor_pins_are_mirror_images(tmp_path):
+    cell = cap_array.cap_array("cap_mirrored", 12.91, 12.91, 1, mirrored=True, build=tmp_path)
+    pins = pin_table(cell)
+    print(pins)
+    straps = sorted(x for net in ("AT", "AB", "BT", "BB") for _, x, _ in pins[net])
+    middle = (straps[0] + straps[-1]) / 2
+    for first, second in (("AT", "BT"), ("AB", "BB")):
+        (layer_a, x_a, y_a), (layer_b, x_b, y_b) = pins[first][0], pins[second][0]
+        assert (layer_a, layer_b) == ("Metal4", "Metal4") and y_a == y_b
+        assert x_a < middle < x_b and x_a + x_b == pytest.approx(2 * middle, abs=1e-3)
+
+
+def test_mirrored_resistor_ends_sit_at_opposite_ends(tmp_path):
+    arguments = dict(unit_w=0.5, unit_l=10, units=8, mirrored=True)
+    floorplan = res_array.plan(**arguments)
+    assert centroid([floorplan["order"]], "A") == centroid([floorplan["order"]], "B")
+    cell = res_array.res_array("res_mirrored", build=tmp_path, **arguments)
+    pins = pin_table(cell)
+    print(pins)
+    pitch = floorplan["pitch"]
+    (_, a1, a1_y), (_, b1, b1_y) = pins["A1"][0], pins["B1"][0]
+    (_, a2, _), (_, b2, _) = pins["A2"][0], pins["B2"][0]
+    middle = (a1 + a2 + b1 + b2) / 4
+    assert a1_y == b1_y
+    assert a1 < b2 < middle < b1 < a2
+    assert abs((a1 + b1) / 2 - middle) == pytest.approx(pitch / 2, abs=1e-3)
+    assert len(pins["VSS"]) == 2

@@ -363,9 +363,11 @@ flowing, and signoff takes no fault aimed at a goal; both stand in `signoff/pend
 ## Continuous integration time
 
 On two cores of this machine (`taskset -c 0,1`), `.ci/run` on a clean clone with an empty HOME took
-586 s of wall time and 18.3 core-minutes (user plus system time from `/usr/bin/time -v`), measured
-on commit eddc282, which holds every bench. The sign-off run took most of it: 163 s for every row
-on the schematic (the binding rows at 20 points, 120 Monte Carlo operating points for sigma(Vos),
-the stretch rows at the five corners and 30 samples for CMRR and PSRR) and 278 s for the six
-faults, three of which rerun a row's bench at every point. The budget is 110 core-minutes.
+1917 s of wall time and 61.8 core-minutes (user plus system time from `/usr/bin/time -v`), measured
+on commit 8d66b6f, which signs off the drawn OTA. The sign-off run took most of it: 689 s for every
+row on the extracted netlist (the binding rows at 20 points, 120 Monte Carlo operating points for
+sigma(Vos), the stretch rows at the five corners and 30 samples for CMRR and PSRR) and 1002 s for the
+ten faults, most of which rebuild the layout and rerun a row's bench at every point. The unit tests
+took 165 s. On all eight cores the same run took 829 s and 65 core-minutes. The budget is 110
+core-minutes.
 `make sizing`, `python3 -m putra.crossings` and `python3 -m putra.budget` are not part of `.ci/run`.
