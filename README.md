@@ -364,7 +364,7 @@ flowing, and signoff takes no fault aimed at a goal; both stand in `signoff/pend
 
 On two cores of this machine (`taskset -c 0,1`), `.ci/run` on a clean clone with an empty HOME took
 1917 s of wall time and 61.8 core-minutes (user plus system time from `/usr/bin/time -v`), measured
-on commit 8d66b6f, which signs off the drawn OTA. The sign-off run took most of it: 689 s for every
+on commit 8d66b6f, which judges the drawn OTA on its extracted netlist. The sign-off run took most of it: 689 s for every
 row on the extracted netlist (the binding rows at 20 points, 120 Monte Carlo operating points for
 sigma(Vos), the stretch rows at the five corners and 30 samples for CMRR and PSRR) and 1002 s for the
 ten faults, most of which rebuild the layout and rerun a row's bench at every point. The unit tests
