@@ -6,8 +6,7 @@ from putra.kit import SUPPORTED, kit as find_kit
 from putra.primitives import BUILD, draw, paths
 from putra.primitives.cascode_mirror import DEVICES
 from putra.primitives.drawing import (BUS_GAP, BUS_PITCH, BUS_WIDTH, GATE_BUS_GAP, RING_WIDTH, STRAP_PITCH,
-                                      STRAP_WIDTH, Canvas, column_to_bus, gate_strap, gate_to_bus, gate_to_drain,
-                                      guard_ring, unit_geometry)
+                                      STRAP_WIDTH, Canvas, draw_unit, guard_ring, label_straps, unit_geometry)
 from putra.primitives.floorplan import FloorplanError, check_size
 
 UNIT_GAP = 0.6
@@ -181,15 +180,9 @@ def draw_cell(spec):
         x = -half
         for (role, device), unit, (source, drain, gate) in zip(row, kinds, terminals):
             x0 = round(x + unit.width / 2 - unit.center, 4)
-            canvas.place(unit.cell, x0, base - unit.bottom)
-            top = base + unit.height
-            for column, net in zip(unit.columns, (source, drain, source)):
-                column_to_bus(canvas, x0 + column.center().x, column.width(), base + 0.01, bus_y[net])
-            contact = gate_strap(canvas, x0, unit.fingers, top, 1)
-            if role == "dummy":
-                gate_to_drain(canvas, contact, unit.columns[1].width(), top - 0.01)
-            else:
-                gate_to_bus(canvas, contact, gate_y[gate])
+            dummy = role == "dummy"
+            draw_unit(canvas, x0, base, (unit.cell, unit.columns, unit.fingers, unit.bottom, unit.height),
+                      (bus_y[source], bus_y[drain], None if dummy else gate_y[gate]), dummy)
             x += unit.width + UNIT_GAP
 
         # Fill the implant between separate PMOS units, whose own pSD would leave slivers (pSD.b)
@@ -262,21 +255,4 @@ def finish(canvas, spec, buses, half, taps):
         for index in range(count):
             canvas.square("Cont", snap(first + index * 0.36, 0.005), y, 0.16)
 
-    # Label every strap and list it
-    pins = []
-    for net, xs in straps.items():
-        if net not in spans:
-            raise RuntimeError(f"net {net} has no bus in the array")
-        low, high = spans[net]
-        y = round((low + high) / 2, 4)
-        for x in xs:
-            box = (x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
-            canvas.rect("Metal3", *box)
-            canvas.label("Metal3", net, x, y, box)
-            pins.append((net, x, y))
-    middle = canvas.bbox().center().x
-    if abs(middle) > 5e-4:
-        raise RuntimeError(f"the cell's middle lies at x {middle:.4f}, off the mirror axis")
-    canvas.write(spec["gds"])
-    with open(spec["pins"], "w") as handle:
-        handle.writelines(f"{net} Metal3 {x:.3f} {y:.3f}\n" for net, x, y in sorted(pins))
+    label_straps(canvas, spec, straps, spans)

@@ -7,7 +7,7 @@ from putra.primitives import BUILD, draw, paths
 from putra.primitives.cascode_mirror import DEVICES, mirrored_order
 from putra.primitives.drawing import (BUS_GAP, BUS_PITCH, BUS_WIDTH, GATE_BUS_GAP, RING_MARGIN, RING_WIDTH, ROW_SPACE,
                                       STRAP_PITCH, STRAP_WIDTH, Canvas, column_to_bus, gate_strap, gate_to_bus,
-                                      gate_to_drain, guard_ring, unit_geometry)
+                                      gate_to_drain, guard_ring, label_straps, unit_geometry)
 from putra.primitives.floorplan import FloorplanError, check_size
 
 GALLERY = {
@@ -491,22 +491,7 @@ def finish(canvas, spec, buses, half, taps):
     for y in taps:
         tap_fingers(canvas, spec["ring"], y, outer.right, inner.right)
 
-    # Label every strap and list it
-    pins = []
-    for net, xs in straps.items():
-        low, high = spans[net]
-        y = round((low + high) / 2, 4)
-        for x in xs:
-            box = (x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
-            canvas.rect("Metal3", *box)
-            canvas.label("Metal3", net, x, y, box)
-            pins.append((net, x, y))
-    middle = canvas.bbox().center().x
-    if abs(middle) > 5e-4:
-        raise RuntimeError(f"the cell's middle lies at x {middle:.4f}, off the mirror axis")
-    canvas.write(spec["gds"])
-    with open(spec["pins"], "w") as handle:
-        handle.writelines(f"{net} Metal3 {x:.3f} {y:.3f}\n" for net, x, y in sorted(pins))
+    label_straps(canvas, spec, straps, spans)
 
 
 def snap(value, grid=0.01):

@@ -189,18 +189,11 @@ def diff_pair(spec):
         for net, y in bus_y.items():
             buses.setdefault(net, []).append(y)
         for index, group in enumerate(row):
-            x0 = index * unit_pitch
-            canvas.place(unit, x0, base - activ_bottom)
             dummy = group == "dummy"
             drain = source if dummy else groups[group]["drain"]
             gate_bus = None if dummy else bus_y[groups[group]["gate"]]
-            for column, net in zip(columns, (source, drain, source)):
-                column_to_bus(canvas, x0 + column.center().x, column.width(), base + 0.01, bus_y[net])
-            contact = gate_strap(canvas, x0, fingers, base + height, 1)
-            if dummy:
-                gate_to_drain(canvas, contact, columns[1].width(), base + height - 0.01)
-            else:
-                gate_to_bus(canvas, contact, gate_bus)
+            draw_unit(canvas, index * unit_pitch, base, (unit, columns, fingers, activ_bottom, height),
+                      (bus_y[source], bus_y[drain], gate_bus), dummy)
 
     finish(canvas, spec, buses, 0.0, row_length)
 
@@ -208,6 +201,45 @@ def diff_pair(spec):
 def nested(drains, source):
     """Drain buses of side A, the source bus, then side B's in reverse, so that partner drains never lie side by side."""
     return [net for net in drains if "A" in net] + [source] + [net for net in reversed(drains) if "B" in net]
+
+
+def draw_unit(canvas, x, floor, geometry, nets, dummy):
+    """One two-finger unit with its Activ bottom at floor: source, drain and source columns down to their
+    buses, the gate strapped above and taken up to its bus, or tied to the drain for a dummy.
+
+    geometry is (cell, columns, fingers, bottom, height); nets maps the source, drain and gate to bus heights.
+    """
+    cell, columns, fingers, bottom, height = geometry
+    source, drain, gate = nets
+    canvas.place(cell, x, floor - bottom)
+    for column, bus in zip(columns, (source, drain, source)):
+        column_to_bus(canvas, x + column.center().x, column.width(), floor + 0.01, bus)
+    contact = gate_strap(canvas, x, fingers, floor + height, 1)
+    if dummy:
+        gate_to_drain(canvas, contact, columns[1].width(), floor + height - 0.01)
+    else:
+        gate_to_bus(canvas, contact, gate)
+
+
+def label_straps(canvas, spec, straps, spans):
+    """Draw and label every Metal3 strap over its span, check the cell's middle and write the GDS and pins."""
+    pins = []
+    for net, xs in straps.items():
+        if net not in spans:
+            raise RuntimeError(f"net {net} has no bus in the array")
+        low, high = spans[net]
+        y = round((low + high) / 2, 4)
+        for x in xs:
+            box = (x - STRAP_WIDTH / 2, low, x + STRAP_WIDTH / 2, high)
+            canvas.rect("Metal3", *box)
+            canvas.label("Metal3", net, x, y, box)
+            pins.append((net, x, y))
+    middle = canvas.bbox().center().x
+    if abs(middle) > 5e-4:
+        raise RuntimeError(f"the cell's middle lies at x {middle:.4f}, off the mirror axis")
+    canvas.write(spec["gds"])
+    with open(spec["pins"], "w") as handle:
+        handle.writelines(f"{net} Metal3 {x:.3f} {y:.3f}\n" for net, x, y in sorted(pins))
 
 
 def unequal_pair(canvas, spec, unit):
@@ -240,17 +272,11 @@ def unequal_pair(canvas, spec, unit):
         x = 0.0
         for group in row:
             cell, columns, fingers, bottom, unit_height, width = shapes["B" if group.startswith("B") else "A"]
-            floor = base + (height - unit_height) / 2
-            canvas.place(cell, x, floor - bottom)
             dummy = group == "dummy"
             drain = source if dummy else groups[group]["drain"]
-            for column, net in zip(columns, (source, drain, source)):
-                column_to_bus(canvas, x + column.center().x, column.width(), floor + 0.01, bus_y[net])
-            contact = gate_strap(canvas, x, fingers, floor + unit_height, 1)
-            if dummy:
-                gate_to_drain(canvas, contact, columns[1].width(), floor + unit_height - 0.01)
-            else:
-                gate_to_bus(canvas, contact, bus_y[groups[group]["gate"]])
+            gate_bus = None if dummy else bus_y[groups[group]["gate"]]
+            draw_unit(canvas, x, base + (height - unit_height) / 2, (cell, columns, fingers, bottom, unit_height),
+                      (bus_y[source], bus_y[drain], gate_bus), dummy)
             x += width + gap
         row_length = max(row_length, x - gap)
 
