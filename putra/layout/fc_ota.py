@@ -13,7 +13,8 @@ from putra.primitives.device_array import device_array
 from putra.primitives.diff_pair import diff_pair
 from putra.primitives.differential_mirror import differential_mirror
 from putra.primitives.res_array import res_array
-from putra.route.block import Block, mirror_box
+from putra.route.block import Block, mirror_box, read_ports
+from putra.route.gallery import units
 from putra.route.width import RouteError
 
 DESIGN = ROOT / "designs" / "fc_ota.toml"
@@ -56,14 +57,9 @@ def load(design=DESIGN):
         return tomllib.load(handle)
 
 
-def units(device):
-    """Two-finger units of a device and the width of one, in um."""
-    return device["count"] * device["ng"] // 2, round(device["w"] * 2 / device["ng"], 4)
-
-
-def unit(device, d, g, s, share=1):
+def unit(device, d, g, s):
     count, width = units(device)
-    return dict(w=width, l=device["l"], d=d, g=g, s=s, units=count // share)
+    return dict(w=width, l=device["l"], d=d, g=g, s=s, units=count)
 
 
 def top_mirror(name, sizes, folder):
@@ -376,8 +372,7 @@ def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
     for part, mapping in nets.items():
         cell = parts[part]
         if mapping is None:
-            ports = open(cell.spice).read().split(".subckt")[1].split("\n")[0].split()[1:]
-            mapping = {port: port for port in ports}
+            mapping = {port: port for port in read_ports(cell.spice, cell.name)}
         placed = block.place(part, cell, mapping, bottom, flip=part == "top")
         bottom = placed.box.top + GAP
 
