@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/fc_ota.toml
 
-.PHONY: all primitives routes layout picture primitives-doc netlists tables sizing check-layout unit test signoff clean
+.PHONY: all primitives routes layout picture primitives-doc netlists tables sizing check-layout drops unit test signoff clean
 
 all: primitives routes layout netlists
 
@@ -35,13 +35,17 @@ primitives-doc: primitives
 check-layout: primitives routes layout
 	$(PYTHON) -m putra.checks
 
+drops: layout
+	$(SIGNOFF) extract $(CONFIG) fc_ota
+	$(PYTHON) -m putra.drops
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit check-layout signoff
+test: unit check-layout drops signoff
 
 clean:
 	rm -rf build

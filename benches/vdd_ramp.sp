@@ -7,8 +7,9 @@
 .param vcm_set = {vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}
 .param shift = {0.15 - vcm_set}
 
-* Ramp VDD over 100 us with VCM already at its final value, the case in which a form can latch
-VDD vdd 0 PWL(0 0 100u {vdd} 150u {vdd})
+* Ramp VDD over 100 us with VCM already at its final value, the case in which a form can latch, and
+* read the outputs 10 us later, a hundred times the CMFB loop's settling time
+VDD vdd 0 PWL(0 0 100u {vdd} 110u {vdd})
 IBIAS vdd ibias 10u
 VCM vcm 0 {vcm_set}
 XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
@@ -25,10 +26,10 @@ VSHN inp outn {shift}
 .options klu
 
 .control
-tran 0.2u 150u uic
+tran 0.2u 110u uic
 let common = (v(outp) + v(outn)) / 2
-meas tran common_end find common at=150u
-meas tran reference_end find v(vcm) at=150u
+meas tran common_end find common at=110u
+meas tran reference_end find v(vcm) at=110u
 let ramp_offset_mv = 1000 * abs(common_end - reference_end)
 print ramp_offset_mv
 .endc

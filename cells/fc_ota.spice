@@ -26,44 +26,54 @@ XMN_BPC BCX REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
 
 XMP_BC VBPC VBPC VDD VDD sg13_lv_pmos w=10.16u l=4u ng=4
 
-XMP_GB_P GP VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+* Reference of the tail, the booster loads and the sinks' bias
 
-XMP_GB_N GN VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMN_BT_C VBT IBIAS BTX VSS sg13_lv_nmos w=4.66u l=1u ng=2
+
+XMN_BT BTX REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
+
+XMP_TREF TRC VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+
+XMP_TCAS VBT VBPC TRC VDD sg13_lv_pmos w=19.4u l=0.5u ng=4
+
+XMP_GB_P GP VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+
+XMP_GB_N GN VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
 
 XMN_GB_P GP FP VSS VSS sg13_lv_nmos w=9.92u l=1u ng=2
 
 XMN_GB_N GN FN VSS VSS sg13_lv_nmos w=9.92u l=1u ng=2
 
-XMP_BN VBN VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_BN VBN VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
 
 XMN_BN VBN VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
 
 * Input pair and tail
 
-XMP_TAIL_1 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_2 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_3 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_4 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_5 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_6 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_7 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_8 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_9 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_10 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_11 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_12 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_13 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_14 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_15 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_16 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_17 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_18 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_19 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_20 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_21 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_22 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_23 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
-XMP_TAIL_24 TAIL VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_1 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_2 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_3 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_4 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_5 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_6 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_7 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_8 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_9 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_10 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_11 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_12 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_13 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_14 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_15 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_16 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_17 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_18 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_19 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_20 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_21 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_22 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_23 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_TAIL_24 TAIL VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
 
 XMP_IN_P FN INP TAIL TAIL sg13_lv_pmos w=156.8u l=0.5u ng=32
 

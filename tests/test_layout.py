@@ -66,6 +66,22 @@ def test_pads_on_one_spine_may_lie_close():
 
 # Sizes of the passive parts
 
+class Strap:
+    """A pin's strap from y = 10 to 16 um."""
+    box = box(0, 10, 1, 16)
+
+
+def test_stubs_spread_evenly_along_a_strap():
+    assert layout.spread(Strap(), 1) == [None]
+    assert layout.spread(Strap(), 3) == pytest.approx([11.0, 13.0, 15.0])
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5, "3", None])
+def test_a_bad_stub_count_is_refused(count):
+    with pytest.raises(layout.RouteError, match=repr(count)):
+        layout.spread(Strap(), count)
+
+
 def test_sense_resistors_keep_their_length_in_an_even_count(tmp_path, monkeypatch):
     seen = {}
     monkeypatch.setattr(layout, "res_array", lambda name, **values: seen.update(values))

@@ -40,6 +40,12 @@ EPSILON = 1e-6
 # Branch currents of the routed nets in uA, for wire widths and via counts; the rest carry 20 uA or less
 CURRENTS = {"VDD": 350.0, "VSS": 350.0, "TAIL": 240.0, "OUTP": 120.0, "OUTN": 120.0, "FP": 160.0, "FN": 160.0}
 
+# Supply straps and the outputs' path from the PMOS to the NMOS cascodes are drawn for static drop, as
+# if they carried these currents in uA
+SUPPLY_STRAP = 5000.0
+SUPPLY_STUBS = 3
+OUTPUT_STRAP = 1000.0
+
 
 def gap(first, second):
     """Distance between two boxes, 0 when they touch or overlap."""
@@ -75,12 +81,14 @@ def top_mirror(name, sizes, folder):
 
 
 def bias_p(name, sizes, folder):
-    """Tail, booster loads, VBN source, VBP cascode, VBPC diode and the CMFB loads, in a VDD well."""
+    """Tail, booster loads and VBN source with their own reference, VBP cascode, VBPC diode and the CMFB loads, in a VDD well."""
     devices = {
-        "TAIL": unit(sizes["P_TAIL"], "TAIL", "VBP", "VDD"),
-        "GB_P": unit(sizes["P_GB"], "GP", "VBP", "VDD"),
-        "GB_N": unit(sizes["P_GB"], "GN", "VBP", "VDD"),
-        "BN": unit(sizes["P_BN"], "VBN", "VBP", "VDD"),
+        "TAIL": unit(sizes["P_TAIL"], "TAIL", "VBT", "VDD"),
+        "GB_P": unit(sizes["P_GB"], "GP", "VBT", "VDD"),
+        "GB_N": unit(sizes["P_GB"], "GN", "VBT", "VDD"),
+        "BN": unit(sizes["P_BN"], "VBN", "VBT", "VDD"),
+        "TREF": unit(sizes["P_TREF"], "TRC", "VBT", "VDD"),
+        "TCAS": unit(sizes["P_TCAS"], "VBT", "VBPC", "TRC"),
         "BCAS": unit(sizes["P_BCAS"], "VBP", "VBPC", "BPC"),
         "BC": unit(sizes["P_BC"], "VBPC", "VBPC", "VDD"),
         "CMA": unit(sizes["P_CML"], "CMA", "CMA", "VDD"),
@@ -94,7 +102,8 @@ def bias_p(name, sizes, folder):
     # The booster loads get a row of their own, so that GP and GN see the same neighbours
     rows += [["GB_P", "GB_N", "GB_P", "GB_N", "GB_P", "GB_N"],
              ["CMM", "CMA", "CMB", "CMM", "CMM", "CMA", "CMB", "CMM"],
-             ["BCAS", "BCAS", "BN", "BC", "BN", "BC", "BN", "BCAS", "BCAS"]]
+             ["BCAS", "BCAS", "BN", "BC", "BN", "BC", "BN", "BCAS", "BCAS"],
+             ["TCAS", "TREF", "TREF", "TREF", "TCAS"]]
     return device_array(name, "pmos", devices, rows, "VDD", partners=(("GP", "GN"), ("CMA", "CMB")), build=folder)
 
 
@@ -107,6 +116,8 @@ def bias_n(name, sizes, folder):
         "BP": unit(sizes["N_BP"], "BPX", "REF", "VSS"),
         "BPC_C": unit(sizes["N_BPC_C"], "VBPC", "IBIAS", "BCX"),
         "BPC": unit(sizes["N_BPC"], "BCX", "REF", "VSS"),
+        "BT_C": unit(sizes["N_BT_C"], "VBT", "IBIAS", "BTX"),
+        "BT": unit(sizes["N_BT"], "BTX", "REF", "VSS"),
         "GB_P": unit(sizes["N_GB"], "GP", "FP", "VSS"),
         "GB_N": unit(sizes["N_GB"], "GN", "FN", "VSS"),
         "CMT_A": unit(sizes["N_CMT"], "CMTA", "REF", "VSS"),
@@ -115,8 +126,8 @@ def bias_n(name, sizes, folder):
         "CM_B": unit(sizes["N_CM"], "CMB", "VCM", "CMTB"),
     }
     rows = [["GB_P", "CM_A", "CM_B", "CM_A", "CM_B", "CM_A", "CM_B", "GB_N"],
-            ["BP_C", "REFC", "BPC_C", "BP_C"],
-            ["CMT_A", "CMT_B", "BP", "REF", "BPC", "BP", "CMT_A", "CMT_B"]]
+            ["BP_C", "BT_C", "REFC", "BPC_C", "BP_C"],
+            ["CMT_A", "CMT_B", "BP", "BT", "REF", "BPC", "BP", "CMT_A", "CMT_B"]]
     return device_array(name, "nmos", devices, rows, "VSS",
                         partners=(("GP", "GN"), ("FP", "FN"), ("CMA", "CMB"), ("CMTA", "CMTB"), ("SENSE", "VCM")),
                         build=folder)
@@ -228,10 +239,10 @@ class Router:
                 return None
         return shapes
 
-    def stub_y(self, net, partner, pin, x):
-        """The first height on the pin's strap, from its middle outwards, whose stub meets nothing."""
+    def stub_y(self, net, partner, pin, x, middle=None):
+        """The first height on the pin's strap, from its middle (or the height given) outwards, whose stub meets nothing."""
         low, high = pin.box.bottom + 0.25, pin.box.top - 0.25
-        middle = round((low + high) / 2, 2)
+        middle = round((low + high) / 2 if middle is None else middle, 2)
         low, high = min(low, middle), max(high, middle)
         steps = int((high - low) / 0.1)
         for step in range(steps + 1):
@@ -287,10 +298,11 @@ class Router:
         if partner is not None:
             self.keep(partner, self.mirrored(shapes))
 
-    def connect(self, net, pins, side=-1, partner=None, reach=None, current=None):
+    def connect(self, net, pins, side=-1, partner=None, reach=None, current=None, stubs=1):
         """Join pins through one spine beside the widest primitive they span, on the side given (-1 left).
 
-        current overrides the net's branch current, for ties that carry none.
+        current overrides the net's branch current, for ties that carry none and for supply straps drawn
+        wide against static drop; stubs spreads that many stubs along each pin.
         """
         self.current = current
         low = min(pin.box.bottom for pin in pins)
@@ -302,9 +314,10 @@ class Router:
         x = self.spine_x(net, partner, self.block.axis + side * (reach + 1.0), side * TRACK, low, high)
         heights = []
         for pin in pins:
-            y = self.stub_y(net, partner, pin, x)
-            heights.append(y)
-            self.draw(net, partner, [(pin.box.center().x, y), (x, y)], ["Metal5"], ("pin", "Metal4"))
+            for place in spread(pin, stubs):
+                y = self.stub_y(net, partner, pin, x, place)
+                heights.append(y)
+                self.draw(net, partner, [(pin.box.center().x, y), (x, y)], ["Metal5"], ("pin", "Metal4"))
         if len(heights) > 1:
             self.draw(net, partner, [(x, min(heights)), (x, max(heights))], ["Metal4"], ("Metal4", "Metal4"))
 
@@ -325,6 +338,16 @@ class Router:
             image = mirror_box(box, self.block.axis)
             self.block.route_cell(partner, net).shapes(self.block.layer(layer)).insert(image.to_itype(0.001))
             self.keep(partner, [(layer, image)])
+
+
+def spread(pin, count):
+    """Heights at which count stubs start their search, evenly along the pin; the middle for one."""
+    if not isinstance(count, int) or count < 1:
+        raise RouteError(f"{pin}: {count!r} stubs must be a positive integer")
+    if count == 1:
+        return [None]
+    low, high = pin.box.bottom, pin.box.top
+    return [low + (index + 0.5) * (high - low) / count for index in range(count)]
 
 
 def build_parts(design, folder):
@@ -399,7 +422,7 @@ def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
 
 
 def port_pin(block, net):
-    owners = {"VDD": "top", "VSS": "bias_n", "INP": "pair", "INN": "pair", "OUTP": "fold", "OUTN": "fold",
+    owners = {"VDD": "top", "VSS": "fold", "INP": "pair", "INN": "pair", "OUTP": "fold", "OUTN": "fold",
               "VCM": "bias_n", "IBIAS": "bias_n"}
     found = [item for item in block.pins_of(net) if item.owner == owners[net]]
     return min(found, key=lambda item: item.box.center().x)
@@ -413,25 +436,30 @@ def route(block, router):
                    partner="FP")
     router.connect("GN", [pin(block, "fold", "CA"), pin(block, "bias_p", "GN"), pin(block, "bias_n", "GN")],
                    partner="GP")
-    router.connect("OUTN", [pin(block, "top", "DA"), pin(block, "fold", "DA")], partner="OUTP")
+    router.connect("OUTN", [pin(block, "top", "DA"), pin(block, "fold", "DA")], partner="OUTP", current=OUTPUT_STRAP)
     router.connect("CMA", [pin(block, "bias_p", "CMA"), pin(block, "bias_n", "CMA")], partner="CMB")
     router.connect("CMTA", [pin(block, "bias_n", "CMTA"), pin(block, "deg", "A1")], partner="CMTB")
 
     # Self-symmetric nets on both sides
     router.connect("TAIL", [pin(block, "pair", "S"), pin(block, "bias_p", "TAIL")], partner="TAIL")
-    router.connect("VDD", [pin(block, "top", "S"), pin(block, "bias_p", "VDD")], partner="VDD")
-    router.connect("VSS", [pin(block, "fold", "S"), pin(block, "bias_n", "VSS")], partner="VSS")
 
     # Bias nets, each drawn on both sides as its own mirror image, so that every pair sees alike neighbours
     router.connect("VBP", [pin(block, "top", "G"), pin(block, "bias_p", "VBP"), pin(block, "bias_n", "VBP")],
                    partner="VBP")
     router.connect("VBPC", [pin(block, "top", "CA"), pin(block, "bias_p", "VBPC"), pin(block, "bias_n", "VBPC")],
                    partner="VBPC")
+    router.connect("VBT", [pin(block, "bias_p", "VBT"), pin(block, "bias_n", "VBT")], partner="VBT")
     router.connect("BPC", [pin(block, "top", "DR"), pin(block, "bias_p", "BPC")], partner="BPC")
     router.connect("VBN", [pin(block, "fold", "G"), pin(block, "fold", "DR"), pin(block, "bias_p", "VBN")],
                    partner="VBN")
     router.connect("CMD", [pin(block, "fold", "H"), pin(block, "fold", "HR"), pin(block, "bias_p", "CMD")],
                    partner="CMD")
+
+    # Supply straps last, wide and with several stubs on each part, into the room the other nets leave
+    router.connect("VDD", [pin(block, "top", "S"), pin(block, "bias_p", "VDD")], partner="VDD",
+                   current=SUPPLY_STRAP, stubs=SUPPLY_STUBS)
+    router.connect("VSS", [pin(block, "fold", "S"), pin(block, "bias_n", "VSS")], partner="VSS",
+                   current=SUPPLY_STRAP, stubs=SUPPLY_STUBS)
 
     # The sense network below the core
     router.connect("OUTN", [pin(block, "fold", "DA"), pin(block, "caps", "AT")], partner="OUTP")

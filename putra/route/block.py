@@ -77,8 +77,12 @@ def mirror_box(box, axis):
 
 
 def via_array(count):
-    """Columns and rows of a via array holding count cuts, never more than three columns."""
-    columns = min(3, count)
+    """Columns and rows of a via array holding count cuts, never more than two columns.
+
+    Two columns land on a primitive's 0.5 um Metal3 strap with room to the next strap, so a larger
+    array grows along the strap.
+    """
+    columns = min(2, count)
     return columns, math.ceil(count / columns)
 
 

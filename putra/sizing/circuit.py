@@ -159,6 +159,12 @@ def devices(choice):
         Device("P_BCAS", "pmos", 2 * unit, choice.pcascode_l, unit_of="PC_UNIT", count=2),
         Device("P_BC", "pmos", unit, 4.0, vds=0.6),
 
+        # Second PMOS reference, for the tail, the booster loads and the sinks' bias in their own part
+        Device("N_BT", "nmos", unit, 2.0, unit_of="N_REF"),
+        Device("N_BT_C", "nmos", unit, 1.0, unit_of="N_REFC"),
+        Device("P_TREF", "pmos", unit, choice.source_l, unit_of="P_UNIT"),
+        Device("P_TCAS", "pmos", unit, choice.pcascode_l, unit_of="PC_UNIT"),
+
         # Signal path
         Device("P_TAIL", "pmos", 2 * choice.pair_current, choice.source_l, unit_of="P_UNIT",
                count=units(2 * choice.pair_current), vds=0.35),

@@ -6,7 +6,8 @@ from putra.sizing.circuit import CMIM_DENSITY, RPPD_SQUARE
 
 RESISTOR_WIDTH = 0.5
 SEGMENT_MAX = 100.0
-TEMPLATE_DEVICES = ("N_REF", "N_REFC", "N_BP", "N_BP_C", "N_BPC", "N_BPC_C", "P_BREF", "P_BCAS", "P_BC", "P_TAIL", "P_IN",
+TEMPLATE_DEVICES = ("N_REF", "N_REFC", "N_BP", "N_BP_C", "N_BPC", "N_BPC_C", "P_BREF", "P_BCAS", "P_BC", "N_BT", "N_BT_C",
+                    "P_TREF", "P_TCAS", "P_TAIL", "P_IN",
                     "N_CAS", "P_CAS", "P_SRC", "N_CMD", "N_CMFB", "N_CMT", "N_CM", "P_CML", "P_CMM")
 FORM_DEVICES = {"recycling": ("P_BNC", "N_BNC", "N_DIO", "N_SINK"),
                 "conventional": ("P_BNC", "N_BNC", "P_BN", "N_BN", "N_SINK"),

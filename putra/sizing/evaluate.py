@@ -150,6 +150,9 @@ def evaluate(choice, sized, tables, point, vcm):
         drop = vdd - (vbpc + op["P_CAS"].vgs)
     op["P_BREF"] = bench.at("P_BREF", drop)
     reference = op["P_BREF"].vgs
+
+    # P_TREF, which the tail, the booster loads and P_BN copy, is P_BREF's unit at the same current
+    # under the same cascode bias, so it shares this VGS
     vbp = vdd - reference
     op["P_SRC"] = bench.mirrored("P_SRC", reference, drop)
     branch = op["P_SRC"].current
@@ -272,7 +275,8 @@ def evaluate(choice, sized, tables, point, vcm):
     if diode is not None:
         noise_current += choice.k ** 2 * (op["P_IN_B"].gm + op["N_DIO"].gm)
     noise = math.sqrt(2 * 4 * BOLTZMANN * (273.15 + point.temp) * GAMMA * noise_current / gm ** 2)
-    supply = (sized["N_REF"].current + sized["N_BP"].current + sized["N_BPC"].current + op["P_TAIL"].current
+    supply = (sized["N_REF"].current + sized["N_BP"].current + sized["N_BPC"].current + sized["N_BT"].current
+              + op["P_TAIL"].current
               + 2 * branch + 2 * op["N_CMT"].current + op["P_CMM"].current)
     if choice.topology == "boosted":
         supply += 2 * op["P_GB"].current

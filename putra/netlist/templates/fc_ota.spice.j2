@@ -17,9 +17,15 @@ XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg1
 {{ mos("N_BPC_C", "VBPC IBIAS BCX VSS", d.N_BPC_C) }}
 {{ mos("N_BPC", "BCX REF VSS VSS", d.N_BPC) }}
 {{ mos("P_BC", "VBPC VBPC VDD VDD", d.P_BC) }}
+
+* Reference of the tail, the booster loads and the sinks' bias
+{{ mos("N_BT_C", "VBT IBIAS BTX VSS", d.N_BT_C) }}
+{{ mos("N_BT", "BTX REF VSS VSS", d.N_BT) }}
+{{ mos("P_TREF", "TRC VBT VDD VDD", d.P_TREF) }}
+{{ mos("P_TCAS", "VBT VBPC TRC VDD", d.P_TCAS) }}
 {%- if design.topology == "boosted" %}
-{{ mos("P_GB_P", "GP VBP VDD VDD", d.P_GB) }}
-{{ mos("P_GB_N", "GN VBP VDD VDD", d.P_GB) }}
+{{ mos("P_GB_P", "GP VBT VDD VDD", d.P_GB) }}
+{{ mos("P_GB_N", "GN VBT VDD VDD", d.P_GB) }}
 {{ mos("N_GB_P", "GP FP VSS VSS", d.N_GB) }}
 {{ mos("N_GB_N", "GN FN VSS VSS", d.N_GB) }}
 {%- else %}
@@ -27,12 +33,12 @@ XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg1
 {{ mos("N_BNC", "VBNC VBNC VSS VSS", d.N_BNC) }}
 {%- endif %}
 {%- if design.topology != "recycling" %}
-{{ mos("P_BN", "VBN VBP VDD VDD", d.P_BN) }}
+{{ mos("P_BN", "VBN VBT VDD VDD", d.P_BN) }}
 {{ mos("N_BN", "VBN VBN VSS VSS", d.N_BN) }}
 {%- endif %}
 
 * Input pair and tail
-{{ mos("P_TAIL", "TAIL VBP VDD VDD", d.P_TAIL) }}
+{{ mos("P_TAIL", "TAIL VBT VDD VDD", d.P_TAIL) }}
 {%- if design.topology == "recycling" %}
 {{ mos("P_IN_PA", "FN INP TAIL TAIL", d.P_IN_P) }}
 {{ mos("P_IN_PB", "DP INP TAIL TAIL", d.P_IN_P) }}

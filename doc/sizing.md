@@ -10,182 +10,182 @@ Every candidate was sized at tt, 27 C and 1.2 V and then judged on the tables at
 
 | form | sink L um | cascode L um | pair uA | least gain dB | least UGF MHz | least PM deg | most sigma(Vos) mV | most supply mA | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| conventional | 4 | 2 | 120 | 48.4 | 108 | 21 | 0.67 | 0.643 | 2 limits, 4 targets, shortfall 1.64 |
-| conventional | 4 | 2 | 140 | 48.6 | 119 | 17 | 0.59 | 0.727 | 2 limits, 5 targets, shortfall 1.67 |
-| conventional | 4 | 1 | 120 | 46.7 | 111 | 45 | 0.67 | 0.643 | 2 limits, 4 targets, shortfall 1.26 |
-| conventional | 4 | 1 | 140 | 46.9 | 123 | 41 | 0.59 | 0.727 | 2 limits, 5 targets, shortfall 1.27 |
-| conventional | 4 | 0.5 | 120 | 44.8 | 113 | 54 | 0.67 | 0.643 | 2 limits, 4 targets, shortfall 1.13 |
-| conventional | 4 | 0.5 | 140 | 45.0 | 125 | 50 | 0.59 | 0.727 | 2 limits, 4 targets, shortfall 1.12 |
-| conventional | 3 | 2 | 120 | 48.2 | 108 | 22 | 0.69 | 0.643 | 2 limits, 4 targets, shortfall 1.64 |
-| conventional | 3 | 2 | 140 | 48.3 | 119 | 17 | 0.62 | 0.727 | 2 limits, 5 targets, shortfall 1.66 |
-| conventional | 3 | 1 | 120 | 46.4 | 111 | 47 | 0.69 | 0.643 | 2 limits, 4 targets, shortfall 1.25 |
-| conventional | 3 | 1 | 140 | 46.6 | 123 | 42 | 0.62 | 0.727 | 2 limits, 5 targets, shortfall 1.26 |
-| conventional | 3 | 0.5 | 120 | 44.5 | 113 | 55 | 0.69 | 0.643 | 2 limits, 4 targets, shortfall 1.11 |
-| conventional | 3 | 0.5 | 140 | 44.7 | 125 | 52 | 0.62 | 0.727 | 2 limits, 4 targets, shortfall 1.11 |
-| conventional | 2 | 2 | 120 | 47.7 | 108 | 23 | 0.74 | 0.643 | 2 limits, 4 targets, shortfall 1.64 |
-| conventional | 2 | 2 | 140 | 47.8 | 119 | 18 | 0.67 | 0.727 | 2 limits, 5 targets, shortfall 1.67 |
-| conventional | 2 | 1 | 120 | 46.0 | 111 | 48 | 0.74 | 0.643 | 2 limits, 4 targets, shortfall 1.24 |
-| conventional | 2 | 1 | 140 | 46.1 | 123 | 44 | 0.67 | 0.727 | 2 limits, 5 targets, shortfall 1.25 |
-| conventional | 2 | 0.5 | 120 | 44.1 | 113 | 57 | 0.74 | 0.643 | 2 limits, 4 targets, shortfall 1.1 |
-| conventional | 2 | 0.5 | 140 | 44.2 | 125 | 54 | 0.67 | 0.727 | 2 limits, 4 targets, shortfall 1.09 |
-| recycling, K = 2 | 4 | 2 | 120 | 53.7 | 158 | -4 | 0.55 | 0.672 | 2 limits, 3 targets, shortfall 1.81 |
-| recycling, K = 2 | 4 | 2 | 140 | 52.7 | 170 | -7 | 0.54 | 0.836 | 2 limits, 4 targets, shortfall 2.06 |
-| recycling, K = 2 | 4 | 1 | 120 | 52.0 | 164 | 23 | 0.55 | 0.672 | 2 limits, 3 targets, shortfall 1.4 |
-| recycling, K = 2 | 4 | 1 | 140 | 51.0 | 178 | 21 | 0.54 | 0.836 | 2 limits, 4 targets, shortfall 1.65 |
-| recycling, K = 2 | 4 | 0.5 | 120 | 50.2 | 167 | 35 | 0.55 | 0.672 | 2 limits, 3 targets, shortfall 1.23 |
-| recycling, K = 2 | 4 | 0.5 | 140 | 49.2 | 182 | 34 | 0.54 | 0.836 | 2 limits, 4 targets, shortfall 1.46 |
-| recycling, K = 2 | 3 | 2 | 120 | 53.4 | 158 | -9 | 0.57 | 0.672 | 2 limits, 3 targets, shortfall 1.89 |
-| recycling, K = 2 | 3 | 2 | 140 | 52.5 | 170 | -12 | 0.56 | 0.836 | 2 limits, 4 targets, shortfall 2.14 |
-| recycling, K = 2 | 3 | 1 | 120 | 51.7 | 164 | 19 | 0.57 | 0.672 | 2 limits, 3 targets, shortfall 1.47 |
-| recycling, K = 2 | 3 | 1 | 140 | 50.8 | 178 | 17 | 0.56 | 0.836 | 2 limits, 4 targets, shortfall 1.71 |
-| recycling, K = 2 | 3 | 0.5 | 120 | 49.9 | 167 | 31 | 0.57 | 0.672 | 2 limits, 3 targets, shortfall 1.3 |
-| recycling, K = 2 | 3 | 0.5 | 140 | 48.9 | 182 | 30 | 0.56 | 0.836 | 2 limits, 4 targets, shortfall 1.53 |
-| recycling, K = 2 | 2 | 2 | 120 | 53.0 | 158 | -19 | 0.64 | 0.672 | 2 limits, 3 targets, shortfall 2.05 |
-| recycling, K = 2 | 2 | 2 | 140 | 52.1 | 170 | -22 | 0.61 | 0.836 | 2 limits, 4 targets, shortfall 2.3 |
-| recycling, K = 2 | 2 | 1 | 120 | 51.3 | 164 | 9 | 0.64 | 0.672 | 2 limits, 3 targets, shortfall 1.62 |
-| recycling, K = 2 | 2 | 1 | 140 | 50.4 | 178 | 7 | 0.61 | 0.836 | 2 limits, 4 targets, shortfall 1.87 |
-| recycling, K = 2 | 2 | 0.5 | 120 | 49.4 | 167 | 22 | 0.64 | 0.672 | 2 limits, 3 targets, shortfall 1.45 |
-| recycling, K = 2 | 2 | 0.5 | 140 | 48.5 | 182 | 21 | 0.61 | 0.836 | 2 limits, 4 targets, shortfall 1.68 |
-| recycling, K = 3 | 4 | 2 | 120 | 51.8 | 186 | -11 | 0.58 | 0.992 | 2 limits, 4 targets, shortfall 2.37 |
-| recycling, K = 3 | 4 | 2 | 140 | 51.5 | 200 | -14 | 0.54 | 1.176 | 3 limits, 4 targets, shortfall 2.68 |
-| recycling, K = 3 | 4 | 1 | 120 | 50.1 | 198 | 16 | 0.58 | 0.992 | 2 limits, 4 targets, shortfall 1.95 |
-| recycling, K = 3 | 4 | 1 | 140 | 49.8 | 214 | 13 | 0.54 | 1.176 | 3 limits, 4 targets, shortfall 2.28 |
-| recycling, K = 3 | 4 | 0.5 | 120 | 48.3 | 204 | 30 | 0.58 | 0.992 | 2 limits, 4 targets, shortfall 1.75 |
-| recycling, K = 3 | 4 | 0.5 | 140 | 48.0 | 222 | 28 | 0.54 | 1.176 | 3 limits, 4 targets, shortfall 2.06 |
-| recycling, K = 3 | 3 | 2 | 120 | 51.5 | 186 | -17 | 0.61 | 0.992 | 2 limits, 4 targets, shortfall 2.46 |
-| recycling, K = 3 | 3 | 2 | 140 | 51.3 | 200 | -19 | 0.57 | 1.176 | 3 limits, 4 targets, shortfall 2.77 |
-| recycling, K = 3 | 3 | 1 | 120 | 49.9 | 198 | 12 | 0.61 | 0.992 | 2 limits, 4 targets, shortfall 2.03 |
-| recycling, K = 3 | 3 | 1 | 140 | 49.6 | 214 | 9 | 0.57 | 1.176 | 3 limits, 4 targets, shortfall 2.35 |
-| recycling, K = 3 | 3 | 0.5 | 120 | 48.0 | 204 | 26 | 0.61 | 0.992 | 2 limits, 4 targets, shortfall 1.82 |
-| recycling, K = 3 | 3 | 0.5 | 140 | 47.7 | 222 | 24 | 0.57 | 1.176 | 3 limits, 4 targets, shortfall 2.12 |
-| recycling, K = 3 | 2 | 2 | 120 | 51.1 | 186 | -28 | 0.67 | 0.992 | 2 limits, 4 targets, shortfall 2.65 |
-| recycling, K = 3 | 2 | 2 | 140 | 50.9 | 200 | -31 | 0.63 | 1.176 | 3 limits, 4 targets, shortfall 2.95 |
-| recycling, K = 3 | 2 | 1 | 120 | 49.5 | 198 | 1 | 0.67 | 0.992 | 2 limits, 4 targets, shortfall 2.21 |
-| recycling, K = 3 | 2 | 1 | 140 | 49.2 | 214 | -1 | 0.63 | 1.176 | 3 limits, 4 targets, shortfall 2.52 |
-| recycling, K = 3 | 2 | 0.5 | 120 | 47.6 | 204 | 16 | 0.67 | 0.992 | 2 limits, 4 targets, shortfall 1.99 |
-| recycling, K = 3 | 2 | 0.5 | 140 | 47.3 | 222 | 14 | 0.63 | 1.176 | 3 limits, 4 targets, shortfall 2.29 |
-| gain-boosted NMOS cascode | 4 | 2 | 120 | 65.3 | 107 | 20 | 0.64 | 0.656 | 1 limits, 3 targets, shortfall 1.63 |
-| gain-boosted NMOS cascode | 4 | 2 | 140 | 65.6 | 118 | 16 | 0.57 | 0.739 | 1 limits, 4 targets, shortfall 1.67 |
-| gain-boosted NMOS cascode | 4 | 1 | 120 | 64.8 | 111 | 44 | 0.64 | 0.656 | 1 limits, 3 targets, shortfall 1.24 |
-| gain-boosted NMOS cascode | 4 | 1 | 140 | 65.2 | 123 | 39 | 0.57 | 0.739 | 1 limits, 4 targets, shortfall 1.28 |
-| gain-boosted NMOS cascode | 4 | 0.5 | 120 | 64.2 | 112 | 53 | 0.64 | 0.656 | 1 limits, 3 targets, shortfall 1.09 |
-| gain-boosted NMOS cascode | 4 | 0.5 | 140 | 64.5 | 125 | 49 | 0.57 | 0.739 | 1 limits, 4 targets, shortfall 1.11 |
-| gain-boosted NMOS cascode | 3 | 2 | 120 | 65.2 | 107 | 21 | 0.66 | 0.656 | 1 limits, 3 targets, shortfall 1.62 |
-| gain-boosted NMOS cascode | 3 | 2 | 140 | 65.5 | 118 | 16 | 0.59 | 0.739 | 1 limits, 4 targets, shortfall 1.66 |
-| gain-boosted NMOS cascode | 3 | 1 | 120 | 64.7 | 111 | 45 | 0.66 | 0.656 | 1 limits, 3 targets, shortfall 1.22 |
-| gain-boosted NMOS cascode | 3 | 1 | 140 | 65.0 | 123 | 41 | 0.59 | 0.739 | 1 limits, 4 targets, shortfall 1.25 |
-| gain-boosted NMOS cascode | 3 | 0.5 | 120 | 64.1 | 112 | 54 | 0.66 | 0.656 | 1 limits, 3 targets, shortfall 1.07 |
-| gain-boosted NMOS cascode | 3 | 0.5 | 140 | 64.4 | 125 | 51 | 0.59 | 0.739 | 1 limits, 4 targets, shortfall 1.08 |
-| gain-boosted NMOS cascode | 2 | 2 | 120 | 65.0 | 107 | 22 | 0.72 | 0.656 | 1 limits, 3 targets, shortfall 1.61 |
-| gain-boosted NMOS cascode | 2 | 2 | 140 | 65.4 | 118 | 17 | 0.65 | 0.739 | 1 limits, 4 targets, shortfall 1.65 |
-| gain-boosted NMOS cascode | 2 | 1 | 120 | 64.5 | 111 | 46 | 0.72 | 0.656 | 1 limits, 3 targets, shortfall 1.2 |
-| gain-boosted NMOS cascode | 2 | 1 | 140 | 64.9 | 123 | 43 | 0.65 | 0.739 | 1 limits, 4 targets, shortfall 1.23 |
-| gain-boosted NMOS cascode | 2 | 0.5 | 120 | 63.9 | 112 | 56 | 0.72 | 0.655 | chosen |
-| gain-boosted NMOS cascode | 2 | 0.5 | 140 | 64.2 | 125 | 53 | 0.65 | 0.739 | 1 limits, 4 targets, shortfall 1.06 |
+| conventional | 4 | 2 | 120 | 48.4 | 108 | 21 | 0.67 | 0.653 | 2 limits, 4 targets, shortfall 1.64 |
+| conventional | 4 | 2 | 140 | 48.6 | 119 | 17 | 0.59 | 0.737 | 2 limits, 5 targets, shortfall 1.68 |
+| conventional | 4 | 1 | 120 | 46.7 | 111 | 45 | 0.67 | 0.653 | 2 limits, 4 targets, shortfall 1.26 |
+| conventional | 4 | 1 | 140 | 46.9 | 123 | 41 | 0.59 | 0.737 | 2 limits, 5 targets, shortfall 1.29 |
+| conventional | 4 | 0.5 | 120 | 44.8 | 113 | 54 | 0.67 | 0.653 | 2 limits, 4 targets, shortfall 1.13 |
+| conventional | 4 | 0.5 | 140 | 45.0 | 125 | 50 | 0.59 | 0.737 | 2 limits, 4 targets, shortfall 1.14 |
+| conventional | 3 | 2 | 120 | 48.2 | 108 | 22 | 0.69 | 0.653 | 2 limits, 4 targets, shortfall 1.64 |
+| conventional | 3 | 2 | 140 | 48.3 | 119 | 17 | 0.62 | 0.737 | 2 limits, 5 targets, shortfall 1.68 |
+| conventional | 3 | 1 | 120 | 46.4 | 111 | 47 | 0.69 | 0.653 | 2 limits, 4 targets, shortfall 1.25 |
+| conventional | 3 | 1 | 140 | 46.6 | 123 | 42 | 0.62 | 0.737 | 2 limits, 5 targets, shortfall 1.27 |
+| conventional | 3 | 0.5 | 120 | 44.5 | 113 | 55 | 0.69 | 0.653 | 2 limits, 4 targets, shortfall 1.11 |
+| conventional | 3 | 0.5 | 140 | 44.7 | 125 | 52 | 0.62 | 0.737 | 2 limits, 4 targets, shortfall 1.12 |
+| conventional | 2 | 2 | 120 | 47.7 | 108 | 23 | 0.74 | 0.653 | 2 limits, 4 targets, shortfall 1.64 |
+| conventional | 2 | 2 | 140 | 47.8 | 119 | 18 | 0.67 | 0.737 | 2 limits, 5 targets, shortfall 1.68 |
+| conventional | 2 | 1 | 120 | 46.0 | 111 | 48 | 0.74 | 0.653 | 2 limits, 4 targets, shortfall 1.24 |
+| conventional | 2 | 1 | 140 | 46.1 | 123 | 44 | 0.67 | 0.737 | 2 limits, 5 targets, shortfall 1.26 |
+| conventional | 2 | 0.5 | 120 | 44.1 | 113 | 57 | 0.74 | 0.653 | 2 limits, 4 targets, shortfall 1.1 |
+| conventional | 2 | 0.5 | 140 | 44.2 | 125 | 54 | 0.67 | 0.737 | 2 limits, 4 targets, shortfall 1.11 |
+| recycling, K = 2 | 4 | 2 | 120 | 53.7 | 158 | -4 | 0.55 | 0.682 | 2 limits, 3 targets, shortfall 1.81 |
+| recycling, K = 2 | 4 | 2 | 140 | 52.7 | 170 | -7 | 0.54 | 0.846 | 2 limits, 4 targets, shortfall 2.07 |
+| recycling, K = 2 | 4 | 1 | 120 | 52.0 | 164 | 23 | 0.55 | 0.682 | 2 limits, 3 targets, shortfall 1.4 |
+| recycling, K = 2 | 4 | 1 | 140 | 51.0 | 178 | 21 | 0.54 | 0.846 | 2 limits, 4 targets, shortfall 1.66 |
+| recycling, K = 2 | 4 | 0.5 | 120 | 50.2 | 167 | 35 | 0.55 | 0.682 | 2 limits, 3 targets, shortfall 1.23 |
+| recycling, K = 2 | 4 | 0.5 | 140 | 49.2 | 182 | 34 | 0.54 | 0.846 | 2 limits, 4 targets, shortfall 1.47 |
+| recycling, K = 2 | 3 | 2 | 120 | 53.4 | 158 | -9 | 0.57 | 0.682 | 2 limits, 3 targets, shortfall 1.89 |
+| recycling, K = 2 | 3 | 2 | 140 | 52.5 | 170 | -12 | 0.56 | 0.846 | 2 limits, 4 targets, shortfall 2.15 |
+| recycling, K = 2 | 3 | 1 | 120 | 51.7 | 164 | 19 | 0.57 | 0.682 | 2 limits, 3 targets, shortfall 1.47 |
+| recycling, K = 2 | 3 | 1 | 140 | 50.8 | 178 | 17 | 0.56 | 0.846 | 2 limits, 4 targets, shortfall 1.73 |
+| recycling, K = 2 | 3 | 0.5 | 120 | 49.9 | 167 | 31 | 0.57 | 0.682 | 2 limits, 3 targets, shortfall 1.3 |
+| recycling, K = 2 | 3 | 0.5 | 140 | 48.9 | 182 | 30 | 0.56 | 0.846 | 2 limits, 4 targets, shortfall 1.54 |
+| recycling, K = 2 | 2 | 2 | 120 | 53.0 | 158 | -19 | 0.64 | 0.682 | 2 limits, 3 targets, shortfall 2.05 |
+| recycling, K = 2 | 2 | 2 | 140 | 52.1 | 170 | -22 | 0.61 | 0.846 | 2 limits, 4 targets, shortfall 2.31 |
+| recycling, K = 2 | 2 | 1 | 120 | 51.3 | 164 | 9 | 0.64 | 0.682 | 2 limits, 3 targets, shortfall 1.62 |
+| recycling, K = 2 | 2 | 1 | 140 | 50.4 | 178 | 7 | 0.61 | 0.846 | 2 limits, 4 targets, shortfall 1.88 |
+| recycling, K = 2 | 2 | 0.5 | 120 | 49.4 | 167 | 22 | 0.64 | 0.682 | 2 limits, 3 targets, shortfall 1.45 |
+| recycling, K = 2 | 2 | 0.5 | 140 | 48.5 | 182 | 21 | 0.61 | 0.846 | 2 limits, 4 targets, shortfall 1.69 |
+| recycling, K = 3 | 4 | 2 | 120 | 51.8 | 186 | -11 | 0.58 | 1.002 | 3 limits, 4 targets, shortfall 2.38 |
+| recycling, K = 3 | 4 | 2 | 140 | 51.5 | 200 | -14 | 0.54 | 1.186 | 3 limits, 4 targets, shortfall 2.7 |
+| recycling, K = 3 | 4 | 1 | 120 | 50.1 | 198 | 16 | 0.58 | 1.002 | 3 limits, 4 targets, shortfall 1.97 |
+| recycling, K = 3 | 4 | 1 | 140 | 49.8 | 214 | 13 | 0.54 | 1.186 | 3 limits, 4 targets, shortfall 2.29 |
+| recycling, K = 3 | 4 | 0.5 | 120 | 48.3 | 204 | 30 | 0.58 | 1.002 | 3 limits, 4 targets, shortfall 1.77 |
+| recycling, K = 3 | 4 | 0.5 | 140 | 48.0 | 222 | 28 | 0.54 | 1.186 | 3 limits, 4 targets, shortfall 2.08 |
+| recycling, K = 3 | 3 | 2 | 120 | 51.5 | 186 | -17 | 0.61 | 1.002 | 3 limits, 4 targets, shortfall 2.47 |
+| recycling, K = 3 | 3 | 2 | 140 | 51.3 | 200 | -19 | 0.57 | 1.186 | 3 limits, 4 targets, shortfall 2.78 |
+| recycling, K = 3 | 3 | 1 | 120 | 49.9 | 198 | 12 | 0.61 | 1.002 | 3 limits, 4 targets, shortfall 2.04 |
+| recycling, K = 3 | 3 | 1 | 140 | 49.6 | 214 | 9 | 0.57 | 1.186 | 3 limits, 4 targets, shortfall 2.36 |
+| recycling, K = 3 | 3 | 0.5 | 120 | 48.0 | 204 | 26 | 0.61 | 1.002 | 3 limits, 4 targets, shortfall 1.83 |
+| recycling, K = 3 | 3 | 0.5 | 140 | 47.7 | 222 | 24 | 0.57 | 1.186 | 3 limits, 4 targets, shortfall 2.14 |
+| recycling, K = 3 | 2 | 2 | 120 | 51.1 | 186 | -28 | 0.67 | 1.002 | 3 limits, 4 targets, shortfall 2.66 |
+| recycling, K = 3 | 2 | 2 | 140 | 50.9 | 200 | -31 | 0.63 | 1.186 | 3 limits, 4 targets, shortfall 2.97 |
+| recycling, K = 3 | 2 | 1 | 120 | 49.5 | 198 | 1 | 0.67 | 1.002 | 3 limits, 4 targets, shortfall 2.22 |
+| recycling, K = 3 | 2 | 1 | 140 | 49.2 | 214 | -1 | 0.63 | 1.186 | 3 limits, 4 targets, shortfall 2.53 |
+| recycling, K = 3 | 2 | 0.5 | 120 | 47.6 | 204 | 16 | 0.67 | 1.002 | 3 limits, 4 targets, shortfall 2.01 |
+| recycling, K = 3 | 2 | 0.5 | 140 | 47.3 | 222 | 14 | 0.63 | 1.186 | 3 limits, 4 targets, shortfall 2.3 |
+| gain-boosted NMOS cascode | 4 | 2 | 120 | 65.3 | 107 | 20 | 0.64 | 0.666 | 1 limits, 3 targets, shortfall 1.63 |
+| gain-boosted NMOS cascode | 4 | 2 | 140 | 65.6 | 118 | 16 | 0.57 | 0.749 | 1 limits, 4 targets, shortfall 1.68 |
+| gain-boosted NMOS cascode | 4 | 1 | 120 | 64.8 | 111 | 44 | 0.64 | 0.666 | 1 limits, 3 targets, shortfall 1.24 |
+| gain-boosted NMOS cascode | 4 | 1 | 140 | 65.2 | 123 | 39 | 0.57 | 0.749 | 1 limits, 4 targets, shortfall 1.29 |
+| gain-boosted NMOS cascode | 4 | 0.5 | 120 | 64.2 | 112 | 53 | 0.64 | 0.666 | 1 limits, 3 targets, shortfall 1.09 |
+| gain-boosted NMOS cascode | 4 | 0.5 | 140 | 64.5 | 125 | 49 | 0.57 | 0.749 | 1 limits, 4 targets, shortfall 1.13 |
+| gain-boosted NMOS cascode | 3 | 2 | 120 | 65.2 | 107 | 21 | 0.66 | 0.666 | 1 limits, 3 targets, shortfall 1.62 |
+| gain-boosted NMOS cascode | 3 | 2 | 140 | 65.5 | 118 | 16 | 0.59 | 0.749 | 1 limits, 4 targets, shortfall 1.67 |
+| gain-boosted NMOS cascode | 3 | 1 | 120 | 64.7 | 111 | 45 | 0.66 | 0.666 | 1 limits, 3 targets, shortfall 1.22 |
+| gain-boosted NMOS cascode | 3 | 1 | 140 | 65.0 | 123 | 41 | 0.59 | 0.749 | 1 limits, 4 targets, shortfall 1.27 |
+| gain-boosted NMOS cascode | 3 | 0.5 | 120 | 64.1 | 112 | 54 | 0.66 | 0.666 | 1 limits, 3 targets, shortfall 1.07 |
+| gain-boosted NMOS cascode | 3 | 0.5 | 140 | 64.4 | 125 | 51 | 0.59 | 0.749 | 1 limits, 4 targets, shortfall 1.1 |
+| gain-boosted NMOS cascode | 2 | 2 | 120 | 65.0 | 107 | 22 | 0.72 | 0.666 | 1 limits, 3 targets, shortfall 1.61 |
+| gain-boosted NMOS cascode | 2 | 2 | 140 | 65.4 | 118 | 17 | 0.65 | 0.749 | 1 limits, 4 targets, shortfall 1.66 |
+| gain-boosted NMOS cascode | 2 | 1 | 120 | 64.5 | 111 | 46 | 0.72 | 0.666 | 1 limits, 3 targets, shortfall 1.2 |
+| gain-boosted NMOS cascode | 2 | 1 | 140 | 64.9 | 123 | 43 | 0.65 | 0.749 | 1 limits, 4 targets, shortfall 1.24 |
+| gain-boosted NMOS cascode | 2 | 0.5 | 120 | 63.9 | 112 | 56 | 0.72 | 0.665 | chosen |
+| gain-boosted NMOS cascode | 2 | 0.5 | 140 | 64.2 | 125 | 53 | 0.65 | 0.749 | 1 limits, 4 targets, shortfall 1.07 |
 
 ## Budgets at the binding points
 
 The best candidate of each form is shown at every point. The load holds 1 pF, the opposite input's gates, the drains, the sense capacitor, the rppd body at 90 fF per MOhm and 50 fF of wiring. The phase margin is estimated from the folding node, the PMOS cascode node and, for the recycling form, the mirror pole with its zero, and it leaves out the booster's doublet. Offset sums the threshold mismatch of every matched pair (3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos), and noise is the thermal density with a gamma of 2/3.
 
-### conventional, sink L 2 um, cascode L 0.5 um, pair 140 uA
+### conventional, sink L 2 um, cascode L 0.5 um, pair 120 uA
 
 | point | gain dB | UGF MHz | load pF | PM deg | least headroom, mV | output window V | sigma(Vos) mV | noise nV/rtHz | supply mA | CMFB MHz, deg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt -25 C 1.08 V | 47.6 (miss) | 161 | 2.60 | 54 (miss) | P_SRC 55 | 0.372 to 0.744 | 0.67 | 5.3 | 0.715 (miss) | 26, 56 |
-| tt -25 C 1.32 V | 48.9 (miss) | 163 | 2.59 | 54 (miss) | P_SRC 55 | 0.370 to 0.985 | 0.66 | 5.2 | 0.724 (miss) | 27, 55 |
-| tt 85 C 1.08 V | 44.4 (miss) | 125 | 2.56 | 54 (miss) | N_CAS at the low peak -34 (miss) | 0.485 to 0.657 | 0.62 | 7.1 | 0.710 (miss) | 23, 53 |
-| tt 85 C 1.32 V | 45.6 (miss) | 127 | 2.56 | 54 (miss) | P_SRC 64 | 0.481 to 0.898 | 0.62 | 7.1 | 0.716 (miss) | 24, 53 |
-| ss -25 C 1.08 V | 47.6 (miss) | 161 | 2.58 | 54 (miss) | P_CAS at the high peak 45 (miss) | 0.372 to 0.743 | 0.67 | 5.3 | 0.711 (miss) | 26, 57 |
-| ss -25 C 1.32 V | 48.9 (miss) | 164 | 2.58 | 54 (miss) | P_SRC 56 | 0.370 to 0.984 | 0.67 | 5.2 | 0.721 (miss) | 27, 56 |
-| ss 85 C 1.08 V | 44.5 (miss) | 125 | 2.55 | 55 (miss) | N_CAS at the low peak -21 (miss) | 0.485 to 0.654 | 0.62 | 7.1 | 0.708 (miss) | 23, 54 |
-| ss 85 C 1.32 V | 45.7 (miss) | 127 | 2.54 | 55 (miss) | P_SRC 66 | 0.481 to 0.895 | 0.62 | 7.1 | 0.714 (miss) | 23, 53 |
-| ff -25 C 1.08 V | 47.7 (miss) | 161 | 2.62 | 54 (miss) | P_SRC 53 | 0.370 to 0.746 | 0.66 | 5.3 | 0.718 (miss) | 27, 55 |
-| ff -25 C 1.32 V | 49.0 (miss) | 163 | 2.61 | 54 (miss) | P_SRC 53 | 0.368 to 0.986 | 0.66 | 5.2 | 0.727 (miss) | 27, 55 |
-| ff 85 C 1.08 V | 44.2 (miss) | 125 | 2.58 | 54 (miss) | N_CAS at the low peak -45 (miss) | 0.484 to 0.661 | 0.61 | 7.1 | 0.713 (miss) | 23, 53 |
-| ff 85 C 1.32 V | 45.5 (miss) | 127 | 2.57 | 54 (miss) | P_SRC 61 | 0.480 to 0.902 | 0.61 | 7.1 | 0.719 (miss) | 24, 52 |
-| sf -25 C 1.08 V | 47.5 (miss) | 161 | 2.61 | 54 (miss) | P_CAS at the high peak 51 | 0.372 to 0.745 | 0.67 | 5.3 | 0.715 (miss) | 26, 56 |
-| sf -25 C 1.32 V | 48.8 (miss) | 163 | 2.60 | 54 (miss) | P_SRC 54 | 0.369 to 0.985 | 0.66 | 5.2 | 0.724 (miss) | 27, 56 |
-| sf 85 C 1.08 V | 44.2 (miss) | 125 | 2.57 | 54 (miss) | N_CAS at the low peak -26 (miss) | 0.484 to 0.659 | 0.62 | 7.1 | 0.710 (miss) | 23, 54 |
-| sf 85 C 1.32 V | 45.4 (miss) | 127 | 2.57 | 54 (miss) | P_SRC 63 | 0.481 to 0.900 | 0.62 | 7.0 | 0.716 (miss) | 23, 53 |
-| fs -25 C 1.08 V | 47.7 (miss) | 161 | 2.59 | 54 (miss) | P_SRC 55 | 0.371 to 0.743 | 0.67 | 5.3 | 0.715 (miss) | 27, 56 |
-| fs -25 C 1.32 V | 49.0 (miss) | 164 | 2.59 | 54 (miss) | P_SRC 55 | 0.369 to 0.984 | 0.66 | 5.2 | 0.724 (miss) | 27, 55 |
-| fs 85 C 1.08 V | 44.6 (miss) | 125 | 2.55 | 55 (miss) | N_CAS at the low peak -41 (miss) | 0.484 to 0.656 | 0.62 | 7.1 | 0.710 (miss) | 23, 53 |
-| fs 85 C 1.32 V | 45.9 (miss) | 127 | 2.55 | 55 (miss) | P_SRC 65 | 0.480 to 0.897 | 0.61 | 7.1 | 0.717 (miss) | 24, 52 |
+| tt -25 C 1.08 V | 47.5 (miss) | 145 | 2.46 | 57 (miss) | P_SRC 55 | 0.372 to 0.744 | 0.74 | 5.7 | 0.642 | 26, 56 |
+| tt -25 C 1.32 V | 48.8 (miss) | 148 | 2.46 | 57 (miss) | P_SRC 55 | 0.370 to 0.985 | 0.73 | 5.6 | 0.651 | 27, 56 |
+| tt 85 C 1.08 V | 44.3 (miss) | 113 (miss) | 2.43 | 58 (miss) | N_CAS at the low peak -31 (miss) | 0.485 to 0.657 | 0.69 | 7.7 | 0.639 | 23, 53 |
+| tt 85 C 1.32 V | 45.5 (miss) | 114 (miss) | 2.43 | 58 (miss) | P_SRC 64 | 0.481 to 0.898 | 0.68 | 7.6 | 0.644 | 24, 53 |
+| ss -25 C 1.08 V | 47.5 (miss) | 146 | 2.45 | 57 (miss) | P_CAS at the high peak 49 (miss) | 0.372 to 0.743 | 0.74 | 5.7 | 0.639 | 26, 57 |
+| ss -25 C 1.32 V | 48.8 (miss) | 148 | 2.45 | 57 (miss) | P_SRC 56 | 0.370 to 0.984 | 0.74 | 5.6 | 0.648 | 27, 56 |
+| ss 85 C 1.08 V | 44.4 (miss) | 113 (miss) | 2.42 | 58 (miss) | N_CAS at the low peak -21 (miss) | 0.485 to 0.654 | 0.69 | 7.7 | 0.636 | 23, 54 |
+| ss 85 C 1.32 V | 45.6 (miss) | 114 (miss) | 2.42 | 58 (miss) | P_SRC 66 | 0.481 to 0.895 | 0.69 | 7.6 | 0.642 | 23, 53 |
+| ff -25 C 1.08 V | 47.6 (miss) | 146 | 2.48 | 57 (miss) | P_SRC 53 | 0.370 to 0.746 | 0.73 | 5.7 | 0.646 | 27, 55 |
+| ff -25 C 1.32 V | 48.9 (miss) | 148 | 2.47 | 57 (miss) | P_SRC 53 | 0.368 to 0.986 | 0.73 | 5.6 | 0.653 | 27, 55 |
+| ff 85 C 1.08 V | 44.2 (miss) | 113 (miss) | 2.45 | 57 (miss) | N_CAS at the low peak -40 (miss) | 0.483 to 0.661 | 0.68 | 7.7 | 0.641 | 23, 52 |
+| ff 85 C 1.32 V | 45.4 (miss) | 114 (miss) | 2.44 | 58 (miss) | P_SRC 61 | 0.480 to 0.902 | 0.68 | 7.6 | 0.646 | 24, 52 |
+| sf -25 C 1.08 V | 47.4 (miss) | 145 | 2.47 | 57 (miss) | P_SRC 54 | 0.372 to 0.745 | 0.74 | 5.7 | 0.642 | 26, 56 |
+| sf -25 C 1.32 V | 48.7 (miss) | 148 | 2.47 | 57 (miss) | P_SRC 54 | 0.370 to 0.985 | 0.73 | 5.6 | 0.650 | 27, 56 |
+| sf 85 C 1.08 V | 44.1 (miss) | 113 (miss) | 2.44 | 58 (miss) | N_CAS at the low peak -25 (miss) | 0.484 to 0.659 | 0.69 | 7.7 | 0.639 | 23, 53 |
+| sf 85 C 1.32 V | 45.3 (miss) | 114 (miss) | 2.44 | 58 (miss) | P_SRC 63 | 0.481 to 0.900 | 0.68 | 7.6 | 0.644 | 23, 53 |
+| fs -25 C 1.08 V | 47.6 (miss) | 146 | 2.45 | 57 (miss) | P_SRC 55 | 0.371 to 0.743 | 0.74 | 5.7 | 0.643 | 27, 56 |
+| fs -25 C 1.32 V | 48.9 (miss) | 148 | 2.45 | 57 (miss) | P_SRC 55 | 0.369 to 0.984 | 0.73 | 5.7 | 0.651 | 27, 55 |
+| fs 85 C 1.08 V | 44.5 (miss) | 113 (miss) | 2.43 | 58 (miss) | N_CAS at the low peak -37 (miss) | 0.484 to 0.656 | 0.69 | 7.7 | 0.639 | 23, 53 |
+| fs 85 C 1.32 V | 45.8 (miss) | 114 (miss) | 2.42 | 58 (miss) | P_SRC 65 | 0.480 to 0.897 | 0.68 | 7.7 | 0.645 | 24, 52 |
 
 ### recycling, K = 2, sink L 4 um, cascode L 0.5 um, pair 120 uA
 
 | point | gain dB | UGF MHz | load pF | PM deg | least headroom, mV | output window V | sigma(Vos) mV | noise nV/rtHz | supply mA | CMFB MHz, deg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt -25 C 1.08 V | 53.2 (miss) | 215 | 2.49 | 36 (miss) | P_SRC 55 | 0.372 to 0.744 | 0.55 | 5.2 | 0.662 | 26, 56 |
-| tt -25 C 1.32 V | 54.5 (miss) | 219 | 2.49 | 36 (miss) | P_SRC 55 | 0.370 to 0.985 | 0.54 | 5.1 | 0.670 | 27, 56 |
-| tt 85 C 1.08 V | 50.4 (miss) | 167 | 2.46 | 37 (miss) | N_CAS at the low peak -25 (miss) | 0.484 to 0.657 | 0.52 | 7.0 | 0.658 | 23, 53 |
-| tt 85 C 1.32 V | 51.6 (miss) | 169 | 2.46 | 37 (miss) | P_SRC 64 | 0.481 to 0.898 | 0.52 | 6.9 | 0.664 | 24, 53 |
-| ss -25 C 1.08 V | 53.1 (miss) | 216 | 2.48 | 36 (miss) | N_CMT 51 | 0.372 to 0.743 | 0.55 | 5.2 | 0.658 | 26, 57 |
-| ss -25 C 1.32 V | 54.4 (miss) | 219 | 2.48 | 36 (miss) | P_SRC 56 | 0.370 to 0.984 | 0.54 | 5.1 | 0.667 | 27, 57 |
-| ss 85 C 1.08 V | 50.3 (miss) | 167 | 2.45 | 37 (miss) | N_CAS at the low peak -19 (miss) | 0.484 to 0.654 | 0.52 | 7.0 | 0.656 | 23, 54 |
-| ss 85 C 1.32 V | 51.6 (miss) | 169 | 2.45 | 37 (miss) | P_SRC 66 | 0.481 to 0.895 | 0.52 | 6.9 | 0.662 | 23, 53 |
-| ff -25 C 1.08 V | 53.4 (miss) | 216 | 2.51 | 35 (miss) | P_SRC 53 | 0.371 to 0.746 | 0.54 | 5.2 | 0.665 | 27, 56 |
-| ff -25 C 1.32 V | 54.7 (miss) | 219 | 2.51 | 35 (miss) | P_SRC 53 | 0.368 to 0.986 | 0.54 | 5.1 | 0.672 | 27, 55 |
-| ff 85 C 1.08 V | 50.4 (miss) | 167 | 2.48 | 37 (miss) | N_CAS at the low peak -30 (miss) | 0.483 to 0.661 | 0.52 | 7.0 | 0.661 | 23, 53 |
-| ff 85 C 1.32 V | 51.7 (miss) | 169 | 2.47 | 37 (miss) | P_SRC 61 | 0.480 to 0.902 | 0.52 | 6.9 | 0.666 | 24, 52 |
-| sf -25 C 1.08 V | 53.1 (miss) | 215 | 2.50 | 35 (miss) | P_SRC 54 | 0.372 to 0.745 | 0.55 | 5.1 | 0.662 | 26, 57 |
-| sf -25 C 1.32 V | 54.4 (miss) | 219 | 2.50 | 35 (miss) | P_SRC 54 | 0.370 to 0.986 | 0.54 | 5.1 | 0.669 | 27, 56 |
-| sf 85 C 1.08 V | 50.2 (miss) | 167 | 2.47 | 37 (miss) | N_CAS at the low peak -23 (miss) | 0.484 to 0.659 | 0.52 | 6.9 | 0.658 | 23, 54 |
-| sf 85 C 1.32 V | 51.4 (miss) | 169 | 2.47 | 37 (miss) | P_SRC 63 | 0.481 to 0.900 | 0.52 | 6.9 | 0.664 | 23, 53 |
-| fs -25 C 1.08 V | 53.3 (miss) | 216 | 2.49 | 36 (miss) | P_SRC 55 | 0.371 to 0.743 | 0.55 | 5.2 | 0.662 | 27, 56 |
-| fs -25 C 1.32 V | 54.7 (miss) | 219 | 2.48 | 36 (miss) | P_SRC 55 | 0.369 to 0.984 | 0.54 | 5.1 | 0.670 | 27, 55 |
-| fs 85 C 1.08 V | 50.6 (miss) | 167 | 2.46 | 37 (miss) | N_CAS at the low peak -27 (miss) | 0.484 to 0.656 | 0.52 | 7.0 | 0.658 | 23, 53 |
-| fs 85 C 1.32 V | 51.9 (miss) | 169 | 2.45 | 37 (miss) | P_SRC 65 | 0.480 to 0.897 | 0.52 | 6.9 | 0.664 | 24, 52 |
+| tt -25 C 1.08 V | 53.2 (miss) | 215 | 2.49 | 36 (miss) | P_SRC 55 | 0.372 to 0.744 | 0.55 | 5.2 | 0.672 | 26, 56 |
+| tt -25 C 1.32 V | 54.5 (miss) | 219 | 2.49 | 36 (miss) | P_SRC 55 | 0.370 to 0.985 | 0.54 | 5.1 | 0.680 | 27, 56 |
+| tt 85 C 1.08 V | 50.4 (miss) | 167 | 2.46 | 37 (miss) | N_CAS at the low peak -25 (miss) | 0.484 to 0.657 | 0.52 | 7.0 | 0.668 | 23, 53 |
+| tt 85 C 1.32 V | 51.6 (miss) | 169 | 2.46 | 37 (miss) | P_SRC 64 | 0.481 to 0.898 | 0.52 | 6.9 | 0.674 | 24, 53 |
+| ss -25 C 1.08 V | 53.1 (miss) | 216 | 2.48 | 36 (miss) | N_CMT 51 | 0.372 to 0.743 | 0.55 | 5.2 | 0.668 | 26, 57 |
+| ss -25 C 1.32 V | 54.4 (miss) | 219 | 2.48 | 36 (miss) | P_SRC 56 | 0.370 to 0.984 | 0.54 | 5.1 | 0.677 | 27, 57 |
+| ss 85 C 1.08 V | 50.3 (miss) | 167 | 2.45 | 37 (miss) | N_CAS at the low peak -19 (miss) | 0.484 to 0.654 | 0.52 | 7.0 | 0.666 | 23, 54 |
+| ss 85 C 1.32 V | 51.6 (miss) | 169 | 2.45 | 37 (miss) | P_SRC 66 | 0.481 to 0.895 | 0.52 | 6.9 | 0.672 | 23, 53 |
+| ff -25 C 1.08 V | 53.4 (miss) | 216 | 2.51 | 35 (miss) | P_SRC 53 | 0.371 to 0.746 | 0.54 | 5.2 | 0.675 | 27, 56 |
+| ff -25 C 1.32 V | 54.7 (miss) | 219 | 2.51 | 35 (miss) | P_SRC 53 | 0.368 to 0.986 | 0.54 | 5.1 | 0.682 | 27, 55 |
+| ff 85 C 1.08 V | 50.4 (miss) | 167 | 2.48 | 37 (miss) | N_CAS at the low peak -30 (miss) | 0.483 to 0.661 | 0.52 | 7.0 | 0.671 | 23, 53 |
+| ff 85 C 1.32 V | 51.7 (miss) | 169 | 2.47 | 37 (miss) | P_SRC 61 | 0.480 to 0.902 | 0.52 | 6.9 | 0.676 | 24, 52 |
+| sf -25 C 1.08 V | 53.1 (miss) | 215 | 2.50 | 35 (miss) | P_SRC 54 | 0.372 to 0.745 | 0.55 | 5.1 | 0.672 | 26, 57 |
+| sf -25 C 1.32 V | 54.4 (miss) | 219 | 2.50 | 35 (miss) | P_SRC 54 | 0.370 to 0.986 | 0.54 | 5.1 | 0.679 | 27, 56 |
+| sf 85 C 1.08 V | 50.2 (miss) | 167 | 2.47 | 37 (miss) | N_CAS at the low peak -23 (miss) | 0.484 to 0.659 | 0.52 | 6.9 | 0.668 | 23, 54 |
+| sf 85 C 1.32 V | 51.4 (miss) | 169 | 2.47 | 37 (miss) | P_SRC 63 | 0.481 to 0.900 | 0.52 | 6.9 | 0.674 | 23, 53 |
+| fs -25 C 1.08 V | 53.3 (miss) | 216 | 2.49 | 36 (miss) | P_SRC 55 | 0.371 to 0.743 | 0.55 | 5.2 | 0.672 | 27, 56 |
+| fs -25 C 1.32 V | 54.7 (miss) | 219 | 2.48 | 36 (miss) | P_SRC 55 | 0.369 to 0.984 | 0.54 | 5.1 | 0.680 | 27, 55 |
+| fs 85 C 1.08 V | 50.6 (miss) | 167 | 2.46 | 37 (miss) | N_CAS at the low peak -27 (miss) | 0.484 to 0.656 | 0.52 | 7.0 | 0.668 | 23, 53 |
+| fs 85 C 1.32 V | 51.9 (miss) | 169 | 2.45 | 37 (miss) | P_SRC 65 | 0.480 to 0.897 | 0.52 | 6.9 | 0.674 | 24, 52 |
 
 ### recycling, K = 3, sink L 4 um, cascode L 0.5 um, pair 120 uA
 
 | point | gain dB | UGF MHz | load pF | PM deg | least headroom, mV | output window V | sigma(Vos) mV | noise nV/rtHz | supply mA | CMFB MHz, deg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt -25 C 1.08 V | 51.1 (miss) | 264 | 2.72 | 31 (miss) | P_SRC 55 | 0.372 to 0.744 | 0.58 | 5.5 | 0.982 (miss) | 26, 49 |
-| tt -25 C 1.32 V | 52.6 (miss) | 268 | 2.71 | 31 (miss) | P_SRC 55 | 0.370 to 0.985 | 0.57 | 5.4 | 0.990 (miss) | 26, 49 |
-| tt 85 C 1.08 V | 48.4 (miss) | 205 | 2.69 | 32 (miss) | N_CAS at the low peak -28 (miss) | 0.484 to 0.657 | 0.55 | 7.4 | 0.978 (miss) | 24, 44 |
-| tt 85 C 1.32 V | 49.8 (miss) | 207 | 2.67 | 32 (miss) | P_SRC 64 | 0.481 to 0.898 | 0.55 | 7.3 | 0.984 (miss) | 24, 43 |
-| ss -25 C 1.08 V | 51.0 (miss) | 264 | 2.70 | 31 (miss) | P_CAS at the high peak 53 | 0.372 to 0.743 | 0.58 | 5.5 | 0.978 (miss) | 25, 50 |
-| ss -25 C 1.32 V | 52.5 (miss) | 269 | 2.69 | 31 (miss) | P_SRC 56 | 0.370 to 0.984 | 0.57 | 5.4 | 0.987 (miss) | 26, 50 |
-| ss 85 C 1.08 V | 48.3 (miss) | 204 | 2.67 | 32 (miss) | N_CAS at the low peak -19 (miss) | 0.484 to 0.654 | 0.56 | 7.4 | 0.976 (miss) | 24, 44 |
-| ss 85 C 1.32 V | 49.6 (miss) | 207 | 2.66 | 32 (miss) | P_SRC 66 | 0.481 to 0.895 | 0.55 | 7.3 | 0.982 (miss) | 24, 44 |
-| ff -25 C 1.08 V | 51.4 (miss) | 264 | 2.73 | 30 (miss) | P_SRC 53 | 0.371 to 0.746 | 0.58 | 5.5 | 0.985 (miss) | 26, 49 |
-| ff -25 C 1.32 V | 52.8 (miss) | 269 | 2.72 | 30 (miss) | P_SRC 53 | 0.368 to 0.986 | 0.57 | 5.4 | 0.992 (miss) | 26, 48 |
-| ff 85 C 1.08 V | 48.6 (miss) | 205 | 2.70 | 32 (miss) | N_CAS at the low peak -35 (miss) | 0.483 to 0.661 | 0.55 | 7.4 | 0.981 (miss) | 24, 43 |
-| ff 85 C 1.32 V | 49.9 (miss) | 208 | 2.69 | 32 (miss) | P_SRC 61 | 0.480 to 0.902 | 0.55 | 7.3 | 0.986 (miss) | 24, 43 |
-| sf -25 C 1.08 V | 51.1 (miss) | 264 | 2.72 | 30 (miss) | P_SRC 54 | 0.372 to 0.745 | 0.58 | 5.4 | 0.982 (miss) | 25, 49 |
-| sf -25 C 1.32 V | 52.5 (miss) | 268 | 2.71 | 30 (miss) | P_SRC 54 | 0.370 to 0.986 | 0.57 | 5.4 | 0.989 (miss) | 26, 49 |
-| sf 85 C 1.08 V | 48.3 (miss) | 205 | 2.69 | 32 (miss) | N_CAS at the low peak -24 (miss) | 0.484 to 0.659 | 0.55 | 7.3 | 0.978 (miss) | 24, 44 |
-| sf 85 C 1.32 V | 49.6 (miss) | 208 | 2.68 | 32 (miss) | P_SRC 63 | 0.481 to 0.900 | 0.55 | 7.3 | 0.984 (miss) | 24, 43 |
-| fs -25 C 1.08 V | 51.2 (miss) | 264 | 2.71 | 31 (miss) | P_SRC 55 | 0.371 to 0.743 | 0.58 | 5.5 | 0.982 (miss) | 26, 49 |
-| fs -25 C 1.32 V | 52.7 (miss) | 269 | 2.70 | 31 (miss) | P_SRC 55 | 0.369 to 0.984 | 0.57 | 5.4 | 0.990 (miss) | 26, 49 |
-| fs 85 C 1.08 V | 48.6 (miss) | 204 | 2.68 | 32 (miss) | N_CAS at the low peak -30 (miss) | 0.484 to 0.656 | 0.56 | 7.4 | 0.979 (miss) | 24, 43 |
-| fs 85 C 1.32 V | 50.0 (miss) | 207 | 2.67 | 32 (miss) | P_SRC 65 | 0.480 to 0.897 | 0.55 | 7.4 | 0.984 (miss) | 24, 43 |
+| tt -25 C 1.08 V | 51.1 (miss) | 264 | 2.72 | 31 (miss) | P_SRC 55 | 0.372 to 0.744 | 0.58 | 5.5 | 0.992 (miss) | 26, 49 |
+| tt -25 C 1.32 V | 52.6 (miss) | 268 | 2.71 | 31 (miss) | P_SRC 55 | 0.370 to 0.985 | 0.57 | 5.4 | 1.000 (miss) | 26, 49 |
+| tt 85 C 1.08 V | 48.4 (miss) | 205 | 2.69 | 32 (miss) | N_CAS at the low peak -28 (miss) | 0.484 to 0.657 | 0.55 | 7.4 | 0.988 (miss) | 24, 44 |
+| tt 85 C 1.32 V | 49.8 (miss) | 207 | 2.67 | 32 (miss) | P_SRC 64 | 0.481 to 0.898 | 0.55 | 7.3 | 0.994 (miss) | 24, 43 |
+| ss -25 C 1.08 V | 51.0 (miss) | 264 | 2.70 | 31 (miss) | P_CAS at the high peak 53 | 0.372 to 0.743 | 0.58 | 5.5 | 0.988 (miss) | 25, 50 |
+| ss -25 C 1.32 V | 52.5 (miss) | 269 | 2.69 | 31 (miss) | P_SRC 56 | 0.370 to 0.984 | 0.57 | 5.4 | 0.997 (miss) | 26, 50 |
+| ss 85 C 1.08 V | 48.3 (miss) | 204 | 2.67 | 32 (miss) | N_CAS at the low peak -19 (miss) | 0.484 to 0.654 | 0.56 | 7.4 | 0.986 (miss) | 24, 44 |
+| ss 85 C 1.32 V | 49.6 (miss) | 207 | 2.66 | 32 (miss) | P_SRC 66 | 0.481 to 0.895 | 0.55 | 7.3 | 0.992 (miss) | 24, 44 |
+| ff -25 C 1.08 V | 51.4 (miss) | 264 | 2.73 | 30 (miss) | P_SRC 53 | 0.371 to 0.746 | 0.58 | 5.5 | 0.995 (miss) | 26, 49 |
+| ff -25 C 1.32 V | 52.8 (miss) | 269 | 2.72 | 30 (miss) | P_SRC 53 | 0.368 to 0.986 | 0.57 | 5.4 | 1.002 (miss) | 26, 48 |
+| ff 85 C 1.08 V | 48.6 (miss) | 205 | 2.70 | 32 (miss) | N_CAS at the low peak -35 (miss) | 0.483 to 0.661 | 0.55 | 7.4 | 0.991 (miss) | 24, 43 |
+| ff 85 C 1.32 V | 49.9 (miss) | 208 | 2.69 | 32 (miss) | P_SRC 61 | 0.480 to 0.902 | 0.55 | 7.3 | 0.996 (miss) | 24, 43 |
+| sf -25 C 1.08 V | 51.1 (miss) | 264 | 2.72 | 30 (miss) | P_SRC 54 | 0.372 to 0.745 | 0.58 | 5.4 | 0.992 (miss) | 25, 49 |
+| sf -25 C 1.32 V | 52.5 (miss) | 268 | 2.71 | 30 (miss) | P_SRC 54 | 0.370 to 0.986 | 0.57 | 5.4 | 0.999 (miss) | 26, 49 |
+| sf 85 C 1.08 V | 48.3 (miss) | 205 | 2.69 | 32 (miss) | N_CAS at the low peak -24 (miss) | 0.484 to 0.659 | 0.55 | 7.3 | 0.988 (miss) | 24, 44 |
+| sf 85 C 1.32 V | 49.6 (miss) | 208 | 2.68 | 32 (miss) | P_SRC 63 | 0.481 to 0.900 | 0.55 | 7.3 | 0.994 (miss) | 24, 43 |
+| fs -25 C 1.08 V | 51.2 (miss) | 264 | 2.71 | 31 (miss) | P_SRC 55 | 0.371 to 0.743 | 0.58 | 5.5 | 0.992 (miss) | 26, 49 |
+| fs -25 C 1.32 V | 52.7 (miss) | 269 | 2.70 | 31 (miss) | P_SRC 55 | 0.369 to 0.984 | 0.57 | 5.4 | 1.000 (miss) | 26, 49 |
+| fs 85 C 1.08 V | 48.6 (miss) | 204 | 2.68 | 32 (miss) | N_CAS at the low peak -30 (miss) | 0.484 to 0.656 | 0.56 | 7.4 | 0.989 (miss) | 24, 43 |
+| fs 85 C 1.32 V | 50.0 (miss) | 207 | 2.67 | 32 (miss) | P_SRC 65 | 0.480 to 0.897 | 0.55 | 7.4 | 0.994 (miss) | 24, 43 |
 
 ### gain-boosted NMOS cascode, sink L 2 um, cascode L 0.5 um, pair 120 uA
 
 | point | gain dB | UGF MHz | load pF | PM deg | least headroom, mV | output window V | sigma(Vos) mV | noise nV/rtHz | supply mA | CMFB MHz, deg |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt -25 C 1.08 V | 65.4 | 143 | 2.47 | 56 (miss) | N_CAS at the low peak 3 (miss) | 0.486 to 0.744 | 0.72 | 5.8 | 0.644 | 26, 56 |
-| tt -25 C 1.32 V | 67.5 | 146 | 2.47 | 56 (miss) | P_SRC 55 | 0.485 to 0.985 | 0.72 | 5.7 | 0.653 | 27, 56 |
-| tt 85 C 1.08 V | 64.1 | 113 (miss) | 2.43 | 56 (miss) | P_CAS at the high peak -40 (miss) | 0.463 to 0.656 | 0.69 | 7.7 | 0.640 | 23, 53 |
-| tt 85 C 1.32 V | 66.2 | 115 (miss) | 2.43 | 56 (miss) | P_SRC 64 | 0.461 to 0.898 | 0.68 | 7.6 | 0.646 | 24, 52 |
-| ss -25 C 1.08 V | 65.1 | 143 | 2.45 | 57 (miss) | N_CAS at the low peak -43 (miss) | 0.531 to 0.743 | 0.72 | 5.8 | 0.640 | 26, 57 |
-| ss -25 C 1.32 V | 67.3 | 145 | 2.45 | 57 (miss) | P_SRC 56 | 0.528 to 0.984 | 0.72 | 5.7 | 0.650 | 27, 57 |
-| ss 85 C 1.08 V | 63.9 | 112 (miss) | 2.42 | 57 (miss) | P_CAS at the high peak -42 (miss) | 0.506 to 0.653 | 0.69 | 7.7 | 0.637 | 23, 53 |
-| ss 85 C 1.32 V | 66.1 | 114 (miss) | 2.42 | 57 (miss) | P_SRC 66 | 0.504 to 0.895 | 0.68 | 7.7 | 0.644 | 23, 53 |
-| ff -25 C 1.08 V | 65.7 | 144 | 2.48 | 56 (miss) | N_CAS at the low peak 46 (miss) | 0.444 to 0.745 | 0.72 | 5.7 | 0.647 | 27, 55 |
-| ff -25 C 1.32 V | 67.6 | 146 | 2.48 | 56 (miss) | P_SRC 53 | 0.442 to 0.986 | 0.72 | 5.7 | 0.655 | 27, 55 |
-| ff 85 C 1.08 V | 64.3 | 114 (miss) | 2.44 | 56 (miss) | P_CAS at the high peak -37 (miss) | 0.421 to 0.660 | 0.69 | 7.6 | 0.643 | 24, 52 |
-| ff 85 C 1.32 V | 66.3 | 115 (miss) | 2.44 | 56 (miss) | N_SINK 52 | 0.419 to 0.901 | 0.68 | 7.6 | 0.648 | 24, 51 |
-| sf -25 C 1.08 V | 65.3 | 143 | 2.48 | 56 (miss) | N_CAS at the low peak -18 (miss) | 0.508 to 0.745 | 0.72 | 5.8 | 0.644 | 26, 57 |
-| sf -25 C 1.32 V | 67.4 | 145 | 2.48 | 56 (miss) | P_SRC 54 | 0.506 to 0.985 | 0.72 | 5.7 | 0.652 | 27, 56 |
-| sf 85 C 1.08 V | 64.0 | 113 (miss) | 2.44 | 56 (miss) | P_CAS at the high peak -39 (miss) | 0.485 to 0.658 | 0.69 | 7.7 | 0.640 | 23, 53 |
-| sf 85 C 1.32 V | 66.1 | 114 (miss) | 2.44 | 56 (miss) | P_SRC 63 | 0.483 to 0.900 | 0.68 | 7.6 | 0.646 | 23, 53 |
-| fs -25 C 1.08 V | 65.5 | 144 | 2.46 | 56 (miss) | N_CAS at the low peak 23 (miss) | 0.465 to 0.743 | 0.72 | 5.8 | 0.644 | 27, 56 |
-| fs -25 C 1.32 V | 67.6 | 146 | 2.46 | 56 (miss) | P_SRC 55 | 0.464 to 0.984 | 0.72 | 5.7 | 0.653 | 27, 55 |
-| fs 85 C 1.08 V | 64.2 | 113 (miss) | 2.42 | 56 (miss) | P_CAS at the high peak -40 (miss) | 0.442 to 0.655 | 0.69 | 7.7 | 0.640 | 24, 52 |
-| fs 85 C 1.32 V | 66.2 | 115 (miss) | 2.42 | 56 (miss) | P_SRC 65 | 0.440 to 0.897 | 0.69 | 7.6 | 0.646 | 24, 52 |
+| tt -25 C 1.08 V | 65.4 | 143 | 2.47 | 56 (miss) | N_CAS at the low peak 3 (miss) | 0.486 to 0.744 | 0.72 | 5.8 | 0.654 | 26, 56 |
+| tt -25 C 1.32 V | 67.5 | 146 | 2.47 | 56 (miss) | P_SRC 55 | 0.485 to 0.985 | 0.72 | 5.7 | 0.663 | 27, 56 |
+| tt 85 C 1.08 V | 64.1 | 113 (miss) | 2.43 | 56 (miss) | P_CAS at the high peak -40 (miss) | 0.463 to 0.656 | 0.69 | 7.7 | 0.650 | 23, 53 |
+| tt 85 C 1.32 V | 66.2 | 115 (miss) | 2.43 | 56 (miss) | P_SRC 64 | 0.461 to 0.898 | 0.68 | 7.6 | 0.656 | 24, 52 |
+| ss -25 C 1.08 V | 65.1 | 143 | 2.45 | 57 (miss) | N_CAS at the low peak -43 (miss) | 0.531 to 0.743 | 0.72 | 5.8 | 0.650 | 26, 57 |
+| ss -25 C 1.32 V | 67.3 | 145 | 2.45 | 57 (miss) | P_SRC 56 | 0.528 to 0.984 | 0.72 | 5.7 | 0.660 | 27, 57 |
+| ss 85 C 1.08 V | 63.9 | 112 (miss) | 2.42 | 57 (miss) | P_CAS at the high peak -42 (miss) | 0.506 to 0.653 | 0.69 | 7.7 | 0.647 | 23, 53 |
+| ss 85 C 1.32 V | 66.1 | 114 (miss) | 2.42 | 57 (miss) | P_SRC 66 | 0.504 to 0.895 | 0.68 | 7.7 | 0.654 | 23, 53 |
+| ff -25 C 1.08 V | 65.7 | 144 | 2.48 | 56 (miss) | N_CAS at the low peak 46 (miss) | 0.444 to 0.745 | 0.72 | 5.7 | 0.657 | 27, 55 |
+| ff -25 C 1.32 V | 67.6 | 146 | 2.48 | 56 (miss) | P_SRC 53 | 0.442 to 0.986 | 0.72 | 5.7 | 0.665 | 27, 55 |
+| ff 85 C 1.08 V | 64.3 | 114 (miss) | 2.44 | 56 (miss) | P_CAS at the high peak -37 (miss) | 0.421 to 0.660 | 0.69 | 7.6 | 0.653 | 24, 52 |
+| ff 85 C 1.32 V | 66.3 | 115 (miss) | 2.44 | 56 (miss) | N_SINK 52 | 0.419 to 0.901 | 0.68 | 7.6 | 0.658 | 24, 51 |
+| sf -25 C 1.08 V | 65.3 | 143 | 2.48 | 56 (miss) | N_CAS at the low peak -18 (miss) | 0.508 to 0.745 | 0.72 | 5.8 | 0.654 | 26, 57 |
+| sf -25 C 1.32 V | 67.4 | 145 | 2.48 | 56 (miss) | P_SRC 54 | 0.506 to 0.985 | 0.72 | 5.7 | 0.662 | 27, 56 |
+| sf 85 C 1.08 V | 64.0 | 113 (miss) | 2.44 | 56 (miss) | P_CAS at the high peak -39 (miss) | 0.485 to 0.658 | 0.69 | 7.7 | 0.650 | 23, 53 |
+| sf 85 C 1.32 V | 66.1 | 114 (miss) | 2.44 | 56 (miss) | P_SRC 63 | 0.483 to 0.900 | 0.68 | 7.6 | 0.656 | 23, 53 |
+| fs -25 C 1.08 V | 65.5 | 144 | 2.46 | 56 (miss) | N_CAS at the low peak 23 (miss) | 0.465 to 0.743 | 0.72 | 5.8 | 0.654 | 27, 56 |
+| fs -25 C 1.32 V | 67.6 | 146 | 2.46 | 56 (miss) | P_SRC 55 | 0.464 to 0.984 | 0.72 | 5.7 | 0.663 | 27, 55 |
+| fs 85 C 1.08 V | 64.2 | 113 (miss) | 2.42 | 56 (miss) | P_CAS at the high peak -40 (miss) | 0.442 to 0.655 | 0.69 | 7.7 | 0.650 | 24, 52 |
+| fs 85 C 1.32 V | 66.2 | 115 (miss) | 2.42 | 56 (miss) | P_SRC 65 | 0.440 to 0.897 | 0.69 | 7.6 | 0.656 | 24, 52 |
 
 ## Chosen sizes
 
@@ -202,6 +202,10 @@ Each row is one instance; a count above one repeats the instance, which keeps mi
 | P_BREF | pmos | 25.38 | 1 | 6 | 2 | 20 |
 | P_BCAS | pmos | 19.4 | 0.5 | 4 | 2 | 20 |
 | P_BC | pmos | 10.16 | 4 | 4 | 1 | 10 |
+| N_BT | nmos | 8.96 | 2 | 2 | 1 | 10 |
+| N_BT_C | nmos | 4.66 | 1 | 2 | 1 | 10 |
+| P_TREF | pmos | 25.38 | 1 | 6 | 1 | 10 |
+| P_TCAS | pmos | 19.4 | 0.5 | 4 | 1 | 10 |
 | P_TAIL | pmos | 25.38 | 1 | 6 | 24 | 240 |
 | P_IN_P | pmos | 156.8 | 0.5 | 32 | 1 | 120 |
 | P_IN_N | pmos | 156.8 | 0.5 | 32 | 1 | 120 |
@@ -237,26 +241,26 @@ The rendered schematic `cells/fc_ota.spice` was run at every point with the kit'
 
 | point | VCM V | output V | gain dB | UGF MHz | PM deg | supply mA |
 |---|---|---|---|---|---|---|
-| tt -25 C 1.08 V | 0.605 | 0.601 | 65.6 | 190 | 69 | 0.642 |
-| tt -25 C 1.32 V | 0.727 | 0.709 | 67.7 | 195 | 69 | 0.653 |
-| tt 85 C 1.08 V | 0.605 | 0.599 | 64.4 | 148 | 68 | 0.641 |
-| tt 85 C 1.32 V | 0.727 | 0.707 | 66.3 | 151 | 68 | 0.649 |
-| ss -25 C 1.08 V | 0.605 | 0.610 | 65.4 | 187 | 69 | 0.636 |
-| ss -25 C 1.32 V | 0.727 | 0.717 | 67.8 | 192 | 69 | 0.649 |
-| ss 85 C 1.08 V | 0.605 | 0.608 | 64.2 | 145 | 69 | 0.637 |
-| ss 85 C 1.32 V | 0.727 | 0.716 | 66.5 | 148 | 69 | 0.645 |
-| ff -25 C 1.08 V | 0.605 | 0.593 | 65.7 | 194 | 68 | 0.647 |
-| ff -25 C 1.32 V | 0.727 | 0.702 | 67.6 | 198 | 68 | 0.658 |
-| ff 85 C 1.08 V | 0.605 | 0.591 | 64.3 | 151 | 67 | 0.645 |
-| ff 85 C 1.32 V | 0.727 | 0.701 | 66.1 | 154 | 67 | 0.653 |
-| sf -25 C 1.08 V | 0.605 | 0.607 | 65.4 | 189 | 69 | 0.642 |
-| sf -25 C 1.32 V | 0.727 | 0.714 | 67.6 | 194 | 68 | 0.653 |
-| sf 85 C 1.08 V | 0.605 | 0.604 | 64.2 | 147 | 68 | 0.641 |
-| sf 85 C 1.32 V | 0.727 | 0.712 | 66.2 | 150 | 68 | 0.649 |
-| fs -25 C 1.08 V | 0.605 | 0.596 | 65.8 | 191 | 69 | 0.642 |
-| fs -25 C 1.32 V | 0.727 | 0.705 | 67.8 | 196 | 69 | 0.654 |
-| fs 85 C 1.08 V | 0.605 | 0.594 | 64.5 | 148 | 68 | 0.641 |
-| fs 85 C 1.32 V | 0.727 | 0.703 | 66.4 | 151 | 68 | 0.650 |
+| tt -25 C 1.08 V | 0.605 | 0.601 | 65.6 | 190 | 69 | 0.652 |
+| tt -25 C 1.32 V | 0.727 | 0.709 | 67.7 | 195 | 69 | 0.663 |
+| tt 85 C 1.08 V | 0.605 | 0.599 | 64.4 | 148 | 68 | 0.651 |
+| tt 85 C 1.32 V | 0.727 | 0.707 | 66.3 | 151 | 68 | 0.659 |
+| ss -25 C 1.08 V | 0.605 | 0.610 | 65.4 | 187 | 69 | 0.646 |
+| ss -25 C 1.32 V | 0.727 | 0.717 | 67.8 | 192 | 69 | 0.659 |
+| ss 85 C 1.08 V | 0.605 | 0.608 | 64.2 | 145 | 69 | 0.647 |
+| ss 85 C 1.32 V | 0.727 | 0.716 | 66.5 | 148 | 69 | 0.656 |
+| ff -25 C 1.08 V | 0.605 | 0.593 | 65.7 | 194 | 68 | 0.657 |
+| ff -25 C 1.32 V | 0.727 | 0.702 | 67.6 | 198 | 68 | 0.668 |
+| ff 85 C 1.08 V | 0.605 | 0.591 | 64.3 | 151 | 67 | 0.655 |
+| ff 85 C 1.32 V | 0.727 | 0.701 | 66.1 | 154 | 67 | 0.663 |
+| sf -25 C 1.08 V | 0.605 | 0.607 | 65.4 | 189 | 69 | 0.652 |
+| sf -25 C 1.32 V | 0.727 | 0.714 | 67.6 | 194 | 68 | 0.663 |
+| sf 85 C 1.08 V | 0.605 | 0.604 | 64.2 | 147 | 68 | 0.651 |
+| sf 85 C 1.32 V | 0.727 | 0.712 | 66.2 | 150 | 68 | 0.659 |
+| fs -25 C 1.08 V | 0.605 | 0.596 | 65.8 | 191 | 69 | 0.652 |
+| fs -25 C 1.32 V | 0.727 | 0.705 | 67.8 | 196 | 69 | 0.664 |
+| fs 85 C 1.08 V | 0.605 | 0.594 | 64.5 | 148 | 68 | 0.651 |
+| fs 85 C 1.32 V | 0.727 | 0.703 | 66.4 | 151 | 68 | 0.660 |
 
 ## Relations
 
@@ -419,7 +423,7 @@ Tolerance: 30 mV on each edge and on Vb.
 | ff -25 C 1.08 V | 0.464 <= 0.624 <= 0.590 V (fails) | 0.451 <= 0.602 <= 0.576 V (fails) | 0.965 | agrees |
 | ff -25 C 1.32 V | 0.459 <= 0.625 <= 0.591 V (fails) | 0.447 <= 0.599 <= 0.577 V (fails) | 0.958 | agrees |
 | ff 85 C 1.08 V | 0.434 <= 0.490 <= 0.461 V (fails, VDSsat2 > VTH1) | 0.422 <= 0.466 <= 0.446 V (fails, VDSsat2 > VTH1) | 0.951 | agrees |
-| ff 85 C 1.32 V | 0.428 <= 0.491 <= 0.461 V (fails, VDSsat2 > VTH1) | 0.417 <= 0.462 <= 0.447 V (fails, VDSsat2 > VTH1) | 0.941 | agrees |
+| ff 85 C 1.32 V | 0.428 <= 0.491 <= 0.461 V (fails, VDSsat2 > VTH1) | 0.418 <= 0.462 <= 0.447 V (fails, VDSsat2 > VTH1) | 0.941 | agrees |
 | sf -25 C 1.08 V | 0.548 <= 0.768 <= 0.729 V (fails) | 0.532 <= 0.743 <= 0.711 V (fails) | 0.968 | agrees |
 | sf -25 C 1.32 V | 0.543 <= 0.770 <= 0.730 V (fails) | 0.527 <= 0.740 <= 0.712 V (fails) | 0.961 | agrees |
 | sf 85 C 1.08 V | 0.520 <= 0.636 <= 0.600 V (fails) | 0.505 <= 0.608 <= 0.581 V (fails) | 0.957 | agrees |
@@ -459,4 +463,4 @@ Table lookups of the chosen candidate that fell outside the swept range and were
 
 None.
 
-The tables, the search over 72 candidates and the ngspice runs took 70 s of wall time in the run that wrote this report.
+The tables, the search over 72 candidates and the ngspice runs took 38 s of wall time in the run that wrote this report.
