@@ -75,11 +75,12 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        and judges it on the extracted netlist. W halved on MP_IN_P alone fails the THD row at five
        points (-52.0 dB at ss, 85 C, 1.08 V). Against sigma(Vos) it is a listed miss at 1.03 mV, and
        W halved on both devices is one at 0.86 mV, against 0.76 mV clean. The tail-open fault fails
-       lvs and is a listed miss on the supply row (0.323 to 0.337 mA). The project's lower bound of
-       0.315 mA does not catch it either, because the CMFB keeps the sinks' current flowing and about
-       0.33 mA remains (the review expected about 0.2 mA), and signoff takes no fault aimed at a
-       goal. Both stand in ``signoff/pending``. The cascode-short fault fails the DC gain row (0.7 dB
-       at ff, 85 C, 1.32 V).
+       lvs and is a listed miss on the supply row (0.323 to 0.337 mA). The cascode-short fault fails
+       the DC gain row (0.7 dB at ff, 85 C, 1.32 V). Since commit 781ea92 two project rows catch what
+       the specification's rows can't: ``supply_current_least`` (0.5 mA or more at the 20 points)
+       fails under the tail-open fault at 0.333 to 0.347 mA, because the CMFB keeps the sinks'
+       current flowing (the review expected about 0.2 mA), and ``offset_each`` (every Monte Carlo
+       sample within 6 mV) fails under W halved on MP_IN_P at -41.2 to -55.1 mV.
    * - R6
      - The CMFB loop can't be broken at the sense node in a sign-off bench, because that node is
        inside the extracted cell.
@@ -248,3 +249,68 @@ A second reading of the plan, before the router and the OTA layout, added six ca
      - ``benches/fft.py`` takes the intended value from the measured output and source common
        modes through the Rs to Rf divider. In one run of the bench at ff, 85 C and 1.32 V through
        ``putra.bench``, the schematic's virtual grounds sat 0.89 mV above it. ``tests/test_fft.py`` checks the divider against a hand value.
+
+A third reading of the plan, before the RC sign-off, the own extraction and the output-window study,
+added five cases (R18 to R22). Its figures come from sign-off runs of commit bfa9c2b with capacitance
+only and with ``parasitics = "rc"``, and from a klayout-pex probe of the same layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R18
+     - CI passes 60 minutes on two cores once every bench runs on the RC netlist: the spec group
+       took 3.8 times longer on RC (1234 s against 324 s), and the faults rerun their benches on it
+       too.
+     - high
+     - The RC switch lands with a cost table per bench and fault and with the cuts that keep every
+       point, sample and row; a two-core time still over 60 minutes stands in ``signoff/pending``.
+     - The README's section on continuous integration time gives each bench's and each fault's
+       cost on the RC netlist of commits bfa9c2b and 781ea92, the cuts (the cmfb transient's step,
+       the vdd_ramp window) and the cuts tried and not taken (KLU before ``.noise``, more fingers per
+       unit), and the ``.ci/run`` times on two and on eight cores.
+   * - R19
+     - The drop rules covered mirrors only, while the RC netlist failed THD (-58.1 dB at ss, 85 C,
+       1.08 V). The folding node sits one booster VGS above N_GB's source in ``bias_n`` while the
+       sinks' sources are in ``fold``, so a drop that the port rule allows comes straight off the
+       sinks' VDS; P_BC in ``bias_p`` sets P_CAS in ``top`` in the same way.
+     - high
+     - Every device whose bias comes from another device's VGS shares its part and supply within
+       2 mV (mirrors, boosters and sinks, cascode diodes and stacks); drops under an output stack
+       count against its 50 mV margin.
+     - ``make drops`` (``putra.drops``, tested by ``tests/test_drops.py`` against a small netlist and
+       Ohm's law in ngspice) judges the 10 mV port rule and the 2 mV shared rule for every mirror,
+       cascode diode and booster at the 20 points of the RC netlist. On commit 781ea92 none of its 50
+       rows misses: at most 2.96 mV from a port and 1.71 mV between a booster and its sink, and THD
+       reads -67.91 dB at ss, 85 C, 1.08 V in ``signoff run``. The OTA layout page in ``doc/`` gives
+       the table and a hand check of one strap.
+   * - R20
+     - "Reference in the same part as its copies" can't hold for VBP, which gated P_SRC in ``top``
+       and P_TAIL, P_BN and P_GB in ``bias_p``.
+     - medium-high
+     - One diode reference per part, each fed by its own copy of the reference current, or a strap
+       between the parts under 3.4 Ohm.
+     - ``bias_p`` holds its own diode, P_TREF under P_TCAS, fed by N_BT and N_BT_C in ``bias_n``; its
+       gate VBT drives P_TAIL, P_BN and P_GB, and VBP keeps P_BREF for P_SRC in ``top``. The drop
+       table reads 0.61 mV between P_TREF and P_TAIL and 0.40 mV between P_BREF and P_SRC at their
+       worst points (commit 781ea92), and lvs passes on the redrawn layout.
+   * - R21
+     - A 20 % tolerance on partner coupling between klayout-pex and Magic fails a healthy layout,
+       because partner coupling is mostly sidewall, where the tools read 13.7 and 24.1 fF for two
+       100 um Metal2 lines 0.2 um apart.
+     - medium
+     - Totals and ground capacitance within 20 %; partner coupling held against an ITF hand value at
+       the drawn spacing, within 20 % or 0.5 fF, for each extraction.
+     - Not covered yet. The own extraction (``putra:extract:own`` and ``putra:extract:compare``).
+   * - R22
+     - klayout-pex needs Python 3.12 or later, which the machine has as pyenv's 3.12.1 and as
+       Debian's ``/usr/bin/python3.13``, not as the project's Python 3.11.
+     - medium
+     - ``make extract`` takes the first interpreter of 3.12 or later that it finds, says which, and
+       fails plainly when none runs.
+     - Not covered yet. The own extraction (``putra:extract:own``).

@@ -9,7 +9,7 @@ This release holds the primitives (differential pair, cascode mirror and its dif
 device rows, capacitor array, resistor array and guard ring), the router that joins them, the own
 layout checks that guard them, the hand sizing of the OTA with its rendered schematic, the sign-off
 benches of every row, and the OTA's layout. On the netlist that signoff extracts from that layout,
-every binding row holds at all its points. What the plan still lacks (the own extraction and the
+with wire resistance and capacitance, every binding row holds at all its points. What the plan still lacks (the own extraction and the
 hand-over views) stands as a row in `signoff/pending`.
 
 ## Setting up
@@ -24,7 +24,7 @@ Two commands build and test everything:
 
 ```
 make          # every layout and netlist
-make test     # unit tests, own layout checks, then signoff run
+make test     # unit tests, own layout checks, static drops, then signoff run
 ```
 
 Layouts go to `build/`, and the schematic `cells/fc_ota.spice` is rendered from the committed
@@ -220,13 +220,19 @@ routes it over them on Metal4 and Metal5, symmetric about x = 0. Its top cell ca
 | port | layer | part |
 |---|---|---|
 | VDD | Metal3 | PMOS source mirror |
-| VSS | Metal3 | NMOS bias rows |
+| VSS | Metal3 | NMOS folding section |
 | INP, INN | Metal3 | input pair |
 | OUTP, OUTN | Metal3 | folding section |
 | VCM, IBIAS | Metal3 | NMOS bias rows |
 
-The page OTA layout in `doc/` shows the floorplan, the routes and the picture, and gives the
-comparison behind the benches' use of the KLU solver.
+`make drops` extracts the OTA with `signoff extract` and runs `python3 -m putra.drops`, which reads
+the supply bench's operating point on that RC netlist at the 20 binding points and fails when any
+unit's source lies more than 10 mV from its supply port, or when a device that sets a bias from its
+VGS and a device that takes it (a mirror's reference and copy, a cascode bias diode and the source
+under that cascode, a booster and the devices that drain into its gate) differ by more than 2 mV.
+
+The page OTA layout in `doc/` shows the floorplan, the routes, the picture and the drop table, and
+gives the comparison behind the benches' use of the KLU solver.
 
 ## Own layout checks
 
@@ -347,27 +353,68 @@ other end's passives) is run once outside CI with `python3 -m putra.crossings`, 
 Three planted bugs in `tests/cases` must fail the loop comparison: a probe in one leg, a reference
 without the second copy and current probes turned round.
 
-The faults `w_halved_one_thd`, `w_halved_one_sigma` and `w_halved_both` halve the input device's
-width in `designs/fc_ota.toml`, on MP_IN_P alone or on both, and are built with `make netlists
-layout`, so the schematic and the layout carry them. The first must fail the THD row. The other two
-are listed misses, because sigma(Vos) is taken about the mean and the design holds a wide margin.
-The fault `cmfb_sign_swapped` swaps the error pair's gates in the schematic template and the layout
-generator, which turns the common-mode loop into positive feedback and must fail the project's row
-`cmfb_step`. In the layout generator, `tail_open` leaves out the tail route and must fail lvs, and
-`cascode_short` joins OUTN to FN across the output cascode and must fail the DC gain row.
-
-The project's own goal bounds the least supply current at 0.315 mA, half the sized 0.63 mA, through
-the stretch row `supply_current_floor`. It does not catch an open tail, which leaves about 0.33 mA
-flowing, and signoff takes no fault aimed at a goal; both stand in `signoff/pending`.
+The faults `w_halved_one_thd`, `w_halved_one_each`, `w_halved_one_sigma` and `w_halved_both` halve
+the input device's width in `designs/fc_ota.toml`, on MP_IN_P alone or on both, and are built with
+`make netlists layout`, so the schematic and the layout carry them. The first must fail the THD row
+and the second the project's row `offset_each`, which holds the offset of every Monte Carlo sample
+within 6 mV of zero. The other two are listed misses, because sigma(Vos) is taken about the mean and
+the design holds a wide margin. The fault `cmfb_sign_swapped` swaps the error pair's gates in the
+schematic template and the layout generator, which turns the common-mode loop into positive
+feedback and must fail the project's row `cmfb_step`. In the layout generator, `tail_open` leaves
+out the tail route and must fail lvs and the project's row `supply_current_least`, which holds the
+supply current at 0.5 mA or more at the 20 points; against the supply row, a maximum, it is a
+listed miss. `cascode_short` joins OUTN to FN across the output cascode and must fail the DC gain
+row.
 
 ## Continuous integration time
 
-On two cores of this machine (`taskset -c 0,1`), `.ci/run` on a clean clone with an empty HOME took
-1917 s of wall time and 61.8 core-minutes (user plus system time from `/usr/bin/time -v`), measured
-on commit 8d66b6f, which judges the drawn OTA on its extracted netlist. The sign-off run took most of it: 689 s for every
-row on the extracted netlist (the binding rows at 20 points, 120 Monte Carlo operating points for
-sigma(Vos), the stretch rows at the five corners and 30 samples for CMRR and PSRR) and 1002 s for the
-ten faults, most of which rebuild the layout and rerun a row's bench at every point. The unit tests
-took 165 s. On all eight cores the same run took 829 s and 65 core-minutes. The budget is 110
-core-minutes.
-`make sizing`, `python3 -m putra.crossings` and `python3 -m putra.budget` are not part of `.ci/run`.
+The OTA is signed off on its RC extraction, which holds 862 transistors (Magic writes one for each
+gate finger) and about 7,600 resistors, against 303 instances in the schematic. The table gives the
+cost of each bench on that netlist, in seconds from the run folder's deck to its log, averaged over
+the bench's runs: first on commit bfa9c2b with `parasitics = "rc"` added and nothing else changed
+(`signoff run --only pex,spec`, 8 cores), then on commit 781ea92, the layout redrawn for static drop
+with the cuts below (`signoff run`, 8 cores).
+
+| bench | runs | s per run, bfa9c2b | s per run, 781ea92 | s in all, 781ea92 |
+|---|---|---|---|---|
+| closed_loop | 20 | 38 | 23.8 | 477 |
+| offset (sigma_vos and offset_each share its runs) | 120 | 5.7 | 4.5 | 543 |
+| vdd_ramp | 20 | 34 | 17.2 | 344 |
+| loop | 20 | 37 | 13.1 | 262 |
+| rejection | 30 | 10.7 | 7.5 | 226 |
+| noise | 5 | 97 | 31.2 (55 at most) | 156 |
+| cmfb | 5 | 105 | 25.0 | 125 |
+| large_swing | 5 | 36 | 24.3 | 121 |
+| swing | 5 | 47 | 20.6 | 103 |
+| supply | 20 | 5.7 | 4.5 | 90 |
+| all benches | 250 | | | 2,447 |
+
+Each fault reruns one row's bench at all of its points on the extraction of a patched copy. They run
+side by side in the same sign-off, so their seconds per run hold the wait for a core; the sign-off's
+fault group took 685 s of wall time on 8 cores.
+
+| fault | bench | runs | s per run | s in all |
+|---|---|---|---|---|
+| `w_halved_one_each` | offset | 120 | 10.4 | 1,245 |
+| `w_halved_one_sigma` | offset | 120 | 10.1 | 1,218 |
+| `w_halved_both` | offset | 120 | 9.8 | 1,173 |
+| `w_halved_one_thd` | closed_loop | 20 | 35.3 | 706 |
+| `cascode_short` | loop | 20 | 31.1 | 622 |
+| `cmfb_sign_swapped` | cmfb | 5 | 53.6 | 268 |
+| `tail_open_least` | supply | 20 | 7.9 | 158 |
+| `tail_open_supply` | supply | 20 | 7.7 | 153 |
+| `tail_open_lvs`, `centroid_swap`, `ring_broken`, `metal2_spacing_cut` | none; lvs, the own checks or drc | 0 | | 36 to 88 of wall time each |
+
+The cuts keep every point, sample and row. The cmfb bench steps its transient by 10 ns, the length of
+the VCM edge, where it stepped by 2 ns: the step change reads 8.6945 mV in both at tt on commit
+bfa9c2b, and the run takes 32.5 s against 88.7 s. The vdd_ramp bench reads the outputs 10 us after
+the ramp ends, where it read them 50 us after: the figure is the same to five digits and the run is
+about 20 % shorter. The noise bench already reads its one 1 MHz point, and ngspice refuses `.noise`
+under KLU. An operating point under KLU followed by `.noise` under the default solver saves nothing,
+because the noise analysis solves its operating point again from the start: at ff on the netlist of
+commit 781ea92, one ngspice run on one core took 59.6 s as the bench stands and 65.6 s so. Every other bench
+selects KLU. More fingers per unit would not cut the transistor count, because Magic writes one
+transistor per finger; only wider fingers would, which changes every drawn device, so the units
+stay as drawn. The benches that the cuts leave unchanged, such as loop, also run faster on commit
+781ea92 than on bfa9c2b; the cause was not traced.
+

@@ -16,20 +16,26 @@ The picture is drawn from the GDS by KLayout in batch (`make picture`, `python3 
 | part, from the top | generator | devices | size um |
 |---|---|---|---|
 | `top` | `differential_mirror`, PMOS, flipped | P_SRC (36 units per side) under P_CAS (24 units per side), P_BREF as the reference, VDD well and ntap ring | 149 by 70 |
-| `bias_p` | `device_array`, PMOS | P_TAIL in four rows of 18 units, P_GB in a row of its own, P_CML and P_CMM, then P_BCAS, P_BN and P_BC, VDD well and ntap ring | 100 by 72 |
+| `bias_p` | `device_array`, PMOS | P_TAIL in four rows of 18 units, P_GB in a row of its own, P_CML and P_CMM, then P_BCAS, P_BN and P_BC, then P_TREF under P_TCAS, the reference of VBT, VDD well and ntap ring | 104 by 83 |
 | `pair` | `diff_pair`, PMOS | MP_IN_P (side A) and MP_IN_N (side B) in four ABBA rows, own n-well on TAIL | 29 by 45 |
 | `fold` | `differential_mirror`, NMOS | N_SINK, N_BN, N_CMFB, N_CMD and N_CAS, ptap ring | 111 by 64 |
-| `bias_n` | `device_array`, NMOS | N_REF, N_REFC, N_BP, N_BP_C, N_BPC, N_BPC_C, N_GB, N_CMT and N_CM, ptap ring | 95 by 42 |
+| `bias_n` | `device_array`, NMOS | N_REF, N_REFC, N_BP, N_BP_C, N_BPC, N_BPC_C, N_BT, N_BT_C, N_GB, N_CMT and N_CM, ptap ring | 104 by 44 |
 | `deg` | `res_array` | R_DEG as two units of 5.71 um, the other resistor a dummy on VSS | 12 by 13 |
 | `caps` | `cap_array`, mirrored | C_SP and C_SN, one 12.91 um unit each, in a ring of ten dummies | 74 by 57 |
 | `res` | `res_array`, mirrored | R_SP and R_SN, 78 units of 98.62 um each in one common-centroid row | 240 by 106 |
 
-The block is 250 by 489 um (122,300 um2). The tail sits above the input pair, not below it as the
+The block is 250 by 502 um (125,655 um2). The tail sits above the input pair, not below it as the
 plan has it, so that the folding nodes run straight down from the pair's drains to the folding
 section. The sense network sits under the core on the axis, not at the sides, because each pair of
 sense devices is one array. The resistors are drawn as 78 units of 98.62 um where the schematic has
 77 of 99.9 um, because the array needs an even count. Both total 7692 um, and lvs merges the series
 units. N_CAS is drawn as six units of 11.32 um per side, as in the gallery's `cm_n_fold`.
+
+Every mirror's reference sits in the part of its copies, so that reference and copies share one
+supply strap. VBP once gated P_SRC in `top` and P_TAIL, P_BN and P_GB in `bias_p` from one diode,
+P_BREF in `top`, 97 um away. Now `bias_p` holds its own reference: N_BT and its cascode N_BT_C in
+`bias_n` copy the reference current, 10 uA, into the diode P_TREF under its cascode P_TCAS, whose
+gate VBT drives P_TAIL, P_BN and P_GB. VBP keeps P_BREF for P_SRC in `top`; P_BREF's cascode P_BCAS stays in `bias_p`. The second reference adds 10 uA to the supply current.
 
 ## Routes
 
@@ -46,12 +52,58 @@ on one side only would load the two nets of the pair unequally.
 | nets | routed as |
 |---|---|
 | FN and FP, GN and GP, OUTN and OUTP (to the sense capacitors), CMA and CMB, CMTA and CMTB | one route on the left, mirrored about the axis for the partner |
-| TAIL, VDD, VSS, VBP, VBPC, BPC, VBN, CMD | one route drawn on both sides, its own mirror image |
+| TAIL, VDD, VSS, VBP, VBPC, VBT, BPC, VBN, CMD | one route drawn on both sides, its own mirror image |
 | OUTN and OUTP (to the sense resistors), SENSE | one route on each side; R_SP's end lies one unit pitch inside the mirror image of R_SN's, and SENSE leaves the NMOS bias rows at straps that are not mirror images |
 
-Wire widths and via counts follow the branch currents, as in the router (350 uA for each side of VDD
-and VSS, 240 uA for TAIL, 160 uA for the folding nodes and 120 uA for the outputs). CMD is labelled
-once more in the top cell, where the cmfb bench probes it.
+Wire widths and via counts follow the branch currents, as in the router (240 uA for TAIL and 160 uA
+for the folding nodes). Three routes are drawn against static drop rather than for current density:
+VDD and VSS as if they carried 5 mA (a 5 um Metal4 spine and Metal5 stubs on each side, with three
+stubs spread along each part's supply strap), and the outputs' path from the PMOS to the NMOS
+cascodes as if it carried 1 mA. The supply straps are routed last, into the room that the other nets
+leave. A via stack holds at most two columns of cuts, so that a wide stub does not put a block of
+cuts where the next net's stub must pass. The VSS port sits on the folding section, whose sinks carry
+most of the ground current. CMD is labelled once more in the top cell, where the cmfb bench probes it.
+
+## Static drops
+
+`make drops` extracts the OTA with `signoff extract` and runs `python3 -m putra.drops`, which takes
+the operating point of the supply bench on that RC netlist at the 20 binding points and reads the
+voltage at every unit's source. It judges the plan's two layout rules: at most 10 mV from a supply
+port to any source, and at most 2 mV between the sources of a device that sets a bias from its VGS
+and the devices that take it. The second rule covers each mirror's reference and its copies, each
+cascode bias diode and the source under each cascode on its gate, and each booster and the devices
+that drain into its gate. It exits with 1 when a rule is missed and 2 when it can't read an input.
+The table gives the worst figure of each kind, from the run on commit 781ea92 (0 of 50 rows miss).
+
+| rule | devices | worst mV | at | limit mV |
+|---|---|---|---|---|
+| port | N_CMD and N_CMFB (folding section, from VSS) | 2.96 | ff 85 C 1.32 V | 10 |
+| port | N_SINK (folding section, from VSS) | 2.76 | ff -25 C 1.32 V | 10 |
+| port | P_CMA, P_CMB, P_CMM (`bias_p`, from VDD) | 2.19 | ff 85 C 1.32 V | 10 |
+| port | P_SRC (`top`, from VDD) | 2.16 | ff -25 C 1.32 V | 10 |
+| port | P_TAIL (`bias_p`, from VDD) | 2.04 | ff -25 C 1.32 V | 10 |
+| booster | N_GB_P against N_CMFB_P | 1.71 | ff 85 C 1.32 V | 2 |
+| booster | N_GB_P against N_SINK_P | 1.50 | ff -25 C 1.32 V | 2 |
+| mirror | N_BN against N_SINK_N | 0.88 | ff -25 C 1.32 V | 2 |
+| cascode | P_BC against P_SRC (under P_CAS) | 0.68 | ss 85 C 1.08 V | 2 |
+| mirror | P_TREF against P_TAIL | 0.61 | ff -25 C 1.32 V | 2 |
+| mirror | P_BREF against P_SRC_N | 0.40 | ff -25 C 1.32 V | 2 |
+| mirror | N_REF against N_CMT_A | 0.31 | sf -25 C 1.32 V | 2 |
+
+The drops under the output stacks, 2.16 mV over P_SRC and 2.76 mV under N_SINK, come off the
+50 mV of VDS margin that the sizing leaves the cascodes. Before the redraw, on commit bfa9c2b, the
+same operating point at ss, 85 C, 1.08 V put the sources of `bias_p` 11.5 to 12.2 mV under the VDD
+port and the sinks 8.6 mV over VSS, and N_GB 6.9 mV away from the sinks whose VDS it sets.
+
+One strap, checked by hand: the left VDD spine between the lowest stub of `top` (y = 446.9 um) and
+the highest stub of `bias_p` (y = 410.45 um) is Metal4, 5 um wide and 36.45 um long, 7.29 squares of
+0.088 Ohm, 0.642 Ohm; Magic gives that segment 0.6415 Ohm. The two spines carry the current of
+`bias_p`, 370 uA by the design's branch currents (P_TAIL 240, the CMFB loads 80, the boosters' loads
+20, P_BN, P_TREF and P_BC 10 each), so the hand drop is 0.238 mV if one spine carries it all. The
+operating point at tt, 27 C, 1.2 V of Magic's netlist before signoff's reduction of its resistor
+network (the `rc` folder of the lvs run on commit 781ea92) gives 0.204 mV along the left segment
+and 0.020 mV along the right, 349 uA in all, 6 % under the hand current. The left spine carries most
+of it, because the VDD port is on the left; `bias_p`'s own straps feed its right half.
 
 Inside the parts, partner nets keep alike neighbours too. The device rows nest the partner nets'
 buses about the others (GP, CMA, ..., CMB, GN), the input pair runs its source bus between the two
@@ -60,27 +112,40 @@ next row's drains about as often.
 
 ## After extraction
 
-Every binding row holds on the netlist that Magic extracts, at all of its points. The table puts the
-extracted figure at the worst point of each row beside the schematic's figure at the same point. The
-extracted figures come from `signoff run signoff/fc_ota.toml` on commit 978fd09, the schematic's from
-`signoff sim signoff/fc_ota.toml BENCH --schematic` at the same points on the same commit (30 samples
-for the offset).
+The OTA is signed off on the netlist that Magic extracts with resistance and capacitance
+(`parasitics = "rc"`). Every binding row and every project row holds on it at all of its points.
+The table gives the worst point of each row in three runs of `signoff run signoff/fc_ota.toml`:
+capacitance only, on commit 978fd09 (the layout as first drawn; commit bfa9c2b draws the same GDS);
+resistance and capacitance on that layout, with `--only pex,spec` on commit bfa9c2b and
+`parasitics = "rc"` added; and resistance and capacitance on the layout redrawn for static drop,
+on commit 781ea92.
 
-| row | worst point | schematic | extracted | limit |
+| row | C only, 978fd09 | R and C, bfa9c2b | R and C, 781ea92 | limit |
 |---|---|---|---|---|
-| dc_gain | sf 85 C 1.08 V | 64.20 dB | 64.22 dB | at least 55 dB |
-| ugf | ss 85 C 1.08 V | 133.1 MHz | 123.2 MHz | at least 100 MHz |
-| phase_margin | ff 85 C 1.32 V | 69.1 deg | 66.2 deg | at least 60 deg |
-| thd | ss 85 C 1.08 V | -69.85 dB | -69.74 dB | at most -60 dB |
-| sigma_vos | tt -25 C 1.08 V | 0.661 mV | 0.764 mV | at most 2 mV |
-| supply_current | ff -25 C 1.32 V | 0.6577 mA | 0.6577 mA | at most 1 mA |
+| dc_gain | 64.22 dB, sf 85 C 1.08 V | 62.32 dB, ss 85 C 1.08 V | 63.82 dB, sf 85 C 1.08 V | at least 55 dB |
+| ugf | 123.2 MHz, ss 85 C 1.08 V | 112.3 MHz, ss 85 C 1.08 V | 121.9 MHz, ss 85 C 1.08 V | at least 100 MHz |
+| phase_margin | 66.2 deg, ff 85 C 1.32 V | 67.25 deg, ff 85 C 1.32 V | 65.55 deg, ff 85 C 1.32 V | at least 60 deg |
+| thd | -69.74 dB, ss 85 C 1.08 V | -58.14 dB, ss 85 C 1.08 V, 2 points fail | -67.91 dB, ss 85 C 1.08 V | at most -60 dB |
+| sigma_vos | 0.764 mV, tt -25 C 1.08 V | 0.840 mV | 0.688 mV, tt -25 C 1.08 V | at most 2 mV |
+| supply_current | 0.658 mA, ff -25 C 1.32 V | 0.618 mA | 0.665 mA, ff -25 C 1.32 V | at most 1 mA |
+| supply_current_least | no row | no row | 0.643 mA, ss -25 C 1.08 V | at least 0.5 mA |
+| offset_each | no row | no row | 1.70 mV, tt 85 C 1.08 V, sample 26 | -6 to 6 mV |
+| thd_1v0 (stretch) | -51.3 dB, ss | -46.1 dB, ss | -50.15 dB, ss | at most -60 dB |
+| input_noise (stretch) | 11.45 nV/rtHz, ss | 12.16 nV/rtHz, misses at 2 corners | 11.50 nV/rtHz, ss | at most 12 nV/rtHz |
 
-The wiring costs about 10 MHz of UGF and 3 degrees of phase margin. Every pair's wiring exceeds its
-budget, mostly inside the parts (the page on extracted capacitance in `doc/` gives each net and the
-cost of each load on the schematic's loop): the folding nodes carry about 170 fF against 50 fF, the
-outputs about 137 fF against 90 fF and the booster outputs about 71 fF against 20 fF. The offset's
-sigma rises from 0.66 to 0.76 mV, within the spread of a 30-sample estimate, because the extracted
-netlist draws its mismatch unit by unit.
+Against the capacitance-only figures, the redrawn layout on R and C keeps the gain within 0.40 dB,
+the UGF within 1.1 % and the supply current within 1.1 %, and THD at 0.6 Vpp reads -67.91 dB at ss,
+85 C, 1.08 V. The supply current is 10 uA higher than before by design, because of the second
+reference. Before the redraw, the drops in the VBP mirror cost P_TAIL part of its current and the
+drop under the sinks took VDS from them, so the output window shrank at ss, 85 C, 1.08 V. The
+closed_loop bench at that point, run by ngspice on the RC netlist of commit bfa9c2b with the
+resistances of some nets multiplied by 0.001, read -64.5 dB with VDD's made small, -61.2 dB with
+the outputs', -68.9 dB with those of VDD, VSS and the outputs, and -69.8 dB with all of them.
+
+Every pair's wiring still exceeds its capacitance budget, mostly inside the parts (the page on
+extracted capacitance in `doc/` gives each net and the cost of each load on the schematic's loop).
+The sigma of the offset, 0.688 mV, is within the spread of a 30-sample estimate of the schematic's
+0.661 mV.
 
 ## Checks
 
@@ -91,20 +156,26 @@ devices are mirror images, and the capacitor part, whose one unit per side it ju
 images.
 
 The layout's faults run in the same sign-off, each on a copy of the project. The figures are from
-the run on commit 978fd09.
+the run on commit 781ea92.
 
 | fault | planted in | must fail | result |
 |---|---|---|---|
 | `tail_open_lvs` | the generator leaves out the TAIL route | lvs | caught |
-| `tail_open_supply` | the same | the supply row, a maximum | listed miss, 0.323 to 0.337 mA |
-| `cascode_short` | the generator joins OUTN to FN on Metal5 | dc_gain | caught, 0.7 dB |
-| `w_halved_one_thd` | P_IN_P halved, built with `make netlists layout` | thd | caught, -52.0 dB |
-| `cmfb_sign_swapped` | the error pair's gates swapped in the template and the generator | cmfb_step | caught, -492 and -517 mV at ss and fs |
+| `tail_open_least` | the same | supply_current_least | caught, 0.333 to 0.347 mA at all 20 points |
+| `tail_open_supply` | the same | the supply row, a maximum | listed miss, 0.333 to 0.347 mA |
+| `cascode_short` | the generator joins OUTN to FN on Metal5 | dc_gain | caught, 0.57 to 11.9 dB |
+| `w_halved_one_thd` | P_IN_P halved, built with `make netlists layout` | thd | caught, -50.9 dB at ss 85 C 1.08 V, 5 points |
+| `w_halved_one_each` | the same | offset_each | caught, -41.2 to -55.1 mV, all 120 samples |
+| `w_halved_one_sigma` | the same | sigma_vos | listed miss, 0.839 mV at tt -25 C 1.32 V |
+| `w_halved_both` | P_IN_P and P_IN_N halved | sigma_vos | listed miss, 0.972 mV at tt -25 C 1.08 V |
+| `cmfb_sign_swapped` | the error pair's gates swapped in the template and the generator | cmfb_step | caught: the output common mode moves -483 and -559 mV at two corners, and at the other three the loop never crosses unity, so the bench gives no figure |
 
 ## Solver
 
-Magic's netlist holds each two-finger unit as its own transistor (844, against 140 in the schematic),
-so a bench takes several times longer on it. The benches therefore select ngspice's KLU solver.
+Magic's netlist holds each gate finger as its own transistor (844 on the layout as first drawn, 862
+on commit 781ea92, against 303 instances in the schematic), and with `parasitics = "rc"` about 7,600
+resistors, so a bench takes several times longer on it. The benches therefore select ngspice's KLU
+solver.
 Each bench was rerun by ngspice at one point, with and without it, from the run folders that the first
 `signoff run` of the layout left (the benches of commit c8160ec on the layout as first drawn, before
 it was committed):
@@ -121,4 +192,5 @@ it was committed):
 | cmfb | tt | 30.14311 and 30.14310 dB, 96.34987 deg in both | 89.1, 26.2 |
 | noise | ss | 11.45356 nV/rtHz with the default; ngspice stops with an error under KLU | 5.3, none |
 
-The noise bench keeps the default solver.
+The noise bench keeps the default solver. The README's section on continuous integration time gives
+each bench's cost on the RC netlist.
