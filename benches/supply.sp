@@ -14,7 +14,9 @@ XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
 CLP outp 0 1p
 CLN outn 0 1p
 
-* Start the operating point with the outputs at VCM, because gmin stepping fails at fs, 85 C, 1.08 V
+* Start the operating point with the outputs at VCM, because gmin stepping fails at fs, 85 C, 1.08 V. The
+* layout faults rerun this bench, and signoff names no inner net under a layout fault but those labelled
+* in the top cell, so the inner nets get no starting value here
 .nodeset v(outp)={vcm_set} v(outn)={vcm_set}
 
 * Feedback paths, each level-shifted to the 0.15 V input common mode

@@ -15,8 +15,14 @@ XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
 CLP outp 0 1p
 CLN outn 0 1p
 
-* Start the operating point with the outputs at VCM, because gmin stepping fails at fs, 85 C, 1.08 V
-.nodeset v(outp)={vcm_set} v(outn)={vcm_set}
+* Start the operating point near its solution at tt, 27 C, 1.2 V, with the outputs at VCM. Newton's
+* method then converges in 9 to 17 iterations at every corner of the RC netlist, where it would fall
+* back to gmin stepping (230 to 320 iterations), and gmin stepping fails on the schematic at fs, 85 C
+.nodeset v(outp)={vcm_set} v(outn)={vcm_set} v(xdut.sense)={vcm_set} v(ibias)=0.71 v(xdut.tail)=0.6
++ v(xdut.fp)=0.28 v(xdut.fn)=0.28 v(xdut.gp)=0.63 v(xdut.gn)=0.63 v(xdut.vbn)=0.31 v(xdut.cmd)=0.31
++ v(xdut.ref)=0.32 v(xdut.cmta)=0.33 v(xdut.cmtb)=0.33 v(xdut.vbp)={vdd-0.43} v(xdut.vbt)={vdd-0.43}
++ v(xdut.vbpc)={vdd-0.65} v(xdut.bpc)={vdd-0.19} v(xdut.cn)={vdd-0.19} v(xdut.cp)={vdd-0.19}
++ v(xdut.cma)={vdd-0.53} v(xdut.cmb)={vdd-0.53}
 
 * Differential DC input about the source common mode
 VD vd 0 0
