@@ -371,50 +371,64 @@ row.
 The OTA is signed off on its RC extraction, which holds 862 transistors (Magic writes one for each
 gate finger) and about 7,600 resistors, against 303 instances in the schematic. The table gives the
 cost of each bench on that netlist, in seconds from the run folder's deck to its log, averaged over
-the bench's runs: first on commit bfa9c2b with `parasitics = "rc"` added and nothing else changed
-(`signoff run --only pex,spec`, 8 cores), then on commit 781ea92, the layout redrawn for static drop
-with the cuts below (`signoff run`, 8 cores).
+the bench's runs, in three runs of `signoff run` on 8 cores: on commit bfa9c2b with
+`parasitics = "rc"` added and nothing else changed (`--only pex,spec`); on commit 781ea92, the layout
+redrawn for static drop, with the cmfb and vdd_ramp cuts; and on commit 9025366, whose benches start
+each operating point near its solution.
 
-| bench | runs | s per run, bfa9c2b | s per run, 781ea92 | s in all, 781ea92 |
+| bench | runs | s per run, bfa9c2b | s per run, 781ea92 | s per run, 9025366 | s in all, 9025366 |
+|---|---|---|---|---|---|
+| closed_loop | 20 | 38 | 23.8 | 20.0 | 400 |
+| vdd_ramp | 20 | 34 | 17.2 | 17.6 | 351 |
+| loop | 20 | 37 | 13.1 | 12.7 | 255 |
+| offset (sigma_vos and offset_each share its runs) | 120 | 5.7 | 4.5 | 2.0 | 246 |
+| large_swing | 5 | 36 | 24.3 | 19.7 | 98 |
+| swing | 5 | 47 | 20.6 | 19.7 | 98 |
+| cmfb | 5 | 105 | 25.0 | 17.4 | 87 |
+| supply | 20 | 5.7 | 4.5 | 4.0 | 80 |
+| rejection | 30 | 10.7 | 7.5 | 2.3 | 70 |
+| noise | 5 | 97 | 31.2 | 4.2 | 21 |
+| all benches | 250 | | | | 1,706 |
+
+Each fault reruns one row's bench at all of its points on the extraction of a patched copy. The
+faults run side by side in the same sign-off, so their seconds per run include the wait for a core.
+The fault group took 473 s of wall time on commit 9025366, against 685 s on commit 781ea92.
+
+| fault | bench | runs | s per run, 9025366 | s in all |
 |---|---|---|---|---|
-| closed_loop | 20 | 38 | 23.8 | 477 |
-| offset (sigma_vos and offset_each share its runs) | 120 | 5.7 | 4.5 | 543 |
-| vdd_ramp | 20 | 34 | 17.2 | 344 |
-| loop | 20 | 37 | 13.1 | 262 |
-| rejection | 30 | 10.7 | 7.5 | 226 |
-| noise | 5 | 97 | 31.2 (55 at most) | 156 |
-| cmfb | 5 | 105 | 25.0 | 125 |
-| large_swing | 5 | 36 | 24.3 | 121 |
-| swing | 5 | 47 | 20.6 | 103 |
-| supply | 20 | 5.7 | 4.5 | 90 |
-| all benches | 250 | | | 2,447 |
+| `w_halved_one_thd` | closed_loop | 20 | 28.2 | 565 |
+| `w_halved_one_each` | offset | 120 | 4.5 | 538 |
+| `cascode_short` | loop | 20 | 26.7 | 533 |
+| `w_halved_both` | offset | 120 | 4.4 | 529 |
+| `w_halved_one_sigma` | offset | 120 | 4.4 | 527 |
+| `cmfb_sign_swapped` | cmfb | 5 | 39.1 | 195 |
+| `tail_open_least` | supply | 20 | 7.2 | 145 |
+| `tail_open_supply` | supply | 20 | 7.2 | 144 |
+| `tail_open_lvs`, `centroid_swap`, `ring_broken`, `metal2_spacing_cut` | none; lvs, the own checks or drc | 0 | | 36 to 77 of wall time each |
 
-Each fault reruns one row's bench at all of its points on the extraction of a patched copy. They run
-side by side in the same sign-off, so their seconds per run hold the wait for a core; the sign-off's
-fault group took 685 s of wall time on 8 cores.
+The cuts keep every point, sample and row.
 
-| fault | bench | runs | s per run | s in all |
-|---|---|---|---|---|
-| `w_halved_one_each` | offset | 120 | 10.4 | 1,245 |
-| `w_halved_one_sigma` | offset | 120 | 10.1 | 1,218 |
-| `w_halved_both` | offset | 120 | 9.8 | 1,173 |
-| `w_halved_one_thd` | closed_loop | 20 | 35.3 | 706 |
-| `cascode_short` | loop | 20 | 31.1 | 622 |
-| `cmfb_sign_swapped` | cmfb | 5 | 53.6 | 268 |
-| `tail_open_least` | supply | 20 | 7.9 | 158 |
-| `tail_open_supply` | supply | 20 | 7.7 | 153 |
-| `tail_open_lvs`, `centroid_swap`, `ring_broken`, `metal2_spacing_cut` | none; lvs, the own checks or drc | 0 | | 36 to 88 of wall time each |
+- Every bench but vdd_ramp starts its operating point near the solution at tt, 27 C, 1.2 V, inner
+  nets included. Newton's method then converges in 9 to 17 iterations at every corner, where ngspice
+  fell back to gmin stepping (230 to 320 iterations, 2.5 of the offset bench's 4.5 s). The figures
+  move within the solver's tolerance: the offset of one sample by 0.05 uV, the worst phase margin
+  from 65.55 to 65.38 degrees. signoff names no inner net under a layout fault unless the top cell
+  labels it, so loop and supply, which the layout faults rerun, start from the outputs alone.
+- The cmfb bench steps its transient by 10 ns, the length of the VCM edge, where it stepped by 2 ns.
+  The step change reads 8.6945 mV in both at tt on commit bfa9c2b, and the run takes 32.5 s against
+  88.7 s.
+- The vdd_ramp bench reads the outputs 10 us after the ramp ends, where it read them 50 us after.
+  The figure is the same to five digits and the run is about 20 % shorter.
+- The noise bench already reads its one 1 MHz point, and ngspice refuses `.noise` under KLU. An
+  operating point under KLU followed by `.noise` under the default solver saves nothing, because the
+  noise analysis solves its operating point again from the start: at ff on the netlist of commit
+  781ea92, one run took 59.6 s as the bench then stood and 65.6 s so. Every other bench selects KLU.
+- More fingers per unit would not cut the transistor count, because Magic writes one transistor per
+  finger. Only wider fingers would, which changes every drawn device, so the units stay as drawn.
 
-The cuts keep every point, sample and row. The cmfb bench steps its transient by 10 ns, the length of
-the VCM edge, where it stepped by 2 ns: the step change reads 8.6945 mV in both at tt on commit
-bfa9c2b, and the run takes 32.5 s against 88.7 s. The vdd_ramp bench reads the outputs 10 us after
-the ramp ends, where it read them 50 us after: the figure is the same to five digits and the run is
-about 20 % shorter. The noise bench already reads its one 1 MHz point, and ngspice refuses `.noise`
-under KLU. An operating point under KLU followed by `.noise` under the default solver saves nothing,
-because the noise analysis solves its operating point again from the start: at ff on the netlist of
-commit 781ea92, one ngspice run on one core took 59.6 s as the bench stands and 65.6 s so. Every other bench
-selects KLU. More fingers per unit would not cut the transistor count, because Magic writes one
-transistor per finger; only wider fingers would, which changes every drawn device, so the units
-stay as drawn. The benches that the cuts leave unchanged, such as loop, also run faster on commit
-781ea92 than on bfa9c2b; the cause was not traced.
+The benches that these cuts leave unchanged, such as loop, also run faster on commit 781ea92 than on
+bfa9c2b; the cause was not traced.
 
+On two cores (`taskset -c 0,1`), `.ci/run` on a clean clone of commit 781ea92 with an empty HOME took
+3343 s of wall time and 108.6 core-minutes (user plus system time from `/usr/bin/time -v`), within
+the 60 minutes: 152 s for the unit tests, 1284 s for the rows and 1702 s for the faults.
