@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/fc_ota.toml
 
-.PHONY: all primitives routes layout picture primitives-doc netlists tables sizing check-layout drops unit test signoff clean
+.PHONY: all primitives routes layout picture primitives-doc netlists tables sizing check-layout drops extract compare unit test signoff clean
 
 all: primitives routes layout netlists
 
@@ -39,13 +39,19 @@ drops: layout
 	$(SIGNOFF) extract $(CONFIG) fc_ota
 	$(PYTHON) -m putra.drops
 
+extract: layout
+	$(PYTHON) -m putra.extract
+
+compare: extract drops
+	$(PYTHON) -m putra.pex_compare
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit check-layout drops signoff
+test: unit check-layout drops compare signoff
 
 clean:
 	rm -rf build

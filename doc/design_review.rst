@@ -218,7 +218,10 @@ A second reading of the plan, before the router and the OTA layout, added six ca
      - high
      - Sidewall coupling by spacing from the ITF, with hand checks of two parallel Metal2 lines and of
        one crossing, ground and partner coupling compared separately within 20 %.
-     - Not covered yet. The extraction step (``putra:extract:own`` and ``putra:extract:compare``).
+     - Partly. The per-layer estimator was not built, because klayout-pex runs on the machine and is
+       the own extraction (``make extract``). ``putra.coupling`` gives the sidewall coupling by spacing
+       from the ITF, and the two Metal2 lines are checked by hand against both tools in the page Own
+       extraction against signoff's; the crossing is not checked by hand.
    * - R15
      - No bench prints a swing, and the gain of the gain-2 bench sits within 0.3 % of 2 whatever the
        open-loop gain, so the model match can't catch a factor of 2 in swing.
@@ -306,11 +309,22 @@ only and with ``parasitics = "rc"``, and from a klayout-pex probe of the same la
      - medium
      - Totals and ground capacitance within 20 %; partner coupling held against an ITF hand value at
        the drawn spacing, within 20 % or 0.5 fF, for each extraction.
-     - Not covered yet. The own extraction (``putra:extract:own`` and ``putra:extract:compare``).
+     - ``python3 -m putra.pex_compare`` (``make compare``) holds each net's total and ground
+       capacitance between klayout-pex and Magic to 20 %, and each tool's partner coupling to a hand
+       value from the ITF (``putra.coupling``, Sakurai and Tamaru's formula over the facing runs that
+       the layout draws) within 20 % or 0.5 fF. For the two Metal2 lines of
+       ``tests/cases/metal2_lines.py`` the hand value is 12.45 fF, klayout-pex reads 13.73 fF and Magic
+       24.11 fF. On the OTA, the totals agree within 10 %; both inputs' ground capacitance (about 1 fF)
+       and every pair's partner coupling miss, and each stands in ``signoff/pending`` with its cause
+       and attempts. Its tests are ``tests/test_pex_compare.py`` and ``tests/test_coupling.py``.
    * - R22
      - klayout-pex needs Python 3.12 or later, which the machine has as pyenv's 3.12.1 and as
        Debian's ``/usr/bin/python3.13``, not as the project's Python 3.11.
      - medium
      - ``make extract`` takes the first interpreter of 3.12 or later that it finds, says which, and
        fails plainly when none runs.
-     - Not covered yet. The own extraction (``putra:extract:own``).
+     - ``python3 -m putra.extract`` (``make extract``) takes ``/usr/bin/python3.13`` when it runs and
+       pyenv's 3.12.1 after it, prints which, and fails with a message when neither is 3.12 or later,
+       when the install of klayout-pex 0.11.1 fails or when klayout-pex writes no netlist
+       (``tests/test_extract.py``). klayout-pex 0.11.1 installs and extracts the OTA on 3.13, which
+       ``.ci/run`` uses on every landing.

@@ -24,7 +24,7 @@ Two commands build and test everything:
 
 ```
 make          # every layout and netlist
-make test     # unit tests, own layout checks, static drops, then signoff run
+make test     # unit tests, own layout checks, static drops, own extraction, then signoff run
 ```
 
 Layouts go to `build/`, and the schematic `cells/fc_ota.spice` is rendered from the committed
@@ -233,6 +233,34 @@ under that cascode, a booster and the devices that drain into its gate) differ b
 
 The page OTA layout in `doc/` shows the floorplan, the routes, the picture and the drop table, and
 gives the comparison behind the benches' use of the KLU solver.
+
+## Own extraction
+
+`make extract` extracts the OTA a second time, with klayout-pex 0.11.1 and its 2.5D engine, into
+`build/extract/`: `fc_ota_c.spice` with capacitance alone and `fc_ota_rc.spice` with resistance and
+capacitance (reduced by TICER). klayout-pex needs Python 3.12 or later, so `python3 -m putra.extract`
+makes a virtual environment in `build/extract/venv` from the first of `/usr/bin/python3.13` and
+pyenv's `/root/.pyenv/versions/3.12.1/bin/python` that runs, says which, and installs klayout-pex
+there. It fails when neither interpreter runs, when the install fails, and when klayout-pex exits
+with an error or writes no netlist. Before a netlist is written, every MOS line gets `pre_layout=0`,
+without which the kit's model adds its own junction estimate to the extracted one, and the labelled
+inner net CMD is taken out of the subcircuit's ports, which then follow the schematic.
+
+`make compare` (`python3 -m putra.pex_compare`) compares that RC netlist with the one that signoff
+extracts with Magic, net by net for OUTP/OUTN, FP/FN, GP/GN and INP/INN, runs the loop bench on both
+at ss, 85 C, 1.08 V and at ff, 85 C, 1.32 V, and writes the page Own extraction against signoff's in
+`doc/extraction.md`.
+
+| figure | tolerance |
+|---|---|
+| a net's total and its capacitance to VSS, between the tools | 20 % |
+| coupling to the partner net, each tool against a hand value from the kit's ITF at the drawn spacing and run length (`putra.coupling`) | 20 % or 0.5 fF, whichever is larger |
+| loop gain, UGF and phase margin, between the netlists | 1 dB, 10 %, 3 degrees |
+
+A row outside its tolerance must stand in `signoff/pending` under `putra:extract:`, with its cause,
+and the comparison fails on a miss that is not listed and on a listed row under which nothing
+misses. The page also extracts the test case `tests/cases/metal2_lines.py`, two Metal2 lines 100 um
+long and 0.2 um apart, with both tools, and sets them beside the hand value.
 
 ## Own layout checks
 
