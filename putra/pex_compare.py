@@ -229,7 +229,22 @@ def label(point):
     return f"{corner} {temp} C {vdd:.2f} V"
 
 
-def line_section(lines, hand):
+def magic_sidewall(tech, layer):
+    """Magic's nominal sidewall coupling of a metal, as aF/um times um and the offset added to the spacing."""
+    path = Path(tech)
+    if not path.is_file():
+        raise CompareError(f"no Magic extraction rules {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0] == "defaultsidewall" and words[2] == layer:
+            try:
+                return float(words[3]), float(words[4])
+            except ValueError:
+                raise CompareError(f"{path}: the sidewall rule of {layer} is not numeric: {line.strip()!r}") from None
+    raise CompareError(f"{path} has no sidewall rule for {layer}")
+
+
+def line_section(lines, hand, sidewall):
     """The page's section on the two Metal2 lines, hand against both tools."""
     rows = [("Sakurai and Tamaru, by hand", hand["sakurai"]), ("parallel-plate sidewall, by hand", hand["plate"]),
             ("Magic", lines["magic"]), ("klayout-pex", lines["own"])]
@@ -243,8 +258,14 @@ def line_section(lines, hand):
     for name, value in rows:
         text.append(f"| {name} | {value:.2f} | {value / hand['sakurai']:.2f} |")
     if hand["outside"]:
-        text += ["", f"The case lies outside the range that Sakurai and Tamaru fitted ({', '.join(hand['outside'])} "
+        text += ["", f"The case lies outside the range that Sakurai and Tamaru fitted ({', '.join(hand['outside'])}"
                  "), so the formula is an estimate there."]
+    coefficient, offset = sidewall
+    per_um = coefficient / (hand["spacing"] + offset) / 1000
+    text += ["", f"Magic's nominal extraction rules give {hand['layer']} a sidewall coupling of {coefficient:g} aF/um "
+             f"divided by the spacing plus {offset:g} um, {per_um:.3f} fF/um at {hand['spacing']:g} um or "
+             f"{per_um * hand['length']:.1f} fF over the run. That rule falls as one over the spacing, and at the "
+             "least spacing it reads about twice the hand value."]
     return text + [""]
 
 
@@ -323,7 +344,9 @@ def main(argv=None):
 
     # Extract the two Metal2 lines with both tools
     print(f"extracting the case {LINES} with both tools", flush=True)
-    case = (line_case(options.kpex, Path(options.folder) / LINES), coupling.case())
+    tech = kit(extract.KIT).root / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    case = (line_case(options.kpex, Path(options.folder) / LINES), coupling.case(),
+            magic_sidewall(tech, coupling.CASE["layer"].lower()))
 
     # Run the loop bench on both netlists
     print("running the loop bench on both netlists", flush=True)

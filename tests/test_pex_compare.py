@@ -127,3 +127,23 @@ def test_misses_are_matched_with_the_pending_list(tmp_path):
 def test_a_missing_pending_list_fails(tmp_path):
     with pytest.raises(CompareError, match="no pending list"):
         pex_compare.listed(tmp_path / "pending")
+
+
+def test_magic_s_sidewall_rule_is_read(tmp_path):
+    tech = tmp_path / "extract.tech"
+    tech.write_text("# metal2\n defaultsidewall    allm2 metal2 40.981 -0.033\n defaultsidewall allm2 metal2 45 0\n")
+    assert pex_compare.magic_sidewall(tech, "metal2") == (40.981, -0.033)
+
+    # Hand value of the rule at 0.2 um over 100 um: 40.981 / 0.167 aF/um is 24.5 fF
+    coefficient, offset = pex_compare.magic_sidewall(tech, "metal2")
+    assert coefficient / (0.2 + offset) * 100 / 1000 == pytest.approx(24.54, abs=0.01)
+
+
+@pytest.mark.parametrize("text, reason", [("", "no sidewall rule"), (" defaultsidewall allm2 metal2 x -0.033\n", "not numeric")])
+def test_a_missing_sidewall_rule_fails(tmp_path, text, reason):
+    tech = tmp_path / "extract.tech"
+    tech.write_text(text)
+    with pytest.raises(CompareError, match=reason):
+        pex_compare.magic_sidewall(tech, "metal2")
+    with pytest.raises(CompareError, match="no Magic"):
+        pex_compare.magic_sidewall(tmp_path / "none.tech", "metal2")
