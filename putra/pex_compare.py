@@ -106,10 +106,10 @@ def tool_rows(magic, own, pairs=PAIRS):
                 if first <= 0:
                     raise CompareError(f"Magic gives {net} no {kind} capacitance to compare")
                 ratio = second / first
+                balance = [mismatch(*(figures[tool][name][kind] for name in pair)) for tool in ("magic", "own")]
                 rows.append({"net": net, "kind": kind, "magic": first, "own": second, "ratio": ratio,
-                             "holds": abs(ratio - 1) <= TOOL_LIMIT,
-                             "magic_mismatch": mismatch(*(figures["magic"][name][kind] for name in pair)),
-                             "own_mismatch": mismatch(*(figures["own"][name][kind] for name in pair))})
+                             "holds": abs(ratio - 1) <= TOOL_LIMIT and max(balance) <= TOOL_LIMIT,
+                             "magic_mismatch": balance[0], "own_mismatch": balance[1]})
     return rows
 
 
@@ -288,14 +288,15 @@ def page(tools, hands, loops, details, case, commit, seconds):
              "`build/gds/fc_ota.gds`.", "",
              "## Pair nets", "",
              "A net's total is its wiring capacitance to every other net, and its ground capacitance the part of "
-             f"it to VSS, which holds the substrate. The two tools must agree within {100 * TOOL_LIMIT:.0f} %. "
-             "The pair mismatch of each tool is given for reference; the layout budget holds it to 2 %.", "",
-             "| net | capacitance | Magic fF | klayout-pex fF | ratio | within 20 % | pair mismatch, Magic | "
-             "pair mismatch, klayout-pex |", "|---|---|---|---|---|---|---|---|"]
+             f"it to VSS, which holds the substrate. The two tools must agree within {100 * TOOL_LIMIT:.0f} %, and "
+             f"the two nets of each pair within {100 * TOOL_LIMIT:.0f} % in each tool; the layout budget holds the "
+             "pair mismatch of the load to 2 %, on the page on extracted capacitance.", "",
+             "| net | capacitance | Magic fF | klayout-pex fF | ratio | pair mismatch, Magic | "
+             "pair mismatch, klayout-pex | within 20 % |", "|---|---|---|---|---|---|---|---|"]
     for row in tools:
         lines.append(f"| {row['net']} | {row['kind']} | {row['magic']:.2f} | {row['own']:.2f} | {row['ratio']:.3f} | "
-                     f"{'yes' if row['holds'] else 'no'} | {100 * row['magic_mismatch']:.1f} % | "
-                     f"{100 * row['own_mismatch']:.1f} % |")
+                     f"{100 * row['magic_mismatch']:.1f} % | {100 * row['own_mismatch']:.1f} % | "
+                     f"{'yes' if row['holds'] else 'no'} |")
     lines += ["", "## Partner coupling", "",
               "Partner coupling is held against a hand value from the kit's ITF at the spacing and run length "
               "drawn (`putra.coupling`), within 20 % or 0.5 fF, whichever is larger, for each tool.", "",

@@ -57,9 +57,8 @@ def test_sums_match_a_hand_calculation():
 @pytest.mark.parametrize("own, holds", [(12.0, True), (12.01, False), (8.0, True), (7.99, False)])
 def test_the_tool_limit_each_way(own, holds):
     magic = {("A", "VSS"): 10.0, ("B", "VSS"): 10.0}
-    rows = tool_rows(magic, {("A", "VSS"): own, ("B", "VSS"): 10.0}, [("A", "B")])
-    assert [row["holds"] for row in rows if row["net"] == "A"] == [holds, holds]
-    assert all(row["holds"] for row in rows if row["net"] == "B")
+    rows = tool_rows(magic, {("A", "VSS"): own, ("B", "VSS"): own}, [("A", "B")])
+    assert [row["holds"] for row in rows] == [holds] * 4
 
 
 @pytest.mark.parametrize("first, second", [(10.0, 12.0), (12.0, 10.0)])
@@ -147,3 +146,11 @@ def test_a_missing_sidewall_rule_fails(tmp_path, text, reason):
         pex_compare.magic_sidewall(tech, "metal2")
     with pytest.raises(CompareError, match="no Magic"):
         pex_compare.magic_sidewall(tmp_path / "none.tech", "metal2")
+
+
+@pytest.mark.parametrize("first, second, holds", [(10.0, 8.0, True), (8.0, 10.0, True), (10.0, 7.99, False),
+                                                  (7.99, 10.0, False)])
+def test_the_pair_mismatch_limit_in_both_orders(first, second, holds):
+    between = {("A", "VSS"): first, ("B", "VSS"): second}
+    rows = tool_rows(between, between, [("A", "B")])
+    assert [row["holds"] for row in rows] == [holds] * 4

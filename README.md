@@ -244,7 +244,9 @@ pyenv's `/root/.pyenv/versions/3.12.1/bin/python` that runs, says which, and ins
 there. It fails when neither interpreter runs, when the install fails, and when klayout-pex exits
 with an error or writes no netlist. Before a netlist is written, every MOS line gets `pre_layout=0`,
 without which the kit's model adds its own junction estimate to the extracted one, and the labelled
-inner net CMD is taken out of the subcircuit's ports, which then follow the schematic.
+inner net CMD is taken out of the subcircuit's ports, which then follow the schematic. klayout-pex
+0.11.1 was tried on Debian's 3.13 before it was relied on there: it installs and extracts the OTA, and
+the comparison on commit 0d432b4 ran on it.
 
 `make compare` (`python3 -m putra.pex_compare`) compares that RC netlist with the one that signoff
 extracts with Magic, net by net for OUTP/OUTN, FP/FN, GP/GN and INP/INN, runs the loop bench on both
