@@ -3,27 +3,34 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/fc_ota.toml
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all primitives routes layout picture primitives-doc netlists tables sizing check-layout drops extract compare unit test signoff clean
+.PHONY: install all primitives routes layout picture primitives-doc netlists tables sizing check-layout drops extract compare unit test signoff clean
 
 all: primitives routes layout netlists
 
-primitives:
+# Install the package and its test tools in editable form when any is missing
+install:
+	@$(PYTHON) -c "import numpy, scipy, gdstk, jinja2, klayout, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -e '.[test]'
+
+primitives: install
 	$(PYTHON) -m putra.primitives.gallery
 
-routes:
+routes: install
 	$(PYTHON) -m putra.route.gallery
 
-layout:
+layout: install
 	$(PYTHON) -m putra.layout.fc_ota
 
 picture: layout
 	$(PYTHON) -m putra.layout.picture
 
-netlists:
+netlists: install
 	$(PYTHON) -m putra.netlist
 
-tables:
+tables: install
 	$(PYTHON) -m putra.gmid
 
 sizing: tables
@@ -45,7 +52,7 @@ extract: layout
 compare: extract drops
 	$(PYTHON) -m putra.pex_compare
 
-unit:
+unit: install
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -15,15 +15,19 @@ hand-over views) stands as a row in `signoff/pending`.
 ## Setting up
 
 You need the machine's EDA tools on the PATH (KLayout, ngspice, Magic, netgen), the kit
-`ihp-sg13g2` under `$PDK_ROOT`, Python 3.11 with the packages of `pyproject.toml` (numpy, scipy,
-pytest, gdstk, jinja2 and the klayout module), and the sign-off command `signoff`. The project
+`ihp-sg13g2` under `$PDK_ROOT` (`/opt/pdk` when it is unset), Python 3.11 with pip, Python 3.12 or
+later for klayout-pex (Debian's `/usr/bin/python3.13` or pyenv's 3.12.1), and the sign-off command
+`signoff`. Every `make` target installs the package in editable form with its test tools (numpy,
+scipy, pytest, gdstk, jinja2 and the klayout module, from `pyproject.toml`) when any of them is
+missing, and `make extract` installs klayout-pex into `build/`. The specification's lock lives in
+`../shared/lock`, beside the project, which `signoff run` compares when it is there. The project
 writes no check of its own where `signoff` makes one, and a design is signed off only when the last
 line of `signoff run signoff/fc_ota.toml` reads `SIGNOFF PASS`.
 
 Two commands build and test everything:
 
 ```
-make          # every layout and netlist
+make          # every layout and netlist, 28 s on 8 cores
 make test     # unit tests, own layout checks, static drops, own extraction, then signoff run
 ```
 
