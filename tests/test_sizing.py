@@ -224,6 +224,25 @@ def test_render_refuses_a_garbled_device():
         render(data)
 
 
+@pytest.mark.parametrize("key, value, reason", [
+    ("w", 0, "w = 0, not a positive size"), ("w", -156.8, "w = -156.8, not a positive size"),
+    ("l", "1u", "l = '1u', not a positive size"), ("w", True, "w = True"), ("l", float("nan"), "l = nan"),
+    ("count", 0, "count = 0, not a positive whole number"), ("count", 2.0, "count = 2.0"),
+    ("ng", 0, "ng = 0"), ("ng", 1.5, "ng = 1.5"),
+])
+def test_render_refuses_a_bad_size(key, value, reason):
+    data = committed()
+    data["devices"]["P_IN_P"][key] = value
+    with pytest.raises(NetlistError, match=f"device P_IN_P has {re.escape(reason)}"):
+        render(data)
+
+
+def test_render_keeps_every_digit_of_a_size():
+    data = committed()
+    data["devices"]["P_IN_P"]["w"] = 156.85
+    assert "w=156.85u" in render(data)
+
+
 def test_netlist_refuses_another_kit(tmp_path):
     with pytest.raises(KitError):
         render(committed(), kit="nokit")

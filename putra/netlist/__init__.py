@@ -18,10 +18,26 @@ class NetlistError(ValueError):
     pass
 
 
+def _size(value, what, key):
+    """A width or length in um as given, which must be a finite positive number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < float("inf"):
+        raise NetlistError(f"{what} has {key} = {value!r}, not a positive size in um")
+    return value
+
+
+def _count(value, what, key):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise NetlistError(f"{what} has {key} = {value!r}, not a positive whole number")
+    return value
+
+
 def _namespace(table, what):
     missing = {"w", "l", "count"} - set(table)
     if missing:
         raise NetlistError(f"{what} lacks {', '.join(sorted(missing))}")
+    _size(table["w"], what, "w")
+    _size(table["l"], what, "l")
+    _count(table["count"], what, "count")
     return SimpleNamespace(**table)
 
 
@@ -34,8 +50,7 @@ def render(design, source="designs/fc_ota.toml", kit="ihp-sg13g2"):
     for name, device in devices.items():
         if device.kind not in ("nmos", "pmos"):
             raise NetlistError(f"device {name} has kind {device.kind!r}")
-        if device.count < 1 or device.ng < 1:
-            raise NetlistError(f"device {name} has no instance")
+        _count(getattr(device, "ng", None), f"device {name}", "ng")
     try:
         text = environment.get_template("fc_ota.spice.j2").render(
             design=SimpleNamespace(**design["design"]), d=SimpleNamespace(**devices),
@@ -52,6 +67,10 @@ def write(design_path=DESIGN, schematic_path=SCHEMATIC, kit="ihp-sg13g2"):
     with open(design_path, "rb") as handle:
         design = tomllib.load(handle)
     text = render(design, design_path.relative_to(ROOT).as_posix() if design_path.is_relative_to(ROOT) else str(design_path))
-    Path(schematic_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(schematic_path).write_text(text)
+    # Write through a temporary file, so that a failed write leaves the old schematic
+    schematic_path = Path(schematic_path)
+    schematic_path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = schematic_path.with_name(schematic_path.name + ".part")
+    temporary.write_text(text)
+    temporary.replace(schematic_path)
     return schematic_path

@@ -1,6 +1,6 @@
 {%- macro mos(name, nets, device) -%}
 {%- for index in range(device.count) %}
-XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg13_lv_{{ device.kind }} w={{ "%.4g" % device.w }}u l={{ "%.4g" % device.l }}u ng={{ device.ng }}
+XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg13_lv_{{ device.kind }} w={{ "%.10g" % device.w }}u l={{ "%.10g" % device.l }}u ng={{ device.ng }}
 {%- endfor %}
 {%- endmacro -%}
 * fc_ota: fully differential folded-cascode OTA ({{ design.topology }}{{ ", K = %d" % design.k if design.topology == "recycling" else "" }})
@@ -76,14 +76,14 @@ XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg1
 
 * Common-mode sense
 {%- for index in range(sense.count) %}
-XR_SP{{ "_%d" % (index + 1) if sense.count > 1 else "" }} {{ "OUTP" if index == 0 else "SP%d" % index }} {{ "SENSE" if index == sense.count - 1 else "SP%d" % (index + 1) }} VSS rppd w={{ "%.4g" % sense.w }}u l={{ "%.4g" % sense.l }}u b=0
+XR_SP{{ "_%d" % (index + 1) if sense.count > 1 else "" }} {{ "OUTP" if index == 0 else "SP%d" % index }} {{ "SENSE" if index == sense.count - 1 else "SP%d" % (index + 1) }} VSS rppd w={{ "%.10g" % sense.w }}u l={{ "%.10g" % sense.l }}u b=0
 {%- endfor %}
 {%- for index in range(sense.count) %}
-XR_SN{{ "_%d" % (index + 1) if sense.count > 1 else "" }} {{ "OUTN" if index == 0 else "SN%d" % index }} {{ "SENSE" if index == sense.count - 1 else "SN%d" % (index + 1) }} VSS rppd w={{ "%.4g" % sense.w }}u l={{ "%.4g" % sense.l }}u b=0
+XR_SN{{ "_%d" % (index + 1) if sense.count > 1 else "" }} {{ "OUTN" if index == 0 else "SN%d" % index }} {{ "SENSE" if index == sense.count - 1 else "SN%d" % (index + 1) }} VSS rppd w={{ "%.10g" % sense.w }}u l={{ "%.10g" % sense.l }}u b=0
 {%- endfor %}
 {%- for index in range(cap.count) %}
-XC_SP{{ "_%d" % (index + 1) if cap.count > 1 else "" }} OUTP SENSE cap_cmim w={{ "%.4g" % cap.w }}u l={{ "%.4g" % cap.l }}u
-XC_SN{{ "_%d" % (index + 1) if cap.count > 1 else "" }} OUTN SENSE cap_cmim w={{ "%.4g" % cap.w }}u l={{ "%.4g" % cap.l }}u
+XC_SP{{ "_%d" % (index + 1) if cap.count > 1 else "" }} OUTP SENSE cap_cmim w={{ "%.10g" % cap.w }}u l={{ "%.10g" % cap.l }}u
+XC_SN{{ "_%d" % (index + 1) if cap.count > 1 else "" }} OUTN SENSE cap_cmim w={{ "%.10g" % cap.w }}u l={{ "%.10g" % cap.l }}u
 {%- endfor %}
 
 * Common-mode error amplifier and its mirror
@@ -92,7 +92,7 @@ XC_SN{{ "_%d" % (index + 1) if cap.count > 1 else "" }} OUTN SENSE cap_cmim w={{
 {{ mos("N_CM_A", "CMA SENSE CMTA VSS", d.N_CM) }}
 {{ mos("N_CM_B", "CMB VCM CMTB VSS", d.N_CM) }}
 {%- for index in range(degeneration.count) %}
-XR_DEG{{ "_%d" % (index + 1) if degeneration.count > 1 else "" }} {{ "CMTA" if index == 0 else "CMTD%d" % index }} {{ "CMTB" if index == degeneration.count - 1 else "CMTD%d" % (index + 1) }} VSS rppd w={{ "%.4g" % degeneration.w }}u l={{ "%.4g" % degeneration.l }}u b=0
+XR_DEG{{ "_%d" % (index + 1) if degeneration.count > 1 else "" }} {{ "CMTA" if index == 0 else "CMTD%d" % index }} {{ "CMTB" if index == degeneration.count - 1 else "CMTD%d" % (index + 1) }} VSS rppd w={{ "%.10g" % degeneration.w }}u l={{ "%.10g" % degeneration.l }}u b=0
 {%- endfor %}
 {{ mos("P_CMA", "CMA CMA VDD VDD", d.P_CML) }}
 {{ mos("P_CMB", "CMB CMB VDD VDD", d.P_CML) }}

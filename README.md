@@ -27,7 +27,7 @@ line of `signoff run signoff/fc_ota.toml` reads `SIGNOFF PASS`.
 Two commands build and test everything:
 
 ```
-make          # every layout and netlist, 28 s on 8 cores
+make          # every layout and netlist, 28 s on six cores
 make test     # unit tests, own layout checks, static drops, own extraction, then signoff run
 ```
 
