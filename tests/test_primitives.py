@@ -156,3 +156,30 @@ def test_bad_side_b_widths_are_refused(arguments, reason):
 
 def test_least_side_b_width_is_taken():
     assert plan("pmos", 20, 1.0, 16, rows=2, w_b=4.8)["finger_w_b"] == 0.3
+
+
+# Refusals that name the value as given
+
+@pytest.mark.parametrize("arguments, reason", [
+    (dict(fingers=0), "fingers 0 must be a whole number of 2 or more"),
+    (dict(fingers=8.0), "fingers 8.0 must be a whole number"),
+    (dict(fingers=7), "fingers 7 is odd"),
+    (dict(rows=1.0), "rows 1.0 must be a whole number"),
+    (dict(dummies=0), "dummies at each row end 0"),
+    (dict(w=float("nan")), "width nan is not a size"),
+    (dict(w="10"), "width '10' is not a size"),
+    (dict(w=156.85, fingers=2), "finger width 78.425 um must be a multiple of 10 nm"),
+    (dict(l=0.355), "length 0.355 um must be a multiple of 10 nm, so that its half"),
+])
+def test_refusals_name_the_value_as_given(arguments, reason):
+    given = dict(kind="pmos", w=10, l=0.5, fingers=8)
+    given.update(arguments)
+    with pytest.raises(FloorplanError, match=reason.replace("(", r"\(").replace(".", r"\.")):
+        plan(**given)
+
+
+@pytest.mark.parametrize("name", ["", "bad t6", "6t", "dp/x", "dp.gds", None, "pär"])
+def test_a_bad_cell_name_is_refused_before_anything_is_written(name, tmp_path):
+    with pytest.raises(FloorplanError, match="cell name"):
+        diff_pair(name, "pmos", 10, 0.5, 8, build=tmp_path)
+    assert not any(tmp_path.rglob("*"))

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from putra.kit import kit as find_kit
+from putra.primitives.floorplan import check_name
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -26,6 +27,7 @@ class DrawError(RuntimeError):
 
 
 def paths(name, build=BUILD):
+    check_name(name)
     build = Path(build)
     return Cell(name, build / "gds" / f"{name}.gds", build / "cells" / f"{name}.spice", build / "cells" / f"{name}.pins")
 

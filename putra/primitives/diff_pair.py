@@ -2,7 +2,7 @@
 
 from putra.kit import SUPPORTED, kit as find_kit
 from putra.primitives import BUILD, draw, paths
-from putra.primitives.floorplan import FloorplanError, centroid_rows, check_size
+from putra.primitives.floorplan import FloorplanError, centroid_rows, check_count, check_size
 
 DEVICES = {"pmos": ("pmos", "sg13_lv_pmos"), "nmos": ("nmos", "sg13_lv_nmos")}
 
@@ -23,10 +23,12 @@ def plan(kind, w, l, fingers, rows=1, dummies=1, split=False, w_b=None):
     """
     if kind not in DEVICES:
         raise FloorplanError(f"device kind {kind!r} is neither pmos nor nmos")
+    check_count(fingers, 2, "fingers")
+    check_count(rows, 1, "rows")
+    check_count(dummies, 1, "dummies at each row end")
     if fingers % 2:
-        raise FloorplanError("each unit holds two fingers, so fingers must be even")
-    if dummies < 1:
-        raise FloorplanError("every row needs a dummy unit at each end")
+        raise FloorplanError(f"fingers {fingers} is odd, and each unit holds two fingers")
+    check_size(w, 0.6, "width")
     finger_w = w / fingers
     check_size(finger_w, 0.3, "finger width")
     finger_w_b = finger_w if w_b is None else w_b / fingers

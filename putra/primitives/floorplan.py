@@ -35,6 +35,28 @@ def centroid(order, group):
 
 
 def check_size(value, least, what):
-    """Refuse a size in um under least or off the 10 nm grid."""
-    if value < least or abs(value * 100 - round(value * 100)) > 1e-6:
-        raise FloorplanError(f"{what} {value:.4g} um must be {least} um or more and a multiple of 10 nm")
+    """Refuse a size in um under least or off the 10 nm grid.
+
+    The kit's grid is 5 nm, but units are mirrored about their middle, so a size must keep its half on
+    that grid.
+    """
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value < float("inf"):
+        raise FloorplanError(f"{what} {value!r} is not a size in um")
+    if value < least:
+        raise FloorplanError(f"{what} {value!r} um must be {least} um or more")
+    if abs(value * 100 - round(value * 100)) > 1e-6:
+        raise FloorplanError(f"{what} {value!r} um must be a multiple of 10 nm, so that its half, about which "
+                             "the unit is mirrored, lies on the kit's 5 nm grid")
+
+
+def check_count(value, least, what):
+    """Refuse a count that is not a whole number of least or more."""
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise FloorplanError(f"{what} {value!r} must be a whole number of {least} or more")
+
+
+def check_name(name):
+    """Refuse a cell name that can't name a GDS cell, a file and a subcircuit alike."""
+    if not isinstance(name, str) or not name or not (name[0].isalpha() or name[0] == "_") or \
+            not all(character.isalnum() or character == "_" for character in name) or not name.isascii():
+        raise FloorplanError(f"cell name {name!r} must be letters, digits and underscores, starting with a letter")
