@@ -1,5 +1,7 @@
 """The OTA drawn whole: its router over the parts and its top cell."""
 
+import re
+
 import klayout.db as db
 import pytest
 
@@ -164,3 +166,34 @@ def test_picture_of_a_missing_layout_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         picture(tmp_path / "none.gds", tmp_path / "none.png")
     assert not (tmp_path / "none.png").exists()
+
+
+# Refusals of the OTA's design file, before anything is written
+
+def design_with(tmp_path, edit):
+    text = (layout.DESIGN).read_text()
+    path = tmp_path / "design.toml"
+    path.write_text(edit(text))
+    return path
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (lambda text: text.replace('kind = "pmos"', 'kind = "pmoss"', 1), "kind 'pmoss', not nmos or pmos"),
+    (lambda text: text.replace("[devices.N_REF]\n", "[devices.N_REF]\ncolour = 1\n"), "unknown keys colour"),
+    (lambda text: text.replace("[devices.N_REF]\nkind", "[devices.N_REF]\nkinds"), "lacks kind"),
+    (lambda text: text.replace("count = 77", "count = 77.0"), "count = 77.0"),
+    (lambda text: text.replace("w = 8.96", "w = 0", 1), "w = 0, not a positive size"),
+    (lambda text: text + "\n[extra]\nw = 1\n", "tables extra"),
+    (lambda text: text + "\n[[broken", "is not TOML"),
+])
+def test_a_bad_design_is_refused_before_anything_is_written(tmp_path, edit, reason):
+    path = design_with(tmp_path, edit)
+    build = tmp_path / "build"
+    with pytest.raises(layout.RouteError, match=re.escape(reason)):
+        layout.fc_ota(design=path, build=build)
+    assert not build.exists()
+
+
+def test_a_design_file_on_the_command_line_is_a_design(tmp_path):
+    with pytest.raises(layout.RouteError, match="design file .*none.toml does not exist"):
+        layout.main([str(tmp_path / "none.toml")])

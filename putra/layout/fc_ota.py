@@ -1,17 +1,21 @@
 """The folded-cascode OTA drawn from the primitives."""
 
+import argparse
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import klayout.db as db
 
-from putra.kit import SUPPORTED, kit as find_kit
+from putra.kit import SUPPORTED, KitError, kit as find_kit
+from putra.netlist import NetlistError, check_design
 from putra.primitives import BUILD, ROOT, paths
 from putra.primitives.cap_array import cap_array
 from putra.primitives.device_array import device_array
 from putra.primitives.diff_pair import diff_pair
 from putra.primitives.differential_mirror import differential_mirror
+from putra.primitives.floorplan import FloorplanError
 from putra.primitives.res_array import res_array
 from putra.route.block import Block, mirror_box, read_ports
 from putra.route.gallery import units
@@ -59,8 +63,19 @@ def on(box, x):
 
 
 def load(design=DESIGN):
-    with open(design, "rb") as handle:
-        return tomllib.load(handle)
+    """The design file, checked before anything is drawn."""
+    path = Path(design)
+    if not path.is_file():
+        raise RouteError(f"design file {path} does not exist")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise RouteError(f"design file {path} is not TOML: {error}") from None
+    try:
+        return check_design(data, str(path))
+    except NetlistError as error:
+        raise RouteError(str(error)) from None
 
 
 def unit(device, d, g, s):
@@ -373,6 +388,7 @@ def pin(block, owner, name, side=-1):
 def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
     """Draw the OTA of the design; returns the cell with its GDS, its subcircuit of the parts and its pins."""
     find_kit(kit)
+    paths(name, build)
     design = load(design)
     folder = build / "layout" / name
     parts = build_parts(design, folder)
@@ -474,6 +490,19 @@ def route(block, router):
                            pin(block, "res", "VSS")], partner="VSS", current=20.0)
 
 
-if __name__ == "__main__":
-    cell = fc_ota(*sys.argv[1:2])
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m putra.layout.fc_ota", description="Draw the OTA of a design.")
+    parser.add_argument("design", nargs="?", default=str(DESIGN), help="design file, designs/fc_ota.toml by default")
+    parser.add_argument("--name", default="fc_ota", help="cell name")
+    options = parser.parse_args(argv)
+    cell = fc_ota(options.name, Path(options.design))
     print(f"built {cell.name}: {cell.gds}, {cell.spice}, {cell.pins}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RouteError, FloorplanError, KitError) as error:
+        print(f"fc_ota: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -31,6 +31,43 @@ def _count(value, what, key):
     return value
 
 
+TABLES = {"design": {"topology", "k", "pair_current_ua", "vcm_low", "vcm_high"},
+          "sense": {"w", "l", "count"}, "cap": {"w", "l", "count"}, "degeneration": {"w", "l", "count"}}
+DEVICE_KEYS = {"kind", "w", "l", "ng", "count", "current_ua"}
+
+
+def check_design(design, source="the design"):
+    """Refuse a design with a table or key that is missing, unknown or of the wrong kind, naming it and its value."""
+    if not isinstance(design, dict):
+        raise NetlistError(f"{source} is not a table")
+    unknown = set(design) - set(TABLES) - {"devices"}
+    missing = (set(TABLES) | {"devices"}) - set(design)
+    if unknown or missing:
+        raise NetlistError(f"{source} has tables {', '.join(sorted(unknown)) or 'none'} it should not and lacks "
+                           f"{', '.join(sorted(missing)) or 'none'}")
+    for name, keys in TABLES.items():
+        extra = set(design[name]) - keys
+        if extra:
+            raise NetlistError(f"[{name}] of {source} has unknown keys {', '.join(sorted(extra))}")
+        if name != "design":
+            _namespace(design[name], f"[{name}] of {source}")
+    if not isinstance(design["devices"], dict) or not design["devices"]:
+        raise NetlistError(f"{source} has no devices")
+    for name, device in design["devices"].items():
+        what = f"device {name}"
+        if not isinstance(device, dict):
+            raise NetlistError(f"{what} is not a table")
+        extra, lacking = set(device) - DEVICE_KEYS, DEVICE_KEYS - {"current_ua"} - set(device)
+        if extra or lacking:
+            raise NetlistError(f"{what} has unknown keys {', '.join(sorted(extra)) or 'none'} and lacks "
+                               f"{', '.join(sorted(lacking)) or 'none'}")
+        if device["kind"] not in ("nmos", "pmos"):
+            raise NetlistError(f"{what} has kind {device['kind']!r}, not nmos or pmos")
+        _namespace(device, what)
+        _count(device["ng"], what, "ng")
+    return design
+
+
 def _namespace(table, what):
     missing = {"w", "l", "count"} - set(table)
     if missing:
@@ -44,6 +81,7 @@ def _namespace(table, what):
 def render(design, source="designs/fc_ota.toml", kit="ihp-sg13g2"):
     """The schematic text for a parsed design table."""
     find_kit(kit)
+    check_design(design, source)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      trim_blocks=False, keep_trailing_newline=True)
     devices = {name: _namespace(table, f"device {name}") for name, table in design["devices"].items()}
