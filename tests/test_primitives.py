@@ -1,5 +1,7 @@
 """Kit handling, floorplans and the diff_pair generator."""
 
+import re
+
 import pytest
 
 from putra.kit import KitError, kit
@@ -182,4 +184,20 @@ def test_refusals_name_the_value_as_given(arguments, reason):
 def test_a_bad_cell_name_is_refused_before_anything_is_written(name, tmp_path):
     with pytest.raises(FloorplanError, match="cell name"):
         diff_pair(name, "pmos", 10, 0.5, 8, build=tmp_path)
+    assert not any(tmp_path.rglob("*"))
+
+
+@pytest.mark.parametrize("box, kind, net, reason", [
+    ((0, 0, 10.0025, 6), "ntap", "TIE", "10.0025 um, off the kit's 5 nm grid"),
+    ((0, 0, 10), "ntap", "TIE", "must be left, bottom, right and top"),
+    ((0, 0, "10", 6), "ntap", "TIE", "holds '10', not a coordinate"),
+    ((0, 0, 0, 6), "ntap", "TIE", "is empty"),
+    ((0, 0, 10, 6), "nwell", "TIE", "neither ntap nor ptap"),
+    ((0, 0, 10, 6), "ptap", "V SS", "ring net 'V SS'"),
+])
+def test_a_bad_guard_ring_is_refused_before_anything_is_written(tmp_path, box, kind, net, reason):
+    from putra.primitives.guard_ring import guard_ring
+
+    with pytest.raises(ValueError, match=re.escape(reason)):
+        guard_ring("ring", box, kind, net, build=tmp_path)
     assert not any(tmp_path.rglob("*"))
