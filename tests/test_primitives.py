@@ -201,3 +201,29 @@ def test_a_bad_guard_ring_is_refused_before_anything_is_written(tmp_path, box, k
     with pytest.raises(ValueError, match=re.escape(reason)):
         guard_ring("ring", box, kind, net, build=tmp_path)
     assert not any(tmp_path.rglob("*"))
+
+
+# Arrays too tall or wide for their ring
+
+LATCHUP_CASES = {
+    "dm_8_2": ("differential_mirror", dict(kind="nmos", w=8, l=2.0, ratio=(2, 32), rows=8, second=None,
+                                           cascode=dict(w=8, l=0.5, units=4))),
+    "dm_20_1": ("differential_mirror", dict(kind="nmos", w=20, l=1.0, ratio=(2, 16), rows=4, second=None,
+                                            cascode=dict(w=20, l=0.5, units=4))),
+    "dp_64_2": ("diff_pair", dict(kind="nmos", w=64, l=2.0, fingers=64, rows=8)),
+    "dp_192_1": ("diff_pair", dict(kind="nmos", w=192, l=1.0, fingers=96, rows=6)),
+}
+
+
+@pytest.mark.parametrize("name", sorted(LATCHUP_CASES))
+def test_an_array_beyond_the_latchup_reach_is_refused(name, tmp_path):
+    import importlib
+
+    from putra.primitives import DrawError
+
+    module, arguments = LATCHUP_CASES[name]
+    generator = getattr(importlib.import_module(f"putra.primitives.{module}"), module)
+    print(f"drawing {name}")
+    with pytest.raises(DrawError, match=r"is refused: LU\.b: worst N\+ Activ 2[0-9.]+ um .* over 20 um"):
+        generator(name, build=tmp_path, **arguments)
+    assert not [path for path in tmp_path.rglob("*") if path.is_file()]

@@ -50,4 +50,12 @@ def draw(job, kit_name, cell):
                                  "-rd", f"job={job_file}", "-rd", f"root={ROOT}"], env=environment, capture_output=True, text=True)
     if result.returncode or not cell.gds.is_file() or "Traceback" in result.stderr + result.stdout:
         raise DrawError(f"KLayout failed to draw {cell.name}:\n{result.stdout}\n{result.stderr}")
+
+    # Refuse an array too tall or wide for its ring, and take back what was written
+    from putra.checks.kit_rules import latchup
+    verdict = latchup(cell.gds)
+    if not verdict.passed:
+        for path in (cell.gds, cell.pins):
+            path.unlink(missing_ok=True)
+        raise DrawError(f"{cell.name} is refused: {verdict.message}; draw it in fewer rows or fewer units per row")
     return cell

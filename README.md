@@ -44,6 +44,13 @@ The costs were measured with `/usr/bin/time -v make sizing` on the commit that t
 
 `.ci/run` installs what is missing, calls `make test` and prints `signoff/pending` at the end.
 
+Every generator checks its arguments before it draws: a cell name must be letters, digits and
+underscores, counts must be whole numbers and sizes finite numbers on the 10 nm grid, so that a
+unit's half, about which it is mirrored, lies on the kit's 5 nm grid. A refusal names the argument and
+its value as given. After drawing, a generator judges its cell against LU.b, and refuses an array
+whose N+ Activ lies more than 20 um from the ring's substrate ties, leaving no file of it behind;
+draw such an array in fewer rows or fewer units per row. signoff's DRC has no LU.b rule.
+
 ## Differential pair
 
 `putra.primitives.diff_pair.diff_pair(name, kind, w, l, fingers, rows, dummies, split)` draws a
