@@ -82,12 +82,12 @@ def test_references_spread_about_the_middle(rows, references, holders):
     (dict(second=dict(w=9.28, l=1.0)), "second needs exactly the keys w, l, ratio"),
     (dict(cascode=dict(w=11.32, l=0.5, units=7)), "7 cascode units per side must be a positive even number"),
     (dict(cascode=dict(w=11.32, l=0.5)), "cascode needs exactly the keys w, l, units"),
-    (dict(w=0.5), "sink finger width 0.25 um"),
+    (dict(w=0.5), "sink width 0.5 um must be 0.6 um or more"),
     (dict(l=0.125), "sink length 0.125 um"),
-    (dict(second=dict(w=9.285, l=1.0, ratio=(3, 6))), "second group finger width"),
+    (dict(second=dict(w=9.285, l=1.0, ratio=(3, 6))), "second group width 9.285 um must be a multiple of 10 nm"),
     (dict(cascode=dict(w=11.32, l=0.1, units=6)), "cascode length 0.1 um"),
     (dict(kind="nfet"), "neither pmos nor nmos"),
-    (dict(dummies=0), "a dummy unit at each end"),
+    (dict(dummies=0), "dummies at each row end 0 must be a whole number"),
     (dict(rows=0), "rows must be a positive integer"),
 ])
 def test_bad_floorplans_refused(changes, reason):

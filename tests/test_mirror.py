@@ -1,5 +1,7 @@
 """Cascode mirror generator."""
 
+import re
+
 import pytest
 
 from putra.kit import KitError
@@ -74,3 +76,18 @@ def test_draws_cell(tmp_path):
     pins = {line.split()[0] for line in cell.pins.read_text().splitlines()}
     assert pins == {"DR", "DO1", "G", "VBC", "S"}
     assert ".subckt cm_small DR DO1 G VBC S" in cell.spice.read_text()
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    (dict(ratio=(1, 2.0)), "ratio (1, 2.0) entry 2.0 must be a whole number"),
+    (dict(ratio=(1, 0)), "entry 0 must be a whole number of 1 or more"),
+    (dict(ratio=3), "ratio 3 must give a reference"),
+    (dict(dummies=1.0), "dummies at each row end 1.0"),
+    (dict(w="4"), "mirror width '4' is not a size"),
+    (dict(cascode_w=float("inf")), "cascode width inf is not a size"),
+])
+def test_refusals_name_the_value_as_given(arguments, reason):
+    values = dict(kind="nmos", w=4, l=1.0, cascode_w=4, cascode_l=0.5, ratio=(1, 2))
+    values.update(arguments)
+    with pytest.raises(FloorplanError, match=re.escape(reason)):
+        plan(**values)

@@ -2,7 +2,7 @@
 
 from putra.kit import SUPPORTED, kit as find_kit
 from putra.primitives import BUILD, draw, paths
-from putra.primitives.floorplan import FloorplanError, check_size
+from putra.primitives.floorplan import FloorplanError, check_count, check_size
 
 DEVICES = {"pmos": ("pmos", "sg13_lv_pmos"), "nmos": ("nmos", "sg13_lv_nmos")}
 
@@ -42,11 +42,13 @@ def plan(kind, w, l, cascode_w, cascode_l, ratio, dummies=1):
     """Groups, nets and the unit order of the mirror row; the cascode row repeats it."""
     if kind not in DEVICES:
         raise FloorplanError(f"device kind {kind!r} is neither pmos nor nmos")
-    if len(ratio) < 2:
-        raise FloorplanError("a mirror needs a reference and at least one output")
-    if dummies < 1:
-        raise FloorplanError("every row needs a dummy unit at each end")
+    if not isinstance(ratio, (tuple, list)) or len(ratio) < 2:
+        raise FloorplanError(f"ratio {ratio!r} must give a reference and at least one output")
+    check_count(dummies, 1, "dummies at each row end")
+    for count in ratio:
+        check_count(count, 1, f"ratio {tuple(ratio)!r} entry")
     for width, length, what in ((w, l, "mirror"), (cascode_w, cascode_l, "cascode")):
+        check_size(width, 0.6, f"{what} width")
         check_size(width / 2, 0.3, f"{what} finger width")
         check_size(length, 0.13, f"{what} length")
     groups = ["R"] + [f"O{index}" for index in range(1, len(ratio))]

@@ -8,7 +8,7 @@ from putra.primitives.cascode_mirror import DEVICES, mirrored_order
 from putra.primitives.drawing import (BUS_GAP, BUS_PITCH, BUS_WIDTH, GATE_BUS_GAP, RING_MARGIN, RING_WIDTH, ROW_SPACE,
                                       STRAP_PITCH, STRAP_WIDTH, Canvas, column_to_bus, gate_strap, gate_to_bus,
                                       gate_to_drain, guard_ring, label_straps, unit_geometry)
-from putra.primitives.floorplan import FloorplanError, check_size
+from putra.primitives.floorplan import FloorplanError, check_count, check_size
 
 GALLERY = {
     # N_SINK, N_BN, N_CMFB, N_CMD and N_CAS of designs/fc_ota.toml in two-finger units, N_CAS as 6 units
@@ -88,8 +88,7 @@ def plan(kind, w, l, ratio, rows, second, cascode, dummies=1):
     """Rows of the sink array from the bottom, the cascode row, and the straps of both sides."""
     if kind not in DEVICES:
         raise FloorplanError(f"device kind {kind!r} is neither pmos nor nmos")
-    if dummies < 1:
-        raise FloorplanError("every row needs a dummy unit at each end")
+    check_count(dummies, 1, "dummies at each row end")
     if not isinstance(rows, int) or rows < 1:
         raise FloorplanError(f"rows must be a positive integer, not {rows!r}")
     references, per_side = counts(ratio, "sink")
@@ -100,6 +99,7 @@ def plan(kind, w, l, ratio, rows, second, cascode, dummies=1):
         sizes.append((second["w"], second["l"], "second group"))
     sizes.append((cascode["w"], cascode["l"], "cascode"))
     for width, length, what in sizes:
+        check_size(width, 0.6, f"{what} width")
         check_size(width / 2, 0.3, f"{what} finger width")
         check_size(length, 0.13, f"{what} length")
 
