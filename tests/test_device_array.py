@@ -40,15 +40,15 @@ def test_right_straps_mirror_the_left_with_partners_swapped():
 
 @pytest.mark.parametrize("change, reason", [
     (dict(kind="bjt"), "neither pmos nor nmos"),
-    (dict(dummies=0), "dummy"),
+    (dict(dummies=0), "dummies at each row end 0"),
     (dict(rows=[]), "at least one unit"),
     (dict(rows=[["A", "B", "B", "A"], []]), "at least one unit"),
     (dict(rows=[["A", "B", "B", "C"], ["R", "R"]]), "not a device"),
     (dict(rows=[["A", "B", "B"], ["R", "R"]]), "A has 2 units, the rows place 1"),
     (dict(rows=[["A", "A", "B", "B", "A"], ["R", "R"]]), "A has 2 units, the rows place 3"),
-    (dict(devices=devices(A=dict(w=0.58))), "finger width"),
+    (dict(devices=devices(A=dict(w=0.58))), "A width 0.58 um must be 0.6 um or more"),
     (dict(devices=devices(A=dict(l=0.12))), "length"),
-    (dict(devices=devices(A=dict(w=2.005))), "finger width"),
+    (dict(devices=devices(A=dict(w=2.005))), "A width 2.005 um must be a multiple of 10 nm"),
     (dict(devices={**devices(), "A": dict(w=2.0, l=1.0, d="DA", g="GA", units=2)}), "exactly the keys"),
     (dict(partners=(("DA", "DC"),)), "no partner net DC"),
 ])

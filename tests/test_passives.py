@@ -226,3 +226,19 @@ def test_mirrored_resistor_ends_sit_at_opposite_ends(tmp_path):
     assert a1 < b2 < middle < b1 < a2
     assert abs((a1 + b1) / 2 - middle) == pytest.approx(pitch / 2, abs=1e-3)
     assert len(pins["VSS"]) == 2
+
+
+@pytest.mark.parametrize("module, arguments, reason", [
+    ("cap_array", dict(unit_w=6, unit_l=6, units=2.0), "units per capacitor 2.0 must be a whole number"),
+    ("cap_array", dict(unit_w=6, unit_l=6, units=2, dummy_ring=0), "dummy ring width 0"),
+    ("res_array", dict(unit_w=0.5, unit_l=10, units=0), "units per resistor 0 must be a whole number of 2"),
+    ("res_array", dict(unit_w=0.5, unit_l=10, units=4, dummies=1.0), "dummies at each row end 1.0"),
+])
+def test_counts_that_are_not_whole_numbers_are_refused(module, arguments, reason):
+    import importlib
+
+    from putra.primitives.floorplan import FloorplanError
+
+    plan = importlib.import_module(f"putra.primitives.{module}").plan
+    with pytest.raises(FloorplanError, match=reason.replace(".", r"\.")):
+        plan(**arguments)

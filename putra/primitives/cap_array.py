@@ -4,7 +4,7 @@ import math
 
 from putra.kit import LAYERS, SUPPORTED, kit as find_kit
 from putra.primitives import BUILD, draw, paths
-from putra.primitives.floorplan import FloorplanError, centroid_rows, check_size
+from putra.primitives.floorplan import FloorplanError, centroid_rows, check_count, check_size
 from putra.primitives.passive_drawing import read_boxes
 
 # Refuse sides under 2.4 um although the kit allows 1.14 um: with a single row of Vmim the
@@ -41,11 +41,11 @@ def plan(unit_w, unit_l, units, dummy_ring=1):
         check_size(side, MIN_SIDE, "unit side")
     if unit_w * unit_l > MAX_AREA:
         raise FloorplanError(f"unit area {unit_w * unit_l:.4g} um2 is over the {MAX_AREA:.0f} um2 of one MIM")
-    if units < 1 or (units % 2 and units != 1):
+    check_count(units, 1, "units per capacitor")
+    check_count(dummy_ring, 1, "dummy ring width")
+    if units % 2 and units != 1:
         raise FloorplanError(f"{units} units per capacitor: two capacitors share a centroid only with an even count, "
                              "and a single unit each sits as mirror images")
-    if dummy_ring < 1 or dummy_ring != int(dummy_ring):
-        raise FloorplanError("the dummy ring is one unit wide or more")
     pitch_x = round(unit_w + SIDE_SPACE, 3)
     pitch_y = round(unit_l + ROW_SPACE, 3)
 

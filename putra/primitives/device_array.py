@@ -7,7 +7,7 @@ from putra.primitives import BUILD, draw, paths
 from putra.primitives.cascode_mirror import DEVICES
 from putra.primitives.drawing import (BUS_GAP, BUS_PITCH, BUS_WIDTH, GATE_BUS_GAP, RING_WIDTH, STRAP_PITCH,
                                       STRAP_WIDTH, Canvas, draw_unit, guard_ring, label_straps, unit_geometry)
-from putra.primitives.floorplan import FloorplanError, check_size
+from putra.primitives.floorplan import FloorplanError, check_count, check_size
 
 UNIT_GAP = 0.6
 TAP_CLEARANCE = 0.5
@@ -42,8 +42,7 @@ def plan(kind, devices, rows, ring, partners=(), dummies=1):
     """
     if kind not in DEVICES:
         raise FloorplanError(f"device kind {kind!r} is neither pmos nor nmos")
-    if dummies < 1:
-        raise FloorplanError("every row needs a dummy unit at each end")
+    check_count(dummies, 1, "dummies at each row end")
     if not rows or any(not row for row in rows):
         raise FloorplanError("every row needs at least one unit")
     placed = {}
@@ -55,6 +54,8 @@ def plan(kind, devices, rows, ring, partners=(), dummies=1):
     for name, device in devices.items():
         if not isinstance(device, dict) or set(device) != set(KEYS):
             raise FloorplanError(f"device {name} needs exactly the keys {', '.join(KEYS)}")
+        check_size(device["w"], 0.6, f"{name} width")
+        check_count(device["units"], 1, f"{name} units")
         check_size(device["w"] / 2, 0.3, f"{name} finger width")
         check_size(device["l"], 0.13, f"{name} length")
         if placed.get(name, 0) != device["units"]:

@@ -2,7 +2,7 @@
 
 from putra.kit import LAYERS, SUPPORTED, kit as find_kit
 from putra.primitives import BUILD, draw, paths
-from putra.primitives.floorplan import FloorplanError, centroid_rows, check_size
+from putra.primitives.floorplan import FloorplanError, centroid_rows, check_count, check_size
 from putra.primitives.passive_drawing import read_boxes
 
 MIN_SIDE = 0.5
@@ -31,10 +31,10 @@ def plan(unit_w, unit_l, units, dummies=1, mirrored=False):
     """
     for side in (unit_w, unit_l):
         check_size(side, MIN_SIDE, "unit side")
-    if units < 2 or units % 2:
+    check_count(units, 2, "units per resistor")
+    check_count(dummies, 1, "dummies at each row end")
+    if units % 2:
         raise FloorplanError(f"{units} units per resistor: two resistors share a centroid only with an even count")
-    if dummies < 1 or dummies != int(dummies):
-        raise FloorplanError("the row needs a dummy unit at each end")
     order = ["dummy"] * dummies + centroid_rows(["A", "B"], units, 1)[0] + ["dummy"] * dummies
 
     # Enter each chain at the bottom; with an even count it also leaves there
