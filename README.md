@@ -51,6 +51,20 @@ its value as given. After drawing, a generator judges its cell against LU.b, and
 whose N+ Activ lies more than 20 um from the ring's substrate ties, leaving no file of it behind;
 draw such an array in fewer rows or fewer units per row. signoff's DRC has no LU.b rule.
 
+Every generator also takes `kit` (only `ihp-sg13g2`; any other name, such as `nokit`, is refused
+before anything is written) and `build`, the folder under which it writes `gds/NAME.gds`,
+`cells/NAME.spice` and `cells/NAME.pins` (`build/` of the project by default). Sizes are in um, and
+`w` means different widths:
+
+| generator | `w` is | other arguments |
+|---|---|---|
+| `diff_pair` | the total width of each side, split over `fingers` | `w_b`, side B's own total width in the same fingers; `rows`; `dummies` per row end; `split` |
+| `cascode_mirror` | the width of one two-finger unit | `cascode_w`, `cascode_l` of the cascode units; `ratio`, the units of the reference and of each output |
+| `differential_mirror` | the width of one two-finger sink unit | `ratio` as (reference units, units per side); `rows`; `second` as a table of `w`, `l`, `ratio`, or None; `cascode` as a table of `w`, `l`, `units` per side |
+| `device_array` | the width of one two-finger unit, per device | `devices` maps each name to a table of exactly `w`, `l`, `d`, `g`, `s` and `units`; `rows`, lists of device names; `ring`, the tap ring's net; `partners`, pairs of nets whose straps mirror |
+| `cap_array`, `res_array` | `unit_w`, `unit_l`, the size of one unit | `units` per capacitor or resistor; `dummy_ring` or `dummies`; `mirrored` |
+| `guard_ring` | none | `box` as (left, bottom, right, top) on the 5 nm grid; `kind`, ntap or ptap; `net`, the ring's label |
+
 ## Differential pair
 
 `putra.primitives.diff_pair.diff_pair(name, kind, w, l, fingers, rows, dummies, split)` draws a
