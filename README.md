@@ -484,6 +484,12 @@ The cuts keep every point, sample and row.
 The benches that these cuts leave unchanged, such as loop, also run faster on commit 781ea92 than on
 bfa9c2b; the cause was not traced.
 
-On two cores (`taskset -c 0,1`), `.ci/run` on a clean clone of commit 781ea92 with an empty HOME took
-3343 s of wall time and 108.6 core-minutes (user plus system time from `/usr/bin/time -v`), within
-the 60 minutes: 152 s for the unit tests, 1284 s for the rows and 1702 s for the faults.
+`.ci/run` was timed on clean clones with an empty HOME, with core-minutes as user plus system time
+from `/usr/bin/time -v`. The limit is 60 minutes on two cores.
+
+| commit | cores | wall time | core-minutes | unit tests | own extraction and comparison | rows | faults |
+|---|---|---|---|---|---|---|---|
+| 781ea92 | 2 (`taskset -c 0,1`) | 3343 s | 108.6 | 152 s | not yet built | 1284 s | 1702 s |
+| 82e1d97 | 8 | 943 s | 79.6 | | not yet built | | |
+| 45a3098 | 2 (`taskset -c 0,1`) | 2838 s | 88.2 | 156 s | about 170 s | 914 s | 1330 s |
+| 3e0088f | 8 | 1159 s | 85.3 | 131 s | | | |
