@@ -64,11 +64,16 @@ def read_devices(text, what):
     return found
 
 
+def role_of(device):
+    """The schematic role of an instance: XMP_SRC_3 is P_SRC."""
+    return REPEAT.sub("", device.name[2:] if device.name.upper().startswith("XM") else device.name[1:])
+
+
 def roles(schematic):
     """Each schematic role (repeated instances taken as one) by its kind, gate and unordered drain and source."""
     table = {}
     for device in read_devices(schematic, "schematic"):
-        role = REPEAT.sub("", device.name[2:] if device.name.upper().startswith("XM") else device.name[1:])
+        role = role_of(device)
         key = (device.kind, device.gate.upper(), frozenset((device.drain.upper(), device.source.upper())))
         if table.get(key, role) != role:
             raise DropError(f"roles {table[key]} and {role} share kind, gate and terminals, so the drops can't tell them apart")
@@ -150,9 +155,6 @@ def shared(schematic):
     """
     devices = read_devices(schematic, "schematic")
 
-    def role(device):
-        return REPEAT.sub("", device.name[2:] if device.name.upper().startswith("XM") else device.name[1:])
-
     def on_supply(device):
         return device.source.upper() == SUPPLIES[device.kind]
 
@@ -167,17 +169,17 @@ def shared(schematic):
             continue
         gate = setter.gate.upper()
         for other in devices:
-            if other.kind != setter.kind or role(other) == role(setter):
+            if other.kind != setter.kind or role_of(other) == role_of(setter):
                 continue
             if diode(setter) and other.gate.upper() == gate:
                 if on_supply(other):
-                    pairs.add((role(setter), role(other), "mirror"))
+                    pairs.add((role_of(setter), role_of(other), "mirror"))
                     continue
                 for under in devices:
                     if under.kind == setter.kind and under.drain.upper() == other.source.upper() and on_supply(under):
-                        pairs.add((role(setter), role(under), "cascode"))
+                        pairs.add((role_of(setter), role_of(under), "cascode"))
             elif not diode(setter) and other.drain.upper() == gate and on_supply(other) and not diode(other):
-                pairs.add((role(setter), role(other), "booster"))
+                pairs.add((role_of(setter), role_of(other), "booster"))
     return sorted(pairs)
 
 

@@ -54,13 +54,7 @@ def base(node):
 def capacitors(text, what):
     """Capacitance in fF between each two nets of a netlist, keyed by the sorted pair; a net's own pieces are left out."""
     between = {}
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for number_of_line, line in enumerate(lines, 1):
+    for number_of_line, line in enumerate(extract.joined(text), 1):
         words = line.split()
         if not words or words[0][0] not in "Cc":
             continue
@@ -359,9 +353,7 @@ def main(argv=None):
     text = page(tools, partners, loops, details, case, bench.commit(), seconds) + "\n" + \
         "\n".join(miss_section(misses, keys))
     report = Path(options.report)
-    temporary = report.with_name(report.name + ".part")
-    temporary.write_text(text)
-    temporary.replace(report)
+    extract.write(report, text)
 
     # Judge the misses against the pending list
     new, stale = unlisted(misses, keys)
