@@ -290,6 +290,31 @@ def test_ring_fails_without_taps(tmp_path, kind, tap):
     assert f"no {tap}" in result.message
 
 
+def write_ring_alone(path, gap=None):
+    """A ptap ring with no device inside, as guard_ring draws it."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    draw_ring(library.new_cell("ring_alone"), (0, 0, 8000, 4000), "nmos", gap)
+    library.write_gds(str(path))
+    return path
+
+
+@pytest.mark.parametrize("gap, passed, message", [
+    (None, True, "ptap loop holds no devices"),
+    (("top", 200), False, "ptap loop is open: 1 of 1 piece has no hole, the first at x 4.000 y 2.000"),
+])
+def test_ring_judges_a_ring_alone(tmp_path, gap, passed, message):
+    path = write_ring_alone(tmp_path / "ring.gds", gap)
+    result = ring_closed(path)
+    print(result)
+    assert result.passed is passed
+    assert result.message == message
+
+    # The centroid and dummy checks have nothing to judge in a ring alone, so they fail
+    for check in (centroid, dummies):
+        assert not check(path).passed
+        assert check(path).message == "no MOS devices, MIM plates or resistor bodies found"
+
+
 def test_ring_fails_on_two_loops(tmp_path):
     result = check("ring", write_case(tmp_path / "double.gds", row(PAIR), ring="double"))
     assert not result.passed
@@ -1091,11 +1116,34 @@ def test_ring_around_passive_units(tmp_path, kind, side, gap, passed):
 # Mirror-image rows
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
-def test_centroid_leaves_barred_mirror_rows_unjudged(tmp_path, kind):
+def test_centroid_judges_barred_mirror_rows_by_nets(tmp_path, kind):
     result = check("centroid", write_case(tmp_path / "mirror.gds", TWO_ROWS, kind=kind, bars=[(BAR, 0)]))
     assert result.passed
-    assert result.message == "not judged (mirror-image rows), 12 gates mirror about x 4.600 um"
+    assert result.message == ("12 gates in mirror-image rows about x 4.600 um, judged by nets: no partner sets, "
+                              "and 2 device sets are their own mirror images")
     assert result.value is None
+
+
+PARTNER_ROW = ["dummy", "DA", "DA", "DB", "DB", "dummy"]
+
+
+def test_centroid_names_partner_sets_of_mirror_rows(tmp_path):
+    devices = row(PARTNER_ROW) + row(PARTNER_ROW, y=6000)
+    result = check("centroid", write_case(tmp_path / "partners.gds", devices, bars=[(BAR, 0)]))
+    assert result.passed
+
+    # By hand: DA's gates centre on x = 1.5 pitches + 0.6 um, DB's on 3.5 pitches + 0.6 um, 3.2 um apart
+    assert result.message == ("12 gates in mirror-image rows about x 4.600 um, judged by nets: "
+                              "1 pair of partner sets (DA/GA-DB/GB 3.200 um apart), and 0 device sets are their "
+                              "own mirror images")
+
+
+def test_centroid_fails_on_mirror_rows_whose_nets_do_not_mirror(tmp_path):
+    devices = row(PARTNER_ROW) + row(["dummy", "DA", "DB", "DB", "DA", "dummy"], y=6000)
+    result = check("centroid", write_case(tmp_path / "crossed.gds", devices, bars=[(BAR, 0)]))
+    assert not result.passed
+    assert result.message == ("12 gates in mirror-image rows about x 4.600 um: the 4 gates on gate GA, ends DA/S "
+                              "(first at x 2.200 y 0.000) have no mirror image on one set of devices")
 
 
 @pytest.mark.parametrize("shift", [-1, 1])
@@ -1198,7 +1246,8 @@ def test_centroid_judges_each_part_with_the_chip_names(tmp_path):
     assert result.passed
     assert result.cell == "chip"
     assert result.message == ("lower: worst FN-FP 0.000 nm over 2 groups; "
-                              "upper: worst OUTN-OUTP 0.000 nm over 2 groups")
+                              "upper: worst OUTN-OUTP 0.000 nm over 2 groups; "
+                              "mirrors split between parts: none")
 
 
 @pytest.mark.parametrize("shift, passed", [(2, True), (3, False)])
@@ -1217,7 +1266,8 @@ def test_centroid_reports_the_worst_part(tmp_path, upper, lower, value):
     result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
     assert not result.passed
     assert result.message == (f"lower: worst OUTN-OUTP {lower / 2:.3f} nm over 2 groups; "
-                              f"upper: worst OUTN-OUTP {upper / 2:.3f} nm over 2 groups")
+                              f"upper: worst OUTN-OUTP {upper / 2:.3f} nm over 2 groups; "
+                              "mirrors split between parts: none")
     assert result.value == pytest.approx(value)
 
 
@@ -1235,7 +1285,8 @@ def test_centroid_fails_on_a_device_outside_every_part(tmp_path):
     result = judge_chip(write_chip(tmp_path / "chip.gds", parts, loose))
     assert not result.passed
     assert result.message == ("pair: worst OUTN-OUTP 0.000 nm over 2 groups; "
-                              "1 device body outside every part, the first at x 30.600 y 0.000")
+                              "1 device body outside every part, the first at x 30.600 y 0.000; "
+                              "mirrors split between parts: none")
 
 
 def test_centroid_reports_mirror_parts_and_single_caps(tmp_path):
@@ -1244,9 +1295,11 @@ def test_centroid_reports_mirror_parts_and_single_caps(tmp_path):
     parts = {"bias": (mirror, (0, 40000), {}), "caps": (caps, (0, 0), {"C1": "OUTP", "C2": "OUTN"})}
     result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
     assert result.passed
-    assert result.message == ("bias: not judged (mirror-image rows), 12 gates mirror about x 4.600 um; "
+    assert result.message == ("bias: 12 gates in mirror-image rows about x 4.600 um, judged by nets: no partner "
+                              "sets, and 2 device sets are their own mirror images; "
                               "caps: one unit per group, judged as mirror images about x 6.750 um: "
-                              "OUTN-OUTP 4500.000 nm apart, mirror error 0.000 nm")
+                              "OUTN-OUTP 4500.000 nm apart, mirror error 0.000 nm; "
+                              "mirrors split between parts: none")
 
 
 def test_centroid_fails_on_a_part_it_cannot_judge(tmp_path):
@@ -1255,7 +1308,22 @@ def test_centroid_fails_on_a_part_it_cannot_judge(tmp_path):
     result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
     assert not result.passed
     assert result.message == ("pair: worst OUTN-OUTP 0.000 nm over 2 groups; "
-                              "res: resistor body at x 3.000 y 1.000 touches 1 poly head, not two")
+                              "res: resistor body at x 3.000 y 1.000 touches 1 poly head, not two; "
+                              "mirrors split between parts: none")
+
+
+def test_centroid_reports_a_mirror_split_between_parts(tmp_path):
+    reference = pair_part(tmp_path / "reference.gds")
+    copies = pair_part(tmp_path / "copies.gds")
+    parts = {"bias": (reference, (3000, 20000), {"DA": "VB", "GA": "VB", "DB": "X", "GB": "VB"}),
+             "pair": (copies, (0, 0), {"DA": "OUTN", "DB": "OUTP", "GA": "VB", "GB": "VB"})}
+    result = judge_chip(write_chip(tmp_path / "chip.gds", parts))
+    assert result.passed
+
+    # By hand: the diodes DA centre on x 4.6 um in their part and the copies on x 4.6 um in theirs,
+    # so the part offset (3, 20) um is the distance, 20.224 um
+    assert result.message.endswith("; mirrors split between parts: "
+                                   "VB reference in bias, 4 copy gates in pair 20.224 um away")
 
 
 # Inputs a check cannot judge
@@ -1317,6 +1385,19 @@ def test_command_line_reports_each_check(tmp_path):
     for name in CHECKS:
         assert any(line.startswith(f"PASS {name} case:") for line in lines)
         assert any(line.startswith(f"FAIL {name} missing:") for line in lines)
+
+
+def test_command_line_judges_the_project_cells_alone(tmp_path, capsys):
+    stray = write_case(tmp_path / "stray.gds", row(PAIR))
+    code = main([], module="putra.checks.kit_rules", folder=tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert code == 1
+    assert lines[0] == f"note: 1 other file in {tmp_path} not judged, since the project builds no such cell: stray.gds"
+    assert "FAIL centroid dp_p100: no such file " + str(tmp_path / "dp_p100.gds") in lines
+    assert "FAIL centroid fc_ota: no such file " + str(tmp_path / "fc_ota.gds") in lines
+    assert not any(" stray:" in line for line in lines)
+    assert stray.is_file()
 
 
 # Kit rules on the command line
@@ -1448,8 +1529,11 @@ def test_centroid_judges_the_ota_part_by_part(ota):
              "fc_ota_res", "fc_ota_top")
     assert [result.message.index(f"{part}: ") for part in parts] == sorted(result.message.index(f"{part}: ")
                                                                         for part in parts)
-    assert "fc_ota_bias_n: not judged (mirror-image rows), " in result.message
-    assert "fc_ota_bias_p: not judged (mirror-image rows), " in result.message
+    assert "fc_ota_bias_n: 56 gates in mirror-image rows about x 0.000 um, judged by nets: 5 pairs " in result.message
+    assert "CMTA-CMTB 5.670 um apart, FN/GN-FP/GP 25.620 um apart" in result.message
+    assert "fc_ota_bias_p: 232 gates in mirror-image rows about x 0.000 um, judged by nets: 2 pairs " in result.message
+    assert result.message.endswith("; mirrors split between parts: VBPC reference in fc_ota_bias_p, "
+                                   "96 copy gates in fc_ota_top 31.265 um away")
     assert "fc_ota_caps: one unit per group, judged as mirror images about x 31.220 um: OUTN-OUTP " in result.message
     assert "fc_ota_pair: worst FN-FP 0.000 nm over 2 groups" in result.message
     assert "has no label" not in result.message

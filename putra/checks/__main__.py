@@ -9,7 +9,8 @@ from pathlib import Path
 from putra.checks import Result, run
 from putra.checks.layout import CheckError
 from putra.checks.routes import has_routes, mirror_routes
-from putra.checks.rules import cell_name
+from putra.checks.rules import cell_name, count
+from putra.primitives.gallery import gallery
 from putra.route.gallery import GALLERY as ROUTED
 
 GDS = Path(__file__).resolve().parents[2] / "build" / "gds"
@@ -50,15 +51,25 @@ def routed(path):
         return False
 
 
-def main(argv=None, module=KIT_RULES):
+def project_cells(folder=GDS):
+    """The GDS of every cell the project builds, and the other files in the folder, which are not judged."""
+    names = sorted(gallery()) + sorted(ROUTED) + ["fc_ota"]
+    paths = [folder / f"{name}.gds" for name in names]
+    others = sorted(path.name for path in folder.glob("*.gds") if path not in paths)
+    return paths, others
+
+
+def main(argv=None, module=KIT_RULES, folder=GDS):
     parser = argparse.ArgumentParser(prog="python3 -m putra.checks",
                                      description="Run the centroid, dummies, ring and mirror-route checks and the kit rules on GDS files.")
-    parser.add_argument("gds", nargs="*", help=f"GDS files (default: every {GDS}/*.gds)")
+    parser.add_argument("gds", nargs="*", help=f"GDS files (default: the gallery cells, the routed cells and fc_ota in {GDS})")
     arguments = parser.parse_args(argv)
-    paths = [Path(path) for path in arguments.gds] or sorted(GDS.glob("*.gds"))
+    paths = [Path(path) for path in arguments.gds]
     if not paths:
-        print(f"FAIL checks: no GDS files in {GDS}", flush=True)
-        return 1
+        paths, others = project_cells(folder)
+        if others:
+            print(f"note: {count(len(others), 'other file')} in {folder} not judged, since the project builds no "
+                  f"such cell: {', '.join(others)}", flush=True)
 
     # Load the kit rules
     failed = total = 0

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from putra.checks.layout import CheckError, Design, design
+from putra.checks.partners import PartnerError, mirror_sets, split_mirrors
 from putra.kit import LAYERS
 
 CENTROID_LIMIT = Fraction(1, 1000)
@@ -316,29 +317,41 @@ def barred(cell):
 
 
 def mirror_rows(cell):
-    """A note when the cell's rows are drawn as mirror images, else None.
+    """True when the cell's rows are drawn as mirror images.
 
     device_array draws partner devices as mirror images, not about a common centroid, and crosses its
     ring with tap bars between rows. A cell is taken for such rows when its ring has bars and every gate
-    has a gate of the same shape at its mirror image about the cell's middle, and any other cell is judged.
-    Note that a common-centroid array drawn with tap bars would be left unjudged too, and that the nets of
-    mirrored gates are not compared.
+    has a gate of the same shape at its mirror image about the cell's middle; any other cell is judged by
+    its centroids.
     """
     gates = cell.layers["pgate"] | cell.layers["ngate"]
     if gates.is_empty() or not barred(cell):
-        return None
+        return False
     box = cell.top.bbox()
     image = gates.transformed(db.Trans(db.Trans.M90, db.Vector(box.left + box.right, 0)))
-    if not (image ^ gates).is_empty():
-        return None
+    return (image ^ gates).is_empty()
+
+
+def judge_mirror_rows(cell):
+    """Partner devices of mirror-image rows, judged by their nets as mirror images about the axis."""
+    box = cell.top.bbox()
     middle = (box.left + box.right) / 2 * float(cell.dbu)
-    return f"not judged (mirror-image rows), {count(gates.count(), 'gate')} mirror about x {middle:.3f} um"
+    active = [device for device in _devices(cell) if not device.dummy and not device.passive]
+    gates = (cell.layers["pgate"] | cell.layers["ngate"]).count()
+    head = f"{count(gates, 'gate')} in mirror-image rows about x {middle:.3f} um"
+    try:
+        partners, alone = mirror_sets(active, box.left + box.right, cell.dbu, CENTROID_LIMIT)
+    except PartnerError as error:
+        return Result("centroid", cell.name, False, f"{head}: {error}")
+    pairs = ", ".join(f"{first}-{second} {apart:.3f} um apart" for first, second, apart in partners)
+    found = f"{count(len(partners), 'pair')} of partner sets ({pairs})" if partners else "no partner sets"
+    own = f"{count(alone, 'device set')} {'is its own mirror image' if alone == 1 else 'are their own mirror images'}"
+    return Result("centroid", cell.name, True, f"{head}, judged by nets: {found}, and {own}")
 
 
 def judge_alone(cell):
-    note = mirror_rows(cell)
-    if note:
-        return Result("centroid", cell.name, True, note)
+    if mirror_rows(cell):
+        return judge_mirror_rows(cell)
     return judge_sets(cell)
 
 
@@ -452,16 +465,24 @@ def device_bodies(cell):
     return found.merged()
 
 
+def where(device, trans, dbu):
+    """A device's gate centre in um in the chip's frame."""
+    box = device.box.transformed(trans)
+    return ((box.left + box.right) / 2 * float(dbu), (box.bottom + box.top) / 2 * float(dbu))
+
+
 def judge_parts(cell, layout, parts, named):
     """Each part on its own, then the device bodies that no part holds."""
     reports = []
     passed = True
     largest = None
     covered = db.Region()
+    placed = []
     for title, child, trans in parts:
         part = Part(child, title, part_labels(layout, child, trans, named))
         try:
             result = judge_alone(part)
+            placed.append((title, part.devices, [where(device, trans, cell.dbu) for device in part.devices]))
         except (CheckError, RuntimeError) as error:
             result = Result("centroid", title, False, str(error))
         reports.append(f"{title}: {result.message}")
@@ -478,6 +499,11 @@ def judge_parts(cell, layout, parts, named):
         reports.append(f"{count(loose.count(), 'device body')} outside every part, the first at "
                        f"x {center.x * float(cell.dbu):.3f} y {center.y * float(cell.dbu):.3f}")
         passed = False
+
+    # Report each mirror whose reference lies in another part than some of its copies
+    split = [f"{gate} reference in {homes}, {count(number, 'copy gate')} in {title} {apart:.3f} um away"
+             for gate, homes, title, number, apart in split_mirrors(placed)]
+    reports.append("mirrors split between parts: " + (", ".join(split) if split else "none"))
     return Result("centroid", cell.name, passed, "; ".join(reports), largest)
 
 
@@ -602,6 +628,20 @@ def holding(tap, pieces, number, kind, things):
     return f"{len(pieces)} {tap} loops hold {number} {kind} {things} in {holes} holes"
 
 
+def empty_ring(cell):
+    """A cell of taps alone, as guard_ring draws: every tap piece must be a closed loop."""
+    taps = [(tap, list(cell.layers[tap].merged().each())) for tap in ("ntap", "ptap")]
+    taps = [(tap, pieces) for tap, pieces in taps if pieces]
+    if not taps:
+        _devices(cell)
+    faults = [fault for tap, pieces in taps for fault in tap_faults(tap, pieces, cell.dbu)]
+    if faults:
+        return Result("ring", cell.name, False, "; ".join(faults))
+    notes = [f"{tap} loop holds no devices" if len(pieces) == 1 else f"{len(pieces)} {tap} loops hold no devices"
+             for tap, pieces in taps]
+    return Result("ring", cell.name, True, "; ".join(notes))
+
+
 @guarded("ring")
 def ring_closed(cell):
     """Each device kind must sit inside closed loops of its own taps.
@@ -609,7 +649,9 @@ def ring_closed(cell):
     Every tap piece must be a loop. A piece may hold several holes where tap bars cross it between rows,
     and a chip holds one loop per part. Every device body must lie inside a hole of some loop.
     """
-    counts = Counter(device.kind for device in _devices(cell))
+    counts = Counter(device.kind for device in cell.devices)
+    if not counts:
+        return empty_ring(cell)
     faults = []
     notes = []
     judged = {}

@@ -45,7 +45,7 @@ def rows(build=BUILD):
             drawn = ", ".join(f"{side} {values[side] * scale:.4g} {unit} ({values[side] * scale / nominal(arguments):.4f})"
                               for side in ("A", "B"))
         parameters = ", ".join(f"{key} {value}" for key, value in arguments.items())
-        shown = "not judged (mirror-image rows)" if offset.value is None else f"{offset.value:.3f}"
+        shown = "mirror images by nets" if offset.value is None else f"{offset.value:.3f}"
         found.append([name, kind, parameters, f"{area(cell.gds):.0f}", shown, drawn])
     return found
 

@@ -291,13 +291,17 @@ long and 0.2 um apart, with both tools, and sets them beside the hand value.
 
 ## Own layout checks
 
-`make check-layout` runs five checks on every GDS in `build/gds`, and the mirror-route check on
-every routed cell and every cell that holds routes. They read only the kit's layers and the router's
-cell names, so they judge any cell.
+`make check-layout` runs five checks on every cell the project builds (the gallery, the routed
+cells and `fc_ota` in `build/gds`), and the mirror-route check on every routed cell and every cell
+that holds routes. A project cell whose GDS is missing fails every check; any other file in
+`build/gds` is named in a note and not judged. `python3 -m putra.checks FILE...` judges the files
+named. The checks read only the kit's layers and the router's cell names, so they judge any cell
+that holds devices. A cell without devices, such as a `guard_ring` cell alone, fails the centroid
+and dummy checks, which have nothing to judge there, and the ring check judges its loop.
 
 | check | fails when |
 |---|---|
-| centroid | the centroids of two matched groups differ by more than 1 nm; groups are the two sides of a pair, the reference and outputs of a mirror (in both rows), or the two capacitors or resistors of an array |
+| centroid | the centroids of two matched groups differ by more than 1 nm; groups are the two sides of a pair, the reference and outputs of a mirror (in both rows), or the two capacitors or resistors of an array; in mirror-image rows (`device_array`), a set of devices on one gate net and one pair of end nets has no set at its mirror image whose nets are its own with some swapped one for one, or two partner sets that are each their own mirror image lie more than 1 nm apart |
 | dummies | a row of matched devices or units lacks a dummy at either end, or a capacitor array's dummy ring is incomplete |
 | ring closed | the ntap or ptap shapes do not form one closed loop around every device of their kind |
 | latchup | any part of N+ Activ outside an n-well lies more than 20 um from a contacted substrate tie (LU.b) |
@@ -311,6 +315,22 @@ shields them, so this check is the one that covers that case.
 The centroid check takes the cascodes of a matched pair as matched too: two gate sets of one group
 each are joined when they hang on different groups of one matched set, as the A and B cascodes of
 the differential mirror do.
+
+`device_array` draws partner devices as mirror images about the cell's middle, not about a common
+centroid, and crosses its ring with tap bars. A cell whose ring has bars and whose every gate has a
+gate of the same shape at its mirror image is judged by nets: its transistors are sorted into sets of
+one gate net and one pair of end nets, and each set's gates, mirrored, must be exactly the gates of
+one set, either itself or a partner whose nets are its own with some swapped one for one (GP for GN,
+FP for FN). The message names each pair of partner sets with the distance between their centroids.
+Two sets that are each their own mirror image and hold partner nets, as the sets that mirror each
+other teach them, must share a centroid within 1 nm; a cell in which no set mirrors another teaches
+no partner nets, so two such sets in different rows go unjudged there.
+
+On a chip of placed parts the check also reports every mirror whose reference (a diode, or a device
+under a cascode whose drain is its gate) lies in another part than some of its copies, with the
+distance between the reference's centroid and the copies'. It reports the distance and does not
+fail on it; the plan sets no limit for it. On the OTA, VBPC is such a mirror: its diode P_BC lies in
+`bias_p`, and the 96 P_CAS gates in `top` lie 31.3 um away (`make check-layout` on this commit).
 
 Three faults in `signoff/fc_ota.toml` plant a bug in a copy of the project: `centroid_swap` swaps one
 A and B unit and `ring_broken` cuts a gap in every guard ring, which these checks must catch, and

@@ -152,9 +152,11 @@ The sigma of the offset, 0.688 mV, is within the spread of a 30-sample estimate 
 
 `signoff run signoff/fc_ota.toml` passes `fc_ota` in drc, lvs and pex, and measures every row on
 the netlist that Magic extracts. `make check-layout` runs the project's own checks on it. The
-centroid check judges each part on its own and leaves out the two device arrays, whose partner
-devices are mirror images, and the capacitor part, whose one unit per side it judges as mirror
-images.
+centroid check judges each part on its own. It judges the two device arrays by their nets as
+mirror images about the axis: in `bias_n` N_GB's partners lie 25.62 um apart, N_CMT's 5.67 um and
+the N_CM error pair's 3.66 um, and in `bias_p` P_CML's and P_GB's 3.66 um. It judges the capacitor
+part, whose one unit per side can share no centroid, as mirror images too, and it reports VBPC as
+a mirror split between parts, its diode P_BC in `bias_p` 31.3 um from the P_CAS gates in `top`.
 
 The layout's faults run in the same sign-off, each on a copy of the project. The figures are from
 the run on commit 9025366.

@@ -18,7 +18,7 @@ Every gallery cell is signed off in drc, lvs and pex by `signoff run signoff/fc_
 | cm_p_ota | cascode_mirror | kind pmos, w 8.46, l 1.0, cascode_w 6.46, cascode_l 0.5, ratio (3, 18) | 1560 | 0.000 |  |
 | cm_n_fold | differential_mirror | kind nmos, w 6.64, l 2.0, ratio (2, 32), rows 4, second {'w': 9.28, 'l': 1.0, 'ratio': (3, 6)}, cascode {'w': 11.32, 'l': 0.5, 'units': 6} | 7117 | 0.000 |  |
 | cm_p_diff | differential_mirror | kind pmos, w 5, l 1.0, ratio (2, 4), rows 2, second None, cascode {'w': 5, 'l': 0.5, 'units': 4} | 1266 | 0.000 |  |
-| da_n_small | device_array | kind nmos, ring VSS, partners (('DA', 'DB'), ('GA', 'GB')), devices {'A': {'w': 2.0, 'l': 1.0, 'd': 'DA', 'g': 'GA', 's': 'VSS', 'units': 2}, 'B': {'w': 2.0, 'l': 1.0, 'd': 'DB', 'g': 'GB', 's': 'VSS', 'units': 2}, 'R': {'w': 4.0, 'l': 2.0, 'd': 'GR', 'g': 'GR', 's': 'VSS', 'units': 2}}, rows [['A', 'B', 'B', 'A'], ['R', 'R']] | 633 | not judged (mirror-image rows) |  |
+| da_n_small | device_array | kind nmos, ring VSS, partners (('DA', 'DB'), ('GA', 'GB')), devices {'A': {'w': 2.0, 'l': 1.0, 'd': 'DA', 'g': 'GA', 's': 'VSS', 'units': 2}, 'B': {'w': 2.0, 'l': 1.0, 'd': 'DB', 'g': 'GB', 's': 'VSS', 'units': 2}, 'R': {'w': 4.0, 'l': 2.0, 'd': 'GR', 'g': 'GR', 's': 'VSS', 'units': 2}}, rows [['A', 'B', 'B', 'A'], ['R', 'R']] | 633 | mirror images by nets |  |
 | cap_u4_10 | cap_array | unit_w 10, unit_l 10, units 4 | 5693 | 0.000 | A 600 fF (1.0000), B 600 fF (1.0000) |
 | cap_u2_10 | cap_array | unit_w 10, unit_l 10, units 2 | 4303 | 0.000 | A 300 fF (1.0000), B 300 fF (1.0000) |
 | cap_u8_10 | cap_array | unit_w 10, unit_l 10, units 8 | 8472 | 0.000 | A 1200 fF (1.0000), B 1200 fF (1.0000) |
