@@ -39,8 +39,10 @@ sizing: tables
 primitives-doc: primitives
 	$(PYTHON) -m putra.primitives.summary
 
-check-layout: primitives routes layout
-	$(PYTHON) -m putra.checks
+# Judge whatever was built even when the router refuses a part, so that its checks still speak
+check-layout: primitives
+	@status=0; $(MAKE) --no-print-directory routes layout || status=1; \
+		$(PYTHON) -m putra.checks || status=1; exit $$status
 
 drops: layout
 	$(SIGNOFF) extract $(CONFIG) fc_ota

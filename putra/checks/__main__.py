@@ -9,6 +9,7 @@ from pathlib import Path
 from putra.checks import Result, run
 from putra.checks.layout import CheckError
 from putra.checks.routes import has_routes, mirror_routes
+from putra.checks.straps import mirror_straps, strapped
 from putra.checks.rules import cell_name, count
 from putra.primitives.gallery import gallery
 from putra.route.gallery import GALLERY as ROUTED
@@ -61,7 +62,7 @@ def project_cells(folder=GDS):
 
 def main(argv=None, module=KIT_RULES, folder=GDS):
     parser = argparse.ArgumentParser(prog="python3 -m putra.checks",
-                                     description="Run the centroid, dummies, ring and mirror-route checks and the kit rules on GDS files.")
+                                     description="Run the centroid, dummies, ring, mirror-route and mirror-strap checks and the kit rules on GDS files.")
     parser.add_argument("gds", nargs="*", help=f"GDS files (default: the gallery cells, the routed cells and fc_ota in {GDS})")
     arguments = parser.parse_args(argv)
     paths = [Path(path) for path in arguments.gds]
@@ -88,6 +89,8 @@ def main(argv=None, module=KIT_RULES, folder=GDS):
         results = run(path) + [apply(rule, path) for rule in rules]
         if routed(path):
             results.append(mirror_routes(path))
+        if strapped(path):
+            results.append(mirror_straps(path))
         for result in results:
             print(result, flush=True)
             failed += not result.passed

@@ -292,8 +292,9 @@ long and 0.2 um apart, with both tools, and sets them beside the hand value.
 ## Own layout checks
 
 `make check-layout` runs five checks on every cell the project builds (the gallery, the routed
-cells and `fc_ota` in `build/gds`), and the mirror-route check on every routed cell and every cell
-that holds routes. A project cell whose GDS is missing fails every check; any other file in
+cells and `fc_ota` in `build/gds`), the mirror-route check on every routed cell and every cell
+that holds routes, and the mirror-strap check on every cell that holds a part drawn with
+mirror-image straps. A project cell whose GDS is missing fails every check; any other file in
 `build/gds` is named in a note and not judged. `python3 -m putra.checks FILE...` judges the files
 named. The checks read only the kit's layers and the router's cell names, so they judge any cell
 that holds devices. A cell without devices, such as a `guard_ring` cell alone, fails the centroid
@@ -306,6 +307,7 @@ and dummy checks, which have nothing to judge there, and the ring check judges i
 | ring closed | the ntap or ptap shapes do not form one closed loop around every device of their kind |
 | latchup | any part of N+ Activ outside an n-well lies more than 20 um from a contacted substrate tie (LU.b) |
 | wide_metal | the space beside a wide line is under its limit (M1.e, M1.f, M2.e to M5.f, TM2.bR) |
+| mirror_straps | a Metal3 strap of a cell drawn by `differential_mirror` or `device_array` has no equal strap at its mirror image about the cell's middle, or the straps of one net mirror onto the straps of more than one net |
 | mirror_routes | a route of a mirrored pair, reflected about the axis (the middle of the prBoundary), differs from its partner's on any layer, or its label does not land on the partner's; a route lacks its label or its partner; the cell has no pair, no prBoundary or more than one |
 
 The wide-metal check also judges two wide lines that face each other. The kit's own DRC deck
@@ -332,9 +334,24 @@ distance between the reference's centroid and the copies'. It reports the distan
 fail on it; the plan sets no limit for it. On the OTA, VBPC is such a mirror: its diode P_BC lies in
 `bias_p`, and the 96 P_CAS gates in `top` lie 31.3 um away (`make check-layout` on this commit).
 
-Three faults in `signoff/fc_ota.toml` plant a bug in a copy of the project: `centroid_swap` swaps one
-A and B unit and `ring_broken` cuts a gap in every guard ring, which these checks must catch, and
+The mirror-strap check judges every cell that `differential_mirror` or `device_array` drew, read
+from the header lines of the subcircuit beside the GDS (`build/cells/NAME.spice`), alone or placed as
+a part of a routed cell: every Metal3 strap, reflected about the middle of the cell's bounding box,
+must meet an equal strap there, and the straps of one net must all mirror onto the straps of one
+partner net. A net on its own straps at both sides is its own partner. Where the routed cell names
+its nets, the parts' straps carry those names; an unnamed net is shown by its cluster, as `$2`. A
+cell whose subcircuit is missing fails the check.
+
+Four faults in `signoff/fc_ota.toml` plant a bug in a copy of the project: `centroid_swap` swaps one
+A and B unit, `ring_broken` cuts a gap in every guard ring and `strap_one_sided` draws the DA strap of
+`differential_mirror` one pitch further out on the left only, which these checks must catch, and
 `metal2_spacing_cut` spaces the router's tracks by the wire alone, which must fail drc on `rt_fold`.
+`make check-layout` runs the checks on what was built even when the router refuses a part, as it
+refuses the fold under `strap_one_sided`, and then fails. Two more deliberate test bugs run in the
+unit tests (`tests/test_planted.py`): `tap_bars_left_out` leaves out the tap bars of `device_array`,
+and a 50 by 52 um NMOS array is then refused by the latch-up check at 22.4 um from a tie, and
+`sink_unit_raised` lifts one of the four B sink units of `cm_p_diff` by 0.5 um with its wiring, which
+the centroid check fails at 125 nm, a quarter of the lift.
 
 ## Hand sizing
 
@@ -480,6 +497,7 @@ The fault group took 473 s of wall time on commit 9025366, against 685 s on comm
 | `tail_open_least` | supply | 20 | 7.2 | 145 |
 | `tail_open_supply` | supply | 20 | 7.2 | 144 |
 | `tail_open_lvs`, `centroid_swap`, `ring_broken`, `metal2_spacing_cut` | none; lvs, the own checks or drc | 0 | | 36 to 77 of wall time each |
+| `strap_one_sided` | none; the own checks | 0 | | not yet measured |
 
 The cuts keep every point, sample and row.
 
