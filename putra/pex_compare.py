@@ -11,7 +11,7 @@ from pathlib import Path
 
 from putra import bench, coupling, extract
 from putra.kit import kit
-from putra.parasitics import ParasiticError, number
+from putra.parasitics import ParasiticError, base, number
 
 ROOT = Path(__file__).resolve().parents[1]
 MAGIC = ROOT / "build" / "extracted" / "fc_ota.spice"
@@ -44,11 +44,6 @@ HAND_FLOOR_FF = 0.5
 
 class CompareError(ValueError):
     pass
-
-
-def base(node):
-    """The net of an extracted node: Magic writes FP__a_1_2t3, klayout-pex FP.$881.Metal2 and \\$I29."""
-    return node.lstrip("\\").split("__")[0].split(".")[0].upper()
 
 
 def capacitors(text, what):

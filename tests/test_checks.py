@@ -435,7 +435,9 @@ def test_ring_broken_fault_is_caught(tmp_path):
         result = ring_closed(tmp_path / "build" / "gds" / f"{name}.gds")
         print(result)
         assert not result.passed
-        assert result.message.startswith("ptap loop is open: ")
+
+        # A cut level with a tap bar leaves the lower loop closed and the rows above it outside every loop
+        assert result.message.startswith("ptap loop is open: ") or " lie outside the ptap loop, " in result.message
 
 
 # Cascode mirrors
@@ -1525,12 +1527,13 @@ def test_ota_passes(ota, name):
 def test_centroid_judges_the_ota_part_by_part(ota):
     result = centroid(ota)
     print(result)
-    parts = ("fc_ota_bias_n", "fc_ota_bias_p", "fc_ota_caps", "fc_ota_deg", "fc_ota_fold", "fc_ota_pair",
-             "fc_ota_res", "fc_ota_top")
+    parts = ("fc_ota_bias_n", "fc_ota_bias_p", "fc_ota_boost", "fc_ota_caps", "fc_ota_deg", "fc_ota_fold",
+             "fc_ota_pair", "fc_ota_res", "fc_ota_top")
     assert [result.message.index(f"{part}: ") for part in parts] == sorted(result.message.index(f"{part}: ")
                                                                         for part in parts)
-    assert "fc_ota_bias_n: 56 gates in mirror-image rows about x 0.000 um, judged by nets: 5 pairs " in result.message
-    assert "CMTA-CMTB 5.670 um apart, FN/GN-FP/GP 25.620 um apart" in result.message
+    assert "fc_ota_bias_n: 52 gates in mirror-image rows about x 0.000 um, judged by nets: 4 pairs " in result.message
+    assert "CMA/CMTA/SENSE-CMB/CMTB/VCM 3.660 um apart, CMTA-CMTB 5.670 um apart" in result.message
+    assert "fc_ota_boost: worst GN-GP 0.000 nm over 2 groups" in result.message
     assert "fc_ota_bias_p: 232 gates in mirror-image rows about x 0.000 um, judged by nets: 2 pairs " in result.message
     assert result.message.endswith("; mirrors split between parts: VBPC reference in fc_ota_bias_p, "
                                    "96 copy gates in fc_ota_top 31.265 um away")

@@ -22,6 +22,22 @@ def test_sums_match_a_hand_calculation():
     assert table["GP"] == pytest.approx({"partner": 0.0, "others": 6.0, "load": 6.0})
 
 
+def test_nodes_of_a_resistive_extraction_sum_into_their_nets(tmp_path):
+    path = tmp_path / "rc.spice"
+    path.write_text(".subckt fc_ota OUTP OUTN\n"
+                    "R0 OUTP OUTP__a_1_2t3 10\n"
+                    "C0 OUTP__a_1_2t3 OUTN__a_5_6t7 1f\n"
+                    "C1 OUTP OUTN 2f\n"
+                    "C2 OUTP__a_1_2t3 VSS 4f\n"
+                    "C3 OUTN__a_5_6t7 VSS 5f\n"
+                    ".ends fc_ota\n")
+    table = loads(read(path), pairs=[("OUTP", "OUTN")])
+
+    # By hand: 1 + 2 fF between the outputs, counted twice, and 4 or 5 fF to VSS
+    assert table["OUTP"] == pytest.approx({"partner": 3.0, "others": 4.0, "load": 10.0})
+    assert table["OUTN"] == pytest.approx({"partner": 3.0, "others": 5.0, "load": 11.0})
+
+
 def rows_of(table, budgets):
     return {row["net"]: row for row in verdicts(table, budgets)}
 

@@ -133,19 +133,28 @@ def bias_n(name, sizes, folder):
         "BPC": unit(sizes["N_BPC"], "BCX", "REF", "VSS"),
         "BT_C": unit(sizes["N_BT_C"], "VBT", "IBIAS", "BTX"),
         "BT": unit(sizes["N_BT"], "BTX", "REF", "VSS"),
-        "GB_P": unit(sizes["N_GB"], "GP", "FP", "VSS"),
-        "GB_N": unit(sizes["N_GB"], "GN", "FN", "VSS"),
         "CMT_A": unit(sizes["N_CMT"], "CMTA", "REF", "VSS"),
         "CMT_B": unit(sizes["N_CMT"], "CMTB", "REF", "VSS"),
         "CM_A": unit(sizes["N_CM"], "CMA", "SENSE", "CMTA"),
         "CM_B": unit(sizes["N_CM"], "CMB", "VCM", "CMTB"),
     }
-    rows = [["GB_P", "CM_A", "CM_B", "CM_A", "CM_B", "CM_A", "CM_B", "GB_N"],
+    rows = [["CM_A", "CM_B", "CM_A", "CM_B", "CM_A", "CM_B"],
             ["BP_C", "BT_C", "REFC", "BPC_C", "BP_C"],
             ["CMT_A", "CMT_B", "BP", "BT", "REF", "BPC", "BP", "CMT_A", "CMT_B"]]
     return device_array(name, "nmos", devices, rows, "VSS",
-                        partners=(("GP", "GN"), ("FP", "FN"), ("CMA", "CMB"), ("CMTA", "CMTB"), ("SENSE", "VCM")),
-                        build=folder)
+                        partners=(("CMA", "CMB"), ("CMTA", "CMTB"), ("SENSE", "VCM")), build=folder)
+
+
+def boost(name, sizes, folder):
+    """The boosters N_GB beside the fold, each drawn in two units of half its width, in one ABBA row.
+
+    Their own small part keeps the folding nodes and the booster outputs out of the long buses of bias_n.
+    """
+    count, width = units(sizes["N_GB"])
+    halves = dict(w=round(width / 2, 4), l=sizes["N_GB"]["l"], s="VSS", units=2 * count)
+    devices = {"GB_P": dict(halves, d="GP", g="FP"), "GB_N": dict(halves, d="GN", g="FN")}
+    rows = [["GB_P", "GB_N"] * count + ["GB_N", "GB_P"] * count]
+    return device_array(name, "nmos", devices, rows, "VSS", partners=(("GP", "GN"), ("FP", "FN")), build=folder)
 
 
 def fold(name, sizes, folder):
@@ -368,7 +377,7 @@ def spread(pin, count):
 def build_parts(design, folder):
     sizes = design["devices"]
     jobs = {"top": (top_mirror, sizes), "bias_p": (bias_p, sizes), "pair": (pair, sizes), "fold": (fold, sizes),
-            "bias_n": (bias_n, sizes), "deg": (degeneration, design), "caps": (sense_caps, design),
+            "bias_n": (bias_n, sizes), "boost": (boost, sizes), "deg": (degeneration, design), "caps": (sense_caps, design),
             "res": (sense_resistors, design)}
     with ThreadPoolExecutor(4) as pool:
         futures = {part: pool.submit(generator, f"fc_ota_{part}", values, folder)
@@ -402,6 +411,7 @@ def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
         "bias_n": None,
         "fold": {"DA": "OUTN", "DB": "OUTP", "XA": "FN", "XB": "FP", "CA": "GN", "CB": "GP",
                  "G": "VBN", "DR": "VBN", "H": "CMD", "HR": "CMD", "S": "VSS"},
+        "boost": None,
         "pair": {"DA": "FN", "DB": "FP", "GA": "INP", "GB": "INN", "S": "TAIL"},
         "bias_p": None,
         "top": {"DA": "OUTN", "DB": "OUTP", "XA": "CN", "XB": "CP", "CA": "VBPC", "CB": "VBPC",
@@ -448,9 +458,9 @@ def route(block, router):
     left, right = -1, 1
 
     # Differential nets, routed on the left and mirrored
-    router.connect("FN", [pin(block, "pair", "DA"), pin(block, "fold", "XA"), pin(block, "bias_n", "FN")],
+    router.connect("FN", [pin(block, "pair", "DA"), pin(block, "fold", "XA"), pin(block, "boost", "FN")],
                    partner="FP")
-    router.connect("GN", [pin(block, "fold", "CA"), pin(block, "bias_p", "GN"), pin(block, "bias_n", "GN")],
+    router.connect("GN", [pin(block, "fold", "CA"), pin(block, "bias_p", "GN"), pin(block, "boost", "GN")],
                    partner="GP")
     router.connect("OUTN", [pin(block, "top", "DA"), pin(block, "fold", "DA")], partner="OUTP", current=OUTPUT_STRAP)
     router.connect("CMA", [pin(block, "bias_p", "CMA"), pin(block, "bias_n", "CMA")], partner="CMB")
@@ -476,6 +486,7 @@ def route(block, router):
                    current=SUPPLY_STRAP, stubs=SUPPLY_STUBS)
     router.connect("VSS", [pin(block, "fold", "S"), pin(block, "bias_n", "VSS")], partner="VSS",
                    current=SUPPLY_STRAP, stubs=SUPPLY_STUBS)
+    router.connect("VSS", [pin(block, "fold", "S"), pin(block, "boost", "VSS")], partner="VSS", current=20.0)
 
     # The sense network below the core
     router.connect("OUTN", [pin(block, "fold", "DA"), pin(block, "caps", "AT")], partner="OUTP")

@@ -137,6 +137,17 @@ def snap(value, grid=0.01):
     return round(round(value / grid) * grid, 4)
 
 
+def spaced(stack, partners):
+    """A bus stack with an empty track (None) between two partner nets that would lie side by side."""
+    pairs = {frozenset(pair) for pair in partners}
+    result = []
+    for net in stack:
+        if result and frozenset((result[-1], net)) in pairs:
+            result.append(None)
+        result.append(net)
+    return result
+
+
 class Unit:
     def __init__(self, canvas, device, width, length):
         self.cell = canvas.pcell(device, {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "ng": 2})
@@ -169,10 +180,16 @@ def draw_cell(spec):
             terminals.append((ring, ring, ring) if role == "dummy" else (values["s"], values["d"], values["g"]))
         lower = [net for net in order if any(net in (s, d) for s, d, _ in terminals)]
         upper = [net for net in order if net in {g for (role, _), (_, _, g) in zip(row, terminals) if role != "dummy"}]
+
+        # Reverse the bus order on alternate rows, as diff_pair does, so both nets of a pair see alike neighbours
+        if number % 2:
+            lower, upper = lower[::-1], upper[::-1]
+        lower, upper = spaced(lower, spec["partners"]), spaced(upper, spec["partners"])
         base = snap(floor + BUS_GAP + (len(lower) - 1) * BUS_PITCH + BUS_WIDTH / 2)
         height = max(unit.height for unit in kinds)
-        bus_y = {net: round(base - BUS_GAP - index * BUS_PITCH, 4) for index, net in enumerate(lower)}
-        gate_y = {net: round(base + height + GATE_BUS_GAP + index * BUS_PITCH, 4) for index, net in enumerate(upper)}
+        bus_y = {net: round(base - BUS_GAP - index * BUS_PITCH, 4) for index, net in enumerate(lower) if net}
+        gate_y = {net: round(base + height + GATE_BUS_GAP + index * BUS_PITCH, 4) for index, net in enumerate(upper)
+                  if net}
 
         # Centre the row on x = 0
         total = sum(unit.width for unit in kinds) + UNIT_GAP * (len(kinds) - 1)

@@ -184,7 +184,7 @@ def diff_pair(spec):
             raise RuntimeError("rows differ in length")
         # Reverse the bus order on alternate rows, so that each side's gate faces the next row's drains as often
         below, above = (lower, gates) if number % 2 == 0 else (lower[::-1], gates[::-1])
-        bus_y = {net: base - BUS_GAP - index * BUS_PITCH for index, net in enumerate(below)}
+        bus_y = {net: base - BUS_GAP - index * BUS_PITCH for index, net in enumerate(below) if net is not None}
         bus_y.update({net: base + height + GATE_BUS_GAP + index * BUS_PITCH for index, net in enumerate(above)})
         for net, y in bus_y.items():
             buses.setdefault(net, []).append(y)
@@ -199,8 +199,13 @@ def diff_pair(spec):
 
 
 def nested(drains, source):
-    """Drain buses of side A, the source bus, then side B's in reverse, so that partner drains never lie side by side."""
-    return [net for net in drains if "A" in net] + [source] + [net for net in reversed(drains) if "B" in net]
+    """Drain buses of side A, the source bus, then side B's in reverse, so that partner drains never lie side by side.
+
+    An empty track (None) on each side of the source bus keeps the drains 1.2 um from it, where the source
+    of an input pair (TAIL) would otherwise load both drains over the whole row.
+    """
+    return [net for net in drains if "A" in net] + [None, source, None] + \
+        [net for net in reversed(drains) if "B" in net]
 
 
 def draw_unit(canvas, x, floor, geometry, nets, dummy):
@@ -264,7 +269,7 @@ def unequal_pair(canvas, spec, unit):
         base = number * (row_rise + ROW_SPACE + row_depth)
         # Reverse the bus order on alternate rows, so that each side's gate faces the next row's drains as often
         below, above = (lower, gates) if number % 2 == 0 else (lower[::-1], gates[::-1])
-        bus_y = {net: base - BUS_GAP - index * BUS_PITCH for index, net in enumerate(below)}
+        bus_y = {net: base - BUS_GAP - index * BUS_PITCH for index, net in enumerate(below) if net is not None}
         bus_y.update({net: base + height + GATE_BUS_GAP + index * BUS_PITCH for index, net in enumerate(above)})
         for net, y in bus_y.items():
             buses.setdefault(net, []).append(y)

@@ -62,6 +62,7 @@ def cap_array(spec):
 
     # Place units and drop both plates to the buses
     bus_y = {}
+    reach = {}
     right = 0.0
     for row_index, row in enumerate(spec["rows"]):
         base = row_index * pitch_y
@@ -86,6 +87,7 @@ def cap_array(spec):
             canvas.square("Via4", via_x, via_y, VIA)
             canvas.rect("Metal4", via_x - PAD / 2, levels[top_net] - PAD / 2, via_x + PAD / 2, via_y + PAD / 2)
             via(canvas, "Metal3", via_x, levels[top_net])
+            reach.setdefault((top_net, levels[top_net]), []).append(via_x)
 
             # Bring the bottom plate down through its margin below the MIM
             plate_x = x0 + w / 2
@@ -93,6 +95,7 @@ def cap_array(spec):
             canvas.square("Via4", plate_x, plate_y, VIA)
             canvas.rect("Metal4", plate_x - PAD / 2, levels[bottom_net] - PAD / 2, plate_x + PAD / 2, plate_y + PAD / 2)
             via(canvas, "Metal3", plate_x, levels[bottom_net])
+            reach.setdefault((bottom_net, levels[bottom_net]), []).append(plate_x)
             right = max(right, via_x + PAD / 2)
 
     # Run the buses to straps left of the array; a mirrored array has B's straps and a second VSS strap on
@@ -107,11 +110,13 @@ def cap_array(spec):
             strap_x.setdefault(second, []).append(round(2 * middle - x, 4))
     else:
         strap_x = {net: [array_left - STRAP_PITCH * (index + 1)] for index, net in enumerate(buses)}
+    # Each bus runs from its net's straps to the farthest unit that uses it in its row, not across the array
     for net, levels in bus_y.items():
         for y in levels:
             xs = strap_x[net]
-            canvas.rect("Metal3", min(xs + [array_left]) - STRAP_WIDTH / 2, y - BUS_WIDTH / 2,
-                        max(xs + [right]) + STRAP_WIDTH / 2, y + BUS_WIDTH / 2)
+            units = reach.get((net, y), [])
+            canvas.rect("Metal3", min(xs + [x - PAD / 2 for x in units]) - STRAP_WIDTH / 2, y - BUS_WIDTH / 2,
+                        max(xs + [x + PAD / 2 for x in units]) + STRAP_WIDTH / 2, y + BUS_WIDTH / 2)
             for x in xs:
                 via(canvas, "Metal3", x, y)
 

@@ -84,7 +84,9 @@ cascode.
 | VSS | Metal1 | substrate ring of an NMOS pair |
 
 Drains and the common source run on Metal2 buses below each row, gates on Metal2 buses above it,
-and Metal3 straps at both sides join the rows. A PMOS pair sits in its own n-well inside a closed
+and Metal3 straps at both sides join the rows. The source bus runs between side A's and side B's
+drain buses with an empty track on each side, so that a drain lies 1.2 um from it and not 0.4 um,
+and the bus order is reversed on alternate rows. A PMOS pair sits in its own n-well inside a closed
 ntap ring that ties the well to S, so VSG sees no body effect. An NMOS pair sits inside a closed
 ptap ring labelled VSS.
 
@@ -151,7 +153,9 @@ the device names of each row from left to right. Each row is centred on the cell
 in dummies the size of its end units, with every terminal of the dummies on the ring's net, which
 is also the body. Units do not share diffusion, so a row may hold devices of several sizes. Source
 and drain buses run on Metal2 below each row and gate buses above it, one per net, and a tap bar
-crosses the ring between rows. Every net has a Metal3 strap on both sides. The right side is the
+crosses the ring between rows. The bus order is reversed on alternate rows, as in `diff_pair`, so
+both nets of a pair see alike neighbours, and an empty track parts two partner buses that would lie
+side by side. Every net has a Metal3 strap on both sides. The right side is the
 mirror image of the left with the nets of each pair in `partners` swapped, and both straps of a
 pair share one span, so a route drawn to one net mirrors onto its partner.
 
@@ -168,7 +172,8 @@ in a common centroid.
 `putra.primitives.cap_array.cap_array(name, unit_w, unit_l, units, dummy_ring)` draws two
 capacitors A and B of `units` cmim units each in a common-centroid array inside a ring of dummy
 units, whose plates are on VSS. Both plates of each capacitor come down to Metal3 pins (AT, AB, BT,
-BB) through via stacks inside the array. A unit side is at least 2.4 um, because the kit's cmim
+BB) through via stacks inside the array. Each Metal3 bus runs from its net's straps to the
+farthest unit that uses it in its row, not across the whole array. A unit side is at least 2.4 um, because the kit's cmim
 PCell fails TM1.a below that.
 
 `putra.primitives.res_array.res_array(name, unit_w, unit_l, units, dummies)` draws two resistors A

@@ -16,15 +16,16 @@ The picture is drawn from the GDS by KLayout in batch (`make picture`, `python3 
 | part, from the top | generator | devices | size um |
 |---|---|---|---|
 | `top` | `differential_mirror`, PMOS, flipped | P_SRC (36 units per side) under P_CAS (24 units per side), P_BREF as the reference, VDD well and ntap ring | 149 by 70 |
-| `bias_p` | `device_array`, PMOS | P_TAIL in four rows of 18 units, P_GB in a row of its own, P_CML and P_CMM, then P_BCAS, P_BN and P_BC, then P_TREF under P_TCAS, the reference of VBT, VDD well and ntap ring | 104 by 83 |
-| `pair` | `diff_pair`, PMOS | MP_IN_P (side A) and MP_IN_N (side B) in four ABBA rows, own n-well on TAIL | 29 by 45 |
+| `bias_p` | `device_array`, PMOS | P_TAIL in four rows of 18 units, P_GB in a row of its own, P_CML and P_CMM, then P_BCAS, P_BN and P_BC, then P_TREF under P_TCAS, the reference of VBT, VDD well and ntap ring | 104 by 84 |
+| `pair` | `diff_pair`, PMOS | MP_IN_P (side A) and MP_IN_N (side B) in four ABBA rows, own n-well on TAIL | 29 by 51 |
+| `boost` | `device_array`, NMOS | N_GB of both sides, each as two units of 4.96 um in one ABBA row, ptap ring | 36 by 12 |
 | `fold` | `differential_mirror`, NMOS | N_SINK, N_BN, N_CMFB, N_CMD and N_CAS, ptap ring | 111 by 64 |
-| `bias_n` | `device_array`, NMOS | N_REF, N_REFC, N_BP, N_BP_C, N_BPC, N_BPC_C, N_BT, N_BT_C, N_GB, N_CMT and N_CM, ptap ring | 104 by 44 |
+| `bias_n` | `device_array`, NMOS | N_REF, N_REFC, N_BP, N_BP_C, N_BPC, N_BPC_C, N_BT, N_BT_C, N_CMT and N_CM, ptap ring | 96 by 40 |
 | `deg` | `res_array` | R_DEG as two units of 5.71 um, the other resistor a dummy on VSS | 12 by 13 |
 | `caps` | `cap_array`, mirrored | C_SP and C_SN, one 12.91 um unit each, in a ring of ten dummies | 74 by 57 |
 | `res` | `res_array`, mirrored | R_SP and R_SN, 78 units of 98.62 um each in one common-centroid row | 240 by 106 |
 
-The block is 250 by 502 um (125,655 um2). The tail sits above the input pair, not below it as the
+The block is 250 by 520 um (130,207 um2). The boosters N_GB sit in a small part of their own between the folding section and the pair, so that FP, FN, GP and GN no longer run into the long buses of `bias_n`; their loads P_GB stay in `bias_p`. The tail sits above the input pair, not below it as the
 plan has it, so that the folding nodes run straight down from the pair's drains to the folding
 section. The sense network sits under the core on the axis, not at the sides, because each pair of
 sense devices is one array. The resistors are drawn as 78 units of 98.62 um where the schematic has
@@ -106,9 +107,11 @@ and 0.020 mV along the right, 349 uA in all, 6 % under the hand current. The lef
 of it, because the VDD port is on the left; `bias_p`'s own straps feed its right half.
 
 Inside the parts, partner nets keep alike neighbours too. The device rows nest the partner nets'
-buses about the others (GP, CMA, ..., CMB, GN), the input pair runs its source bus between the two
-drain buses, and its rows reverse their bus order on alternate rows, so that each gate faces the
-next row's drains about as often.
+buses about the others (CMA, ..., CMB), part two partner buses that would lie side by side with an
+empty track, and reverse their bus order on alternate rows. The input pair runs its source bus
+between the two drain buses with an empty track on each side, so TAIL lies 1.2 um from FP and FN,
+and its rows reverse their bus order on alternate rows, so that each gate faces the next row's
+drains about as often.
 
 ## After extraction
 
@@ -152,9 +155,10 @@ The sigma of the offset, 0.688 mV, is within the spread of a 30-sample estimate 
 
 `signoff run signoff/fc_ota.toml` passes `fc_ota` in drc, lvs and pex, and measures every row on
 the netlist that Magic extracts. `make check-layout` runs the project's own checks on it. The
-centroid check judges each part on its own. It judges the two device arrays by their nets as
-mirror images about the axis: in `bias_n` N_GB's partners lie 25.62 um apart, N_CMT's 5.67 um and
-the N_CM error pair's 3.66 um, and in `bias_p` P_CML's and P_GB's 3.66 um. It judges the capacitor
+centroid check judges each part on its own. It judges the two bias arrays by their nets as mirror
+images about the axis: in `bias_n` N_CMT's partners lie 5.67 um apart and the N_CM error pair's
+3.66 um, and in `bias_p` P_CML's and P_GB's 3.66 um. The boosters N_GB share one centroid in
+`boost`. It judges the capacitor
 part, whose one unit per side can share no centroid, as mirror images too, and it reports VBPC as
 a mirror split between parts, its diode P_BC in `bias_p` 31.3 um from the P_CAS gates in `top`.
 

@@ -6,11 +6,11 @@ Every gallery cell is signed off in drc, lvs and pex by `signoff run signoff/fc_
 
 | cell | generator | sizes | area um2 | centroid offset nm | drawn value |
 |---|---|---|---|---|---|
-| dp_p100 | diff_pair | kind pmos, w 100, l 0.5, fingers 40, rows 5 | 1234 | 0.000 |  |
-| dp_p100_split | diff_pair | kind pmos, w 100, l 0.5, fingers 40, rows 5, split True | 1566 | 0.000 |  |
-| dp_n_cmfb | diff_pair | kind nmos, w 10, l 1.0, fingers 8, rows 2 | 451 | 0.000 |  |
-| dp_p40 | diff_pair | kind pmos, w 40, l 1.0, fingers 16, rows 2 | 754 | 0.000 |  |
-| dp_p40_unequal | diff_pair | kind pmos, w 20, l 1.0, fingers 16, rows 2, w_b 40 | 911 | 0.000 |  |
+| dp_p100 | diff_pair | kind pmos, w 100, l 0.5, fingers 40, rows 5 | 1465 | 0.000 |  |
+| dp_p100_split | diff_pair | kind pmos, w 100, l 0.5, fingers 40, rows 5, split True | 1813 | 0.000 |  |
+| dp_n_cmfb | diff_pair | kind nmos, w 10, l 1.0, fingers 8, rows 2 | 539 | 0.000 |  |
+| dp_p40 | diff_pair | kind pmos, w 40, l 1.0, fingers 16, rows 2 | 878 | 0.000 |  |
+| dp_p40_unequal | diff_pair | kind pmos, w 20, l 1.0, fingers 16, rows 2, w_b 40 | 1061 | 0.000 |  |
 | cm_n_1_1 | cascode_mirror | kind nmos, w 4, l 1.0, cascode_w 4, cascode_l 0.5, ratio (1, 1) | 465 | 0.000 |  |
 | cm_n_1_2 | cascode_mirror | kind nmos, w 4, l 2.0, cascode_w 4, cascode_l 0.5, ratio (1, 2) | 588 | 0.000 |  |
 | cm_p_1_3 | cascode_mirror | kind pmos, w 5, l 1.0, cascode_w 5, cascode_l 0.5, ratio (1, 3) | 715 | 0.000 |  |
@@ -18,7 +18,7 @@ Every gallery cell is signed off in drc, lvs and pex by `signoff run signoff/fc_
 | cm_p_ota | cascode_mirror | kind pmos, w 8.46, l 1.0, cascode_w 6.46, cascode_l 0.5, ratio (3, 18) | 1560 | 0.000 |  |
 | cm_n_fold | differential_mirror | kind nmos, w 6.64, l 2.0, ratio (2, 32), rows 4, second {'w': 9.28, 'l': 1.0, 'ratio': (3, 6)}, cascode {'w': 11.32, 'l': 0.5, 'units': 6} | 7117 | 0.000 |  |
 | cm_p_diff | differential_mirror | kind pmos, w 5, l 1.0, ratio (2, 4), rows 2, second None, cascode {'w': 5, 'l': 0.5, 'units': 4} | 1266 | 0.000 |  |
-| da_n_small | device_array | kind nmos, ring VSS, partners (('DA', 'DB'), ('GA', 'GB')), devices {'A': {'w': 2.0, 'l': 1.0, 'd': 'DA', 'g': 'GA', 's': 'VSS', 'units': 2}, 'B': {'w': 2.0, 'l': 1.0, 'd': 'DB', 'g': 'GB', 's': 'VSS', 'units': 2}, 'R': {'w': 4.0, 'l': 2.0, 'd': 'GR', 'g': 'GR', 's': 'VSS', 'units': 2}}, rows [['A', 'B', 'B', 'A'], ['R', 'R']] | 633 | mirror images by nets |  |
+| da_n_small | device_array | kind nmos, ring VSS, partners (('DA', 'DB'), ('GA', 'GB')), devices {'A': {'w': 2.0, 'l': 1.0, 'd': 'DA', 'g': 'GA', 's': 'VSS', 'units': 2}, 'B': {'w': 2.0, 'l': 1.0, 'd': 'DB', 'g': 'GB', 's': 'VSS', 'units': 2}, 'R': {'w': 4.0, 'l': 2.0, 'd': 'GR', 'g': 'GR', 's': 'VSS', 'units': 2}}, rows [['A', 'B', 'B', 'A'], ['R', 'R']] | 664 | mirror images by nets |  |
 | cap_u4_10 | cap_array | unit_w 10, unit_l 10, units 4 | 5693 | 0.000 | A 600 fF (1.0000), B 600 fF (1.0000) |
 | cap_u2_10 | cap_array | unit_w 10, unit_l 10, units 2 | 4303 | 0.000 | A 300 fF (1.0000), B 300 fF (1.0000) |
 | cap_u8_10 | cap_array | unit_w 10, unit_l 10, units 8 | 8472 | 0.000 | A 1200 fF (1.0000), B 1200 fF (1.0000) |
