@@ -112,3 +112,15 @@ def test_wrong_kit_writes_nothing(tmp_path):
     with pytest.raises(KitError, match="nokit"):
         device_array("da", kit="nokit", build=tmp_path, **SMALL)
     assert not any(tmp_path.rglob("*"))
+
+
+@pytest.mark.parametrize("stack, expected", [
+    (["FP", "FN"], ["FP", None, "FN"]),
+    (["FN", "FP"], ["FN", None, "FP"]),
+    (["GP", "FP", "VSS", "FN", "GN"], ["GP", "FP", "VSS", "FN", "GN"]),
+    (["GP", "GN", "FP"], ["GP", None, "GN", "FP"]),
+])
+def test_partner_buses_side_by_side_are_parted(stack, expected):
+    from putra.primitives.device_array import spaced
+
+    assert spaced(stack, [("GP", "GN"), ("FP", "FN")]) == expected

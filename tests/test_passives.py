@@ -242,3 +242,30 @@ def test_counts_that_are_not_whole_numbers_are_refused(module, arguments, reason
     plan = importlib.import_module(f"putra.primitives.{module}").plan
     with pytest.raises(FloorplanError, match=reason.replace(".", r"\.")):
         plan(**arguments)
+
+
+def test_mirrored_capacitor_buses_stop_at_their_last_unit(tmp_path):
+    """A's top-plate bus runs from its left strap to A's unit only, never over B's half of the array."""
+    import klayout.db as db
+
+    from putra.kit import LAYERS
+
+    cell = cap_array.cap_array("cap_stops", 12.91, 12.91, 1, mirrored=True, build=tmp_path)
+    pins = pin_table(cell)
+    layout = db.Layout()
+    layout.read(str(cell.gds))
+    top = layout.top_cells()[0]
+    top.flatten(-1, True)
+    metal3 = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Metal3"]))).merged()
+    middle = (pins["AT"][0][1] + pins["BT"][0][1]) / 2
+
+    # Every Metal3 bus that leaves one of A's straps ends left of the middle, and B's right of it; the
+    # VSS buses of the dummy rows still run from strap to strap
+    lefts = {round((pins[net][0][1] - 0.25) * 1000) for net in ("AT", "AB")}
+    rights = {round((pins[net][0][1] + 0.25) * 1000) for net in ("BT", "BB")}
+    from_a = [piece.bbox() for piece in metal3.each() if piece.bbox().left in lefts]
+    from_b = [piece.bbox() for piece in metal3.each() if piece.bbox().right in rights]
+    print(from_a, from_b)
+    assert len(from_a) == len(from_b) == 2
+    assert all(box.right < middle * 1000 for box in from_a)
+    assert all(box.left > middle * 1000 for box in from_b)

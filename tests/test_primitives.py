@@ -227,3 +227,13 @@ def test_an_array_beyond_the_latchup_reach_is_refused(name, tmp_path):
     with pytest.raises(DrawError, match=r"is refused: LU\.b: worst N\+ Activ 2[0-9.]+ um .* over 20 um"):
         generator(name, build=tmp_path, **arguments)
     assert not [path for path in tmp_path.rglob("*") if path.is_file()]
+
+
+@pytest.mark.parametrize("drains, expected", [
+    (["DA", "DB"], ["DA", None, "S", None, "DB"]),
+    (["DA1", "DA2", "DB1", "DB2"], ["DA1", "DA2", None, "S", None, "DB2", "DB1"]),
+])
+def test_the_source_bus_keeps_an_empty_track_to_each_drain(drains, expected):
+    from putra.primitives.drawing import nested
+
+    assert nested(drains, "S") == expected
