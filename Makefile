@@ -6,7 +6,7 @@ CONFIG = signoff/fc_ota.toml
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: install all primitives routes layout picture primitives-doc netlists tables sizing check-layout drops extract compare unit test signoff clean
+.PHONY: install all primitives routes layout picture primitives-doc netlists tables sizing check-layout drops extract compare window unit test signoff clean
 
 all: primitives routes layout netlists
 
@@ -53,6 +53,9 @@ extract: layout
 
 compare: extract drops
 	$(PYTHON) -m putra.pex_compare
+
+window: install
+	$(PYTHON) -m putra.window
 
 unit: install
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,111 @@
+"""The output window: margins at the peaks and the window's edges, on made-up sweeps and on the schematic."""
+
+from types import SimpleNamespace
+
+import pytest
+
+from putra import bench
+from putra.sizing import simulate
+from putra.window import WindowError, at, counts, edge, measure, read, run_corner
+
+LABELS = ["A", "B"]
+
+
+def sweep(low=-0.6, high=0.6, step=0.1, a=lambda x: 0.2 - x, b=lambda x: 0.25 + x):
+    """Rows whose margins are straight lines: A falls to zero at +0.2 V and B at -0.25 V."""
+    count = round((high - low) / step)
+    outputs = [round(low + index * step, 6) for index in range(count + 1)]
+    return [(x, {"A": a(x), "B": b(x)}) for x in outputs]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_edges_are_where_the_first_margin_crosses_zero(reverse):
+    rows = sweep()
+    result = measure(rows[::-1] if reverse else rows, LABELS)
+
+    # By hand: B crosses zero at -0.25 V and A at +0.2 V, both between sweep steps
+    assert result["low"] == pytest.approx(-0.25) and result["low_label"] == "B"
+    assert result["high"] == pytest.approx(0.2) and result["high_label"] == "A"
+
+
+@pytest.mark.parametrize("a, b, low_label, high_label", [
+    (lambda x: 0.2 - x, lambda x: 0.15 - x, None, "B"),
+    (lambda x: 0.15 - x, lambda x: 0.2 - x, None, "A"),
+])
+def test_the_nearer_of_two_falling_margins_sets_the_edge(a, b, low_label, high_label):
+    result = measure(sweep(a=a, b=b), LABELS)
+    assert result["high"] == pytest.approx(0.15) and result["high_label"] == high_label
+    assert result["low"] == pytest.approx(-0.6) and result["low_label"] is low_label
+
+
+@pytest.mark.parametrize("margin, label", [(0.0, None), (-1e-9, "A")])
+def test_a_margin_of_zero_holds_and_one_just_under_does_not(margin, label):
+    rows = [(x, {"A": 1.0 if x < 0.25 else margin, "B": 1.0}) for x in (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)]
+    high, found = edge(rows, 1)
+
+    # A margin of zero at the sweep's end holds to the end; one just under it crosses just before the end
+    assert found == label
+    assert high == pytest.approx(0.3, abs=1e-6)
+
+
+def test_margins_at_the_peaks_are_interpolated():
+    rows = sweep(low=-0.6, high=0.6, step=0.3)
+
+    # By hand: A = 0.2 - x gives -0.3 V at +0.5 V and 0.7 V at -0.5 V
+    assert at(rows, 0.5, "A") == pytest.approx(-0.3)
+    assert at(rows, -0.5, "A") == pytest.approx(0.7)
+
+
+def test_a_peak_outside_the_sweep_fails():
+    with pytest.raises(WindowError, match="not 0.500 V"):
+        at(sweep(low=-0.3, high=0.3), 0.5, "A")
+
+
+def test_no_window_at_zero_output_fails():
+    with pytest.raises(WindowError, match="B is under vdss at zero output"):
+        measure(sweep(b=lambda x: -0.01 + 0 * x), LABELS)
+
+
+def write(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("lines, reason", [
+    (["0 0.1 0 0.5 0 0.2 0 -0.4 0 -0.1"], "too few"),
+    (["0 0.1 0 0.5 0 0.2 0 -0.4"] * 3, "8 columns, not 10"),
+    (["0 0.1 0 0.5 0 zero 0 -0.4 0 -0.1"] * 3, "not a number"),
+    (["0 0.1 0 0.5 0 nan 0 -0.4 0 -0.1"] * 3, "not finite"),
+])
+def test_garbled_sweeps_fail(tmp_path, lines, reason):
+    with pytest.raises(WindowError, match=reason):
+        read(write(tmp_path / "window.dat", lines), LABELS)
+
+
+def test_a_missing_sweep_fails(tmp_path):
+    with pytest.raises(WindowError, match="does not exist"):
+        read(tmp_path / "window.dat", LABELS)
+
+
+def test_margins_are_absolute_vds_over_absolute_vdss(tmp_path):
+    # A is an NMOS at VDS 0.5 V over vdss 0.2 V, B a PMOS at VDS -0.4 V over vdss -0.1 V
+    rows = read(write(tmp_path / "window.dat", ["0 0.1 0 0.5 0 0.2 0 -0.4 0 -0.1"] * 3), LABELS)
+    assert rows[0] == (0.1, {"A": pytest.approx(0.3), "B": pytest.approx(0.3)})
+
+
+def test_window_at_zero_output_matches_the_sizing_operating_point(tmp_path):
+    """A second simulation: the sizing's open-loop deck, whose DC feedback holds the outputs at VCM."""
+    result = run_corner("tt", tmp_path / "window")
+    temp, vdd = 27, 1.20
+    vcm = 0.605 + (vdd - 1.08) * (0.727 - 0.605) / 0.24
+    found = counts()
+    devices = {"N_SINK_P": ("nmos", found["N_SINK"]), "P_CAS_P": ("pmos", found["P_CAS"])}
+    point = SimpleNamespace(corner="tt", temp=temp, vdd=vdd)
+    text = bench.SCHEMATIC.read_text()
+    values = simulate.run(tmp_path / "op", simulate.deck(point, vcm, devices), text)
+    for name, (kind, count) in devices.items():
+        prefix = f"@n.x1.{simulate.instance(name, count)}.nsg13_lv_{kind}"
+        margin = abs(values[f"{prefix}[vds]"]) - abs(values[f"{prefix}[vdss]"])
+        window = result["zero"][name]
+        print(name, margin, window)
+        assert window == pytest.approx(margin, abs=0.005)

@@ -382,6 +382,24 @@ miss.
 | VCM | input | output common mode: 0.605 V at 1.08 V and 0.727 V at 1.32 V |
 | IBIAS | input | 10 uA sourced into the block |
 
+## Output window
+
+`make window` (`python3 -m putra.window`) sweeps the gain-2 stage of the swing bench at DC over its
+differential input at the five corners of the specification, each at its own supply and
+temperature, on `cells/fc_ota.spice`, and writes `doc/output_window.md`. At every step ngspice
+prints the differential output and the VDS and vdss of the eight output-stack devices (P_SRC,
+P_CAS, N_CAS and N_SINK of each side). A device's margin is |VDS| - |vdss|; the window is the
+differential output range about zero over which every margin stays at zero or above, and the page
+gives each device's margin at the peaks of a 1.0 Vpp swing (-0.5 and +0.5 V). A schematic other
+than the project's can be named on the command line. The figures at zero output are compared in a
+test with the sizing's own operating-point deck, whose feedback is ideal, within 5 mV.
+
+On the design as it stands (the page names its commit) the window is 0.41 Vpp at ss, 85 C, 1.08 V
+and 0.47 Vpp at fs, where the PMOS cascodes fall under vdss first, 0.65 Vpp at sf, where the NMOS
+cascodes do, and 1.26 Vpp at ff. This is the record against which the attempts of the plan's output
+window study are to be measured; the attempts are not made yet (`putra:study:output_window` in
+`signoff/pending`).
+
 ## Benches
 
 The sign-off benches in `benches/` are plain ngspice decks that `signoff run` runs on the schematic
