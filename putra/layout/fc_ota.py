@@ -111,12 +111,11 @@ def bias_p(name, sizes, folder):
         "CMM": unit(sizes["P_CMM"], "CMD", "CMA", "VDD"),
     }
     tail = devices["TAIL"]["units"]
-    rows = [["TAIL"] * (tail // 4)] * 4
     if tail % 4:
         raise RouteError(f"{tail} tail units do not fill four rows")
-    # The booster loads get a row of their own, so that GP and GN see the same neighbours
-    rows += [["GB_P", "GB_N", "GB_P", "GB_N", "GB_P", "GB_N"],
-             ["CMM", "CMA", "CMB", "CMM", "CMM", "CMA", "CMB", "CMM"],
+    # The booster loads get the bottom row, so that GP and GN see the same neighbours
+    rows = [["GB_P", "GB_N", "GB_P", "GB_N", "GB_P", "GB_N"]] + [["TAIL"] * (tail // 4)] * 4
+    rows += [["CMM", "CMA", "CMB", "CMM", "CMM", "CMA", "CMB", "CMM"],
              ["BCAS", "BCAS", "BN", "BC", "BN", "BC", "BN", "BCAS", "BCAS"],
              ["TCAS", "TREF", "TREF", "TREF", "TCAS"]]
     return device_array(name, "pmos", devices, rows, "VDD", partners=(("GP", "GN"), ("CMA", "CMB")), build=folder)

@@ -520,7 +520,7 @@ The fault group took 473 s of wall time on commit 9025366, against 685 s on comm
 | `tail_open_least` | supply | 20 | 7.2 | 145 |
 | `tail_open_supply` | supply | 20 | 7.2 | 144 |
 | `tail_open_lvs`, `centroid_swap`, `ring_broken`, `metal2_spacing_cut` | none; lvs, the own checks or drc | 0 | | 36 to 77 of wall time each |
-| `strap_one_sided` | none; the own checks | 0 | | not yet measured |
+| `strap_one_sided` | none; the own checks | 0 | | 88 of wall time on commit 86dd8c0, beside `centroid_swap` and `ring_broken` at 98 and 100 |
 
 The cuts keep every point, sample and row.
 
