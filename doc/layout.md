@@ -16,7 +16,7 @@ The picture is drawn from the GDS by KLayout in batch (`make picture`, `python3 
 | part, from the top | generator | devices | size um |
 |---|---|---|---|
 | `top` | `differential_mirror`, PMOS, flipped | P_SRC (36 units per side) under P_CAS (24 units per side), P_BREF as the reference, VDD well and ntap ring | 149 by 70 |
-| `bias_p` | `device_array`, PMOS | P_TAIL in four rows of 18 units, P_GB in a row of its own, P_CML and P_CMM, then P_BCAS, P_BN and P_BC, then P_TREF under P_TCAS, the reference of VBT, VDD well and ntap ring | 104 by 84 |
+| `bias_p` | `device_array`, PMOS | P_GB in the bottom row, P_TAIL in four rows of 18 units above it, P_CML and P_CMM, then P_BCAS, P_BN and P_BC, then P_TREF under P_TCAS, the reference of VBT, VDD well and ntap ring | 104 by 84 |
 | `pair` | `diff_pair`, PMOS | MP_IN_P (side A) and MP_IN_N (side B) in four ABBA rows, own n-well on TAIL | 29 by 51 |
 | `boost` | `device_array`, NMOS | N_GB of both sides, each as two units of 4.96 um in one ABBA row, ptap ring | 36 by 12 |
 | `fold` | `differential_mirror`, NMOS | N_SINK, N_BN, N_CMFB, N_CMD and N_CAS, ptap ring | 111 by 64 |
@@ -74,20 +74,20 @@ port to any source, and at most 2 mV between the sources of a device that sets a
 and the devices that take it. The second rule covers each mirror's reference and its copies, each
 cascode bias diode and the source under each cascode on its gate, and each booster and the devices
 that drain into its gate. It exits with 1 when a rule is missed and 2 when it can't read an input.
-The table gives the worst figure of each kind, from the run on commit 86dd8c0 (0 of 50 rows miss).
+The table gives the worst figure of each kind, from the run on commit fa3f3f7 (0 of 50 rows miss).
 
 | rule | devices | worst mV | at | limit mV |
 |---|---|---|---|---|
-| port | N_CMD and N_CMFB (folding section, from VSS) | 2.91 | ff 85 C 1.32 V | 10 |
+| port | N_CMD and N_CMFB (folding section, from VSS) | 2.92 | ff 85 C 1.32 V | 10 |
 | port | N_SINK (folding section, from VSS) | 2.74 | ff -25 C 1.32 V | 10 |
-| port | P_CMA, P_CMB, P_CMM (`bias_p`, from VDD) | 2.19 | ff 85 C 1.32 V | 10 |
+| port | P_CMA, P_CMB, P_CMM (`bias_p`, from VDD) | 2.20 | ff 85 C 1.32 V | 10 |
 | port | P_SRC (`top`, from VDD) | 2.18 | ff -25 C 1.32 V | 10 |
-| port | P_TAIL (`bias_p`, from VDD) | 2.06 | ff -25 C 1.32 V | 10 |
-| booster | N_GB_P against N_CMFB_P | 1.52 | ff 85 C 1.32 V | 2 |
+| port | P_TAIL (`bias_p`, from VDD) | 2.02 | ff -25 C 1.32 V | 10 |
+| booster | N_GB_P against N_CMFB_P | 1.53 | ff 85 C 1.32 V | 2 |
 | booster | N_GB_P against N_SINK_P | 1.33 | ff -25 C 1.32 V | 2 |
 | mirror | N_BN against N_SINK_N | 0.87 | ff -25 C 1.32 V | 2 |
 | cascode | P_BC against P_SRC (under P_CAS) | 0.64 | ss 85 C 1.08 V | 2 |
-| mirror | P_TREF against P_TAIL | 0.57 | ff -25 C 1.32 V | 2 |
+| mirror | P_TREF against P_TAIL | 0.52 | ff -25 C 1.32 V | 2 |
 | mirror | P_BREF against P_SRC_N | 0.40 | ff -25 C 1.32 V | 2 |
 | mirror | N_REF against N_CMT_A | 0.30 | sf -25 C 1.32 V | 2 |
 
@@ -123,21 +123,23 @@ resistance and capacitance on that layout, with `--only pex,spec` on commit bfa9
 `parasitics = "rc"` added; and resistance and capacitance on the layout redrawn for static drop,
 on commit 9025366, whose benches start each operating point near its solution (commit 781ea92 drew
 the same layout, and its run read the same figures within 0.2 %); and resistance and capacitance on
-the layout of commit 86dd8c0, with the boosters in a part of their own and the buses of the parts
-redrawn toward the parasitic budget.
+the layout of commit fa3f3f7, with the boosters in a part of their own and the buses of the parts
+redrawn toward the parasitic budget (commit 86dd8c0 drew it with P_GB in the middle of `bias_p`; its
+run read every binding row within 0.5 % of these, but for the sigma of the offset, 0.973 mV, and
+offset_each, -2.08 mV, which move with the mismatch draws).
 
-| row | C only, 978fd09 | R and C, bfa9c2b | R and C, 9025366 | R and C, 86dd8c0 | limit |
+| row | C only, 978fd09 | R and C, bfa9c2b | R and C, 9025366 | R and C, fa3f3f7 | limit |
 |---|---|---|---|---|---|
 | dc_gain | 64.22 dB, sf 85 C 1.08 V | 62.32 dB, ss 85 C 1.08 V | 63.82 dB, sf 85 C 1.08 V | 63.80 dB, sf 85 C 1.08 V | at least 55 dB |
-| ugf | 123.2 MHz, ss 85 C 1.08 V | 112.3 MHz, ss 85 C 1.08 V | 121.8 MHz, ss 85 C 1.08 V | 123.2 MHz, ss 85 C 1.08 V | at least 100 MHz |
-| phase_margin | 66.2 deg, ff 85 C 1.32 V | 67.25 deg, ff 85 C 1.32 V | 65.38 deg, ff 85 C 1.32 V | 65.57 deg, ff 85 C 1.32 V | at least 60 deg |
-| thd | -69.74 dB, ss 85 C 1.08 V | -58.14 dB, ss 85 C 1.08 V, 2 points fail | -67.91 dB, ss 85 C 1.08 V | -68.76 dB, ss 85 C 1.08 V | at most -60 dB |
-| sigma_vos | 0.764 mV, tt -25 C 1.08 V | 0.840 mV | 0.688 mV, tt -25 C 1.08 V | 0.973 mV, tt -25 C 1.08 V | at most 2 mV |
+| ugf | 123.2 MHz, ss 85 C 1.08 V | 112.3 MHz, ss 85 C 1.08 V | 121.8 MHz, ss 85 C 1.08 V | 123.7 MHz, ss 85 C 1.08 V | at least 100 MHz |
+| phase_margin | 66.2 deg, ff 85 C 1.32 V | 67.25 deg, ff 85 C 1.32 V | 65.38 deg, ff 85 C 1.32 V | 65.48 deg, ff 85 C 1.32 V | at least 60 deg |
+| thd | -69.74 dB, ss 85 C 1.08 V | -58.14 dB, ss 85 C 1.08 V, 2 points fail | -67.91 dB, ss 85 C 1.08 V | -68.70 dB, ss 85 C 1.08 V | at most -60 dB |
+| sigma_vos | 0.764 mV, tt -25 C 1.08 V | 0.840 mV | 0.688 mV, tt -25 C 1.08 V | 0.778 mV, tt -25 C 1.08 V | at most 2 mV |
 | supply_current | 0.658 mA, ff -25 C 1.32 V | 0.618 mA | 0.665 mA, ff -25 C 1.32 V | 0.665 mA, ff -25 C 1.32 V | at most 1 mA |
 | supply_current_least | no row | no row | 0.643 mA, ss -25 C 1.08 V | 0.643 mA, ss -25 C 1.08 V | at least 0.5 mA |
-| offset_each | no row | no row | 1.70 mV, tt 85 C 1.08 V, sample 26 | -2.08 mV, tt -25 C 1.08 V, sample 15 | -6 to 6 mV |
-| thd_1v0 (stretch) | -51.3 dB, ss | -46.1 dB, ss | -50.15 dB, ss | -49.11 dB, sf | at most -60 dB |
-| input_noise (stretch) | 11.45 nV/rtHz, ss | 12.16 nV/rtHz, misses at 2 corners | 11.50 nV/rtHz, ss | 11.51 nV/rtHz, ss | at most 12 nV/rtHz |
+| offset_each | no row | no row | 1.70 mV, tt 85 C 1.08 V, sample 26 | -1.63 mV, tt -25 C 1.08 V, sample 14 | -6 to 6 mV |
+| thd_1v0 (stretch) | -51.3 dB, ss | -46.1 dB, ss | -50.15 dB, ss | -49.28 dB, sf | at most -60 dB |
+| input_noise (stretch) | 11.45 nV/rtHz, ss | 12.16 nV/rtHz, misses at 2 corners | 11.50 nV/rtHz, ss | 11.50 nV/rtHz, ss | at most 12 nV/rtHz |
 
 Against the capacitance-only figures, the redrawn layout on R and C keeps the gain within 0.40 dB,
 the UGF within 1.2 % and the supply current within 1.1 %, and THD at 0.6 Vpp reads -67.91 dB at ss,
@@ -150,11 +152,11 @@ the outputs', -68.9 dB with those of VDD, VSS and the outputs, and -69.8 dB with
 
 Every pair's wiring still exceeds its capacitance budget, mostly inside the parts (the page on
 extracted capacitance in `doc/` gives each net and the cost of each load on the schematic's loop).
-The redraw of commit 86dd8c0 took the loads, summed from the RC extraction, from 171.3 and 172.8 fF
-to 154.5 and 154.4 fF on FP and FN, from 143.7 and 142.9 fF to 135.4 and 135.9 fF on the outputs,
-and from 74.5 and 76.3 fF to 60.7 and 62.7 fF on GP and GN (the earlier figures are from the RC
+The redraw of commits 86dd8c0 and fa3f3f7 took the loads, summed from the RC extraction, from 171.3
+and 172.8 fF to 154.5 and 154.4 fF on FP and FN, from 143.7 and 142.9 fF to 135.4 and 135.9 fF on
+the outputs, and from 74.5 and 76.3 fF to 56.4 and 57.1 fF on GP and GN, 1.1 % apart against 2.4 % (the earlier figures are from the RC
 extraction of the same layout as commit 9025366, made by `make drops` on commit 85c2781). The worst
-UGF rose from 121.8 to 123.2 MHz and the worst phase margin from 65.38 to 65.57 deg. Four changes
+UGF rose from 121.8 to 123.7 MHz and the worst phase margin from 65.38 to 65.48 deg. Five changes
 made it:
 
 | change | where | what it took off |
@@ -163,6 +165,7 @@ made it:
 | an empty track on each side of the pair's source bus | `diff_pair` | TAIL's share of FP from 28.2 to 24.0 fF |
 | capacitor buses that stop at the last unit using them | `cap_array` | SENSE's share of each output from 22.6 to 15.1 fF |
 | partner buses parted by an empty track, bus order reversed on alternate rows | `device_array` | FP to FN in `boost`, from 8.0 to 6.1 fF |
+| P_GB in the bottom row of `bias_p`, beside the ring, not between the tail's rows | `bias_p` | GP and GN from 60.7 and 62.7 fF to 56.4 and 57.1 fF, 3.1 % apart to 1.1 %, since GN's bus no longer lies nearer the tail's VBT gate bus than GP's |
 
 Three more changes were tried on the same extraction and left out. Stacking `top` directly on the
 folding section (the pair below it, `bias_p` above `top`) took 7 fF off each output but added 11 fF
@@ -177,22 +180,21 @@ run the width of the rows (FP's Metal1 and Metal2 inside `fold` alone are 180 um
 each output carries 47 to 53 fF to VSS and 29 to 30 fF to VDD along the Metal4 spines between `top`,
 the folding section and the sense network. The booster loads P_GB stay in `bias_p`, whose GP and GN
 buses run its full width; a PMOS part beside the boosters needs P_GB redrawn in units of a 10 nm
-finger, which its 25.38 um width over six fingers is not. GP and GN now differ by 3.1 %, against
-2.4 % before: GN sees 1.2 fF more of VBT, whose gate bus lies nearer GN's bus than GP's under the
-one row of P_GB.
+finger, which its 25.38 um width over six fingers is not.
 
-The inputs carry 39.2 fF (INP) and 40.0 fF (INN) of wiring on the RC extraction of commit 86dd8c0,
+The inputs carry 39.2 fF (INP) and 40.0 fF (INN) of wiring on the RC extraction of commit fa3f3f7,
 1.96 % apart, within the 2 % pair budget by a small margin (on the capacitance-only extraction of
 commit 978fd09 they were 2.1 % apart). INN couples 3.1 fF to FN against 1.7 fF from INP to FP,
 because the input pair's four rows give three row boundaries where a gate faces the next row's
 drains.
 
-The sigma of the offset on the new layout, 0.973 mV from signoff's 30 samples, is not a change of
-the design. The offset bench at tt, -25 C, 1.08 V, rerun by ngspice on both extractions with seeds 1
-to 150, gives 0.766 mV on the layout of commit 4356aac and 0.801 mV on commit 86dd8c0, 4.6 % apart,
-where one 150-sample estimate spreads about 6 %. The first 30 samples alone give 0.688 and 0.973 mV,
-and the samples of the two netlists are uncorrelated (0.11), because each seed draws the mismatch of
-the devices in the order the extraction lists them, and the redraw changed that order.
+The sigma of the offset moves from run to run of a redraw without a change of the design: signoff's
+30 samples read 0.688 mV on commit 9025366, 0.973 mV on commit 86dd8c0 and 0.778 mV on commit
+fa3f3f7. The offset bench at tt, -25 C, 1.08 V, rerun by ngspice on the extractions of commits
+4356aac (the layout of 9025366) and 86dd8c0 with seeds 1 to 150, gives 0.766 and 0.801 mV, 4.6 %
+apart, where one 150-sample estimate spreads about 6 %. The first 30 samples alone give 0.688 and
+0.973 mV, and the samples of the two netlists are uncorrelated (0.11), because each seed draws the
+mismatch of the devices in the order the extraction lists them, and a redraw changes that order.
 The sigma of the offset, 0.688 mV, is within the spread of a 30-sample estimate of the schematic's
 0.661 mV.
 
@@ -208,7 +210,7 @@ part, whose one unit per side can share no centroid, as mirror images too, and i
 a mirror split between parts, its diode P_BC in `bias_p` 31.3 um from the P_CAS gates in `top`.
 
 The layout's faults run in the same sign-off, each on a copy of the project. The figures are from
-the run on commit 86dd8c0.
+the run on commit fa3f3f7.
 
 | fault | planted in | must fail | result |
 |---|---|---|---|
@@ -217,9 +219,9 @@ the run on commit 86dd8c0.
 | `tail_open_supply` | the same | the supply row, a maximum | listed miss, 0.333 to 0.346 mA |
 | `cascode_short` | the generator joins OUTN to FN on Metal5 | dc_gain | caught, 0.55 to 11.7 dB |
 | `w_halved_one_thd` | P_IN_P halved, built with `make netlists layout` | thd | caught, -50.9 dB at ss 85 C 1.08 V, 6 points |
-| `w_halved_one_each` | the same | offset_each | caught, -41.9 to -55.5 mV, all 120 samples |
-| `w_halved_one_sigma` | the same | sigma_vos | listed miss, 0.799 mV at tt -25 C 1.32 V |
-| `w_halved_both` | P_IN_P and P_IN_N halved | sigma_vos | listed miss, 0.814 mV at tt -25 C 1.08 V |
+| `w_halved_one_each` | the same | offset_each | caught, -41.3 to -55.8 mV, all 120 samples |
+| `w_halved_one_sigma` | the same | sigma_vos | listed miss, 0.890 mV at tt -25 C 1.32 V |
+| `w_halved_both` | P_IN_P and P_IN_N halved | sigma_vos | listed miss, 0.768 mV at tt -25 C 1.08 V |
 | `strap_one_sided` | the DA strap of `differential_mirror` one pitch further out on the left only | the own mirror-strap check | caught on `cm_n_fold` and `cm_p_diff`; the router refuses the fold |
 | `cmfb_sign_swapped` | the error pair's gates swapped in the template and the generator | cmfb_step | caught: the output common mode moves -441 to -591 mV after the step at tt, ss, ff and fs, and at sf the loop never crosses unity, so the run gives no figure (it moves -1.3 mV) |
 
