@@ -555,3 +555,4 @@ from `/usr/bin/time -v`. The limit is 60 minutes on two cores.
 | 45a3098 | 2 (`taskset -c 0,1`) | 2838 s | 88.2 | 156 s | about 170 s | 914 s | 1330 s |
 | 3e0088f | 8 | 1159 s | 85.3 | 131 s | | | |
 | f28be88 | 8 | 1303 s | not timed | 166 s | | 270 s | 524 s |
+| 7aa348d | 2 (`taskset -c 0,1`) | 2932 s | 91.5 | 176 s | | 882 s | 1416 s |
