@@ -1,7 +1,7 @@
 """The output window of fc_ota: the VDS margin over vdss of every output-stack device at the swing's peaks.
 
-The gain-2 stage of the swing bench is swept at DC over its differential input at each of the five
-corners, each at its own supply and temperature. At every step ngspice prints the differential output
+The gain-2 stage of the swing bench (benches/swing.sp, its circuit taken as it stands) is swept at DC
+over its differential input at each of the five corners, each at its own supply and temperature. At every step ngspice prints the differential output
 and the VDS and vdss of the eight output-stack devices. The margin of a device is |VDS| - |vdss|. The
 window is the differential output range about zero over which every margin stays at zero or above,
 and the peaks of a 1.0 Vpp swing are at -0.5 and +0.5 V of differential output.
@@ -11,6 +11,7 @@ import argparse
 import math
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -47,31 +48,8 @@ def devices(counts):
     return found
 
 
-DECK = """* fc_ota output window of the gain-2 capacitive stage
-.param supply = {{vdd}}
-.param vcm_low = 0.605
-.param vcm_high = 0.727
-.param vcm_set = {{vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}}
-.param source_cm = {{(3 * 0.15 - vcm_set) / 2}}
-VDD vdd 0 {{vdd}}
-IBIAS vdd ibias 10u
-VCM vcm 0 {{vcm_set}}
-XDUT vdd 0 inp inn outp outn vcm ibias fc_ota
-CLP outp 0 1p
-CLN outn 0 1p
-.nodeset v(outp)={{vcm_set}} v(outn)={{vcm_set}} v(xdut.sense)={{vcm_set}} v(ibias)=0.71 v(xdut.tail)=0.6
-+ v(xdut.fp)=0.28 v(xdut.fn)=0.28 v(xdut.gp)=0.63 v(xdut.gn)=0.63 v(xdut.vbn)=0.31 v(xdut.cmd)=0.31
-+ v(xdut.ref)=0.32 v(xdut.cmta)=0.33 v(xdut.cmtb)=0.33 v(xdut.vbp)={{vdd-0.43}} v(xdut.vbt)={{vdd-0.43}}
-+ v(xdut.vbpc)={{vdd-0.65}} v(xdut.bpc)={{vdd-0.19}} v(xdut.cn)={{vdd-0.19}} v(xdut.cp)={{vdd-0.19}}
-+ v(xdut.cma)={{vdd-0.53}} v(xdut.cmb)={{vdd-0.53}}
-VD vd 0 0
-BSP srcp 0 V = source_cm + V(vd) / 2
-BSN srcn 0 V = source_cm - V(vd) / 2
-RSP srcp inp 5Meg
-RSN srcn inn 5Meg
-RFP outn inp 10Meg
-RFN outp inn 10Meg
-.control
+SWING = ROOT / "benches" / "swing.sp"
+CONTROL = """.control
 set num_threads=1
 {saves}
 dc vd {low} {high} {step}
@@ -82,11 +60,16 @@ wrdata window.dat output {vectors}
 """
 
 
-def deck(labelled, span=SPAN, step=STEP):
-    """The window deck; at DC the capacitors of the gain-2 stage carry nothing, so only its resistors are kept."""
+def deck(labelled, span=SPAN, step=STEP, swing=None):
+    """The swing bench's circuit with a control block that writes every step's margins."""
+    text = SWING.read_text() if swing is None else swing
+    if text.count("\n.control") != 1:
+        raise WindowError(f"the swing bench {SWING.name} holds no single .control block")
     saves = "\n".join(f"save {path}[vds] {path}[vdss]" for _, path in labelled)
     vectors = " ".join(f"{path}[vds] {path}[vdss]" for _, path in labelled)
-    return DECK.format(saves="save v(outp) v(outn)\n" + saves, low=-span, high=span, step=step, vectors=vectors)
+    control = CONTROL.format(saves="save v(outp) v(outn)\n" + saves, low=-span, high=span, step=step,
+                             vectors=vectors)
+    return text.split("\n.control")[0] + "\n" + control
 
 
 def read(path, labels):
@@ -162,8 +145,6 @@ def measure(rows, labels):
 
 
 def counts(design=DESIGN):
-    import tomllib
-
     with open(design, "rb") as handle:
         return {name: values["count"] for name, values in tomllib.load(handle)["devices"].items()}
 

@@ -1,7 +1,5 @@
 """Own layout checks on planted and generated cells."""
 
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -409,35 +407,6 @@ def test_ring_fails_on_devices_outside_every_part(tmp_path, left, right, first):
     print(result)
     assert not result.passed
     assert result.message == f"2 of 14 NMOS gates lie outside every ptap loop, the first at {first}"
-
-
-def test_ring_broken_fault_is_caught(tmp_path):
-    """The planted ring_broken fault, built into a copy of the generators, fails the ring check."""
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "putra", copy / "putra", ignore=shutil.ignore_patterns("__pycache__"))
-    print("applying tests/faults/ring_broken.patch")
-    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / "ring_broken.patch")], cwd=copy,
-                   check=True)
-    names = ("da_n_small", "dp_n_cmfb")
-    script = ("import sys\n"
-              "from putra.primitives.gallery import gallery\n"
-              "cells = gallery()\n"
-              "for name in sys.argv[2:]:\n"
-              "    generator, arguments = cells[name]\n"
-              "    generator(name, build=sys.argv[1], **arguments)\n"
-              "    print('built', name, flush=True)\n")
-    print(f"building {', '.join(names)} with broken rings")
-    done = subprocess.run([sys.executable, "-c", script, str(tmp_path / "build"), *names], cwd=copy,
-                          env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True)
-    print(done.stdout, done.stderr)
-    assert done.returncode == 0
-    for name in names:
-        result = ring_closed(tmp_path / "build" / "gds" / f"{name}.gds")
-        print(result)
-        assert not result.passed
-
-        # A cut level with a tap bar leaves the lower loop closed and the rows above it outside every loop
-        assert result.message.startswith("ptap loop is open: ") or " lie outside the ptap loop, " in result.message
 
 
 # Cascode mirrors
@@ -1400,6 +1369,19 @@ def test_command_line_judges_the_project_cells_alone(tmp_path, capsys):
     assert "FAIL centroid fc_ota: no such file " + str(tmp_path / "fc_ota.gds") in lines
     assert not any(" stray:" in line for line in lines)
     assert stray.is_file()
+
+    # A project cell without the subcircuit that names its generator fails the mirror-strap check
+    assert any(line.startswith("FAIL mirror_straps cm_n_fold: no subcircuit ") for line in lines)
+
+
+def test_command_line_notes_a_named_file_without_a_subcircuit(tmp_path, capsys):
+    good = write_case(tmp_path / "good.gds", row(PAIR))
+    code = main([str(good)], module="putra.checks.kit_rules")
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert code == 0
+    assert f"note: no subcircuit {tmp_path.parent / 'cells' / 'good.spice'}, so the mirror-strap check did not run on good.gds" in lines
+    assert not any("mirror_straps" in line for line in lines if line.startswith(("PASS", "FAIL")))
 
 
 # Kit rules on the command line

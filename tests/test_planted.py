@@ -5,7 +5,7 @@ import shutil
 import subprocess
 import sys
 
-from putra.checks import centroid
+from putra.checks import centroid, ring_closed
 from putra.checks.kit_rules import latchup
 from putra.checks.straps import mirror_straps
 from conftest import ROOT
@@ -71,3 +71,16 @@ def test_a_raised_sink_unit_fails_the_centroid_check_with_its_offset(tmp_path):
 
     # By hand: cm_p_diff has four B sink units, so one raised by 500 nm lifts B's centroid by 125 nm
     assert "PMOS G: worst DR-XB 125.000 nm over 3 groups" in result.message
+
+
+def test_ring_broken_fault_is_caught(tmp_path):
+    """The planted ring_broken fault, built into a copy of the generators, fails the ring check."""
+    names = ["da_n_small", "dp_n_cmfb"]
+    assert build(tmp_path, "ring_broken.patch", GALLERY, names).returncode == 0
+    for name in names:
+        result = ring_closed(tmp_path / "build" / "gds" / f"{name}.gds")
+        print(result)
+        assert not result.passed
+
+        # A cut level with a tap bar leaves the lower loop closed and the rows above it outside every loop
+        assert result.message.startswith("ptap loop is open: ") or " lie outside the ptap loop, " in result.message

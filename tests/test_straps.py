@@ -107,4 +107,4 @@ def test_only_cells_of_mirrored_generators_are_strapped(tmp_path):
     (tmp_path / "cells" / "case.spice").write_text("* case: pair, written by putra.primitives.diff_pair\n")
     assert strapped(path) == []
     (tmp_path / "cells" / "case.spice").unlink()
-    assert strapped(path) == []
+    assert strapped(path) is None

@@ -109,3 +109,10 @@ def test_window_at_zero_output_matches_the_sizing_operating_point(tmp_path):
         window = result["zero"][name]
         print(name, margin, window)
         assert window == pytest.approx(margin, abs=0.005)
+
+
+def test_a_swing_bench_without_one_control_block_fails():
+    from putra.window import deck
+
+    with pytest.raises(WindowError, match="no single .control block"):
+        deck([("A", "@n.x")], swing="* title\nVDD vdd 0 1\n.end\n")

@@ -9,7 +9,7 @@ from pathlib import Path
 from putra.checks import Result, run
 from putra.checks.layout import CheckError
 from putra.checks.routes import has_routes, mirror_routes
-from putra.checks.straps import mirror_straps, strapped
+from putra.checks.straps import mirror_straps, strapped, subcircuit
 from putra.checks.rules import cell_name, count
 from putra.primitives.gallery import gallery
 from putra.route.gallery import GALLERY as ROUTED
@@ -66,6 +66,7 @@ def main(argv=None, module=KIT_RULES, folder=GDS):
     parser.add_argument("gds", nargs="*", help=f"GDS files (default: the gallery cells, the routed cells and fc_ota in {GDS})")
     arguments = parser.parse_args(argv)
     paths = [Path(path) for path in arguments.gds]
+    named = bool(paths)
     if not paths:
         paths, others = project_cells(folder)
         if others:
@@ -89,8 +90,13 @@ def main(argv=None, module=KIT_RULES, folder=GDS):
         results = run(path) + [apply(rule, path) for rule in rules]
         if routed(path):
             results.append(mirror_routes(path))
-        if strapped(path):
+        # A project cell must have its subcircuit, which names the generators; a file named alone need not
+        cells = strapped(path)
+        if cells or (cells is None and not named):
             results.append(mirror_straps(path))
+        elif cells is None:
+            print(f"note: no subcircuit {subcircuit(path)}, so the mirror-strap check did not run on {path.name}",
+                  flush=True)
         for result in results:
             print(result, flush=True)
             failed += not result.passed

@@ -406,25 +406,31 @@ def placements(layout, top):
     return titled
 
 
-def named_nets(layout, top):
-    """Regions on Metal1 to Metal3 of every labelled net, joined through Metal1 to Metal5."""
-    flat = layout.dup()
-    flat_top = flat.cell(top.cell_index())
-    flat_top.flatten(-1, True)
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, flat_top, []))
-    layers = {name: l2n.make_layer(flat.layer(*LAYERS[name]), name) for name in STACK}
+def metal_netlist(layout, top):
+    """The nets of a flat cell's Metal1 to Metal5, joined through their vias and named by their labels."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name) for name in STACK}
     for lower, upper in zip(STACK, STACK[1:]):
         l2n.connect(layers[lower])
         l2n.connect(layers[lower], layers[upper])
     l2n.connect(layers[STACK[-1]])
     for metal in METALS:
-        text = l2n.make_text_layer(flat.layer(*LAYERS[metal + ".text"]), metal + ".text")
+        text = l2n.make_text_layer(layout.layer(*LAYERS[metal + ".text"]), metal + ".text")
         l2n.connect(layers[metal], text)
     l2n.extract_netlist()
     try:
         l2n.check_extraction_errors()
     except RuntimeError as error:
         raise CheckError(f"metal extraction failed: {error}") from None
+    return l2n, layers
+
+
+def named_nets(layout, top):
+    """Regions on Metal1 to Metal3 of every labelled net, joined through Metal1 to Metal5."""
+    flat = layout.dup()
+    flat_top = flat.cell(top.cell_index())
+    flat_top.flatten(-1, True)
+    l2n, layers = metal_netlist(flat, flat_top)
     circuit = l2n.netlist().circuit_by_name(flat_top.name)
 
     # Gather pieces of one name that the metal leaves apart

@@ -13,13 +13,11 @@ import klayout.db as db
 
 from putra.checks.layout import CheckError, Design
 from putra.checks.routes import judged
-from putra.checks.rules import Part, Result, count, hierarchy, named_nets, part_labels, placements
-from putra.kit import LAYERS
+from putra.checks.rules import (Part, Result, count, hierarchy, inside_point, metal_netlist, named_nets, part_labels,
+                                placements)
 
 MIRRORED = ("putra.primitives.differential_mirror", "putra.primitives.device_array")
 HEADER = re.compile(r"^\* (\S+): .*, written by (\S+)$")
-STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
-LABELLED = ("Metal1", "Metal2", "Metal3")
 
 
 def subcircuit(path):
@@ -42,36 +40,10 @@ def drawn_by(path):
 
 
 def strapped(path):
-    """The cells of a GDS that a generator of mirror-image straps drew; none when no subcircuit is beside it."""
-    try:
-        return sorted(cell for cell, module in drawn_by(path).items() if module in MIRRORED)
-    except (CheckError, OSError):
-        return []
-
-
-def metal_nets(cell):
-    """A netlist of the metal stack of a flat design, with its Metal1 to Metal3 labels."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.layout, cell.top, []))
-    layers = {name: l2n.make_layer(cell.index(name), name) for name in STACK}
-    for lower, upper in zip(STACK, STACK[1:]):
-        l2n.connect(layers[lower])
-        l2n.connect(layers[lower], layers[upper])
-    l2n.connect(layers[STACK[-1]])
-    for metal in LABELLED:
-        l2n.connect(layers[metal], l2n.make_text_layer(cell.index(metal + ".text"), metal + ".text"))
-    l2n.extract_netlist()
-    try:
-        l2n.check_extraction_errors()
-    except RuntimeError as error:
-        raise CheckError(f"metal extraction failed: {error}") from None
-    return l2n, layers["Metal3"]
-
-
-def inside(polygon):
-    """A point inside a polygon: the vertex mean of its first trapezoid, on the grid."""
-    points = list(polygon.decompose_trapezoids()[0].each_point())
-    return db.Point(round(sum(point.x for point in points) / len(points)),
-                    round(sum(point.y for point in points) / len(points)))
+    """The cells of a GDS that a generator of mirror-image straps drew, or None when no subcircuit is beside it."""
+    if not subcircuit(path).is_file():
+        return None
+    return sorted(cell for cell, module in drawn_by(path).items() if module in MIRRORED)
 
 
 def spot(box, dbu):
@@ -105,11 +77,12 @@ def judge(cell):
                        f"({count(lone.count(), 'strap')} without an equal image)")
 
     # Then nets: the straps of one net must mirror onto the straps of one partner net
-    l2n, layer = metal_nets(cell)
+    l2n, layers = metal_netlist(cell.layout, cell.top)
+    layer = layers["Metal3"]
     partners = {}
     names = {}
     for polygon in sorted(straps.each(), key=lambda item: (item.bbox().bottom, item.bbox().left)):
-        point = inside(polygon)
+        point = inside_point(polygon)
         net = l2n.probe_net(layer, point)
         other = l2n.probe_net(layer, mirror * point)
         if net is None or other is None:

@@ -345,7 +345,8 @@ a part of a routed cell: every Metal3 strap, reflected about the middle of the c
 must meet an equal strap there, and the straps of one net must all mirror onto the straps of one
 partner net. A net on its own straps at both sides is its own partner. Where the routed cell names
 its nets, the parts' straps carry those names; an unnamed net is shown by its cluster, as `$2`. A
-cell whose subcircuit is missing fails the check.
+project cell whose subcircuit is missing fails the check; a file named on the command line
+without one gets a note that the check did not run on it.
 
 Four faults in `signoff/fc_ota.toml` plant a bug in a copy of the project: `centroid_swap` swaps one
 A and B unit, `ring_broken` cuts a gap in every guard ring and `strap_one_sided` draws the DA strap of
