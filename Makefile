@@ -54,8 +54,8 @@ extract: layout
 compare: extract drops
 	$(PYTHON) -m putra.pex_compare
 
-window: install
-	$(PYTHON) -m putra.window
+window: tables
+	$(PYTHON) -m putra.attempts
 
 unit: install
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-"""THD, gain and virtual-ground common mode of a coherently sampled transient."""
+"""THD, gain, virtual-ground common mode and output common-mode movement of a coherently sampled transient."""
 
 import argparse
 import math
@@ -79,18 +79,21 @@ def thd_db(signal, cycles):
 
 
 def measure(data, cycles, frequency, ratio):
-    """THD, gain and virtual-ground common mode, with the common mode the divider should give."""
+    """THD, gain and virtual-ground common mode, with the common mode the divider should give, and the output
+    common mode's peak-to-peak movement over the record in mV."""
     check_record(data["time"], cycles, frequency)
     output = data["outp"] - data["outn"]
     source = data["srcp"] - data["srcn"]
     gain = harmonics(output, cycles)[0] / harmonics(source, cycles)[0]
-    output_cm = np.mean((data["outp"] + data["outn"]) / 2)
+    common = (data["outp"] + data["outn"]) / 2
+    output_cm = np.mean(common)
     source_cm = np.mean((data["srcp"] + data["srcn"]) / 2)
     virtual_ground = np.mean((data["inp"] + data["inn"]) / 2)
 
     # The virtual grounds sit on the divider Rs (to the source) : Rf (to the output), Rf = ratio * Rs
     intended = (ratio * source_cm + output_cm) / (ratio + 1)
-    return {"thd_db": thd_db(output, cycles), "gain_v": gain, "vg_cm_v": virtual_ground, "vg_intended_v": intended}
+    return {"thd_db": thd_db(output, cycles), "gain_v": gain, "vg_cm_v": virtual_ground, "vg_intended_v": intended,
+            "cm_pp_mv": 1e3 * (np.max(common) - np.min(common))}
 
 
 def main(arguments=None):
@@ -115,6 +118,7 @@ def main(arguments=None):
     print(f"thd_db = {figures['thd_db']:.3f}")
     print(f"gain_v = {figures['gain_v']:.5f}")
     print(f"vg_cm_v = {figures['vg_cm_v']:.5f}")
+    print(f"cm_pp_mv = {figures['cm_pp_mv']:.3f}")
 
     # Fail on a virtual ground off the divider's value, because gate leakage through Rf moves it
     offset = figures["vg_cm_v"] - figures["vg_intended_v"]

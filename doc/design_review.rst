@@ -328,3 +328,89 @@ only and with ``parasitics = "rc"``, and from a klayout-pex probe of the same la
        when the install of klayout-pex 0.11.1 fails or when klayout-pex writes no netlist
        (``tests/test_extract.py``). klayout-pex 0.11.1 installs and extracts the OTA on 3.13, which
        ``.ci/run`` uses on every landing.
+
+A review of the output window study's form, before it is drawn, added six cases (R23 to R28). The
+form was written up as the section Output window form of the sizing report (attempt 2B, both
+cascodes boosted by pairs that hold their sources against replicas) and reviewed once by a reviewer
+who had no part in it and who got only the plan and that section, with the task of breaking it on
+headroom, start-up in the supply ramp, the CMFB loop and booster stability at the worst corner. The
+reviewer ran its own ngspice benches on the section's subcircuit with the kit's models. No binding
+row failed at the 20 points. The figures below are the reviewer's, on attempt 2B's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - The PMOS cascodes' booster has no gain. N_PB works at VDS = VGS(N_PB) - VSG(P_CAS), which
+       can't reach vdss, so N_PB sits 39 to 150 mV under vdss at all 21 points and the booster's
+       loop gain is -7.1 to +11.3 dB (-7.1 dB at fs, -25 C, 1.08 V). CP sits 13 to 69 mV over BPC
+       instead of on it, and the pair costs 30 uA and about 6 % of UGF.
+     - high
+     - The reviewer's smallest fix, simulated: leave out the PMOS booster, tie the P_CAS gates to
+       VBPC and widen P_BC from 12.4 to 20 um. UGF then reads 126.9 MHz at ss, 85 C, 1.08 V and the
+       gain 61.1 dB at worst of four points. Real boosting of the PMOS cascode needs a folded output
+       stage.
+     - Not covered yet. Attempts 2B, 3B and 4B keep the booster, and the study shows it adds 3.8 dB
+       of 1.0 Vpp THD at ss over attempt 1B on the schematic (page Output window). The fix waits for
+       the drawing of the adopted attempt (``putra:study:output_window``).
+   * - R24
+     - The NMOS cascodes' booster settles 32 to 47 mV off its replica, because its loads N_NBL sit
+       at VDS 0.44 to 0.56 V against 0.24 to 0.37 V for their reference N_BN and carry 11.7 to
+       12.2 uA against 10.6 to 11.2 uA. The sinks keep only 13 to 42 mV over vdss against the 50 mV
+       target.
+     - medium
+     - Narrowing N_NBL from 13.28 to 11.9 um takes the offset to -3 to -11 mV and gives the sinks 41
+       to 78 mV, but takes the margin from the NMOS cascode (1.0 Vpp THD at fs, 85 C from -70.1 to
+       -61.5 dB), so FP's level must be chosen through N_BNC's width with the offset known.
+     - Not covered yet (``putra:study:output_window``). The sizing's tables put the offset at a
+       third of the schematic's, so the headroom table of the sizing report shows the sinks at 55 mV.
+   * - R25
+     - The output common mode sits -24 to +58 mV off VCM (+58 mV at ss, -25 C, 1.08 V), because the
+       sinks run at VDS = FP while their reference diode runs at VBN, and the degenerated CMFB error
+       pair turns the 10 uA shortfall into that offset.
+     - high
+     - A lower degeneration: with R_DEG at 3 um the offset is -27 to +29 mV and the CMFB loop keeps 64
+       degrees. A cascode on N_BN gated by VBNC upset the booster's balance in the reviewer's run.
+     - The study's attempt 3 raises the CMFB crossover in steps until every binding row holds. Attempt
+       3B takes the 37.5 MHz step (R_DEG of 2.7 um) and reads 39.9 mV at worst in the supply-ramp row,
+       and attempt 4B 36.5 mV, against 59.7 mV at the 25 MHz step (page Output window). N_CMC holds
+       the CMFB reference's drain at the sinks' VDS in form B for the same cause.
+   * - R26
+     - The 50 mV VDS rule at the 0.6 Vpp peaks fails at every 85 C, 1.08 V point: the sinks keep 15
+       to 30 mV and the PMOS cascode 32 to 37 mV at ss and sf, where the four stack devices have 495
+       and 496 mV against the 500 mV the rule needs, so no VCM meets it.
+     - medium
+     - Record the 5 mV miss, or lower the sinks' or P_SRC's vdss. THD at 0.6 Vpp still reads -84 dB.
+     - ``putra:sizing:output_window`` keeps the window miss of the drawn design; the adopted
+       attempt's margins are listed per attempt on the Output window page.
+   * - R27
+     - UGF reads 119.8 to 126.2 MHz at 85 C against the 125 MHz target, 114.1 MHz with the parasitic
+       budget added, where the drawn OTA lost 9 % on its RC netlist. The NMOS booster's loop crosses
+       at only 1.17 to 1.4 times the main loop's UGF with 48 to 63 degrees; the main loop keeps a
+       single crossing and 16 to 21 dB of gain margin.
+     - medium
+     - No row fails. The loop bench on the extracted netlist must show the booster loop at ss and ff,
+       85 C, once the form is drawn.
+     - Not covered yet (``putra:study:output_window``). Attempt 4B reads 132.8 MHz at worst on its
+       schematic.
+   * - R28
+     - Noise reads 11.9 nV/rtHz against the 12 nV/rtHz stretch limit at ss, 85 C, 1.08 V, the supply
+       current misses its 0.7 mA target at every point (0.707 to 0.742 mA), and IBIAS keeps only
+       0.24 V under VDD at ss, -25 C, 1.08 V.
+     - low
+     - None in the form. The noise and supply rows run in the sign-off once the form is drawn.
+     - Not covered yet (``putra:study:output_window``).
+
+The reviewer also found what did not break the form: slow supply ramps at all 21 points, with IBIAS
+constant and with IBIAS growing with VDD, recovered to the operating point; 35 starts from forced
+wrong states (booster outputs at either rail, outputs split to opposite rails, CMD at 0, folding
+nodes near VDD, CP at 0) recovered within about 5 us; a 20 and 40 mV shift of the booster's
+reference, standing in for a ground drop, kept 60.8 dB and 62.8 degrees; mismatch over 30 samples
+gave 0.72 to 0.74 mV. The reviewer did not compare the loop-gain probe with an open-loop run, and did
+not run noise at two of the five stretch corners.

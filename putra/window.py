@@ -19,7 +19,7 @@ from putra import bench
 from putra.sizing.simulate import instance
 
 ROOT = Path(__file__).resolve().parents[1]
-REPORT = ROOT / "doc" / "output_window.md"
+REPORT = ROOT / "build" / "window" / "window.md"
 DESIGN = ROOT / "designs" / "fc_ota.toml"
 
 # The corners of the specification, each at its own supply and temperature
@@ -149,13 +149,14 @@ def counts(design=DESIGN):
         return {name: values["count"] for name, values in tomllib.load(handle)["devices"].items()}
 
 
-def run_corner(corner, folder, schematic=bench.SCHEMATIC, design=DESIGN):
+def run_corner(corner, folder, schematic=bench.SCHEMATIC, design=DESIGN, swing=None):
+    """The window at one corner; design is a design file or its device counts, swing the bench's text."""
     if corner not in CORNERS:
         raise WindowError(f"unknown corner {corner!r}")
     temp, vdd = CORNERS[corner]
-    labelled = devices(counts(design))
+    labelled = devices(design if isinstance(design, dict) else counts(design))
     try:
-        bench.run(folder, deck(labelled), corner, temp, vdd, schematic)
+        bench.run(folder, deck(labelled, swing=swing), corner, temp, vdd, schematic)
     except bench.BenchError as error:
         raise WindowError(str(error)) from None
     labels = [label for label, _ in labelled]
@@ -207,6 +208,7 @@ def main(argv=None):
     shown = source.resolve().relative_to(ROOT) if source.resolve().is_relative_to(ROOT) else source
     text = report(results, shown, bench.commit(), time.time() - start)
     out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_name(out.name + ".part")
     partial.write_text(text)
     partial.replace(out)

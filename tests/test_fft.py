@@ -19,7 +19,7 @@ FREQUENCY = 1e6
 
 
 def record(tmp_path, harmonics=(), points=512, output_cm=0.6, source_cm=-0.0775, virtual_ground=None, jitter=0.0,
-           name="wave.dat"):
+           name="wave.dat", cm_ripple=0.0):
     """A coherently sampled gain-2 record written as ngspice's wrdata would; harmonics are (order, dB)."""
     time = 1e-6 + np.arange(points) * CYCLES / FREQUENCY / 512
     if jitter:
@@ -31,7 +31,8 @@ def record(tmp_path, harmonics=(), points=512, output_cm=0.6, source_cm=-0.0775,
     source = 0.15 * np.sin(phase)
     if virtual_ground is None:
         virtual_ground = (2 * source_cm + output_cm) / 3
-    columns = {"time": time, "outp": output_cm + output / 2, "outn": output_cm - output / 2,
+    common = output_cm + cm_ripple * np.sin(2 * phase)
+    columns = {"time": time, "outp": common + output / 2, "outn": common - output / 2,
                "inp": virtual_ground + 0 * time, "inn": virtual_ground + 0 * time,
                "srcp": source_cm + source / 2, "srcn": source_cm - source / 2}
     path = tmp_path / name
@@ -76,6 +77,17 @@ def test_gain_and_divider_against_hand_values(tmp_path):
     assert figures["gain_v"] == pytest.approx(2.0, rel=1e-9)
     assert figures["vg_intended_v"] == pytest.approx(hand, abs=1e-9)
     assert figures["vg_cm_v"] == pytest.approx(hand, abs=1e-9)
+
+
+@pytest.mark.parametrize("ripple", [0.004, -0.004, 0.0])
+def test_output_common_mode_movement_is_its_peak_to_peak(tmp_path, ripple):
+    # The common mode swings at twice the signal frequency, as an even-order error of the two outputs would
+    figures = measured(record(tmp_path, cm_ripple=ripple))
+    hand = 2e3 * abs(ripple)
+    print(f"common-mode ripple of {1e3 * ripple:+.1f} mV amplitude: {figures['cm_pp_mv']:.4f} mV peak to peak, "
+          f"hand value {hand:.4f} mV")
+    assert figures["cm_pp_mv"] == pytest.approx(hand, abs=0.01)
+    assert figures["thd_db"] < -200
 
 
 @pytest.mark.parametrize("offset, code", [(0.0099, 0), (0.0101, 1), (-0.0099, 0), (-0.0101, 1)])

@@ -194,6 +194,32 @@ def test_a_bad_design_is_refused_before_anything_is_written(tmp_path, edit, reas
     assert not build.exists()
 
 
+def test_a_follower_booster_is_refused_before_anything_is_written(tmp_path):
+    path = design_with(tmp_path, lambda text: text.replace("[design]\n", '[design]\nbooster = "shifted"\n', 1))
+    build = tmp_path / "build"
+    with pytest.raises(layout.RouteError, match="booster 'shifted'.* draws no follower booster"):
+        layout.fc_ota(design=path, build=build)
+    assert not build.exists()
+
+
+@pytest.mark.parametrize("counts, row", [
+    ({"A": 2, "B": 3}, ["A", "B", "B", "B", "A"]),
+    ({"B": 3, "A": 2}, ["B", "A", "B", "A", "B"]),
+    ({"A": 4}, ["A", "A", "A", "A"]),
+    ({"A": 1}, ["A"]),
+])
+def test_a_row_from_counts_is_its_own_mirror_image(counts, row):
+    found = layout.palindrome(counts)
+    assert found == row and found == found[::-1]
+    assert {name: found.count(name) for name in counts} == counts
+
+
+@pytest.mark.parametrize("counts", [{"A": 3, "B": 1}, {"B": 1, "A": 3}])
+def test_two_odd_counts_cannot_share_a_row(counts):
+    with pytest.raises(layout.RouteError, match="A, B|B, A"):
+        layout.palindrome(counts)
+
+
 def test_a_design_file_on_the_command_line_is_a_design(tmp_path):
     with pytest.raises(layout.RouteError, match="design file .*none.toml does not exist"):
         layout.main([str(tmp_path / "none.toml")])

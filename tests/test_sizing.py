@@ -12,7 +12,7 @@ import pytest
 from putra.gmid import Tables, build
 from putra.kit import KitError
 from putra.netlist import NetlistError, render, write
-from putra.sizing import design, operating, simulate
+from putra.sizing import circuit, design, operating, simulate
 from putra.sizing.__main__ import main as sizing_main
 from putra.sizing.circuit import NOMINAL, Choice, currents, startup_margin, units
 from putra.sizing.evaluate import SizingError, evaluate, fingers, size
@@ -235,6 +235,33 @@ def test_render_refuses_a_bad_size(key, value, reason):
     data["devices"]["P_IN_P"][key] = value
     with pytest.raises(NetlistError, match=f"device P_IN_P has {re.escape(reason)}"):
         render(data)
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"booster": "folded"}, "booster = 'folded', not one of plain, shifted, tracking"),
+    ({"pmos_booster": True}, "pmos_booster = True, not one of none, shifted, tracking"),
+    ({"booster": "shifted"}, "asks for booster = 'shifted' but has no device P_LS, P_LSB"),
+    ({"booster": "tracking"}, "asks for booster = 'tracking' but has no device P_NB, P_NBR"),
+    ({"pmos_booster": "shifted"}, "asks for pmos_booster = 'shifted' but has no device N_LS, N_LSB, P_PB, N_PBL"),
+    ({"pmos_booster": "tracking"}, "asks for pmos_booster = 'tracking' but has no device N_PB, N_PBR, N_PBT, P_PBL"),
+    ({"topology": "conventional", "booster": "shifted"}, "has a booster key with topology = 'conventional'"),
+])
+def test_render_refuses_a_booster_it_cannot_draw(changes, reason):
+    data = committed()
+    data["design"].update(changes)
+    with pytest.raises(NetlistError, match=re.escape(reason)):
+        render(data)
+
+
+def test_the_booster_keys_need_the_boosted_form():
+    with pytest.raises(ValueError, match="need the boosted form, not conventional"):
+        circuit.devices(replace(BASE, booster="shifted"))
+    with pytest.raises(ValueError, match="need the boosted form, not conventional"):
+        circuit.devices(replace(BASE, pmos_booster="tracking"))
+    with pytest.raises(ValueError, match="booster 'folded' is not plain, shifted or tracking"):
+        circuit.devices(replace(BASE, topology="boosted", booster="folded"))
+    with pytest.raises(ValueError, match="PMOS booster 'both' is not none, shifted or tracking"):
+        circuit.devices(replace(BASE, topology="boosted", pmos_booster="both"))
 
 
 def test_render_keeps_every_digit_of_a_size():

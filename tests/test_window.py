@@ -1,12 +1,13 @@
 """The output window: margins at the peaks and the window's edges, on made-up sweeps and on the schematic."""
 
+import tomllib
 from types import SimpleNamespace
 
 import pytest
 
 from putra import bench
 from putra.sizing import simulate
-from putra.window import WindowError, at, counts, edge, measure, read, run_corner
+from putra.window import DESIGN, WindowError, at, counts, edge, measure, read, run_corner
 
 LABELS = ["A", "B"]
 
@@ -97,7 +98,8 @@ def test_window_at_zero_output_matches_the_sizing_operating_point(tmp_path):
     """A second simulation: the sizing's open-loop deck, whose DC feedback holds the outputs at VCM."""
     result = run_corner("tt", tmp_path / "window")
     temp, vdd = 27, 1.20
-    vcm = 0.605 + (vdd - 1.08) * (0.727 - 0.605) / 0.24
+    form = tomllib.loads(DESIGN.read_text())["design"]
+    vcm = form["vcm_low"] + (vdd - 1.08) * (form["vcm_high"] - form["vcm_low"]) / 0.24
     found = counts()
     devices = {"N_SINK_P": ("nmos", found["N_SINK"]), "P_CAS_P": ("pmos", found["P_CAS"])}
     point = SimpleNamespace(corner="tt", temp=temp, vdd=vdd)

@@ -28,7 +28,7 @@ PAD_HALF = 0.2
 WIRE_HALF = 0.1
 
 # Nets of the pairs, whose spines keep SHIELD from the spines of every other net
-QUIET = {"OUTP", "OUTN", "FP", "FN", "GP", "GN"}
+QUIET = {"OUTP", "OUTN", "FP", "FN", "GP", "GN", "CP", "CN", "GCP", "GCN"}
 SHIELD = 2.4
 SPINE = 5.0
 
@@ -95,12 +95,44 @@ def top_mirror(name, sizes, folder):
                                cascode=dict(w=cascode_w, l=sizes["P_CAS"]["l"], units=cascodes), build=folder)
 
 
-def bias_p(name, sizes, folder):
+def forms(design):
+    """The NMOS and PMOS booster forms of a design."""
+    form = design["design"]
+    return form.get("booster", "plain"), form.get("pmos_booster", "none")
+
+
+def palindrome(counts):
+    """One row from unit counts that is its own mirror image: halves outside, the one odd count in the middle."""
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise RouteError(f"{', '.join(odd)} have odd unit counts and can't share one row about its middle")
+    half = [name for name, count in counts.items() for _ in range(count // 2)]
+    return half + odd + half[::-1]
+
+
+def bias_p(name, sizes, folder, booster="plain", pmos_booster="none"):
     """Tail, booster loads and VBN source with their own reference, VBP cascode, VBPC diode and the CMFB loads, in a VDD well."""
-    devices = {
-        "TAIL": unit(sizes["P_TAIL"], "TAIL", "VBT", "VDD"),
-        "GB_P": unit(sizes["P_GB"], "GP", "VBT", "VDD"),
-        "GB_N": unit(sizes["P_GB"], "GN", "VBT", "VDD"),
+    devices = {"TAIL": unit(sizes["P_TAIL"], "TAIL", "VBT", "VDD")}
+    partners = [("GP", "GN")] + [("FP", "FN")] * (booster == "tracking") + [("CMA", "CMB")]
+    partners += [("GCP", "GCN")] * (pmos_booster == "tracking")
+    rows = []
+
+    # The booster loads get the bottom row, so that GP and GN see the same neighbours
+    if booster == "tracking":
+        devices.update({"NB_P": unit(sizes["P_NB"], "GP", "FP", "SB"), "NB_N": unit(sizes["P_NB"], "GN", "FN", "SB"),
+                        "NBR": unit(sizes["P_NBR"], "VSS", "VREF", "SB"), "NBT": unit(sizes["P_NBT"], "SB", "VBT", "VDD"),
+                        "BNC": unit(sizes["P_BNC"], "VBNC", "VBT", "VDD")})
+        rows.append(["NB_P", "NBR", "NB_N"] * devices["NB_P"]["units"])
+        rows.append(palindrome({"BNC": devices["BNC"]["units"]}))
+        rows.append(palindrome({"NBT": devices["NBT"]["units"]}))
+    else:
+        devices.update({"GB_P": unit(sizes["P_GB"], "GP", "VBT", "VDD"), "GB_N": unit(sizes["P_GB"], "GN", "VBT", "VDD")})
+        rows.append(["GB_P", "GB_N"] * devices["GB_P"]["units"])
+    if pmos_booster == "tracking":
+        devices.update({"PBL_P": unit(sizes["P_PBL"], "GCP", "VBT", "VDD"),
+                        "PBL_N": unit(sizes["P_PBL"], "GCN", "VBT", "VDD")})
+        rows.append(["PBL_P", "PBL_N"] * devices["PBL_P"]["units"])
+    devices.update({
         "BN": unit(sizes["P_BN"], "VBN", "VBT", "VDD"),
         "TREF": unit(sizes["P_TREF"], "TRC", "VBT", "VDD"),
         "TCAS": unit(sizes["P_TCAS"], "VBT", "VBPC", "TRC"),
@@ -109,20 +141,29 @@ def bias_p(name, sizes, folder):
         "CMA": unit(sizes["P_CML"], "CMA", "CMA", "VDD"),
         "CMB": unit(sizes["P_CML"], "CMB", "CMB", "VDD"),
         "CMM": unit(sizes["P_CMM"], "CMD", "CMA", "VDD"),
-    }
+    })
     tail = devices["TAIL"]["units"]
     if tail % 4:
         raise RouteError(f"{tail} tail units do not fill four rows")
-    # The booster loads get the bottom row, so that GP and GN see the same neighbours
-    rows = [["GB_P", "GB_N", "GB_P", "GB_N", "GB_P", "GB_N"]] + [["TAIL"] * (tail // 4)] * 4
-    rows += [["CMM", "CMA", "CMB", "CMM", "CMM", "CMA", "CMB", "CMM"],
-             ["BCAS", "BCAS", "BN", "BC", "BN", "BC", "BN", "BCAS", "BCAS"],
-             ["TCAS", "TREF", "TREF", "TREF", "TCAS"]]
-    return device_array(name, "pmos", devices, rows, "VDD", partners=(("GP", "GN"), ("CMA", "CMB")), build=folder)
+    cascodes = devices["BCAS"]["units"]
+    if cascodes % 2:
+        raise RouteError(f"{cascodes} units of P_BCAS do not split about the row's middle")
+    rows += [["TAIL"] * (tail // 4)] * 4
+    rows.append(["CMM", "CMA", "CMB", "CMM", "CMM", "CMA", "CMB", "CMM"])
+
+    # P_BC shares the row of P_BN unless both have an odd unit count, and then takes a row of its own
+    diodes = {"BN": devices["BN"]["units"], "BC": devices["BC"]["units"]}
+    if all(count % 2 for count in diodes.values()):
+        rows += [["BCAS"] * (cascodes // 2) + palindrome({"BN": diodes["BN"]}) + ["BCAS"] * (cascodes // 2),
+                 palindrome({"BC": diodes["BC"]})]
+    else:
+        rows.append(["BCAS"] * (cascodes // 2) + palindrome(diodes) + ["BCAS"] * (cascodes // 2))
+    rows.append(palindrome({"TCAS": devices["TCAS"]["units"], "TREF": devices["TREF"]["units"]}))
+    return device_array(name, "pmos", devices, rows, "VDD", partners=tuple(partners), build=folder)
 
 
-def bias_n(name, sizes, folder):
-    """The reference, the bias cascodes, the boosters and the CMFB error pair with its tails, in a ptap ring."""
+def bias_n(name, sizes, folder, pmos_booster="none"):
+    """The reference, the bias cascodes, the CMFB error pair with its tails and the PMOS boosters, in a ptap ring."""
     devices = {
         "REFC": unit(sizes["N_REFC"], "IBIAS", "IBIAS", "REF"),
         "REF": unit(sizes["N_REF"], "REF", "REF", "VSS"),
@@ -140,15 +181,29 @@ def bias_n(name, sizes, folder):
     rows = [["CM_A", "CM_B", "CM_A", "CM_B", "CM_A", "CM_B"],
             ["BP_C", "BT_C", "REFC", "BPC_C", "BP_C"],
             ["CMT_A", "CMT_B", "BP", "BT", "REF", "BPC", "BP", "CMT_A", "CMT_B"]]
-    return device_array(name, "nmos", devices, rows, "VSS",
-                        partners=(("CMA", "CMB"), ("CMTA", "CMTB"), ("SENSE", "VCM")), build=folder)
+    partners = [("CMA", "CMB"), ("CMTA", "CMTB"), ("SENSE", "VCM")]
+    if pmos_booster == "tracking":
+        devices.update({"PB_P": unit(sizes["N_PB"], "GCP", "CP", "SBN"), "PB_N": unit(sizes["N_PB"], "GCN", "CN", "SBN"),
+                        "PBR": unit(sizes["N_PBR"], "VDD", "BPC", "SBN"), "PBT": unit(sizes["N_PBT"], "SBN", "REF", "VSS")})
+        rows = [["PB_P", "PBR", "PB_N"] * devices["PB_P"]["units"], palindrome({"PBT": devices["PBT"]["units"]})] + rows
+        partners += [("GCP", "GCN"), ("CP", "CN")]
+    return device_array(name, "nmos", devices, rows, "VSS", partners=tuple(partners), build=folder)
 
 
-def boost(name, sizes, folder):
-    """The boosters N_GB beside the fold, each drawn in two units of half its width, in one ABBA row.
+def boost(name, sizes, folder, booster="plain"):
+    """The NMOS devices of the boosters beside the fold: N_GB in two units of half its width in one ABBA row, or
+    the tracking boosters' loads with the replica of the folding node and the CMFB reference's cascode.
 
     Their own small part keeps the folding nodes and the booster outputs out of the long buses of bias_n.
     """
+    if booster == "tracking":
+        devices = {"NBL_P": unit(sizes["N_NBL"], "GP", "VBN", "VSS"), "NBL_N": unit(sizes["N_NBL"], "GN", "VBN", "VSS"),
+                   "RC": unit(sizes["N_RC"], "VDD", "VBNC", "VREF"), "RS": unit(sizes["N_RS"], "VREF", "VBN", "VSS"),
+                   "BNC": unit(sizes["N_BNC"], "VBNC", "VBNC", "VSS"), "CMC": unit(sizes["N_CMC"], "CMD", "VBNC", "CMX")}
+        rows = [["NBL_P", "NBL_N"] * devices["NBL_P"]["units"],
+                palindrome({"RS": devices["RS"]["units"], "RC": devices["RC"]["units"]}),
+                palindrome({"BNC": devices["BNC"]["units"]}), palindrome({"CMC": devices["CMC"]["units"]})]
+        return device_array(name, "nmos", devices, rows, "VSS", partners=(("GP", "GN"),), build=folder)
     count, width = units(sizes["N_GB"])
     halves = dict(w=round(width / 2, 4), l=sizes["N_GB"]["l"], s="VSS", units=2 * count)
     devices = {"GB_P": dict(halves, d="GP", g="FP"), "GB_N": dict(halves, d="GN", g="FN")}
@@ -297,10 +352,17 @@ class Router:
         for _ in range(400):
             shapes = self.trial(net, partner, [(x, low), (x, high)], ["Metal4"], ["Metal4", "Metal4"])
             if shapes is not None and self.apart(net, shapes) and (
-                    partner is None or self.apart(partner, self.mirrored(shapes))):
+                    partner is None or self.apart(partner, self.mirrored(shapes))) and self.padded(net, partner, x, low, high):
                 return round(x, 2)
             x += step
         raise RouteError(f"no free spine for {net} from y {low:.2f} to {high:.2f}")
+
+    def padded(self, net, partner, x, low, high):
+        """Whether the stubs' pads, wider than a thin spine, keep their space from other nets' Metal4 along it."""
+        pad = db.DBox(x - PAD_HALF, low, x + PAD_HALF, high)
+        checks = [(net, pad)] + ([(partner, mirror_box(pad, self.block.axis))] if partner is not None else [])
+        return all(gap(box, taken) >= CLEAR - EPSILON for owner, box in checks
+                   for other, taken in self.taken["Metal4"] if other not in (owner, None))
 
     def apart(self, net, shapes):
         """Whether the spines in shapes keep SHIELD from the other nets' spines where either net is a pair's."""
@@ -375,12 +437,14 @@ def spread(pin, count):
 
 def build_parts(design, folder):
     sizes = design["devices"]
-    jobs = {"top": (top_mirror, sizes), "bias_p": (bias_p, sizes), "pair": (pair, sizes), "fold": (fold, sizes),
-            "bias_n": (bias_n, sizes), "boost": (boost, sizes), "deg": (degeneration, design), "caps": (sense_caps, design),
-            "res": (sense_resistors, design)}
+    booster, pmos_booster = forms(design)
+    jobs = {"top": (top_mirror, sizes, {}), "bias_p": (bias_p, sizes, dict(booster=booster, pmos_booster=pmos_booster)),
+            "pair": (pair, sizes, {}), "fold": (fold, sizes, {}), "bias_n": (bias_n, sizes, dict(pmos_booster=pmos_booster)),
+            "boost": (boost, sizes, dict(booster=booster)), "deg": (degeneration, design, {}),
+            "caps": (sense_caps, design, {}), "res": (sense_resistors, design, {})}
     with ThreadPoolExecutor(4) as pool:
-        futures = {part: pool.submit(generator, f"fc_ota_{part}", values, folder)
-                   for part, (generator, values) in jobs.items()}
+        futures = {part: pool.submit(generator, f"fc_ota_{part}", values, folder, **options)
+                   for part, (generator, values, options) in jobs.items()}
         return {part: future.result() for part, future in futures.items()}
 
 
@@ -399,6 +463,11 @@ def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
     paths(name, build)
     design = load(design)
     folder = build / "layout" / name
+    booster, pmos_booster = forms(design)
+    boosted_top = pmos_booster == "tracking"
+    if "shifted" in (booster, pmos_booster):
+        raise RouteError(f"booster {booster!r}, PMOS booster {pmos_booster!r}: the layout draws no follower booster, "
+                         "only the plain and tracking forms")
     parts = build_parts(design, folder)
     block = Block(name, kit=kit)
 
@@ -409,12 +478,12 @@ def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
         "deg": {"A1": "CMTA", "A2": "CMTB", "B1": "VSS", "B2": "VSS", "VSS": "VSS"},
         "bias_n": None,
         "fold": {"DA": "OUTN", "DB": "OUTP", "XA": "FN", "XB": "FP", "CA": "GN", "CB": "GP",
-                 "G": "VBN", "DR": "VBN", "H": "CMD", "HR": "CMD", "S": "VSS"},
+                 "G": "VBN", "DR": "VBN", "H": "CMD", "HR": "CMX" if booster == "tracking" else "CMD", "S": "VSS"},
         "boost": None,
         "pair": {"DA": "FN", "DB": "FP", "GA": "INP", "GB": "INN", "S": "TAIL"},
         "bias_p": None,
-        "top": {"DA": "OUTN", "DB": "OUTP", "XA": "CN", "XB": "CP", "CA": "VBPC", "CB": "VBPC",
-                "G": "VBP", "DR": "BPC", "S": "VDD"},
+        "top": {"DA": "OUTN", "DB": "OUTP", "XA": "CN", "XB": "CP", "CA": "GCN" if boosted_top else "VBPC",
+                "CB": "GCP" if boosted_top else "VBPC", "G": "VBP", "DR": "BPC", "S": "VDD"},
     }
     bottom = 0.0
     for part, mapping in nets.items():
@@ -430,7 +499,7 @@ def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
         region = db.Region(block.top.begin_shapes_rec(block.layer(layer))).merged()
         obstacles += [(layer, polygon.bbox().to_dtype(0.001)) for polygon in region.each()]
     router = Router(block, obstacles)
-    route(block, router)
+    route(block, router, booster, pmos_booster)
     for net in PORTS:
         if net not in block.ports:
             block.port(net, pin=port_pin(block, net))
@@ -453,15 +522,25 @@ def port_pin(block, net):
     return min(found, key=lambda item: item.box.center().x)
 
 
-def route(block, router):
+def route(block, router, booster="plain", pmos_booster="none"):
     left, right = -1, 1
+    tracking, boosted_top = booster == "tracking", pmos_booster == "tracking"
+
+    # The replica's nets first, because their straps in bias_p are short and lie among the folding nodes'
+    if tracking:
+        router.connect("VREF", [pin(block, "bias_p", "VREF"), pin(block, "boost", "VREF")], partner="VREF")
+        router.connect("VBNC", [pin(block, "bias_p", "VBNC"), pin(block, "boost", "VBNC")], partner="VBNC")
 
     # Differential nets, routed on the left and mirrored
-    router.connect("FN", [pin(block, "pair", "DA"), pin(block, "fold", "XA"), pin(block, "boost", "FN")],
-                   partner="FP")
+    fold_gates = pin(block, "bias_p", "FN") if tracking else pin(block, "boost", "FN")
+    router.connect("FN", [pin(block, "pair", "DA"), pin(block, "fold", "XA"), fold_gates], partner="FP")
     router.connect("GN", [pin(block, "fold", "CA"), pin(block, "bias_p", "GN"), pin(block, "boost", "GN")],
                    partner="GP")
     router.connect("OUTN", [pin(block, "top", "DA"), pin(block, "fold", "DA")], partner="OUTP", current=OUTPUT_STRAP)
+    if boosted_top:
+        router.connect("CN", [pin(block, "top", "XA"), pin(block, "bias_n", "CN")], partner="CP")
+        router.connect("GCN", [pin(block, "top", "CA"), pin(block, "bias_p", "GCN"), pin(block, "bias_n", "GCN")],
+                       partner="GCP")
     router.connect("CMA", [pin(block, "bias_p", "CMA"), pin(block, "bias_n", "CMA")], partner="CMB")
     router.connect("CMTA", [pin(block, "bias_n", "CMTA"), pin(block, "deg", "A1")], partner="CMTB")
 
@@ -469,16 +548,22 @@ def route(block, router):
     router.connect("TAIL", [pin(block, "pair", "S"), pin(block, "bias_p", "TAIL")], partner="TAIL")
 
     # Bias nets, each drawn on both sides as its own mirror image, so that every pair sees alike neighbours
+    if tracking:
+        router.connect("CMD", [pin(block, "fold", "H"), pin(block, "bias_p", "CMD"), pin(block, "boost", "CMD")],
+                       partner="CMD")
+        router.connect("CMX", [pin(block, "fold", "HR"), pin(block, "boost", "CMX")], partner="CMX")
     router.connect("VBP", [pin(block, "top", "G"), pin(block, "bias_p", "VBP"), pin(block, "bias_n", "VBP")],
                    partner="VBP")
-    router.connect("VBPC", [pin(block, "top", "CA"), pin(block, "bias_p", "VBPC"), pin(block, "bias_n", "VBPC")],
-                   partner="VBPC")
+    vbpc = [pin(block, "bias_p", "VBPC"), pin(block, "bias_n", "VBPC")]
+    router.connect("VBPC", vbpc if boosted_top else [pin(block, "top", "CA")] + vbpc, partner="VBPC")
     router.connect("VBT", [pin(block, "bias_p", "VBT"), pin(block, "bias_n", "VBT")], partner="VBT")
-    router.connect("BPC", [pin(block, "top", "DR"), pin(block, "bias_p", "BPC")], partner="BPC")
-    router.connect("VBN", [pin(block, "fold", "G"), pin(block, "fold", "DR"), pin(block, "bias_p", "VBN")],
-                   partner="VBN")
-    router.connect("CMD", [pin(block, "fold", "H"), pin(block, "fold", "HR"), pin(block, "bias_p", "CMD")],
-                   partner="CMD")
+    bpc = [pin(block, "top", "DR"), pin(block, "bias_p", "BPC")]
+    router.connect("BPC", bpc + [pin(block, "bias_n", "BPC")] if boosted_top else bpc, partner="BPC")
+    vbn = [pin(block, "fold", "G"), pin(block, "fold", "DR"), pin(block, "bias_p", "VBN")]
+    router.connect("VBN", vbn + [pin(block, "boost", "VBN")] if tracking else vbn, partner="VBN")
+    if not tracking:
+        router.connect("CMD", [pin(block, "fold", "H"), pin(block, "fold", "HR"), pin(block, "bias_p", "CMD")],
+                       partner="CMD")
 
     # Supply straps last, wide and with several stubs on each part, into the room the other nets leave
     router.connect("VDD", [pin(block, "top", "S"), pin(block, "bias_p", "VDD")], partner="VDD",
@@ -486,6 +571,11 @@ def route(block, router):
     router.connect("VSS", [pin(block, "fold", "S"), pin(block, "bias_n", "VSS")], partner="VSS",
                    current=SUPPLY_STRAP, stubs=SUPPLY_STUBS)
     router.connect("VSS", [pin(block, "fold", "S"), pin(block, "boost", "VSS")], partner="VSS", current=20.0)
+    if tracking:
+        router.connect("VDD", [pin(block, "bias_p", "VDD"), pin(block, "boost", "VDD")], partner="VDD", current=20.0)
+        router.connect("VSS", [pin(block, "boost", "VSS"), pin(block, "bias_p", "VSS")], partner="VSS", current=20.0)
+    if boosted_top:
+        router.connect("VDD", [pin(block, "bias_p", "VDD"), pin(block, "bias_n", "VDD")], partner="VDD", current=20.0)
 
     # The sense network below the core
     router.connect("OUTN", [pin(block, "fold", "DA"), pin(block, "caps", "AT")], partner="OUTP")

@@ -31,7 +31,7 @@ def _count(value, what, key):
     return value
 
 
-TABLES = {"design": {"topology", "k", "pair_current_ua", "vcm_low", "vcm_high"},
+TABLES = {"design": {"topology", "k", "pair_current_ua", "vcm_low", "vcm_high", "booster", "pmos_booster"},
           "sense": {"w", "l", "count"}, "cap": {"w", "l", "count"}, "degeneration": {"w", "l", "count"}}
 DEVICE_KEYS = {"kind", "w", "l", "ng", "count", "current_ua"}
 
@@ -51,6 +51,7 @@ def check_design(design, source="the design"):
             raise NetlistError(f"[{name}] of {source} has unknown keys {', '.join(sorted(extra))}")
         if name != "design":
             _namespace(design[name], f"[{name}] of {source}")
+    _booster(design["design"], source)
     if not isinstance(design["devices"], dict) or not design["devices"]:
         raise NetlistError(f"{source} has no devices")
     for name, device in design["devices"].items():
@@ -66,6 +67,26 @@ def check_design(design, source="the design"):
         _namespace(device, what)
         _count(device["ng"], what, "ng")
     return design
+
+
+# Devices of each booster form, beyond the form's own
+BOOSTERS = {"plain": ("N_GB", "P_GB"), "shifted": ("N_GB", "P_GB", "P_LS", "P_LSB"),
+            "tracking": ("P_NB", "P_NBR", "P_NBT", "N_NBL", "P_BNC", "N_BNC", "N_RC", "N_RS", "N_CMC")}
+PMOS_BOOSTERS = {"none": (), "shifted": ("N_LS", "N_LSB", "P_PB", "N_PBL"),
+                 "tracking": ("N_PB", "N_PBR", "N_PBT", "P_PBL")}
+
+
+def _booster(table, source):
+    """Refuse a booster key of the wrong value, or one that the form can't carry."""
+    booster = table.get("booster", "plain")
+    if booster not in BOOSTERS:
+        raise NetlistError(f"[design] of {source} has booster = {booster!r}, not one of {', '.join(BOOSTERS)}")
+    pmos = table.get("pmos_booster", "none")
+    if pmos not in PMOS_BOOSTERS:
+        raise NetlistError(f"[design] of {source} has pmos_booster = {pmos!r}, not one of {', '.join(PMOS_BOOSTERS)}")
+    if (booster != "plain" or pmos != "none") and table.get("topology") != "boosted":
+        raise NetlistError(f"[design] of {source} has a booster key with topology = {table.get('topology')!r}, "
+                           "which has no booster")
 
 
 def _namespace(table, what):
@@ -89,9 +110,17 @@ def render(design, source="designs/fc_ota.toml", kit="ihp-sg13g2"):
         if device.kind not in ("nmos", "pmos"):
             raise NetlistError(f"device {name} has kind {device.kind!r}")
         _count(getattr(device, "ng", None), f"device {name}", "ng")
+    form = dict(design["design"])
+    form.setdefault("booster", "plain")
+    form.setdefault("pmos_booster", "none")
+    if form["topology"] == "boosted":
+        for key, names in (("booster", BOOSTERS[form["booster"]]), ("pmos_booster", PMOS_BOOSTERS[form["pmos_booster"]])):
+            missing = [name for name in names if name not in devices]
+            if missing:
+                raise NetlistError(f"{source} asks for {key} = {form[key]!r} but has no device {', '.join(missing)}")
     try:
         text = environment.get_template("fc_ota.spice.j2").render(
-            design=SimpleNamespace(**design["design"]), d=SimpleNamespace(**devices),
+            design=SimpleNamespace(**form), d=SimpleNamespace(**devices),
             sense=_namespace(design["sense"], "sense"), cap=_namespace(design["cap"], "cap"),
             degeneration=_namespace(design["degeneration"], "degeneration"), source=source)
     except jinja2.UndefinedError as error:

@@ -337,7 +337,32 @@ def arrange(sinks, units):
     nearest = min(abs(index - centre) for index in plain)
     taps = {index for index in plain if abs(index - centre) == nearest}
     rise.place(taps | {count - 2 - index for index in taps})
+
+    # Add mirrored pairs of fingers beside the row that lies farthest from a tie until every row is in reach
+    for _ in range(count):
+        far, worst = farthest(rise)
+        if worst <= TAP_REACH:
+            break
+        free = [index for index in plain if index not in rise.taps]
+        if not free:
+            break
+        chosen = min(free, key=lambda index: (abs(index + 0.5 - far), index))
+        rise.place(set(rise.taps) | {chosen, count - 2 - chosen})
     return rise
+
+
+def farthest(rise):
+    """(row index, distance) of the sink row whose Activ lies farthest from the ring or a tap finger."""
+    ties = [-extent(rise.sides[0]["below"]) - RING_CLEARANCE,
+            rise.cascode_place + rise.cascode.height / 2 + extent(rise.CASCODE_ABOVE) + RING_CLEARANCE]
+    ties += [rise.tap_y(index) for index in rise.taps]
+    worst = (0, 0.0)
+    for index, (place, height) in enumerate(zip(rise.places, rise.heights)):
+        for y in (place - height / 2, place + height / 2):
+            distance = min(abs(y - tie) for tie in ties)
+            if distance > worst[1]:
+                worst = (index, distance)
+    return worst
 
 
 def draw_cell(spec):

@@ -49,10 +49,23 @@ class Choice:
     boost_current: float = 10e-6
     boost_l: float = 1.0
     fold_target: float = 0.28
+    booster: str = "plain"
+    shift_l: float = 0.5
+    shift_gm_id: float = 18.0
+    fold_margin: float = 0.05
+    pmos_booster: str = "none"
+    tracking_l: float = 1.0
+    tracking_gm_id: float = 12.0
+    slow_pmos_gm_id: float = None
+    cmfb_crossover: float = 25e6
 
     @property
     def name(self):
         form = {"conventional": "conventional", "boosted": "gain-boosted"}.get(self.topology, f"recycling K={self.k}")
+        form += {"shifted": ", NMOS booster behind a PMOS follower",
+                 "tracking": ", NMOS booster on a PMOS pair against a replica"}.get(self.booster, "")
+        form += {"shifted": ", PMOS cascode booster behind an NMOS follower",
+                 "tracking": ", PMOS cascode booster on an NMOS pair against BPC"}.get(self.pmos_booster, "")
         return f"{form}, sink L {self.sink_l:g} um, cascode L {self.cascode_l:g} um, pair {self.pair_current * 1e6:.0f} uA"
 
 
@@ -71,6 +84,7 @@ class Device:
     w: float = None
     ng: int = 1
     unit_of: str = None
+    point: object = None
 
 
 @dataclass
@@ -136,6 +150,10 @@ def devices(choice):
     A device with unit_of copies that unit's width and length, count times, so mirrors are made of
     identical instances. The others are sized from their own gm/ID target.
     """
+    if choice.booster not in ("plain", "shifted", "tracking"):
+        raise ValueError(f"booster {choice.booster!r} is not plain, shifted or tracking")
+    if choice.pmos_booster not in ("none", "shifted", "tracking"):
+        raise ValueError(f"PMOS booster {choice.pmos_booster!r} is not none, shifted or tracking")
     flows = currents(choice)
     cmfb_pair = choice.cmfb_pair_current
     cmfb_diode = flows["cmfb"] / choice.cmfb_nmos_ratio
@@ -149,14 +167,20 @@ def devices(choice):
         Device("P_UNIT", "pmos", unit, choice.source_l, choice.source_gm_id, vds=0.25),
         Device("PC_UNIT", "pmos", unit, choice.pcascode_l, choice.pcascode_gm_id, vds=0.3, vsb=0.25),
 
+        # Units of the output stacks' PMOS source and cascode and of their copies in the VBP reference
+        Device("P_OUT", "pmos", unit, choice.source_l, choice.slow_pmos_gm_id or choice.source_gm_id, vds=0.25,
+               point=SLOW if choice.slow_pmos_gm_id else None),
+        Device("PC_OUT", "pmos", unit, choice.pcascode_l, choice.slow_pmos_gm_id or choice.pcascode_gm_id, vds=0.3,
+               vsb=0.25, point=SLOW if choice.slow_pmos_gm_id else None),
+
         # Bias generator
         Device("N_REFC", "nmos", unit, 1.0, choice.reference_gm_id, vds=0.3, vsb=0.3),
         Device("N_BP", "nmos", 2 * unit, 2.0, unit_of="N_REF", count=2),
         Device("N_BP_C", "nmos", 2 * unit, 1.0, unit_of="N_REFC", count=2),
         Device("N_BPC", "nmos", unit, 2.0, unit_of="N_REF"),
         Device("N_BPC_C", "nmos", unit, 1.0, unit_of="N_REFC"),
-        Device("P_BREF", "pmos", 2 * unit, choice.source_l, unit_of="P_UNIT", count=2),
-        Device("P_BCAS", "pmos", 2 * unit, choice.pcascode_l, unit_of="PC_UNIT", count=2),
+        Device("P_BREF", "pmos", 2 * unit, choice.source_l, unit_of="P_OUT", count=2),
+        Device("P_BCAS", "pmos", 2 * unit, choice.pcascode_l, unit_of="PC_OUT", count=2),
         Device("P_BC", "pmos", unit, 4.0, vds=0.6),
 
         # Second PMOS reference, for the tail, the booster loads and the sinks' bias in their own part
@@ -170,8 +194,8 @@ def devices(choice):
                count=units(2 * choice.pair_current), vds=0.35),
         Device("P_IN", "pmos", flows["input"], choice.input_l, choice.input_gm_id, vds=0.4),
         Device("N_CAS", "nmos", flows["branch"], choice.cascode_l, choice.cascode_gm_id, vds=0.3, vsb=0.25),
-        Device("P_CAS", "pmos", flows["branch"], choice.pcascode_l, unit_of="PC_UNIT", count=units(flows["branch"])),
-        Device("P_SRC", "pmos", flows["branch"], choice.source_l, unit_of="P_UNIT", count=units(flows["branch"])),
+        Device("P_CAS", "pmos", flows["branch"], choice.pcascode_l, unit_of="PC_OUT", count=units(flows["branch"])),
+        Device("P_SRC", "pmos", flows["branch"], choice.source_l, unit_of="P_OUT", count=units(flows["branch"])),
 
         # Common-mode loop
         Device("N_CMD", "nmos", cmfb_diode, choice.cmfb_l, choice.sink_gm_id, vds=0.45),
@@ -182,9 +206,10 @@ def devices(choice):
         Device("P_CMM", "pmos", cmfb_diode, 1.0, unit_of="P_CML", count=round(mirror_ratio)),
     ]
     if choice.topology == "boosted":
-        listed += [Device("N_GB", "nmos", choice.boost_current, choice.boost_l, vds=0.65),
-                   Device("P_GB", "pmos", choice.boost_current, choice.source_l, unit_of="P_UNIT",
-                          count=units(choice.boost_current), vds=0.45)]
+        listed += _boosters(choice)
+    elif choice.booster != "plain" or choice.pmos_booster != "none":
+        raise ValueError(f"the {choice.booster} NMOS booster and the {choice.pmos_booster} PMOS booster need the "
+                         f"boosted form, not {choice.topology}")
     else:
         listed += [Device("P_BNC", "pmos", unit, choice.source_l, unit_of="P_UNIT"),
                    Device("N_BNC", "nmos", unit, choice.cascode_l, vds=0.5)]
@@ -197,6 +222,50 @@ def devices(choice):
                    Device("N_SINK", "nmos", flows["sink"], choice.sink_l, unit_of="N_BN",
                           count=units(flows["sink"]), vds=0.25)]
     return {device.name: device for device in listed}
+
+
+def _boosters(choice):
+    """The devices of the NMOS cascodes' boosters and of the PMOS cascodes' boosters, if any."""
+    unit = UNIT_CURRENT
+    current = choice.boost_current
+    listed = []
+    if choice.booster in ("plain", "shifted"):
+        listed += [Device("N_GB", "nmos", current, choice.boost_l, vds=0.65),
+                   Device("P_GB", "pmos", current, choice.source_l, unit_of="P_UNIT", count=units(current), vds=0.45)]
+    if choice.booster == "shifted":
+        # A PMOS follower lifts the folding node to the booster's gate, so the node sits lower
+        listed += [Device("P_LS", "pmos", unit, choice.shift_l, choice.shift_gm_id, vds=0.5),
+                   Device("P_LSB", "pmos", unit, choice.source_l, unit_of="P_UNIT", vds=0.4)]
+    if choice.booster == "tracking":
+        # PMOS boosters and a replica share one tail, and the replica's gate is a copy of the folding node
+        # from a low-voltage cascode bias, so that the node follows the sink's vdss. N_CMC holds the CMFB
+        # sinks' reference N_CMD at the same VDS as the sinks, because their currents must match at the
+        # folding node's low VDS
+        # The boosters' wells sit on VDD, whose body effect gives them more VSD over vdss
+        listed += [Device("P_NB", "pmos", current, choice.tracking_l, choice.tracking_gm_id, vds=0.2, vsb=0.35),
+                   Device("P_NBR", "pmos", current, choice.tracking_l, unit_of="P_NB", vds=0.6),
+                   Device("P_NBT", "pmos", 3 * current, choice.source_l, unit_of="P_UNIT", count=units(3 * current),
+                          vds=0.3),
+                   Device("N_NBL", "nmos", current, choice.sink_l, unit_of="N_BN", count=units(current), vds=0.5),
+                   Device("P_BNC", "pmos", unit, choice.source_l, unit_of="P_UNIT"),
+                   Device("N_BNC", "nmos", unit, choice.tracking_l, vds=0.5),
+                   Device("N_RC", "nmos", unit, choice.cascode_l, choice.cascode_gm_id, vds=0.3, vsb=0.25),
+                   Device("N_RS", "nmos", unit, choice.sink_l, unit_of="N_BN", vds=0.2),
+                   Device("N_CMC", "nmos", currents(choice)["cmfb"] / choice.cmfb_nmos_ratio, choice.cascode_l,
+                          choice.cascode_gm_id, vds=0.3, vsb=0.25)]
+    if choice.pmos_booster == "shifted":
+        # An NMOS follower drops the PMOS cascode's source to the gate of a PMOS booster
+        listed += [Device("N_LS", "nmos", unit, choice.shift_l, choice.shift_gm_id, vds=0.4, vsb=0.4),
+                   Device("N_LSB", "nmos", unit, choice.sink_l, unit_of="N_BN", vds=0.4),
+                   Device("P_PB", "pmos", current, choice.boost_l, vds=0.5),
+                   Device("N_PBL", "nmos", current, choice.sink_l, unit_of="N_BN", count=units(current), vds=0.5)]
+    if choice.pmos_booster == "tracking":
+        # NMOS boosters and a replica on BPC share one tail
+        listed += [Device("N_PB", "nmos", current, choice.tracking_l, choice.tracking_gm_id, vds=0.2, vsb=0.3),
+                   Device("N_PBR", "nmos", current, choice.tracking_l, unit_of="N_PB", vds=0.6),
+                   Device("N_PBT", "nmos", 3 * current, 2.0, unit_of="N_REF", count=units(3 * current), vds=0.3),
+                   Device("P_PBL", "pmos", current, choice.source_l, unit_of="P_UNIT", count=units(current), vds=0.5)]
+    return listed
 
 
 @dataclass
@@ -216,6 +285,7 @@ def binding_points(corners=("tt", "ss", "ff", "sf", "fs")):
 
 
 NOMINAL = Point("tt", 27, 1.2)
+SLOW = Point("ss", 85, 1.08)
 
 
 @dataclass
@@ -244,3 +314,4 @@ class Figures:
     nodes: dict
     operating: dict = field(repr=False)
     notes: list = field(default_factory=list)
+    window_peak: float = PEAK

@@ -2,6 +2,7 @@
 
 import math
 
+from putra.netlist import BOOSTERS, PMOS_BOOSTERS
 from putra.sizing.circuit import CMIM_DENSITY, RPPD_SQUARE
 
 RESISTOR_WIDTH = 0.5
@@ -11,7 +12,7 @@ TEMPLATE_DEVICES = ("N_REF", "N_REFC", "N_BP", "N_BP_C", "N_BPC", "N_BPC_C", "P_
                     "N_CAS", "P_CAS", "P_SRC", "N_CMD", "N_CMFB", "N_CMT", "N_CM", "P_CML", "P_CMM")
 FORM_DEVICES = {"recycling": ("P_BNC", "N_BNC", "N_DIO", "N_SINK"),
                 "conventional": ("P_BNC", "N_BNC", "P_BN", "N_BN", "N_SINK"),
-                "boosted": ("N_GB", "P_GB", "P_BN", "N_BN", "N_SINK")}
+                "boosted": ("P_BN", "N_BN", "N_SINK")}
 SIDES = {"P_IN": ("P_IN_P", "P_IN_N")}
 
 
@@ -30,7 +31,10 @@ def capacitor(capacitance):
 
 def table(choice, sized, degeneration, vcm):
     """The design as nested dicts, ready to write as TOML and render."""
-    names = TEMPLATE_DEVICES + FORM_DEVICES[choice.topology]
+    names = TEMPLATE_DEVICES
+    if choice.topology == "boosted":
+        names += BOOSTERS[choice.booster] + PMOS_BOOSTERS[choice.pmos_booster]
+    names += FORM_DEVICES[choice.topology]
     devices = {}
     for name in names:
         device = sized[name]
@@ -42,12 +46,22 @@ def table(choice, sized, degeneration, vcm):
             devices[side] = dict(entry)
     return {
         "design": {"topology": choice.topology, "k": choice.k, "pair_current_ua": round(choice.pair_current * 1e6, 3),
-                   "vcm_low": round(vcm[0], 3), "vcm_high": round(vcm[1], 3)},
+                   "vcm_low": round(vcm[0], 3), "vcm_high": round(vcm[1], 3), **_booster_keys(choice)},
         "devices": devices,
         "sense": resistor(choice.sense_resistance),
         "cap": capacitor(choice.sense_capacitance),
         "degeneration": resistor(max(2 * degeneration, 1e3)),
     }
+
+
+def _booster_keys(choice):
+    """The booster keys, written only where they differ from the drawn form, which has neither."""
+    keys = {}
+    if choice.booster != "plain":
+        keys["booster"] = choice.booster
+    if choice.pmos_booster != "none":
+        keys["pmos_booster"] = choice.pmos_booster
+    return keys
 
 
 def to_toml(data, header):

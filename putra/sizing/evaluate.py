@@ -4,10 +4,10 @@ import math
 
 from putra.sizing.relations import Small, Stack
 from putra.sizing.circuit import (AVT, BOLTZMANN, FINGER_MAX, GAMMA, INPUT_COMMON_MODE, LOAD, MARGIN,
-                                  NOMINAL, PEAK, RPPD_BODY, WIRING, Figures, Operating, devices)
+                                  NOMINAL, PEAK, RPPD_BODY, SLOW, WIRING, Figures, Operating, devices)
 
-CMFB_CROSSOVER = 25e6
 TABLE_VDS = 0.05
+TABLE_VSB = 0.6
 
 
 class SizingError(ValueError):
@@ -42,7 +42,8 @@ def size(choice, tables):
     # Size devices with their own gm/ID target
     for device in sized.values():
         if device.gm_id is not None and device.unit_of is None:
-            density = tables.at_gm_id(device.kind, point.corner, point.temp, l=device.l, vds=device.vds,
+            where = device.point or point
+            density = tables.at_gm_id(device.kind, where.corner, where.temp, l=device.l, vds=device.vds,
                                       vsb=device.vsb, gm_id=device.gm_id).id_w
             device.ng, finger = fingers(device.current / density)
             device.w = device.ng * finger
@@ -61,7 +62,11 @@ def size(choice, tables):
     fold = sink_point.vdss + choice.sink_margin
     cascode = tables.at_id_w("nmos", point.corner, point.temp, l=sized["N_CAS"].l, vds=0.3, vsb=fold,
                              id_w=sized["N_CAS"].current / sized["N_CAS"].w)
-    if choice.topology == "boosted":
+    if choice.topology == "boosted" and choice.booster == "shifted":
+        _shifted_booster(choice, sized, tables)
+    elif choice.topology == "boosted" and choice.booster == "tracking":
+        _tracking_booster(choice, sized, tables)
+    elif choice.topology == "boosted":
         booster = sized["N_GB"]
         density = tables.at_vgs("nmos", point.corner, point.temp, l=booster.l, vds=choice.fold_target + cascode.vgs,
                                 vsb=0.0, vgs=choice.fold_target).id_w
@@ -69,19 +74,126 @@ def size(choice, tables):
         booster.w = booster.ng * finger
     else:
         _diode(sized["N_BNC"], tables, point, cascode.vgs + fold)
-    source = sized["P_UNIT"]
+    source = sized["P_OUT"]
     source_point = tables.at_id_w("pmos", point.corner, point.temp, l=source.l, vds=0.3, vsb=0.0,
                                   id_w=source.current / source.w)
     drop = source_point.vdss + choice.source_margin
-    pcascode = sized["PC_UNIT"]
+    pcascode = sized["PC_OUT"]
     pcascode_point = tables.at_id_w("pmos", point.corner, point.temp, l=pcascode.l, vds=0.3, vsb=drop,
                                     id_w=pcascode.current / pcascode.w)
     _diode(sized["P_BC"], tables, point, pcascode_point.vgs + drop)
+    if choice.pmos_booster == "shifted":
+        _pmos_booster(choice, sized, tables)
+    if choice.pmos_booster == "tracking":
+        _tracking_pmos_booster(choice, sized, tables)
 
     # Degenerate the error pair for the CMFB crossover
     nominal = evaluate(choice, sized, tables, point, 0.6)
     sized.degeneration = choice_degeneration(choice, sized, nominal.operating, nominal.load)
+
     return sized
+
+
+def _shifted_booster(choice, sized, tables):
+    """Size N_GB so that, behind the PMOS follower, the folding node sits fold_margin over the sink's vdss at ss, 85 C.
+
+    The folding node is then VGS(N_GB) - VSG(P_LS): the follower, its well on its own source, lifts the
+    node by its VSG to the booster's gate.
+    """
+    point = SLOW
+    sink, follower, booster = sized["N_SINK"], sized["P_LS"], sized["N_GB"]
+    sink_unit = sized[sink.unit_of]
+    vdss = tables.at_id_w("nmos", point.corner, point.temp, l=sink.l, vds=0.3, vsb=0.0,
+                          id_w=sink_unit.current / sink_unit.w).vdss
+    fold = vdss + choice.fold_margin
+    shift = tables.at_id_w("pmos", point.corner, point.temp, l=follower.l, vds=0.5, vsb=0.0,
+                           id_w=follower.current / follower.w).vgs
+    gate = fold + shift
+    density = tables.at_vgs("nmos", point.corner, point.temp, l=booster.l, vds=0.6, vsb=0.0, vgs=gate).id_w
+    booster.ng, finger = fingers(booster.current / density)
+    booster.w = booster.ng * finger
+
+
+def _pmos_booster(choice, sized, tables):
+    """Size P_PB so that, behind the NMOS follower, the PMOS cascode's source sits source_margin under VDD - vdss at ss, 85 C.
+
+    VDD minus that source is then VSG(P_PB) - VGS(N_LS), the follower dropping the source to the booster's gate.
+    """
+    point = SLOW
+    source, follower, booster = sized["P_OUT"], sized["N_LS"], sized["P_PB"]
+    vdss = tables.at_id_w("pmos", point.corner, point.temp, l=source.l, vds=0.3, vsb=0.0,
+                          id_w=source.current / source.w).vdss
+    drop = vdss + choice.source_margin
+    shift = None
+    level = point.vdd - drop - 0.4
+    for _ in range(4):
+        shift = tables.at_id_w("nmos", point.corner, point.temp, l=follower.l, vds=point.vdd - level,
+                               vsb=max(level, 0.0), id_w=follower.current / follower.w).vgs
+        level = point.vdd - drop - shift
+    gate = drop + shift
+    density = tables.at_vgs("pmos", point.corner, point.temp, l=booster.l, vds=0.5, vsb=0.0, vgs=gate).id_w
+    booster.ng, finger = fingers(booster.current / density)
+    booster.w = booster.ng * finger
+
+
+def _density(device):
+    return device.current / device.w
+
+
+def _tracking_booster(choice, sized, tables):
+    """Size N_BNC so that the tracking booster holds the folding node fold_margin over the sink's vdss at ss, 85 C.
+
+    The boosters work against their replica, which sits at VDS = SB while they sit at SB - GP, so the
+    folding node lies under the replica's gate VREF by the VSG difference; VREF is raised by as much.
+    """
+    point = SLOW
+    sink_unit = sized[sized["N_SINK"].unit_of]
+    booster, cascode, copy = sized["P_NB"], sized["N_CAS"], sized["N_RC"]
+    vdss = tables.at_id_w("nmos", point.corner, point.temp, l=sink_unit.l, vds=0.3, vsb=0.0,
+                          id_w=_density(sink_unit)).vdss
+    fold = vdss + choice.fold_margin
+    gate = fold + tables.at_id_w("nmos", point.corner, point.temp, l=cascode.l, vds=0.3, vsb=fold,
+                                 id_w=_density(cascode)).vgs
+    vsg = 0.5
+    for _ in range(4):
+        well = min(max(point.vdd - fold - vsg, 0.0), TABLE_VSB)
+        vsg = tables.at_id_w("pmos", point.corner, point.temp, l=booster.l, vds=max(fold + vsg - gate, TABLE_VDS),
+                             vsb=well, id_w=_density(booster)).vgs
+    common = fold + vsg
+    replica = tables.at_id_w("pmos", point.corner, point.temp, l=booster.l, vds=common,
+                             vsb=min(point.vdd - common, TABLE_VSB), id_w=_density(booster)).vgs
+    reference = common - replica
+    follower = tables.at_id_w("nmos", point.corner, point.temp, l=copy.l, vds=point.vdd - reference,
+                              vsb=reference, id_w=_density(copy)).vgs
+    _diode(sized["N_BNC"], tables, point, reference + follower)
+
+
+def _tracking_pmos_booster(choice, sized, tables):
+    """Size P_BC at ss, 85 C so that the tracking PMOS booster holds the PMOS cascode's source source_margin under
+    VDD - vdss of its source device.
+
+    The NMOS boosters sit at VDS = GC - SBN and their replica at VDD - SBN, so the source CP lies over
+    the replica's gate BPC by the VGS difference, and BPC is set lower by as much.
+    """
+    point = SLOW
+    source, pcascode, booster = sized["P_OUT"], sized["PC_OUT"], sized["N_PB"]
+    vdss = tables.at_id_w("pmos", point.corner, point.temp, l=source.l, vds=0.3, vsb=0.0, id_w=_density(source)).vdss
+    drop = vdss + choice.source_margin
+    top = point.vdd - drop
+    gate = top - tables.at_id_w("pmos", point.corner, point.temp, l=pcascode.l, vds=0.3, vsb=drop,
+                                id_w=_density(pcascode)).vgs
+    vgs = 0.5
+    for _ in range(4):
+        common = top - vgs
+        vgs = tables.at_id_w("nmos", point.corner, point.temp, l=booster.l, vds=max(gate - common, TABLE_VDS),
+                             vsb=min(max(common, 0.0), TABLE_VSB), id_w=_density(booster)).vgs
+    common = top - vgs
+    replica = tables.at_id_w("nmos", point.corner, point.temp, l=booster.l, vds=point.vdd - common,
+                             vsb=min(max(common, 0.0), TABLE_VSB), id_w=_density(booster)).vgs
+    reference_drop = point.vdd - (common + replica)
+    cascode = tables.at_id_w("pmos", point.corner, point.temp, l=pcascode.l, vds=0.3, vsb=reference_drop,
+                             id_w=_density(pcascode)).vgs
+    _diode(sized["P_BC"], tables, point, cascode + reference_drop)
 
 
 def _diode(device, tables, point, vgs):
@@ -108,6 +220,13 @@ class Bench:
             return TABLE_VDS
         return vds
 
+    def vsb(self, name, vsb):
+        """VSB for a lookup; a source over the table's highest VSB is read there, and noted."""
+        if vsb > TABLE_VSB:
+            self.notes.append(f"{name} at VSB {vsb * 1e3:.0f} mV was read at the table's {TABLE_VSB * 1e3:.0f} mV")
+            return TABLE_VSB
+        return vsb
+
     def at(self, name, vds, vsb=0.0, current=None):
         device = self.sized[name]
         current = device.current if current is None else current
@@ -130,8 +249,11 @@ class Bench:
         return self.at(name, found.vgs, current=current)
 
 
-def evaluate(choice, sized, tables, point, vcm):
-    """Budgets of a sized candidate at one point and VCM, with mirror currents taken at their own VDS."""
+def evaluate(choice, sized, tables, point, vcm, peak=PEAK):
+    """Budgets of a sized candidate at one point and VCM, with mirror currents taken at their own VDS.
+
+    The output stacks' headroom is taken with each output swinging peak about its common mode.
+    """
     bench = Bench(sized, tables, point)
     vdd = point.vdd
     op = {}
@@ -149,22 +271,59 @@ def evaluate(choice, sized, tables, point, vcm):
         op["P_CAS"] = bench.at("P_CAS", 0.3, vsb=drop)
         drop = vdd - (vbpc + op["P_CAS"].vgs)
     op["P_BREF"] = bench.at("P_BREF", drop)
-    reference = op["P_BREF"].vgs
+    output_reference = op["P_BREF"].vgs
 
-    # P_TREF, which the tail, the booster loads and P_BN copy, is P_BREF's unit at the same current
-    # under the same cascode bias, so it shares this VGS
-    vbp = vdd - reference
-    op["P_SRC"] = bench.mirrored("P_SRC", reference, drop)
+    # P_TREF, which the tail, the booster loads and P_BN copy, sits under the same cascode bias
+    op["P_TREF"] = bench.at("P_TREF", drop)
+    reference = op["P_TREF"].vgs
+
+    # With a PMOS booster the cascode's source sits at VSG(P_PB) - VGS(N_LS) under VDD
+    level = vdd - drop
+    if choice.pmos_booster == "tracking":
+        drop, level, pgate, pcommon = _tracking_top(bench, op, vdd, drop, reference)
+    if choice.pmos_booster == "shifted":
+        op["P_PB"] = bench.at("P_PB", 0.5)
+        level = vdd - drop - 0.45
+        for _ in range(4):
+            op["N_LS"] = bench.at("N_LS", vdd - level, vsb=bench.vsb("N_LS", level))
+            drop = op["P_PB"].vgs - op["N_LS"].vgs
+            level = vdd - drop - op["N_LS"].vgs
+        op["N_LSB"] = bench.at("N_LSB", level)
+        op["P_CAS"] = bench.at("P_CAS", 0.3, vsb=drop)
+        pgate = vdd - drop - op["P_CAS"].vgs
+        op["N_PBL"] = bench.at("N_PBL", pgate)
+
+    vbp = vdd - output_reference
+    op["P_SRC"] = bench.mirrored("P_SRC", output_reference, drop)
     branch = op["P_SRC"].current
 
-    # NMOS folding node, set by the booster's VGS or by the cascode bias
-    fold, gate = 0.25, 0.6
+    # NMOS folding node, set by the booster's VGS, by its replica or by the cascode bias
+    fold, gate, lift, common = 0.25, 0.6, 0.65, 0.7
+    if choice.booster == "tracking":
+        vref = _replica_reference(bench, op, vdd, reference)
     for _ in range(4):
         op["N_CAS"] = bench.at("N_CAS", 0.3, vsb=fold, current=branch)
-        if choice.topology == "boosted":
+        if choice.booster == "tracking":
+            # The boosters carry their loads' current at VSD = SB - GP, the replica the rest at VSD = SB
+            load = bench.sized["N_NBL"].current
+            op["P_NBT"] = bench.mirrored("P_NBT", reference, vdd - common)
+            op["N_NBL"] = bench.at("N_NBL", gate)
+            well = bench.vsb("P_NB", vdd - common)
+            op["P_NB"] = bench.at("P_NB", common - gate, vsb=well, current=load)
+            op["P_NBR"] = bench.at("P_NBR", common, vsb=well, current=max(op["P_NBT"].current - 2 * load, 0.05 * load))
+            common = vref + op["P_NBR"].vgs
+            fold = common - op["P_NB"].vgs
+            gate = fold + op["N_CAS"].vgs
+        elif choice.topology == "boosted":
             op["P_GB"] = bench.mirrored("P_GB", reference, vdd - gate)
             op["N_GB"] = bench.at("N_GB", gate, current=op["P_GB"].current)
             fold = op["N_GB"].vgs
+            if choice.booster == "shifted":
+                # The follower lifts the folding node by its VSG to the booster's gate
+                op["P_LSB"] = bench.mirrored("P_LSB", reference, vdd - lift)
+                op["P_LS"] = bench.at("P_LS", lift, current=op["P_LSB"].current)
+                lift = op["N_GB"].vgs
+                fold = lift - op["P_LS"].vgs
             gate = fold + op["N_CAS"].vgs
         else:
             fold = vbnc - op["N_CAS"].vgs
@@ -201,7 +360,7 @@ def evaluate(choice, sized, tables, point, vcm):
         op["N_CMT"] = bench.mirrored("N_CMT", op["N_REF"].vgs, common_source)
         op["N_CM"] = bench.at("N_CM", vdd - op["P_CML"].vgs - common_source, vsb=common_source,
                               current=op["N_CMT"].current)
-    op["N_CMD"] = bench.diode("N_CMD")
+    op["N_CMD"] = bench.at("N_CMD", vref) if choice.booster == "tracking" else bench.diode("N_CMD")
     op["P_CMM"] = bench.at("P_CMM", vdd - op["N_CMD"].vgs)
     needed = half + branch - op["N_SINK"].current
     nominal = sized["N_CMFB"].current
@@ -213,7 +372,7 @@ def evaluate(choice, sized, tables, point, vcm):
     output = vcm + shift
 
     # Output stacks at the swing peaks
-    low, high = output - PEAK, output + PEAK
+    low, high = output - peak, output + peak
     op["N_CAS"] = bench.at("N_CAS", output - fold, vsb=fold, current=branch)
     op["P_CAS"] = bench.at("P_CAS", (vdd - drop) - output, vsb=drop, current=branch)
     ncas_low = bench.at("N_CAS", low - fold, vsb=fold, current=branch)
@@ -233,15 +392,37 @@ def evaluate(choice, sized, tables, point, vcm):
     }
     if diode is not None:
         margins["P_IN half to the diode"] = (tail - diode) - op["P_IN_B"].vdss
+    if choice.booster == "shifted":
+        margins["P_LSB"] = (vdd - lift) - op["P_LSB"].vdss
+    if choice.booster == "tracking":
+        margins["P_NB"] = (common - gate) - op["P_NB"].vdss
+        margins["P_NBT"] = (vdd - common) - op["P_NBT"].vdss
+        margins["N_NBL"] = gate - op["N_NBL"].vdss
+        margins["N_RS"] = vref - op["N_RS"].vdss
+    if choice.pmos_booster == "tracking":
+        margins["N_PB"] = (pgate - pcommon) - op["N_PB"].vdss
+        margins["N_PBT"] = pcommon - op["N_PBT"].vdss
+        margins["P_PBL"] = (vdd - pgate) - op["P_PBL"].vdss
+    if choice.pmos_booster == "shifted":
+        margins["N_LSB"] = level - op["N_LSB"].vdss
+        margins["N_PBL"] = pgate - op["N_PBL"].vdss
+        margins["P_PB"] = (vdd - pgate) - op["P_PB"].vdss
     window = (fold + ncas_low.vdss + MARGIN, (vdd - drop) - pcas_high.vdss - MARGIN)
 
     # Output resistance
     down = _parallel(1 / op["N_SINK"].gds, 1 / op["N_CMFB"].gds, 1 / op["P_IN"].gds)
     boost = 0.0
-    if choice.topology == "boosted":
+    if choice.booster == "tracking":
+        boost = op["P_NB"].gm / (op["P_NB"].gds + op["N_NBL"].gds)
+    elif choice.topology == "boosted":
         boost = op["N_GB"].gm / (op["N_GB"].gds + op["P_GB"].gds)
     rout_down = (1 / op["N_CAS"].gds) * (1 + (1 + boost) * op["N_CAS"].gm * down)
-    rout_up = (1 / op["P_CAS"].gds) * (1 + op["P_CAS"].gm / op["P_SRC"].gds)
+    pboost = 0.0
+    if choice.pmos_booster == "shifted":
+        pboost = op["P_PB"].gm / (op["P_PB"].gds + op["N_PBL"].gds)
+    if choice.pmos_booster == "tracking":
+        pboost = op["N_PB"].gm / (op["N_PB"].gds + op["P_PBL"].gds)
+    rout_up = (1 / op["P_CAS"].gds) * (1 + (1 + pboost) * op["P_CAS"].gm / op["P_SRC"].gds)
     rout = _parallel(rout_down, rout_up, choice.sense_resistance)
 
     # Transconductance and load
@@ -259,9 +440,12 @@ def evaluate(choice, sized, tables, point, vcm):
     # Second poles
     fold_cap = op["N_CAS"].cgg + op["N_SINK"].cdd + op["N_CMFB"].cdd + op["P_IN"].cdd + WIRING / 2
     if choice.topology == "boosted":
-        fold_cap += op["N_GB"].cgg
+        fold_cap += {"shifted": op.get("P_LS"), "tracking": op.get("P_NB")}.get(choice.booster, op.get("N_GB")).cgg
+    cascode_cap = op["P_CAS"].cgg + op["P_SRC"].cdd + WIRING / 2
+    if choice.pmos_booster != "none":
+        cascode_cap += op["N_LS" if choice.pmos_booster == "shifted" else "N_PB"].cgg
     poles = {"folding node": op["N_CAS"].gm / (2 * math.pi * fold_cap),
-             "PMOS cascode node": op["P_CAS"].gm / (2 * math.pi * (op["P_CAS"].cgg + op["P_SRC"].cdd + WIRING / 2))}
+             "PMOS cascode node": op["P_CAS"].gm / (2 * math.pi * cascode_cap)}
     phase = 90.0 - sum(math.degrees(math.atan(ugf / pole)) for pole in poles.values())
     if diode is not None:
         mirror_cap = op["N_DIO"].cgg + op["N_SINK"].cgg + op["N_DIO"].cdd + op["P_IN_B"].cdd + WIRING / 2
@@ -278,9 +462,17 @@ def evaluate(choice, sized, tables, point, vcm):
     supply = (sized["N_REF"].current + sized["N_BP"].current + sized["N_BPC"].current + sized["N_BT"].current
               + op["P_TAIL"].current
               + 2 * branch + 2 * op["N_CMT"].current + op["P_CMM"].current)
-    if choice.topology == "boosted":
+    if choice.booster == "tracking":
+        supply += op["P_NBT"].current + op["P_BNC"].current + op["N_RS"].current
+    elif choice.topology == "boosted":
         supply += 2 * op["P_GB"].current
-    else:
+    if choice.booster == "shifted":
+        supply += 2 * op["P_LSB"].current
+    if choice.pmos_booster == "shifted":
+        supply += 2 * (op["N_LSB"].current + op["N_PBL"].current)
+    if choice.pmos_booster == "tracking":
+        supply += op["N_PBT"].current
+    if choice.topology != "boosted":
         supply += sized["P_BNC"].current
     if choice.topology != "recycling":
         supply += op["P_BN"].current
@@ -300,13 +492,50 @@ def evaluate(choice, sized, tables, point, vcm):
     return Figures(point=point, gain_db=gain_db, ugf_hz=ugf, phase_margin=phase, rout=rout, rout_down=rout_down,
                    rout_up=rout_up, gm=gm, load=load, poles=poles, margins=margins, window=window, vcm=vcm,
                    sigma_vos=sigma, noise=noise, supply=supply, cmfb_crossover=crossover, cmfb_margin=cm_margin,
-                   cmfb_share=needed / nominal, nodes=nodes, operating=op, notes=bench.notes)
+                   cmfb_share=needed / nominal, nodes=nodes, operating=op, notes=bench.notes,
+                   window_peak=peak)
+
+
+def _replica_reference(bench, op, vdd, reference):
+    """VREF, the replica of the folding node: VBNC from its diode less the VGS of the cascode's copy."""
+    op["P_BNC"] = bench.mirrored("P_BNC", reference, vdd - 0.6)
+    op["N_BNC"] = bench.diode("N_BNC", current=op["P_BNC"].current)
+    vref = 0.25
+    for _ in range(4):
+        op["N_RC"] = bench.at("N_RC", vdd - vref, vsb=vref)
+        vref = op["N_BNC"].vgs - op["N_RC"].vgs
+    op["N_RS"] = bench.at("N_RS", vref)
+    return vref
+
+
+def _tracking_top(bench, op, vdd, drop, reference):
+    """(drop, common source, cascode gate, NMOS boosters' source) of the tracking PMOS booster against BPC.
+
+    drop comes in as VDD - BPC of the bias branch and leaves as VDD - CP.
+    """
+    bpc = vdd - drop
+    op["N_REF"] = bench.diode("N_REF")
+    common = bpc - 0.5
+    load = bench.sized["P_PBL"].current
+    pgate = bpc - 0.45
+    for _ in range(4):
+        op["P_CAS"] = bench.at("P_CAS", 0.3, vsb=drop)
+        pgate = vdd - drop - op["P_CAS"].vgs
+        op["N_PBT"] = bench.mirrored("N_PBT", op["N_REF"].vgs, max(common, TABLE_VDS))
+        op["P_PBL"] = bench.mirrored("P_PBL", reference, vdd - pgate)
+        load = op["P_PBL"].current
+        source = bench.vsb("N_PB", max(common, 0.0))
+        op["N_PB"] = bench.at("N_PB", pgate - common, vsb=source, current=load)
+        op["N_PBR"] = bench.at("N_PBR", vdd - common, vsb=source, current=max(op["N_PBT"].current - 2 * load, 0.05 * load))
+        common = bpc - op["N_PBR"].vgs
+        drop = vdd - (common + op["N_PB"].vgs)
+    return drop, vdd - drop, pgate, common
 
 
 def choice_degeneration(choice, sized, op, load):
-    """Source resistance per side of the error pair that puts the CMFB crossover near 25 MHz."""
+    """Source resistance per side of the error pair that puts the CMFB crossover near the choice's (25 MHz unless raised)."""
     mirror_ratio = sized["P_CMM"].count
-    wanted = 2 * 2 * math.pi * CMFB_CROSSOVER * (load - choice.sense_capacitance) / (mirror_ratio * choice.cmfb_nmos_ratio)
+    wanted = 2 * 2 * math.pi * choice.cmfb_crossover * (load - choice.sense_capacitance) / (mirror_ratio * choice.cmfb_nmos_ratio)
     gm = op["N_CM"].gm
     return max(0.0, (gm / wanted - 1) / gm)
 
@@ -335,7 +564,7 @@ def _offset(choice, sized, op, gm):
         terms.append(op["P_IN"].gm * input_sigma)
         terms.append(op["N_SINK"].gm * _sigma_vt(sized["N_BN"]) / math.sqrt(sized["N_SINK"].count))
     terms.append(op["N_CMFB"].gm * _sigma_vt(sized["N_CMD"]) / math.sqrt(choice.cmfb_nmos_ratio))
-    terms.append(op["P_SRC"].gm * _sigma_vt(sized["P_UNIT"]) / math.sqrt(sized["P_SRC"].count))
+    terms.append(op["P_SRC"].gm * _sigma_vt(sized["P_OUT"]) / math.sqrt(sized["P_SRC"].count))
     return math.sqrt(2 * sum(term ** 2 for term in terms)) / gm
 
 
@@ -349,8 +578,16 @@ def stack(choice, figures):
 
     sink, cmfb = op["N_SINK"], op["N_CMFB"]
     sinks = Small(gm=sink.gm + cmfb.gm, gds=sink.gds + cmfb.gds, vgs=sink.vgs, vth=sink.vth, vdss=sink.vdss)
-    boost = op["N_GB"].gm / (op["N_GB"].gds + op["P_GB"].gds) if choice.topology == "boosted" else 0.0
+    boost = pboost = 0.0
+    if choice.booster == "tracking":
+        boost = op["P_NB"].gm / (op["P_NB"].gds + op["N_NBL"].gds)
+    elif choice.topology == "boosted":
+        boost = op["N_GB"].gm / (op["N_GB"].gds + op["P_GB"].gds)
+    if choice.pmos_booster == "tracking":
+        pboost = op["N_PB"].gm / (op["N_PB"].gds + op["P_PBL"].gds)
+    elif choice.pmos_booster == "shifted":
+        pboost = op["P_PB"].gm / (op["P_PB"].gds + op["N_PBL"].gds)
     point = figures.point
     return Stack(vdd=point.vdd, temp=point.temp, fold=figures.nodes["FP"], vb_p=point.vdd - figures.nodes["VBPC"],
                  vb_n=figures.nodes["VBNC"], inputs=small("P_IN"), ncas=small("N_CAS"), sinks=sinks,
-                 pcas=small("P_CAS"), psrc=small("P_SRC"), booster_gain=boost)
+                 pcas=small("P_CAS"), psrc=small("P_SRC"), booster_gain=boost, pmos_booster_gain=pboost)

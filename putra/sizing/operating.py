@@ -18,6 +18,10 @@ ROLES = {
     "psrc": ("P_SRC", "P_SRC_P", None),
     "booster": ("N_GB", "N_GB_P", None),
     "booster_load": ("P_GB", "P_GB_P", None),
+    "pair_booster": ("P_NB", "P_NB_P", None),
+    "pair_booster_load": ("N_NBL", "N_NBL_P", None),
+    "pmos_booster": ("N_PB", "N_PB_P", None),
+    "pmos_booster_load": ("P_PBL", "P_PBL_P", None),
 }
 
 
@@ -63,13 +67,17 @@ def stack_from_values(design, values, point):
     small = {role: _small(values, entry)[0] for role, entry in found.items()}
     sink, cmfb = small["sink"], small["cmfb"]
     sinks = Small(gm=sink.gm + cmfb.gm, gds=sink.gds + cmfb.gds, vgs=sink.vgs, vth=sink.vth, vdss=sink.vdss)
-    boost = 0.0
+    boost = pboost = 0.0
     if "booster" in small:
         boost = small["booster"].gm / (small["booster"].gds + small["booster_load"].gds)
+    if "pair_booster" in small:
+        boost = small["pair_booster"].gm / (small["pair_booster"].gds + small["pair_booster_load"].gds)
+    if "pmos_booster" in small:
+        pboost = small["pmos_booster"].gm / (small["pmos_booster"].gds + small["pmos_booster_load"].gds)
     gate = values.get("v(x1.gp)", values.get("v(x1.vbnc)"))
     return Stack(vdd=point.vdd, temp=point.temp, fold=values["v(x1.fp)"], vb_p=point.vdd - values["v(x1.vbpc)"],
                  vb_n=gate, inputs=small["inputs"], ncas=small["ncas"], sinks=sinks, pcas=small["pcas"],
-                 psrc=small["psrc"], booster_gain=boost)
+                 psrc=small["psrc"], booster_gain=boost, pmos_booster_gain=pboost)
 
 
 def run_point(design, text, point, vcm, folder):

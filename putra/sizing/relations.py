@@ -50,6 +50,7 @@ class Stack:
     pcas: Small
     psrc: Small
     booster_gain: float = 0.0
+    pmos_booster_gain: float = 0.0
 
 
 def parallel(*values):
@@ -63,7 +64,7 @@ def output_resistance(stack):
     ro1, ro2, ro3 = 1 / stack.inputs.gds, 1 / stack.ncas.gds, 1 / stack.sinks.gds
     gm2 = stack.ncas.gm * (1 + stack.booster_gain)
     down = ro2 * (1 + gm2 * parallel(ro1, ro3))
-    up = (1 / stack.pcas.gds) * (1 + stack.pcas.gm / stack.psrc.gds)
+    up = (1 / stack.pcas.gds) * (1 + (1 + stack.pmos_booster_gain) * stack.pcas.gm / stack.psrc.gds)
     return parallel(down, up)
 
 

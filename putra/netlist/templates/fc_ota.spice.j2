@@ -24,10 +24,59 @@ XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg1
 {{ mos("P_TREF", "TRC VBT VDD VDD", d.P_TREF) }}
 {{ mos("P_TCAS", "VBT VBPC TRC VDD", d.P_TCAS) }}
 {%- if design.topology == "boosted" %}
+{%- if design.booster == "tracking" %}
+
+* NMOS cascode boosters: a PMOS pair on each folding node against a replica of it, on one tail
+{{ mos("P_NB_P", "GP FP SB VDD", d.P_NB) }}
+{{ mos("P_NB_N", "GN FN SB VDD", d.P_NB) }}
+{{ mos("P_NBR", "VSS VREF SB VDD", d.P_NBR) }}
+{{ mos("P_NBT", "SB VBT VDD VDD", d.P_NBT) }}
+{{ mos("N_NBL_P", "GP VBN VSS VSS", d.N_NBL) }}
+{{ mos("N_NBL_N", "GN VBN VSS VSS", d.N_NBL) }}
+
+* Replica of the folding node: a copy of the cascode on VBNC over a copy of the sink
+{{ mos("P_BNC", "VBNC VBT VDD VDD", d.P_BNC) }}
+{{ mos("N_BNC", "VBNC VBNC VSS VSS", d.N_BNC) }}
+{{ mos("N_RC", "VDD VBNC VREF VSS", d.N_RC) }}
+{{ mos("N_RS", "VREF VBN VSS VSS", d.N_RS) }}
+{%- else %}
 {{ mos("P_GB_P", "GP VBT VDD VDD", d.P_GB) }}
 {{ mos("P_GB_N", "GN VBT VDD VDD", d.P_GB) }}
+{%- endif %}
+{%- if design.booster == "shifted" %}
+{{ mos("N_GB_P", "GP LSP VSS VSS", d.N_GB) }}
+{{ mos("N_GB_N", "GN LSN VSS VSS", d.N_GB) }}
+
+* Level shift of the boosters: PMOS followers, each in its own well on its source
+{{ mos("P_LS_P", "VSS FP LSP LSP", d.P_LS) }}
+{{ mos("P_LS_N", "VSS FN LSN LSN", d.P_LS) }}
+{{ mos("P_LSB_P", "LSP VBT VDD VDD", d.P_LSB) }}
+{{ mos("P_LSB_N", "LSN VBT VDD VDD", d.P_LSB) }}
+{%- elif design.booster == "plain" %}
 {{ mos("N_GB_P", "GP FP VSS VSS", d.N_GB) }}
 {{ mos("N_GB_N", "GN FN VSS VSS", d.N_GB) }}
+{%- endif %}
+{%- if design.pmos_booster == "shifted" %}
+
+* Boosters of the PMOS cascodes behind NMOS followers
+{{ mos("N_LS_P", "VDD CP LCP VSS", d.N_LS) }}
+{{ mos("N_LS_N", "VDD CN LCN VSS", d.N_LS) }}
+{{ mos("N_LSB_P", "LCP VBN VSS VSS", d.N_LSB) }}
+{{ mos("N_LSB_N", "LCN VBN VSS VSS", d.N_LSB) }}
+{{ mos("P_PB_P", "GCP LCP VDD VDD", d.P_PB) }}
+{{ mos("P_PB_N", "GCN LCN VDD VDD", d.P_PB) }}
+{{ mos("N_PBL_P", "GCP VBN VSS VSS", d.N_PBL) }}
+{{ mos("N_PBL_N", "GCN VBN VSS VSS", d.N_PBL) }}
+{%- elif design.pmos_booster == "tracking" %}
+
+* PMOS cascode boosters: an NMOS pair on each cascode's source against BPC, on one tail
+{{ mos("N_PB_P", "GCP CP SBN VSS", d.N_PB) }}
+{{ mos("N_PB_N", "GCN CN SBN VSS", d.N_PB) }}
+{{ mos("N_PBR", "VDD BPC SBN VSS", d.N_PBR) }}
+{{ mos("N_PBT", "SBN REF VSS VSS", d.N_PBT) }}
+{{ mos("P_PBL_P", "GCP VBT VDD VDD", d.P_PBL) }}
+{{ mos("P_PBL_N", "GCN VBT VDD VDD", d.P_PBL) }}
+{%- endif %}
 {%- else %}
 {{ mos("P_BNC", "VBNC VBP VDD VDD", d.P_BNC) }}
 {{ mos("N_BNC", "VBNC VBNC VSS VSS", d.N_BNC) }}
@@ -69,8 +118,13 @@ XM{{ name }}{{ "_%d" % (index + 1) if device.count > 1 else "" }} {{ nets }} sg1
 {{ mos("N_CAS_P", "OUTP VBNC FP VSS", d.N_CAS) }}
 {{ mos("N_CAS_N", "OUTN VBNC FN VSS", d.N_CAS) }}
 {%- endif %}
+{%- if design.pmos_booster != "none" %}
+{{ mos("P_CAS_P", "OUTP GCP CP VDD", d.P_CAS) }}
+{{ mos("P_CAS_N", "OUTN GCN CN VDD", d.P_CAS) }}
+{%- else %}
 {{ mos("P_CAS_P", "OUTP VBPC CP VDD", d.P_CAS) }}
 {{ mos("P_CAS_N", "OUTN VBPC CN VDD", d.P_CAS) }}
+{%- endif %}
 {{ mos("P_SRC_P", "CP VBP VDD VDD", d.P_SRC) }}
 {{ mos("P_SRC_N", "CN VBP VDD VDD", d.P_SRC) }}
 
@@ -97,5 +151,10 @@ XR_DEG{{ "_%d" % (index + 1) if degeneration.count > 1 else "" }} {{ "CMTA" if i
 {{ mos("P_CMA", "CMA CMA VDD VDD", d.P_CML) }}
 {{ mos("P_CMB", "CMB CMB VDD VDD", d.P_CML) }}
 {{ mos("P_CMM", "CMD CMA VDD VDD", d.P_CMM) }}
+{%- if design.topology == "boosted" and design.booster == "tracking" %}
+{{ mos("N_CMC", "CMD VBNC CMX VSS", d.N_CMC) }}
+{{ mos("N_CMD", "CMX CMD VSS VSS", d.N_CMD) }}
+{%- else %}
 {{ mos("N_CMD", "CMD CMD VSS VSS", d.N_CMD) }}
+{%- endif %}
 .ends fc_ota

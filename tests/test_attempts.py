@@ -1,0 +1,177 @@
+"""The output window study: its choices, VCM centring, configuration, bench copies and signoff's printed rows."""
+
+import tomllib
+
+import pytest
+
+from conftest import ROOT
+from putra import attempts, window
+from putra.attempts import AttemptError, Outcome
+from putra.gmid import Tables, build
+from putra.netlist import render
+from putra.sizing import design as design_table
+from putra.sizing.circuit import SLOW
+from putra.sizing.evaluate import evaluate, size
+
+LOOP_LOG = """loop tt temp=-25 vdd=1.08: dc_gain_db=60.8, ugf_hz=1.3272e+08, ugf_mhz=132.72, pm_deg=64.772
+loop fs temp=85 vdd=1.32: dc_gain_db=60.049, ugf_mhz=101.8, pm_deg=65.492
+row dc_gain, met on the schematic: 60.049 dB (at least 55) at fs temp=85 vdd=1.32; 20 values from 60.049 to 66.668
+row ugf, missed on the schematic: 98.37 MHz (at least 100) at fs temp=-25 vdd=1.08; 20 values from 98.374 to 154.83, 1 outside
+Not a sign-off. Schematic of fc_ota; runs in build/signoff/probe.sim.loop/spec
+"""
+
+
+def test_printed_rows_and_values_are_read_by_bench_and_point():
+    rows, values = attempts.parse(LOOP_LOG, "loop")
+    assert rows["dc_gain"][0] == "met" and rows["ugf"][0] == "missed"
+    assert values["ugf_mhz"] == {"tt temp=-25 vdd=1.08": 132.72, "fs temp=85 vdd=1.32": 101.8}
+
+
+def test_a_log_without_rows_fails():
+    with pytest.raises(AttemptError, match="no row for the loop bench"):
+        attempts.parse("loop tt: dc_gain_db=60\nSIGNOFF ERROR: no such bench\n", "loop")
+
+
+@pytest.mark.parametrize("pmos, nmos, moved", [
+    # By hand: the least PMOS margin is 0.02 V and the least NMOS one 0.10 V, so VCM goes down by 0.04 V
+    ([0.05, 0.02, 0.09], [0.10, 0.12, 0.15], -0.04),
+    # Swapped: more room under the PMOS cascodes moves VCM up by as much
+    ([0.10, 0.12, 0.15], [0.05, 0.02, 0.09], 0.04),
+])
+def test_vcm_moves_to_the_middle_of_the_shared_window(pmos, nmos, moved):
+    margins = list(zip(pmos, nmos))
+    for order in (margins, margins[::-1]):
+        assert attempts.centred(0.6, order) == pytest.approx(0.6 + moved)
+
+
+def test_centring_without_corners_fails():
+    with pytest.raises(AttemptError, match="no corner"):
+        attempts.centred(0.6, [])
+
+
+def test_cascode_margins_take_the_lesser_side():
+    result = {"zero": {"P_CAS_P": 0.10, "P_CAS_N": 0.08, "N_CAS_P": 0.03, "N_CAS_N": 0.05}}
+    assert attempts.cascode_margins(result) == (0.08, 0.03)
+    with pytest.raises(AttemptError, match="N_CAS_N"):
+        attempts.cascode_margins({"zero": {"P_CAS_P": 0.1, "P_CAS_N": 0.1, "N_CAS_P": 0.1}})
+
+
+def test_margins_after_drops_lose_each_stack_its_own_drop():
+    result = {"peaks": {"P_SRC_P": (0.050, 0.030), "N_SINK_N": (0.100, 0.120)}}
+    shown = attempts.after_drops(result)
+    assert shown["P_SRC_P"] == pytest.approx((0.050 - 2.18e-3, 0.030 - 2.18e-3))
+    assert shown["N_SINK_N"] == pytest.approx((0.100 - 2.74e-3, 0.120 - 2.74e-3))
+
+
+def outcome(name, thd, held=True):
+    rows = {row: ("met" if held else "missed", "") for row in attempts.BINDING}
+    values = {"large_swing": {"thd_db": {corner: thd for corner in window.CORNERS}}}
+    return Outcome(name, None, {}, rows=rows, values=values)
+
+
+@pytest.mark.parametrize("first, second, chosen", [
+    (outcome("1B", -55.0), outcome("2B", -58.0), "2B"),
+    (outcome("1B", -58.0), outcome("2B", -55.0), "1B"),
+    (outcome("1B", -55.0), outcome("2B", -58.0, held=False), "1B"),
+    (outcome("1B", -58.0, held=False), outcome("2B", -55.0), "2B"),
+    (outcome("1B", -56.0), outcome("2B", -56.0), "1B"),
+])
+def test_the_better_attempt_holds_the_binding_rows_first_then_the_lower_thd(first, second, chosen):
+    assert attempts.better(first, second).name == chosen
+    assert attempts.better(second, first).name == chosen
+
+
+def test_thd_must_be_there_at_each_of_the_five_corners():
+    partial = outcome("1A", -60.0)
+    del partial.values["large_swing"]["thd_db"]["fs"]
+    with pytest.raises(AttemptError, match="not at each of the five corners"):
+        partial.worst_thd()
+
+
+@pytest.mark.parametrize("move, settled", [(9.99, True), (10.0, False), (10.01, False)])
+def test_the_common_mode_limit_is_strict(move, settled):
+    assert attempts.settled({"tt": 1.0, "ss": move}) is settled
+    assert attempts.settled({"ss": move, "tt": 1.0}) is settled
+
+
+def test_the_configuration_keeps_the_ota_and_its_benches_only(tmp_path):
+    folder = ROOT / "build" / "attempts" / "9"
+    text = attempts.config_text((ROOT / "signoff" / "fc_ota.toml").read_text(), folder)
+    parsed = tomllib.loads(text)
+    assert "library" not in parsed and "fault" not in parsed
+    assert [cell["schematic"] for cell in parsed["cell"]] == ["build/attempts/9/fc_ota.spice"]
+    assert all(bench["deck"].startswith("build/attempts/9/benches/") for bench in parsed["bench"])
+    assert {spec["name"] for spec in parsed["spec"]} >= {"vdd_ramp", "offset_each", "swing"}
+
+
+def test_a_configuration_without_the_ota_cell_fails():
+    with pytest.raises(AttemptError, match="no fc_ota cell"):
+        attempts.config_text('include = "x"\n[[cell]]\nname = "other"\nschematic = "a.spice"\n',
+                             ROOT / "build" / "attempts" / "9")
+
+
+def test_a_bench_copy_takes_the_attempts_vcm():
+    text = attempts.bench_text((ROOT / "benches" / "loop.sp").read_text(), "loop", (0.5611, 0.6829))
+    assert ".param vcm_low = 0.561\n" in text and ".param vcm_high = 0.683\n" in text
+    with pytest.raises(AttemptError, match="bench loop"):
+        attempts.bench_text(".param vcm_low = 0.6\n", "loop", (0.5, 0.6))
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    # The sizing reads tt, 27 C for its nominal widths and ss, 85 C for the boosters and the PMOS units
+    print("building tt and ss tables at 27 and 85 C for the lengths of the attempts")
+    out = tmp_path_factory.mktemp("gmid")
+    build(out, kinds=("nmos", "pmos"), corners=("tt", "ss"), temps=(27, 85), lengths=(0.5, 1.0, 2.0, 4.0),
+          vsbs=(0.0, 0.2, 0.4, 0.6), jobs=None)
+    return Tables(out)
+
+
+def sized(choice, tables, vcm):
+    found = size(choice, tables)
+    return found, design_table.table(choice, found, found.degeneration, vcm)
+
+
+def test_the_adopted_attempt_sizes_the_committed_design(tables):
+    drawn = tomllib.loads((ROOT / "designs" / "fc_ota.toml").read_text())
+    base = attempts.base_choice()
+    choice = attempts.adopted_choice(base) if attempts.ADOPTED else base
+    _, data = sized(choice, tables, (drawn["design"]["vcm_low"], drawn["design"]["vcm_high"]))
+    assert data["devices"] == drawn["devices"]
+    assert render(data) == render(drawn)
+
+
+def test_the_follower_booster_puts_the_folding_node_at_the_sinks_vdss_plus_50_mV(tables):
+    # On the tables at ss, 85 C, 1.08 V, where the booster is sized: the folding node is VGS(N_GB) - VSG(P_LS)
+    choice = attempts.first_choices(attempts.base_choice())["1A"]
+    found, data = sized(choice, tables, (0.56, 0.68))
+    figure = evaluate(choice, found, tables, SLOW, 0.56)
+    sink = figure.operating["N_SINK"]
+    print(f"folding node {figure.nodes['FP'] * 1e3:.1f} mV, sink vdss {sink.vdss * 1e3:.1f} mV")
+    assert figure.nodes["FP"] - sink.vdss == pytest.approx(0.05, abs=0.015)
+    text = render(data)
+    assert "XMN_GB_P GP LSP VSS VSS" in text and "XMP_LS_P VSS FP LSP LSP" in text
+
+
+def test_the_replica_booster_puts_the_folding_node_at_the_sinks_vdss_plus_50_mV(tables):
+    choice = attempts.first_choices(attempts.base_choice())["1B"]
+    found, data = sized(choice, tables, (0.55, 0.68))
+    figure = evaluate(choice, found, tables, SLOW, 0.55)
+    sink = figure.operating["N_SINK"]
+    print(f"folding node {figure.nodes['FP'] * 1e3:.1f} mV, sink vdss {sink.vdss * 1e3:.1f} mV")
+    assert figure.nodes["FP"] - sink.vdss == pytest.approx(0.05, abs=0.015)
+    text = render(data)
+    assert "XMP_NB_P GP FP SB VDD" in text and "XMP_NBR VSS VREF SB VDD" in text and "XMN_RC VDD VBNC VREF VSS" in text
+    assert "XMN_CMC CMD VBNC CMX VSS" in text and "XMN_CMD CMX CMD VSS VSS" in text
+    assert "XMN_GB_P" not in text
+
+
+@pytest.mark.parametrize("form, lines", [
+    ("2A", ("XMP_CAS_P_1 OUTP GCP CP VDD", "XMN_LS_P VDD CP LCP VSS", "XMP_PB_N GCN LCN VDD VDD")),
+    ("2B", ("XMP_CAS_P_1 OUTP GCP CP VDD", "XMN_PB_P GCP CP SBN VSS", "XMN_PBR VDD BPC SBN VSS")),
+])
+def test_the_pmos_boosters_drive_the_pmos_cascodes(tables, form, lines):
+    choice = attempts.first_choices(attempts.base_choice())[form]
+    text = render(sized(choice, tables, (0.55, 0.67))[1])
+    for line in lines:
+        assert line in text

@@ -372,8 +372,10 @@ the 20 binding points. No conventional or recycling candidate holds 55 dB of gai
 gain-boosted NMOS cascode is brought forward, and it is the chosen form. Each NMOS cascode's gate is
 driven by a one-transistor booster whose gate is the folding node. The report `doc/sizing.md` holds
 the decision, the budgets at every point, the chosen VCM at each supply, the operating point of the
-rendered schematic in ngspice, the four textbook relations against that operating point, and every
-miss.
+rendered schematic in ngspice, the four textbook relations against that operating point, the
+headroom at ss, 85 C, 1.08 V of the form that the output window study put to review, and every miss.
+The sizing also sizes the study's booster forms, and it writes the design of the attempt that
+`putra.attempts` names as adopted, when one is named; none is yet.
 
 | port | direction | description |
 |---|---|---|
@@ -385,21 +387,45 @@ miss.
 
 ## Output window
 
-`make window` (`python3 -m putra.window`) sweeps the gain-2 stage of the swing bench at DC over its
-differential input at the five corners of the specification, each at its own supply and
-temperature, on `cells/fc_ota.spice`, and writes `doc/output_window.md`. At every step ngspice
-prints the differential output and the VDS and vdss of the eight output-stack devices (P_SRC,
-P_CAS, N_CAS and N_SINK of each side). A device's margin is |VDS| - |vdss|; the window is the
-differential output range about zero over which every margin stays at zero or above, and the page
-gives each device's margin at the peaks of a 1.0 Vpp swing (-0.5 and +0.5 V). A schematic other
-than the project's can be named on the command line. The figures at zero output are compared in a
-test with the sizing's own operating-point deck, whose feedback is ideal, within 5 mV.
+The block must swing 1.0 Vpp at 1.08 V with at most -60 dB of THD, a stretch row. With the
+one-transistor boosters of the drawn design the folding node sits at the booster's VGS, 62 to 212 mV
+over the sinks' vdss, and the PMOS cascodes fall 125 mV under vdss at the peaks at ss, 85 C.
 
-On the design as it stands (the page names its commit) the window is 0.41 Vpp at ss, 85 C, 1.08 V
-and 0.47 Vpp at fs, where the PMOS cascodes fall under vdss first, 0.65 Vpp at sf, where the NMOS
-cascodes do, and 1.26 Vpp at ff. This is the record against which the attempts of the plan's output
-window study are to be measured; the attempts are not made yet (`putra:study:output_window` in
-`signoff/pending`).
+`make window` (`python3 -m putra.attempts`) runs the plan's output window study: its three attempts,
+once with a PMOS follower between the folding node and the one-transistor booster (A) and once with
+boosters made of pairs that hold each cascode's source against a replica of it (B).
+
+| booster of form B | pair | against | tail | loads |
+|---|---|---|---|---|
+| NMOS cascodes (GP, GN) | P_NB on FP and FN, wells on VDD | P_NBR on VREF, the source of a copy of the cascode (N_RC on VBNC) over a copy of the sink (N_RS) | P_NBT, 30 uA | N_NBL, 10 uA each |
+| PMOS cascodes (GCP, GCN) | N_PB on CP and CN | N_PBR on BPC, the bias branch's copy of CP | N_PBT, 30 uA | P_PBL, 10 uA each |
+
+VBNC comes from the diode N_BNC, sized so that VREF lies 50 mV over the sink's vdss at ss, 85 C,
+1.08 V, less the pair's own offset. N_CMC holds the drain of the CMFB reference N_CMD at the same low
+VDS as the CMFB sinks. Each attempt is sized by `putra.sizing`, rendered, and run on its schematic by
+`signoff sim ... --schematic` through the benches of every binding row, the supply ramp, the CMFB
+step, the swing and the 1.0 Vpp row, at the points those rows name, with VCM from its own sizing.
+`putra.window` then sweeps its output window at the five corners. Attempt 3 re-centres VCM in the
+measured window at each supply and raises the CMFB crossover in steps (25, 37.5, 50 and 75 MHz)
+until the output common mode moves under 10 mV peak to peak over the 1.0 Vpp swing and every binding
+row holds. Attempt 4B is attempt 3B with the PMOS source and cascode units of the drawn design. The
+page `doc/output_window.md` holds every attempt's rows, THD, window and margins, and the study takes
+about 30 minutes on eight cores.
+
+The follower's VSG and the booster's VGS move apart with process skew and temperature, so form A
+leaves the sinks in triode at -25 C and misses the supply-ramp row. Form B tracks the sinks' vdss
+over the corners, and attempts 3B and 4B hold every binding row on the schematic with the 1.0 Vpp
+row met at the five corners (the page names the run). Attempt 4B is not drawn yet: with form B in
+`bias_p` Magic's resistance extraction of that part takes 113 to 161 s against 23 s, and of the
+whole block about 4 minutes against 1, which CI pays once more for every layout fault
+(`putra:study:output_window` in `signoff/pending`). The layout generator already draws form B
+(`booster = "tracking"` and `pmos_booster = "tracking"` in a design file); its layout of attempt 4B's
+sizes, 250 by 598 um, passed DRC, LVS (`signoff run ... --only drc,lvs`) and the seven own checks
+(`python3 -m putra.checks`) in a one-off run.
+
+`python3 -m putra.window` alone sweeps one schematic's window and writes `build/window/window.md`.
+The figures at zero output are compared in a test with the sizing's own operating-point deck, whose
+feedback is ideal, within 5 mV.
 
 ## Benches
 
@@ -412,13 +438,13 @@ sigma(Vos) over 30 mismatch samples at tt at the four supply and temperature end
 | bench | circuit | prints |
 |---|---|---|
 | `loop` | unity differential feedback, each path level-shifted to the 0.15 V input common mode, a Tian probe at the input end of each path, driven in antiphase | `dc_gain_db`, `ugf_mhz`, `pm_deg` |
-| `closed_loop` | gain 2 with cap_cmim input caps of 1 pF and feedback caps of 0.5 pF, shunted by 5 and 10 MOhm, 0.6 Vpp differential output at 1 MHz | `thd_db`, `gain_v`, `vg_cm_v` (from `benches/fft.py`) |
+| `closed_loop` | gain 2 with cap_cmim input caps of 1 pF and feedback caps of 0.5 pF, shunted by 5 and 10 MOhm, 0.6 Vpp differential output at 1 MHz | `thd_db`, `gain_v`, `vg_cm_v`, `cm_pp_mv` (from `benches/fft.py`) |
 | `offset` | unity feedback without probes, operating point | `vos_mv` |
 | `supply` | as offset | `idd_ma`, the reference current included |
 | `noise` | as loop, with one probe kept as the noise input and the others shorted, `.noise` at 1 MHz | `vn_1mhz_nv` |
 | `cmfb` | as offset, VCM driven, then a common-mode current into both outputs; a 10 mV VCM step | `dc_gain_db`, `ugf_mhz`, `pm_deg`, `step_change_mv`, `step_overshoot_pct` |
 | `rejection` | as offset, a common signal in both feedback paths, then on VDD, at 1 MHz | `cmrr_1mhz_db`, `psrr_1mhz_db` |
-| `large_swing` | as closed_loop at 1.0 Vpp differential output | `thd_db`, `gain_v`, `vg_cm_v` |
+| `large_swing` | as closed_loop at 1.0 Vpp differential output | `thd_db`, `gain_v`, `vg_cm_v`, `cm_pp_mv` |
 | `swing` | the closed_loop network with a DC sweep of the differential input | `swing_vpp` |
 | `vdd_ramp` | unity feedback, VDD ramped over 100 us with VCM present | `ramp_offset_mv` |
 
@@ -437,6 +463,8 @@ The closed-loop transient settles for one period and then records 7 periods in 5
 `benches/fft.py` reads the record, refuses one that is not 512 uniform points over those periods, and
 sums every harmonic below half the sample rate. It also fails when the virtual grounds lie more than
 10 mV from the value of the Rs to Rf divider, taken from the measured output and source common modes.
+`cm_pp_mv` is the peak-to-peak movement of the output common mode over the record, which no row
+limits; the output window study reads it.
 The bench lists `thd_db` under `as_printed`, because a THD in dB meets its maximum by being negative.
 
 Two comparisons are run once, at one point, by the unit tests through `putra.bench`, which puts the
