@@ -42,7 +42,7 @@ CROSSOVERS = (25e6, 37.5e6, 50e6, 75e6)
 # The plan's three attempts, taken once with each form of level shift: A puts a PMOS follower between
 # the folding node and the one-transistor booster, B compares the folding node with a replica of it
 DESCRIPTIONS = {
-    "0": "the form before the study, drawn up to commit fa3f3f7: one-transistor NMOS boosters whose VGS sets the "
+    "0": "the drawn design (the layout of commit fa3f3f7): one-transistor NMOS boosters whose VGS sets the "
          "folding node",
     "1A": "the NMOS booster level-shifted by a PMOS follower so the folding node sits at the sink's vdss plus 50 mV "
           "at ss, 85 C, 1.08 V, and the PMOS source and cascode units sized to gm/ID 20 at ss, 85 C",
@@ -58,8 +58,8 @@ DESCRIPTIONS = {
     "3B": "the better of attempts 1B and 2B, with VCM moved to the middle of the measured window at each supply and "
           "the CMFB crossover raised until the output common mode moves under 10 mV over the 1.0 Vpp swing",
     "4B": "attempt 3B with the PMOS source and cascode units of attempt 0 (gm/ID 16 and 18 at tt, 27 C), because "
-          "the units sized to gm/ID 20 at ss, 85 C make the RC extraction of the layout take over 20 minutes, against "
-          "1 minute, and once the PMOS booster holds the cascode's source their vdss no longer sets the window's top",
+          "with the units sized to gm/ID 20 at ss, 85 C Magic's resistance extraction of the layout had not finished "
+          "after 20 minutes, against 1 minute for the drawn design; it is not one of the plan's three",
 }
 
 
@@ -111,8 +111,8 @@ class Outcome:
 
 
 def base_choice(path=DESIGN):
-    """The study's starting form: the plan's base with the design's topology, lengths and pair current, and the
-    one-transistor boosters."""
+    """The study's starting form, attempt 0: the plan's base with the design's topology, lengths and pair current,
+    and the one-transistor boosters."""
     with open(path, "rb") as handle:
         drawn = tomllib.load(handle)
     form, devices = drawn["design"], drawn["devices"]
@@ -385,7 +385,7 @@ def _changed(drawn, data):
 def _section(outcome, drawn):
     name = outcome.name
     low, high = supply_line(outcome)
-    lines = [f"## Attempt {name}" if name != "0" else "## The form before the study (attempt 0)", "",
+    lines = [f"## Attempt {name}" if name != "0" else "## The drawn design (attempt 0)", "",
              DESCRIPTIONS[name][0].upper() + DESCRIPTIONS[name][1:] + ".", "",
              f"Sized by putra.sizing as {outcome.choice.name}. VCM is {low:.3f} V at 1.08 V and {high:.3f} V at "
              f"1.32 V. The schematic is build/attempts/{outcome.folder or name}/fc_ota.spice.", ""]

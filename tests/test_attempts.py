@@ -175,3 +175,32 @@ def test_the_pmos_boosters_drive_the_pmos_cascodes(tables, form, lines):
     text = render(sized(choice, tables, (0.55, 0.67))[1])
     for line in lines:
         assert line in text
+
+
+def test_a_window_closed_at_zero_output_is_a_result_and_other_failures_are_not(monkeypatch):
+    def closed(*arguments):
+        raise window.WindowError("P_SRC_P is under vdss at zero output, so the stage has no window")
+
+    def garbled(*arguments):
+        raise window.WindowError("window.dat:3: 5 columns, not 34")
+
+    monkeypatch.setattr(window, "run_corner", closed)
+    assert attempts.closed_or_measured("ss", None, None, {}, "")["closed"].startswith("P_SRC_P is under vdss")
+    monkeypatch.setattr(window, "run_corner", garbled)
+    with pytest.raises(window.WindowError, match="5 columns"):
+        attempts.closed_or_measured("ss", None, None, {}, "")
+
+
+def test_a_closed_window_is_shown_without_margins():
+    found = outcome("4B", -68.0)
+    found.choice = attempts.base_choice()
+    found.data = {"design": {"vcm_low": 0.54, "vcm_high": 0.643}, "devices": {}}
+    found.values["large_swing"]["cm_pp_mv"] = {corner: 0.2 for corner in window.CORNERS}
+    peaks = {label: (0.05, 0.04) for label in ("P_SRC_P", "N_SINK_N")}
+    found.windows = {corner: {"low": -0.4, "high": 0.4, "high_label": "P_CAS_P", "peaks": peaks}
+                     for corner in window.CORNERS}
+    found.windows["fs"] = {"closed": "P_SRC_P is under vdss at zero output, so the stage has no window"}
+    text = "\n".join(attempts._section(found, {"devices": {}}))
+    print(text)
+    assert "| fs 85 C 1.08 V | -68.00 | 0.20 | none | P_SRC_P at zero output |" in text
+    assert "| device | tt | ss | ff | sf |" in text

@@ -206,8 +206,6 @@ def test_a_bad_guard_ring_is_refused_before_anything_is_written(tmp_path, box, k
 # Arrays too tall or wide for their ring
 
 LATCHUP_CASES = {
-    "dm_8_2": ("differential_mirror", dict(kind="nmos", w=8, l=2.0, ratio=(2, 32), rows=8, second=None,
-                                           cascode=dict(w=8, l=0.5, units=4))),
     "dm_20_1": ("differential_mirror", dict(kind="nmos", w=20, l=1.0, ratio=(2, 16), rows=4, second=None,
                                             cascode=dict(w=20, l=0.5, units=4))),
     "dp_64_2": ("diff_pair", dict(kind="nmos", w=64, l=2.0, fingers=64, rows=8)),
@@ -227,6 +225,21 @@ def test_an_array_beyond_the_latchup_reach_is_refused(name, tmp_path):
     with pytest.raises(DrawError, match=r"is refused: LU\.b: worst N\+ Activ 2[0-9.]+ um .* over 20 um"):
         generator(name, build=tmp_path, **arguments)
     assert not [path for path in tmp_path.rglob("*") if path.is_file()]
+
+
+def test_a_tall_differential_mirror_gets_tap_fingers_until_every_row_is_in_reach(tmp_path):
+    # Eight sink rows of 2 um units: one pair of fingers by the middle left rows 20 to 24 um from a tie,
+    # and the generator refused the array; it now adds a pair beside the farthest row until all are in reach
+    from putra.checks.kit_rules import latchup
+    from putra.primitives.differential_mirror import differential_mirror
+
+    print("drawing dm_8_2")
+    cell = differential_mirror("dm_8_2", "nmos", w=8, l=2.0, ratio=(2, 32), rows=8, second=None,
+                               cascode=dict(w=8, l=0.5, units=4), build=tmp_path)
+    assert cell.gds.is_file() and cell.spice.is_file()
+    result = latchup(cell.gds)
+    print(result)
+    assert result.passed and "within 20 um" in result.message
 
 
 @pytest.mark.parametrize("drains, expected", [

@@ -140,7 +140,10 @@ spans, so a route drawn to one side mirrors onto the other. The straps of XA to 
 the guard ring and those of G to HR 1 um below it, where a router meets them from outside. Partner
 buses never lie side by side: an S bus runs between an XA and an XB bus, or they keep 1.2 um apart.
 When the array is taller than the ring alone can tie (LU.b), tap fingers reach in from both sides of
-the ring between the middle rows. At the OTA's sizes the cell `cm_n_fold` is 111 by 63 um. N_CAS has
+the ring between the middle rows, and more mirrored pairs of fingers go in beside the row farthest
+from a tie until every row lies within 19 um of one. An eight-row array of 8 um units (L 2 um) that
+the generator refused before now passes the latch-up check at 12.8 um from a tie
+(`tests/test_primitives.py`). At the OTA's sizes the cell `cm_n_fold` is 111 by 63 um. N_CAS has
 7 two-finger units per side, an odd count that no palindrome holds for two sides, so it is drawn as
 6 units of 11.32 um (67.92 um against 67.9 um).
 
