@@ -413,7 +413,7 @@ measured window at each supply and raises the CMFB crossover in steps (25, 37.5,
 until the output common mode moves under 10 mV peak to peak over the 1.0 Vpp swing and every binding
 row holds. Attempt 4B is attempt 3B with the PMOS source and cascode units of the drawn design. The
 page `doc/output_window.md` holds every attempt's rows, THD, window and margins, and the study takes
-about 30 minutes on eight cores.
+about 22 minutes on eight cores (run on commit 2a0c680).
 
 The follower's VSG and the booster's VGS move apart with process skew and temperature, so form A
 leaves the sinks in triode at -25 C and misses the supply-ramp row. Form B tracks the sinks' vdss
