@@ -332,7 +332,8 @@ only and with ``parasitics = "rc"``, and from a klayout-pex probe of the same la
 A review of the output window study's form, before it is drawn, added six cases (R23 to R28). The
 form was written up as the section Output window form of the sizing report (attempt 2B, both
 cascodes boosted by pairs that hold their sources against replicas) and reviewed once by a reviewer
-who had no part in it and who got only the plan and that section, with the task of breaking it on
+who had no part in it and who got only the plan and that section, with the form's rendered
+subcircuit added to the section, and the task of breaking it on
 headroom, start-up in the supply ramp, the CMFB loop and booster stability at the worst corner. The
 reviewer ran its own ngspice benches on the section's subcircuit with the kit's models. No binding
 row failed at the 20 points. The figures below are the reviewer's, on attempt 2B's schematic.

@@ -162,6 +162,8 @@ def centred(vcm, margins):
 
 def cascode_margins(result):
     """(PMOS, NMOS) cascode margins at zero output of one window result, the lesser side of each."""
+    if "closed" in result:
+        raise AttemptError(f"no window to centre VCM in: {result['closed']}")
     zero = result["zero"]
     try:
         return (min(zero["P_CAS_P"], zero["P_CAS_N"]), min(zero["N_CAS_P"], zero["N_CAS_N"]))

@@ -49,6 +49,11 @@ def test_centring_without_corners_fails():
         attempts.centred(0.6, [])
 
 
+def test_a_closed_window_has_no_cascode_margins_to_centre_on():
+    with pytest.raises(AttemptError, match="P_SRC_P is under vdss"):
+        attempts.cascode_margins({"closed": "P_SRC_P is under vdss at zero output, so the stage has no window"})
+
+
 def test_cascode_margins_take_the_lesser_side():
     result = {"zero": {"P_CAS_P": 0.10, "P_CAS_N": 0.08, "N_CAS_P": 0.03, "N_CAS_N": 0.05}}
     assert attempts.cascode_margins(result) == (0.08, 0.03)
@@ -141,29 +146,25 @@ def test_the_adopted_attempt_sizes_the_committed_design(tables):
     assert render(data) == render(drawn)
 
 
-def test_the_follower_booster_puts_the_folding_node_at_the_sinks_vdss_plus_50_mV(tables):
-    # On the tables at ss, 85 C, 1.08 V, where the booster is sized: the folding node is VGS(N_GB) - VSG(P_LS)
-    choice = attempts.first_choices(attempts.base_choice())["1A"]
-    found, data = sized(choice, tables, (0.56, 0.68))
-    figure = evaluate(choice, found, tables, SLOW, 0.56)
+@pytest.mark.parametrize("form, vcm, lines", [
+    # The follower form: the folding node is VGS(N_GB) - VSG(P_LS)
+    ("1A", 0.56, ("XMN_GB_P GP LSP VSS VSS", "XMP_LS_P VSS FP LSP LSP")),
+    # The replica form: the folding node follows VREF, less the pair's offset
+    ("1B", 0.55, ("XMP_NB_P GP FP SB VDD", "XMP_NBR VSS VREF SB VDD", "XMN_RC VDD VBNC VREF VSS",
+                  "XMN_CMC CMD VBNC CMX VSS", "XMN_CMD CMX CMD VSS VSS")),
+])
+def test_the_booster_puts_the_folding_node_at_the_sinks_vdss_plus_50_mV(tables, form, vcm, lines):
+    # On the tables at ss, 85 C, 1.08 V, where the booster is sized
+    choice = attempts.first_choices(attempts.base_choice())[form]
+    found, data = sized(choice, tables, (vcm, 0.68))
+    figure = evaluate(choice, found, tables, SLOW, vcm)
     sink = figure.operating["N_SINK"]
-    print(f"folding node {figure.nodes['FP'] * 1e3:.1f} mV, sink vdss {sink.vdss * 1e3:.1f} mV")
+    print(f"{form}: folding node {figure.nodes['FP'] * 1e3:.1f} mV, sink vdss {sink.vdss * 1e3:.1f} mV")
     assert figure.nodes["FP"] - sink.vdss == pytest.approx(0.05, abs=0.015)
     text = render(data)
-    assert "XMN_GB_P GP LSP VSS VSS" in text and "XMP_LS_P VSS FP LSP LSP" in text
-
-
-def test_the_replica_booster_puts_the_folding_node_at_the_sinks_vdss_plus_50_mV(tables):
-    choice = attempts.first_choices(attempts.base_choice())["1B"]
-    found, data = sized(choice, tables, (0.55, 0.68))
-    figure = evaluate(choice, found, tables, SLOW, 0.55)
-    sink = figure.operating["N_SINK"]
-    print(f"folding node {figure.nodes['FP'] * 1e3:.1f} mV, sink vdss {sink.vdss * 1e3:.1f} mV")
-    assert figure.nodes["FP"] - sink.vdss == pytest.approx(0.05, abs=0.015)
-    text = render(data)
-    assert "XMP_NB_P GP FP SB VDD" in text and "XMP_NBR VSS VREF SB VDD" in text and "XMN_RC VDD VBNC VREF VSS" in text
-    assert "XMN_CMC CMD VBNC CMX VSS" in text and "XMN_CMD CMX CMD VSS VSS" in text
-    assert "XMN_GB_P" not in text
+    for line in lines:
+        assert line in text
+    assert ("XMN_GB_P" in text) == (form == "1A")
 
 
 @pytest.mark.parametrize("form, lines", [
