@@ -24,7 +24,7 @@ XMN_BPC_C VBPC IBIAS BCX VSS sg13_lv_nmos w=4.66u l=1u ng=2
 
 XMN_BPC BCX REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
 
-XMP_BC VBPC VBPC VDD VDD sg13_lv_pmos w=10.16u l=4u ng=4
+XMP_BC VBPC VBPC VDD VDD sg13_lv_pmos w=15.24u l=4u ng=4
 
 * Reference of the tail, the booster loads and the sinks' bias
 
@@ -36,13 +36,31 @@ XMP_TREF TRC VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
 
 XMP_TCAS VBT VBPC TRC VDD sg13_lv_pmos w=19.4u l=0.5u ng=4
 
-XMP_GB_P GP VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+* NMOS cascode boosters: a PMOS pair on each folding node against a replica of it, on one tail
 
-XMP_GB_N GN VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_NB_P GP FP SB VDD sg13_lv_pmos w=4.46u l=0.5u ng=2
 
-XMN_GB_P GP FP VSS VSS sg13_lv_nmos w=9.92u l=1u ng=2
+XMP_NB_N GN FN SB VDD sg13_lv_pmos w=4.46u l=0.5u ng=2
 
-XMN_GB_N GN FN VSS VSS sg13_lv_nmos w=9.92u l=1u ng=2
+XMP_NBR VSS VREF SB VDD sg13_lv_pmos w=4.08u l=0.5u ng=2
+
+XMP_NBT_1 SB VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_NBT_2 SB VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_NBT_3 SB VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+
+XMN_NBL_P GP VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=4
+
+XMN_NBL_N GN VBN VSS VSS sg13_lv_nmos w=12u l=2u ng=4
+
+* Replica of the folding node: a copy of the cascode on VBNC over a copy of the sink
+
+XMP_BNC VBNC VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+
+XMN_BNC VBNC VBNC VSS VSS sg13_lv_nmos w=0.7u l=0.5u ng=2
+
+XMN_RC VDD VBNC VREF VSS sg13_lv_nmos w=6.84u l=0.5u ng=2
+
+XMN_RS VREF VBN VSS VSS sg13_lv_nmos w=13.28u l=2u ng=4
 
 XMP_BN VBN VBT VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
 
@@ -123,9 +141,9 @@ XMN_CMFB_N_2 FN CMD VSS VSS sg13_lv_nmos w=27.84u l=1u ng=6
 
 * Output stacks
 
-XMN_CAS_P OUTP GP FP VSS sg13_lv_nmos w=67.9u l=0.5u ng=14
+XMN_CAS_P OUTP GP FP VSS sg13_lv_nmos w=82.08u l=0.5u ng=18
 
-XMN_CAS_N OUTN GN FN VSS sg13_lv_nmos w=67.9u l=0.5u ng=14
+XMN_CAS_N OUTN GN FN VSS sg13_lv_nmos w=82.08u l=0.5u ng=18
 
 XMP_CAS_P_1 OUTP VBPC CP VDD sg13_lv_pmos w=19.4u l=0.5u ng=4
 XMP_CAS_P_2 OUTP VBPC CP VDD sg13_lv_pmos w=19.4u l=0.5u ng=4
@@ -348,7 +366,7 @@ XMN_CMT_B_2 CMTB REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
 XMN_CM_A CMA SENSE CMTA VSS sg13_lv_nmos w=20.22u l=1u ng=6
 
 XMN_CM_B CMB VCM CMTB VSS sg13_lv_nmos w=20.22u l=1u ng=6
-XR_DEG CMTA CMTB VSS rppd w=0.5u l=11.41u b=0
+XR_DEG CMTA CMTB VSS rppd w=0.5u l=3.94u b=0
 
 XMP_CMA CMA CMA VDD VDD sg13_lv_pmos w=14.28u l=1u ng=4
 
@@ -357,5 +375,7 @@ XMP_CMB CMB CMB VDD VDD sg13_lv_pmos w=14.28u l=1u ng=4
 XMP_CMM_1 CMD CMA VDD VDD sg13_lv_pmos w=14.28u l=1u ng=4
 XMP_CMM_2 CMD CMA VDD VDD sg13_lv_pmos w=14.28u l=1u ng=4
 
-XMN_CMD CMD CMD VSS VSS sg13_lv_nmos w=27.84u l=1u ng=6
+XMN_CMC CMD VBNC CMX VSS sg13_lv_nmos w=27.36u l=0.5u ng=6
+
+XMN_CMD CMX CMD VSS VSS sg13_lv_nmos w=27.84u l=1u ng=6
 .ends fc_ota

@@ -95,9 +95,10 @@ names the step that will cover it, and the same item stands in ``signoff/pending
        491 to 681 mV away from the step at ss, ff and fs, and at tt and sf the loop never crosses
        unity, so the bench gives no figure there. ``tests/test_stretch_references.py``
        compares the bench at tt with ``tests/cases/cmfb_open.sp``, a Tian probe between the sense node
-       and the error pair's gate brought out of the schematic. The crossover agrees within 6.3 %, but
-       the phase margin reads 3.3 degrees low against 3 allowed, a listed miss
-       (``putra:bench:cmfb_reference``). H / (1 - H) as first planned reads 17 dB of DC loop gain
+       and the error pair's gate brought out of the schematic. On the adopted form (attempt 5B) the
+       bench reads 32.2 MHz and 64.8 degrees against 31.8 MHz and 66.3 degrees, within 10 % and 3
+       degrees; on the first drawn design the phase margin read 3.3 degrees low, a listed miss then.
+       H / (1 - H) as first planned reads 17 dB of DC loop gain
        against 30 dB, because the degenerated error pair also answers the common mode of its gates,
        and a planted case keeps that form failing.
    * - R7

@@ -24,6 +24,8 @@ from putra import bench, window
 from putra.gmid import Tables
 from putra.netlist import render
 from putra.sizing import design as design_table
+from putra.sizing.circuit import binding_points
+from putra.sizing.operating import vcm_line
 from putra.sizing.select import BASE, assess
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,6 +39,7 @@ STRETCH = "thd_1v0"
 ROW = re.compile(r"^row (\w+), (met|missed|measured) on the schematic: (.*)$")
 VALUE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 CM_LIMIT_MV = 10.0
+BIAS_MARGIN = 0.05
 CROSSOVERS = (25e6, 37.5e6, 50e6, 75e6)
 
 # The plan's three attempts, taken once with each form of level shift: A puts a PMOS follower between
@@ -60,6 +63,10 @@ DESCRIPTIONS = {
     "4B": "attempt 3B with the PMOS source and cascode units of attempt 0 (gm/ID 16 and 18 at tt, 27 C), because "
           "with the units sized to gm/ID 20 at ss, 85 C Magic's resistance extraction of the layout had not finished "
           "after 20 minutes, against 1 minute for the drawn design; it is not one of the plan's three",
+    "5B": "attempt 4B without its PMOS booster, the PMOS cascodes on VBPC, with the NMOS booster pair at L 0.5 um "
+          "and gm/ID 10, its load and replica sized to carry the booster's current at their own drains, the NMOS "
+          "cascode at gm/ID 19, the folding node 35 mV and the PMOS source 10 mV over vdss, and VCM re-centred in "
+          "its measured window; it is not one of the plan's three",
 }
 
 
@@ -69,10 +76,11 @@ SWING_PEAK = 0.25
 
 # The attempt that the design takes: the attempt it starts from, what it changes there and its VCM at
 # 1.08 and 1.32 V, as the study's run on the page Output window chose them
-ADOPTED = None
+ADOPTED = "5B"
 ADOPTED_FROM = "2B"
-ADOPTED_CHANGES = dict(cmfb_crossover=37.5e6, slow_pmos_gm_id=None)
-ADOPTED_VCM = (0.540, 0.643)
+ADOPTED_CHANGES = dict(cmfb_crossover=37.5e6, slow_pmos_gm_id=None, pmos_booster="none", balanced_booster=True,
+                       tracking_l=0.5, tracking_gm_id=10.0, cascode_gm_id=19.0, fold_margin=0.035, source_margin=0.01)
+ADOPTED_VCM = (0.554, 0.676)
 
 
 class AttemptError(RuntimeError):
@@ -93,6 +101,7 @@ class Outcome:
     steps: list = field(default_factory=list)
     base: str = None
     folder: str = None
+    bias: tuple = None
 
     def holds(self):
         """Whether every binding row is met at its points."""
@@ -282,6 +291,9 @@ def measure(outcome, benches=BENCHES, jobs=5):
                                        counts, swing)
                    for corner in window.CORNERS}
         outcome.windows = {corner: future.result() for corner, future in futures.items()}
+    low, high = supply_line(outcome)
+    outcome.bias = window.bias_margins(folder / "bias", (folder / "fc_ota.spice").read_text(),
+                                       vcm_line(1.08, low, 1.32, high), binding_points(), jobs)
     return outcome
 
 
@@ -300,11 +312,11 @@ def closed_or_measured(corner, folder, schematic, counts, swing):
 DROPS = {"pmos": 2.18e-3, "nmos": 2.74e-3}
 
 
-def after_drops(result):
+def after_drops(result, key="peaks"):
     """Margins at both peaks with the drawn layout's drop taken off every device of that stack's kind."""
     kinds = dict(window.STACK)
     shown = {}
-    for label, (low, high) in result["peaks"].items():
+    for label, (low, high) in result[key].items():
         drop = DROPS[kinds[label.rsplit("_", 1)[0]]]
         shown[label] = (low - drop, high - drop)
     return shown
@@ -343,6 +355,13 @@ def study(tables, log=lambda text: print(text, flush=True)):
     kept = outcomes["3B"]
     log("attempt 4B: attempt 3B with the PMOS source and cascode units of attempt 0")
     outcomes["4B"] = measure(prepare("4B", replace(kept.choice, slow_pmos_gm_id=None), tables, vcm=supply_line(kept)))
+
+    # The adopted form, run once at its sizing's VCM and again with VCM in the middle of its measured window
+    log(f"attempt {ADOPTED}: the adopted form at its sizing's VCM")
+    first = measure(prepare(f"{ADOPTED}.1", adopted_choice(base), tables))
+    line = recentre(first)
+    log(f"attempt {ADOPTED}: VCM re-centred to {line[0]:.3f} / {line[1]:.3f} V")
+    outcomes[ADOPTED] = measure(prepare(ADOPTED, adopted_choice(base), tables, vcm=tuple(round(v, 3) for v in line)))
     return {name: outcomes[name] for name in DESCRIPTIONS}
 
 
@@ -428,9 +447,34 @@ def _section(outcome, drawn):
         for label in shown[measured[0]]:
             cells = [f"{1e3 * shown[corner][label][0]:.0f} / {1e3 * shown[corner][label][1]:.0f}" for corner in measured]
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
+        lines += ["", "Margins over vdss in mV at the low and high peaks of 0.6 Vpp (-0.3 and +0.3 V), after the drawn "
+                  "layout's drops:", "", "| device | " + " | ".join(measured) + " |", "|---|" + "---|" * len(measured)]
+        shown = {corner: after_drops(outcome.windows[corner], "small_peaks") for corner in measured}
+        for label in shown[measured[0]]:
+            cells = [f"{1e3 * shown[corner][label][0]:.0f} / {1e3 * shown[corner][label][1]:.0f}" for corner in measured]
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    if outcome.bias is not None:
+        lines += ["", *_bias_lines(outcome.bias)]
     if outcome.notes:
         lines += ["", "The sizing's own misses on the tables: " + "; ".join(outcome.notes) + "."]
     return lines + [""]
+
+
+def _bias_lines(bias):
+    """Every transistor within 50 mV of vdss at zero output at its worst binding point, and the booster offsets."""
+    margins, offsets = bias
+    close = sorted((margin, label, point) for label, (margin, point) in margins.items() if margin < BIAS_MARGIN)
+    lines = [f"At zero output ({len(margins)} transistors, the sizing's open-loop deck at the 20 binding points), "
+             + (f"{len(close)} lie within {BIAS_MARGIN * 1e3:.0f} mV of vdss at their worst point:" if close else
+                f"every transistor keeps {BIAS_MARGIN * 1e3:.0f} mV over vdss.")]
+    if close:
+        lines += ["", "| device | least margin mV | at |", "|---|---|---|"]
+        lines += [f"| {label} | {margin * 1e3:.1f} | {point} |" for margin, label, point in close]
+    if offsets:
+        (low, low_at), (high, high_at) = offsets["low"], offsets["high"]
+        lines += ["", f"The folding nodes sit {low * 1e3:.1f} mV ({low_at}) to {high * 1e3:.1f} mV ({high_at}) from the "
+                      "replica's VREF."]
+    return lines
 
 
 def report(outcomes, commit, seconds):

@@ -8,12 +8,17 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from putra.layout.fc_ota import PROBED, TRACKING_PROBED
+
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "extract"
 GDS = ROOT / "build" / "gds" / "fc_ota.gds"
 SCHEMATIC = ROOT / "cells" / "fc_ota.spice"
 CELL = "fc_ota"
 KIT = "ihp-sg13g2"
+
+# Inner nets that the top cell labels, which klayout-pex lists among the ports
+LABELLED = set(PROBED) | set(TRACKING_PROBED)
 
 # klayout-pex needs Python 3.12 or later; these are the machine image's, in the order tried
 INTERPRETERS = (Path("/usr/bin/python3.13"), Path("/root/.pyenv/versions/3.12.1/bin/python"))
@@ -109,7 +114,7 @@ def mend(text, names, cell=CELL):
 
     Every MOS line gets pre_layout=0, without which the kit's model adds its own junction estimate to
     the extracted one, and the subcircuit takes the schematic's ports in their order, which leaves
-    the labelled inner net CMD inside it.
+    the inner nets that the top cell labels inside it.
     """
     lines = joined(text)
     heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
@@ -118,9 +123,9 @@ def mend(text, names, cell=CELL):
     extracted = lines[heads[0]].split()[2:]
     missing = [name for name in names if name not in extracted]
     extra = [name for name in extracted if name not in names]
-    if missing or extra not in ([], ["CMD"]):
+    if missing or not set(extra) <= LABELLED:
         raise ExtractError(f"the extracted {cell} has ports {' '.join(extracted)}, not the schematic's "
-                           f"{' '.join(names)} with CMD at most")
+                           f"{' '.join(names)} with labelled inner nets at most")
     lines[heads[0]] = f".SUBCKT {cell} {' '.join(names)}"
     count = 0
     for index, line in enumerate(lines):

@@ -9,6 +9,7 @@ and the peaks of a 1.0 Vpp swing are at -0.5 and +0.5 V of differential output.
 
 import argparse
 import math
+import re
 import sys
 import time
 import tomllib
@@ -16,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from putra import bench
+from putra.sizing import simulate
 from putra.sizing.simulate import instance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,6 +31,7 @@ CORNERS = {"tt": (27, 1.20), "ss": (85, 1.08), "ff": (-25, 1.32), "sf": (-25, 1.
 STACK = (("P_SRC", "pmos"), ("P_CAS", "pmos"), ("N_CAS", "nmos"), ("N_SINK", "nmos"))
 SIDES = ("P", "N")
 PEAK = 0.5
+SMALL_PEAK = 0.3
 STEP = 0.002
 SPAN = 0.45
 
@@ -135,13 +138,82 @@ def edge(rows, direction):
 
 
 def measure(rows, labels):
-    """The window's edges, every device's margin at both peaks and at zero output."""
+    """The window's edges, every device's margin at both peaks of 1.0 and 0.6 Vpp and at zero output."""
     low, low_label = edge(rows, -1)
     high, high_label = edge(rows, 1)
     peaks = {label: (at(rows, -PEAK, label), at(rows, PEAK, label)) for label in labels}
+    small = {label: (at(rows, -SMALL_PEAK, label), at(rows, SMALL_PEAK, label)) for label in labels}
     zero = {label: at(rows, 0.0, label) for label in labels}
     return {"low": low, "low_label": low_label, "high": high, "high_label": high_label, "peaks": peaks,
-            "zero": zero}
+            "small_peaks": small, "zero": zero}
+
+
+def transistors(schematic_text):
+    """{label: (kind, instances)} of every transistor of a rendered schematic, by its name without the instance number."""
+    found = {}
+    for line in schematic_text.splitlines():
+        match = re.match(r"^XM(\S+?)(_\d+)? .* sg13_lv_(nmos|pmos) ", line)
+        if match:
+            kind, count = found.get(match.group(1), (match.group(3), 0))
+            found[match.group(1)] = (kind, count + 1)
+    if not found:
+        raise WindowError("the schematic holds no sg13_lv transistor")
+    return found
+
+
+def bias_point(folder, schematic_text, point, vcm):
+    """Margins over vdss of every transistor and the tracking booster's offsets at zero output at one point.
+
+    The deck is the sizing's open-loop one, whose outputs are held at VCM through 1 TH at DC.
+    """
+    found = transistors(schematic_text)
+    nodes = ("x1.fn", "x1.vref") if "P_NB_P" in found else ()
+    try:
+        values = simulate.run(folder, simulate.deck(point, vcm, found, nodes=nodes), schematic_text)
+    except simulate.SimulationError as error:
+        raise WindowError(str(error)) from None
+    margins = {}
+    for label, (kind, count) in found.items():
+        prefix = f"@n.x1.{instance(label, count)}.nsg13_lv_{kind}"
+        try:
+            margins[label] = abs(values[f"{prefix}[vds]"]) - abs(values[f"{prefix}[vdss]"])
+        except KeyError as missing:
+            raise WindowError(f"{folder}: ngspice printed no {missing} of {label}") from None
+    offsets = {}
+    if nodes:
+        offsets = {"FP": values["v(x1.fp)"] - values["v(x1.vref)"], "FN": values["v(x1.fn)"] - values["v(x1.vref)"]}
+    return margins, offsets
+
+
+def least(results):
+    """(margin, point) of every device at its worst, and the booster offsets' least and greatest with their points.
+
+    results lists (point, margins, offsets) tuples; a tie goes to the point listed first.
+    """
+    if not results:
+        raise WindowError("no point to judge")
+    margins, offsets = {}, {}
+    for point, found, shifts in results:
+        for label, margin in found.items():
+            if label not in margins or margin < margins[label][0]:
+                margins[label] = (margin, point)
+        for value in shifts.values():
+            low, high = offsets.get("low"), offsets.get("high")
+            if low is None or value < low[0]:
+                offsets["low"] = (value, point)
+            if high is None or value > high[0]:
+                offsets["high"] = (value, point)
+    return margins, offsets
+
+
+def bias_margins(folder, schematic_text, vcm_of, points, jobs=8):
+    """least() over the points, each in its own folder with one ngspice thread."""
+    def one(point):
+        name = f"{point.corner}_{point.temp:g}_{point.vdd:.2f}"
+        return (point,) + bias_point(Path(folder) / name, schematic_text, point, vcm_of(point.vdd))
+
+    with ThreadPoolExecutor(jobs) as pool:
+        return least(list(pool.map(one, points)))
 
 
 def counts(design=DESIGN):

@@ -1,6 +1,7 @@
 """The output window study: its choices, VCM centring, configuration, bench copies and signoff's printed rows."""
 
 import tomllib
+from dataclasses import replace
 
 import pytest
 
@@ -10,7 +11,7 @@ from putra.attempts import AttemptError, Outcome
 from putra.gmid import Tables, build
 from putra.netlist import render
 from putra.sizing import design as design_table
-from putra.sizing.circuit import SLOW
+from putra.sizing.circuit import SLOW, devices
 from putra.sizing.evaluate import evaluate, size
 
 LOOP_LOG = """loop tt temp=-25 vdd=1.08: dc_gain_db=60.8, ugf_hz=1.3272e+08, ugf_mhz=132.72, pm_deg=64.772
@@ -198,10 +199,51 @@ def test_a_closed_window_is_shown_without_margins():
     found.data = {"design": {"vcm_low": 0.54, "vcm_high": 0.643}, "devices": {}}
     found.values["large_swing"]["cm_pp_mv"] = {corner: 0.2 for corner in window.CORNERS}
     peaks = {label: (0.05, 0.04) for label in ("P_SRC_P", "N_SINK_N")}
-    found.windows = {corner: {"low": -0.4, "high": 0.4, "high_label": "P_CAS_P", "peaks": peaks}
+    found.windows = {corner: {"low": -0.4, "high": 0.4, "high_label": "P_CAS_P", "peaks": peaks, "small_peaks": peaks}
                      for corner in window.CORNERS}
     found.windows["fs"] = {"closed": "P_SRC_P is under vdss at zero output, so the stage has no window"}
     text = "\n".join(attempts._section(found, {"devices": {}}))
     print(text)
     assert "| fs 85 C 1.08 V | -68.00 | 0.20 | none | P_SRC_P at zero output |" in text
     assert "| device | tt | ss | ff | sf |" in text
+
+
+def test_the_balanced_load_and_replica_carry_the_booster_current_at_their_own_drains(tables):
+    """A hand calculation on the tables at ss, 85 C, 1.08 V, where the booster is sized: the folding node at the
+    sink's vdss plus the fold margin, the cascode's gate one VGS over it, N_NBL with its gate on the diode N_BN's VGS
+    and its drain at that gate, and P_NBR at the boosters' VSG with its drain on VSS, each carrying the booster's
+    10 uA within the rounding of their fingers."""
+    choice = attempts.adopted_choice(attempts.base_choice())
+    found = size(choice, tables)
+    load, reference, replica, booster = (found[name] for name in ("N_NBL", "N_BN", "P_NBR", "P_NB"))
+    sink, cascode = found[found["N_SINK"].unit_of], found["N_CAS"]
+
+    fold = tables.at_id_w("nmos", "ss", 85, l=sink.l, vds=0.3, vsb=0.0, id_w=sink.current / sink.w).vdss \
+        + choice.fold_margin
+    gate = fold + tables.at_id_w("nmos", "ss", 85, l=cascode.l, vds=0.3, vsb=fold,
+                                 id_w=cascode.current / cascode.w).vgs
+    vbn = 0.45
+    for _ in range(6):
+        vbn = tables.at_id_w("nmos", "ss", 85, l=reference.l, vds=vbn, vsb=0.0,
+                             id_w=reference.current / reference.w).vgs
+    sunk = tables.at_vgs("nmos", "ss", 85, l=load.l, vds=gate, vsb=0.0, vgs=vbn).id_w * load.w
+    print(f"N_NBL {load.w} um against N_BN {reference.w} um: {sunk * 1e6:.2f} uA at VBN {vbn:.3f} V, drain {gate:.3f} V")
+    assert sunk == pytest.approx(booster.current, rel=0.01)
+    assert load.w < reference.w
+
+    # The replica's drain lies a cascode's gate under the boosters', so it is drawn narrower
+    vsg = tables.at_id_w("pmos", "ss", 85, l=booster.l, vds=0.3, vsb=0.3, id_w=booster.current / booster.w).vgs
+    print(f"P_NBR {replica.w} um against P_NB {booster.w} um, booster VSG about {vsg:.3f} V")
+    assert replica.w < booster.w
+
+    # On the circuit's own operating point at VCM 0.55 V, the load still carries within 10 % of it
+    figure = evaluate(choice, found, tables, SLOW, 0.55)
+    actual = figure.nodes["FP"] + figure.operating["N_CAS"].vgs
+    carried = tables.at_vgs("nmos", "ss", 85, l=load.l, vds=actual, vsb=0.0, vgs=figure.operating["N_BN"].vgs).id_w
+    assert carried * load.w == pytest.approx(booster.current, rel=0.10)
+
+
+def test_a_balanced_booster_needs_the_tracking_form():
+    choice = replace(attempts.base_choice(), balanced_booster=True)
+    with pytest.raises(ValueError, match="need the tracking booster, not 'plain'"):
+        devices(choice)

@@ -1510,15 +1510,20 @@ def test_centroid_judges_the_ota_part_by_part(ota):
     result = centroid(ota)
     print(result)
     parts = ("fc_ota_bias_n", "fc_ota_bias_p", "fc_ota_boost", "fc_ota_caps", "fc_ota_deg", "fc_ota_fold",
-             "fc_ota_pair", "fc_ota_res", "fc_ota_top")
+             "fc_ota_pair", "fc_ota_res", "fc_ota_top", "fc_ota_track")
     assert [result.message.index(f"{part}: ") for part in parts] == sorted(result.message.index(f"{part}: ")
                                                                         for part in parts)
     assert "fc_ota_bias_n: 52 gates in mirror-image rows about x 0.000 um, judged by nets: 4 pairs " in result.message
     assert "CMA/CMTA/SENSE-CMB/CMTB/VCM 3.660 um apart, CMTA-CMTB 5.670 um apart" in result.message
-    assert "fc_ota_boost: worst GN-GP 0.000 nm over 2 groups" in result.message
-    assert "fc_ota_bias_p: 232 gates in mirror-image rows about x 0.000 um, judged by nets: 2 pairs " in result.message
-    assert result.message.endswith("; mirrors split between parts: VBPC reference in fc_ota_bias_p, "
-                                   "96 copy gates in fc_ota_top 31.265 um away")
+    assert "fc_ota_boost: 38 gates in mirror-image rows about x 0.000 um, judged by nets: 1 pair of partner sets " \
+           "(GN-GP 5.670 um apart)" in result.message
+    assert "fc_ota_bias_p: 216 gates in mirror-image rows about x 0.000 um, judged by nets: 1 pair " in result.message
+    assert "fc_ota_track: 42 gates in mirror-image rows about x 0.000 um, judged by nets: 1 pair of partner sets " \
+           "(FN/GN-FP/GP 5.320 um apart)" in result.message
+    assert result.message.endswith("; mirrors split between parts: VBN reference in fc_ota_fold, 12 copy gates in "
+                                   "fc_ota_boost 52.485 um away, VBPC reference in fc_ota_bias_p, 96 copy gates in "
+                                   "fc_ota_top 30.630 um away, VBT reference in fc_ota_bias_p, 24 copy gates in "
+                                   "fc_ota_track 131.743 um away")
     assert "fc_ota_caps: one unit per group, judged as mirror images about x 31.220 um: OUTN-OUTP " in result.message
     assert "fc_ota_pair: worst FN-FP 0.000 nm over 2 groups" in result.message
     assert "has no label" not in result.message

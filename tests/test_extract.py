@@ -67,7 +67,7 @@ def test_mend_takes_ports_in_another_order():
 @pytest.mark.parametrize("text, reason", [
     ("", "0 subcircuits"),
     (NETLIST.replace(" IBIAS CMD", " CMD"), "not the schematic's"),
-    (NETLIST.replace(" CMD\n", " CMD SENSE\n", 1), "not the schematic's"),
+    (NETLIST.replace(" CMD\n", " CMD SP1\n", 1), "not the schematic's"),
     (NETLIST.replace("sg13_lv_pmos", "rppd").replace("sg13_lv_nmos", "rppd"), "no MOS"),
     (NETLIST.replace("l=1e-06\nC1", "l=1e-06 pre_layout=1\nC1"), "already sets pre_layout"),
     (NETLIST + NETLIST, "2 subcircuits"),

@@ -1,13 +1,15 @@
 """The OTA drawn whole: its router over the parts and its top cell."""
 
 import re
+import tomllib
 
 import klayout.db as db
 import pytest
 
+from conftest import ROOT
 from putra.kit import LAYERS, KitError
 from putra.layout import fc_ota as layout
-from putra.layout.fc_ota import CLEAR, CUT_SPACE, METAL_SPACE, PORTS, PROBED, Router, gap
+from putra.layout.fc_ota import CLEAR, CUT_SPACE, METAL_SPACE, PORTS, PROBED, TRACKING_PROBED, Router, gap
 from putra.route.block import Block
 
 
@@ -127,8 +129,18 @@ def top_labels(cell):
 def test_top_cell_carries_the_ports_and_the_probed_nets(ota):
     _, _, labels = top_labels(ota)
     print(labels)
-    assert set(labels) == set(PORTS) | set(PROBED)
+    assert set(labels) == set(PORTS) | set(PROBED) | set(TRACKING_PROBED)
     assert [line.split()[0] for line in ota.pins.read_text().splitlines()] == list(PORTS)
+
+
+def test_every_inner_net_that_a_bench_names_is_labelled():
+    named = set()
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        found = {name.upper() for name in re.findall(r"v\(xdut\.(\w+)\)", deck.read_text())}
+        print(f"{deck.name}: {', '.join(sorted(found)) or 'no inner net'}")
+        named |= found
+    assert named
+    assert named <= set(PROBED) | set(TRACKING_PROBED)
 
 
 def test_ota_is_symmetric_about_its_axis(ota):
@@ -195,7 +207,7 @@ def test_a_bad_design_is_refused_before_anything_is_written(tmp_path, edit, reas
 
 
 def test_a_follower_booster_is_refused_before_anything_is_written(tmp_path):
-    path = design_with(tmp_path, lambda text: text.replace("[design]\n", '[design]\nbooster = "shifted"\n', 1))
+    path = design_with(tmp_path, lambda text: text.replace('booster = "tracking"\n', 'booster = "shifted"\n', 1))
     build = tmp_path / "build"
     with pytest.raises(layout.RouteError, match="booster 'shifted'.* draws no follower booster"):
         layout.fc_ota(design=path, build=build)
@@ -223,3 +235,20 @@ def test_two_odd_counts_cannot_share_a_row(counts):
 def test_a_design_file_on_the_command_line_is_a_design(tmp_path):
     with pytest.raises(layout.RouteError, match="design file .*none.toml does not exist"):
         layout.main([str(tmp_path / "none.toml")])
+
+
+def test_the_tracking_boosters_take_one_replica_unit_between_each_pair_of_booster_units(tmp_path):
+    sizes = tomllib.loads(layout.DESIGN.read_text())["devices"]
+    sizes["P_NBR"] = dict(sizes["P_NBR"], ng=4, w=2 * sizes["P_NBR"]["w"])
+    with pytest.raises(layout.RouteError, match="P_NB has 1 units and P_NBR 2"):
+        layout.track("fc_ota_track", sizes, tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+def test_the_tracking_boosters_lie_in_their_own_part_and_not_in_bias_p(ota):
+    text = ota.spice.read_text()
+    parts = {line.split()[1]: line for line in text.splitlines() if line.startswith(".subckt fc_ota_")}
+    print(sorted(parts))
+    assert "fc_ota_track" in parts
+    assert all(net in parts["fc_ota_track"].split() for net in ("FP", "FN", "GP", "GN", "VREF", "VBNC", "VBT"))
+    assert not {"FP", "FN", "GP", "GN", "VREF"} & set(parts["fc_ota_bias_p"].split())

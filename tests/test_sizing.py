@@ -11,7 +11,7 @@ import pytest
 
 from putra.gmid import Tables, build
 from putra.kit import KitError
-from putra.netlist import NetlistError, render, write
+from putra.netlist import BOOSTERS, NetlistError, render, write
 from putra.sizing import circuit, design, operating, simulate
 from putra.sizing.__main__ import main as sizing_main
 from putra.sizing.circuit import NOMINAL, Choice, currents, startup_margin, units
@@ -192,6 +192,20 @@ def committed():
         return tomllib.load(handle)
 
 
+# The one-transistor boosters of the first drawn design
+PLAIN = {"N_GB": dict(kind="nmos", w=9.92, l=1.0, ng=2, count=1, current_ua=10.0),
+         "P_GB": dict(kind="pmos", w=25.38, l=1.0, ng=6, count=1, current_ua=10.0)}
+
+
+def plain():
+    """The committed design with the plain boosters in place of its own form's."""
+    data = committed()
+    for name in BOOSTERS[data["design"].pop("booster", "plain")]:
+        del data["devices"][name]
+    data["devices"].update({name: dict(device) for name, device in PLAIN.items()})
+    return data
+
+
 def test_committed_schematic_is_rendered_from_the_design():
     print("rendering designs/fc_ota.toml")
     text = render(committed())
@@ -247,7 +261,7 @@ def test_render_refuses_a_bad_size(key, value, reason):
     ({"topology": "conventional", "booster": "shifted"}, "has a booster key with topology = 'conventional'"),
 ])
 def test_render_refuses_a_booster_it_cannot_draw(changes, reason):
-    data = committed()
+    data = plain()
     data["design"].update(changes)
     with pytest.raises(NetlistError, match=re.escape(reason)):
         render(data)

@@ -68,8 +68,6 @@ def cmfb_pair(folder, decks=ROOT):
     return found, reference
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss putra:bench:cmfb_reference: the bench reads the phase "
-                                       "margin 3.3 degrees under the loop broken at the sense node")
 def test_cmfb_bench_agrees_with_the_broken_loop(tmp_path):
     found, reference = cmfb_pair(tmp_path)
     misses = bench.compare_loop(found, reference)

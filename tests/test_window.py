@@ -7,7 +7,8 @@ import pytest
 
 from putra import bench
 from putra.sizing import simulate
-from putra.window import DESIGN, WindowError, at, counts, edge, measure, read, run_corner
+from putra.window import (DESIGN, WindowError, at, bias_point, counts, edge, least, measure, read, run_corner,
+                          transistors)
 
 LABELS = ["A", "B"]
 
@@ -118,3 +119,72 @@ def test_a_swing_bench_without_one_control_block_fails():
 
     with pytest.raises(WindowError, match="no single .control block"):
         deck([("A", "@n.x")], swing="* title\nVDD vdd 0 1\n.end\n")
+
+
+# Margins of every transistor at zero output, at the binding points
+
+SCHEMATIC_LINES = """XMN_REF REF REF VSS VSS sg13_lv_nmos w=8.96u l=2u ng=2
+XMP_SRC_P_1 CP VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XMP_SRC_P_2 CP VBP VDD VDD sg13_lv_pmos w=25.38u l=1u ng=6
+XR_SP_1 OUTP SP1 VSS rppd w=0.5u l=99.9u b=0
+"""
+
+
+def test_transistors_are_read_by_name_with_their_instances():
+    assert transistors(SCHEMATIC_LINES) == {"N_REF": ("nmos", 1), "P_SRC_P": ("pmos", 2)}
+
+
+def test_a_schematic_without_transistors_fails():
+    with pytest.raises(WindowError, match="no sg13_lv transistor"):
+        transistors("XR_SP_1 OUTP SP1 VSS rppd w=0.5u l=99.9u b=0\n")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_keeps_each_devices_worst_point_in_either_order(reverse):
+    results = [("tt", {"A": 0.08, "B": 0.02}, {"FP": -0.003, "FN": 0.001}),
+               ("ss", {"A": 0.03, "B": 0.05}, {"FP": 0.004, "FN": -0.009})]
+    margins, offsets = least(results[::-1] if reverse else results)
+    assert margins == {"A": (0.03, "ss"), "B": (0.02, "tt")}
+    assert offsets == {"low": (-0.009, "ss"), "high": (0.004, "ss")}
+
+
+def test_least_without_a_point_fails():
+    with pytest.raises(WindowError, match="no point"):
+        least([])
+
+
+def test_a_margin_that_ngspice_did_not_print_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(simulate, "run", lambda *arguments: {"@n.x1.xmn_ref.nsg13_lv_nmos[vds]": 0.4})
+    point = SimpleNamespace(corner="tt", temp=27, vdd=1.2)
+    with pytest.raises(WindowError, match="no '@n.x1.xmn_ref.nsg13_lv_nmos\\[vdss\\]' of N_REF"):
+        bias_point(tmp_path, SCHEMATIC_LINES, point, 0.6)
+
+
+def test_bias_margins_and_booster_offset_match_the_closed_loop_at_tt(tmp_path):
+    """A second simulation: the swing bench's gain-2 stage at its DC operating point, where the sizing's deck holds the
+    outputs at VCM through 1 TH."""
+    form = tomllib.loads(DESIGN.read_text())["design"]
+    vcm = form["vcm_low"] + (1.20 - 1.08) * (form["vcm_high"] - form["vcm_low"]) / 0.24
+    text = bench.SCHEMATIC.read_text()
+    margins, offsets = bias_point(tmp_path / "open", text, SimpleNamespace(corner="tt", temp=27, vdd=1.20), vcm)
+
+    found = counts()
+    names = {"N_SINK_P": ("nmos", found["N_SINK"]), "P_SRC_P": ("pmos", found["P_SRC"]),
+             "N_CMD": ("nmos", found["N_CMD"])}
+    prints = [f"print v(xdut.fp) - v(xdut.vref)"]
+    for name, (kind, count) in names.items():
+        prefix = f"@n.xdut.{simulate.instance(name, count)}.nsg13_lv_{kind}"
+        prints.append(f"print abs({prefix}[vds]) - abs({prefix}[vdss])")
+    swing = (bench.ROOT / "benches" / "swing.sp").read_text().split("\n.control")[0]
+    saves = " ".join(f"@n.xdut.{simulate.instance(name, count)}.nsg13_lv_{kind}[vds] "
+                     f"@n.xdut.{simulate.instance(name, count)}.nsg13_lv_{kind}[vdss]"
+                     for name, (kind, count) in names.items())
+    deck = swing + "\n.control\nset num_threads=1\nsave all " + saves + "\nop\n" + "\n".join(prints) + "\n.endc\n.end\n"
+    log = bench.run(tmp_path / "closed", deck, "tt", 27, 1.20)
+    closed = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith(("v(xdut", "abs("))]
+    print(f"open loop: FP - VREF {offsets['FP'] * 1e3:.2f} mV, margins "
+          f"{ {name: round(margins[name] * 1e3, 1) for name in names} } mV; closed loop: {closed}")
+    assert len(closed) == 1 + len(names)
+    assert offsets["FP"] == pytest.approx(closed[0], abs=0.002)
+    for name, value in zip(names, closed[1:]):
+        assert margins[name] == pytest.approx(value, abs=0.005)

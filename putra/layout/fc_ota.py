@@ -32,8 +32,11 @@ QUIET = {"OUTP", "OUTN", "FP", "FN", "GP", "GN", "CP", "CN", "GCP", "GCN"}
 SHIELD = 2.4
 SPINE = 5.0
 
-# Inner nets that benches probe
-PROBED = ("CMD",)
+# Inner nets that the benches probe or start from (their .nodeset lines), labelled in the top cell so
+# that signoff names them under a layout fault as well; the second set exists in the tracking form only
+PROBED = ("SENSE", "TAIL", "FP", "FN", "GP", "GN", "VBN", "CMD", "REF", "CMTA", "CMTB", "VBP", "VBT", "VBPC", "BPC",
+          "CN", "CP", "CMA", "CMB")
+TRACKING_PROBED = ("VREF", "VBNC", "SB", "CMX")
 GAP = 3.0
 TRACK = 0.8
 CLEAR = 0.25
@@ -113,19 +116,12 @@ def palindrome(counts):
 def bias_p(name, sizes, folder, booster="plain", pmos_booster="none"):
     """Tail, booster loads and VBN source with their own reference, VBP cascode, VBPC diode and the CMFB loads, in a VDD well."""
     devices = {"TAIL": unit(sizes["P_TAIL"], "TAIL", "VBT", "VDD")}
-    partners = [("GP", "GN")] + [("FP", "FN")] * (booster == "tracking") + [("CMA", "CMB")]
+    partners = [("GP", "GN")] * (booster != "tracking") + [("CMA", "CMB")]
     partners += [("GCP", "GCN")] * (pmos_booster == "tracking")
     rows = []
 
     # The booster loads get the bottom row, so that GP and GN see the same neighbours
-    if booster == "tracking":
-        devices.update({"NB_P": unit(sizes["P_NB"], "GP", "FP", "SB"), "NB_N": unit(sizes["P_NB"], "GN", "FN", "SB"),
-                        "NBR": unit(sizes["P_NBR"], "VSS", "VREF", "SB"), "NBT": unit(sizes["P_NBT"], "SB", "VBT", "VDD"),
-                        "BNC": unit(sizes["P_BNC"], "VBNC", "VBT", "VDD")})
-        rows.append(["NB_P", "NBR", "NB_N"] * devices["NB_P"]["units"])
-        rows.append(palindrome({"BNC": devices["BNC"]["units"]}))
-        rows.append(palindrome({"NBT": devices["NBT"]["units"]}))
-    else:
+    if booster != "tracking":
         devices.update({"GB_P": unit(sizes["P_GB"], "GP", "VBT", "VDD"), "GB_N": unit(sizes["P_GB"], "GN", "VBT", "VDD")})
         rows.append(["GB_P", "GB_N"] * devices["GB_P"]["units"])
     if pmos_booster == "tracking":
@@ -160,6 +156,24 @@ def bias_p(name, sizes, folder, booster="plain", pmos_booster="none"):
         rows.append(["BCAS"] * (cascodes // 2) + palindrome(diodes) + ["BCAS"] * (cascodes // 2))
     rows.append(palindrome({"TCAS": devices["TCAS"]["units"], "TREF": devices["TREF"]["units"]}))
     return device_array(name, "pmos", devices, rows, "VDD", partners=tuple(partners), build=folder)
+
+
+def track(name, sizes, folder):
+    """The tracking boosters' PMOS pairs with their replica and tail, and the replica's cascode source, in a VDD well.
+
+    They lie in a part of their own beside the fold, because in the rows of bias_p they made Magic's
+    resistance extraction of that part several times slower.
+    """
+    devices = {"NB_P": unit(sizes["P_NB"], "GP", "FP", "SB"), "NB_N": unit(sizes["P_NB"], "GN", "FN", "SB"),
+               "NBR": unit(sizes["P_NBR"], "VSS", "VREF", "SB"), "NBT": unit(sizes["P_NBT"], "SB", "VBT", "VDD"),
+               "BNC": unit(sizes["P_BNC"], "VBNC", "VBT", "VDD")}
+    pairs, replicas = devices["NB_P"]["units"], devices["NBR"]["units"]
+    if pairs != replicas:
+        raise RouteError(f"P_NB has {pairs} units and P_NBR {replicas}; the boosters' row takes one replica unit "
+                         "between each pair of booster units")
+    rows = [["NB_P", "NBR", "NB_N"] * pairs, palindrome({"BNC": devices["BNC"]["units"]}),
+            palindrome({"NBT": devices["NBT"]["units"]})]
+    return device_array(name, "pmos", devices, rows, "VDD", partners=(("GP", "GN"), ("FP", "FN")), build=folder)
 
 
 def bias_n(name, sizes, folder, pmos_booster="none"):
@@ -442,6 +456,8 @@ def build_parts(design, folder):
             "pair": (pair, sizes, {}), "fold": (fold, sizes, {}), "bias_n": (bias_n, sizes, dict(pmos_booster=pmos_booster)),
             "boost": (boost, sizes, dict(booster=booster)), "deg": (degeneration, design, {}),
             "caps": (sense_caps, design, {}), "res": (sense_resistors, design, {})}
+    if booster == "tracking":
+        jobs["track"] = (track, sizes, {})
     with ThreadPoolExecutor(4) as pool:
         futures = {part: pool.submit(generator, f"fc_ota_{part}", values, folder, **options)
                    for part, (generator, values, options) in jobs.items()}
@@ -480,6 +496,7 @@ def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
         "fold": {"DA": "OUTN", "DB": "OUTP", "XA": "FN", "XB": "FP", "CA": "GN", "CB": "GP",
                  "G": "VBN", "DR": "VBN", "H": "CMD", "HR": "CMX" if booster == "tracking" else "CMD", "S": "VSS"},
         "boost": None,
+        "track": None,
         "pair": {"DA": "FN", "DB": "FP", "GA": "INP", "GB": "INN", "S": "TAIL"},
         "bias_p": None,
         "top": {"DA": "OUTN", "DB": "OUTP", "XA": "CN", "XB": "CP", "CA": "GCN" if boosted_top else "VBPC",
@@ -487,6 +504,8 @@ def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
     }
     bottom = 0.0
     for part, mapping in nets.items():
+        if part not in parts:
+            continue
         cell = parts[part]
         if mapping is None:
             mapping = {port: port for port in read_ports(cell.spice, cell.name)}
@@ -503,8 +522,8 @@ def fc_ota(name="fc_ota", design=DESIGN, kit=SUPPORTED, build=BUILD):
     for net in PORTS:
         if net not in block.ports:
             block.port(net, pin=port_pin(block, net))
-    for net in PROBED:
-        block.label(net)
+    for net in PROBED + (TRACKING_PROBED if booster == "tracking" else ()):
+        block.label_inner(net)
 
     cell = paths(name, build)
     block.write(cell.gds)
@@ -528,14 +547,14 @@ def route(block, router, booster="plain", pmos_booster="none"):
 
     # The replica's nets first, because their straps in bias_p are short and lie among the folding nodes'
     if tracking:
-        router.connect("VREF", [pin(block, "bias_p", "VREF"), pin(block, "boost", "VREF")], partner="VREF")
-        router.connect("VBNC", [pin(block, "bias_p", "VBNC"), pin(block, "boost", "VBNC")], partner="VBNC")
+        router.connect("VREF", [pin(block, "track", "VREF"), pin(block, "boost", "VREF")], partner="VREF")
+        router.connect("VBNC", [pin(block, "track", "VBNC"), pin(block, "boost", "VBNC")], partner="VBNC")
 
     # Differential nets, routed on the left and mirrored
-    fold_gates = pin(block, "bias_p", "FN") if tracking else pin(block, "boost", "FN")
+    fold_gates = pin(block, "track", "FN") if tracking else pin(block, "boost", "FN")
     router.connect("FN", [pin(block, "pair", "DA"), pin(block, "fold", "XA"), fold_gates], partner="FP")
-    router.connect("GN", [pin(block, "fold", "CA"), pin(block, "bias_p", "GN"), pin(block, "boost", "GN")],
-                   partner="GP")
+    router.connect("GN", [pin(block, "fold", "CA"), pin(block, "track" if tracking else "bias_p", "GN"),
+                          pin(block, "boost", "GN")], partner="GP")
     router.connect("OUTN", [pin(block, "top", "DA"), pin(block, "fold", "DA")], partner="OUTP", current=OUTPUT_STRAP)
     if boosted_top:
         router.connect("CN", [pin(block, "top", "XA"), pin(block, "bias_n", "CN")], partner="CP")
@@ -556,7 +575,8 @@ def route(block, router, booster="plain", pmos_booster="none"):
                    partner="VBP")
     vbpc = [pin(block, "bias_p", "VBPC"), pin(block, "bias_n", "VBPC")]
     router.connect("VBPC", vbpc if boosted_top else [pin(block, "top", "CA")] + vbpc, partner="VBPC")
-    router.connect("VBT", [pin(block, "bias_p", "VBT"), pin(block, "bias_n", "VBT")], partner="VBT")
+    vbt = [pin(block, "bias_p", "VBT"), pin(block, "bias_n", "VBT")]
+    router.connect("VBT", vbt + [pin(block, "track", "VBT")] if tracking else vbt, partner="VBT")
     bpc = [pin(block, "top", "DR"), pin(block, "bias_p", "BPC")]
     router.connect("BPC", bpc + [pin(block, "bias_n", "BPC")] if boosted_top else bpc, partner="BPC")
     vbn = [pin(block, "fold", "G"), pin(block, "fold", "DR"), pin(block, "bias_p", "VBN")]
@@ -572,8 +592,12 @@ def route(block, router, booster="plain", pmos_booster="none"):
                    current=SUPPLY_STRAP, stubs=SUPPLY_STUBS)
     router.connect("VSS", [pin(block, "fold", "S"), pin(block, "boost", "VSS")], partner="VSS", current=20.0)
     if tracking:
-        router.connect("VDD", [pin(block, "bias_p", "VDD"), pin(block, "boost", "VDD")], partner="VDD", current=20.0)
-        router.connect("VSS", [pin(block, "boost", "VSS"), pin(block, "bias_p", "VSS")], partner="VSS", current=20.0)
+        # The boosters' tail and the replica's source copy P_TREF in bias_p, so their part takes its supply
+        # through a strap as wide as the main ones
+        router.connect("VDD", [pin(block, "bias_p", "VDD"), pin(block, "track", "VDD")], partner="VDD",
+                       current=SUPPLY_STRAP, stubs=SUPPLY_STUBS)
+        router.connect("VDD", [pin(block, "track", "VDD"), pin(block, "boost", "VDD")], partner="VDD", current=20.0)
+        router.connect("VSS", [pin(block, "boost", "VSS"), pin(block, "track", "VSS")], partner="VSS", current=20.0)
     if boosted_top:
         router.connect("VDD", [pin(block, "bias_p", "VDD"), pin(block, "bias_n", "VDD")], partner="VDD", current=20.0)
 

@@ -347,6 +347,18 @@ class Block:
                     return
         raise RouteError(f"net {net} has no route to label")
 
+    def label_inner(self, net):
+        """Label a net in the top cell on its route, or on a part's pin strap where it stays inside one part."""
+        if any(first == net for first, _ in self.routes):
+            self.label(net)
+            return
+        found = self.pins_of(net)
+        if not found:
+            raise RouteError(f"net {net} has neither a route nor a part's pin to label")
+        item = min(found, key=lambda pin: (pin.owner, pin.box.center().x, pin.box.center().y))
+        center = item.box.center()
+        self.top.shapes(self.layer(item.layer + ".text")).insert(db.Text(net, nm(center.x), nm(center.y)))
+
     def boundary(self):
         """A prBoundary box symmetric about the axis around everything drawn."""
         box = self.top.dbbox()

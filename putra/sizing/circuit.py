@@ -58,12 +58,14 @@ class Choice:
     tracking_gm_id: float = 12.0
     slow_pmos_gm_id: float = None
     cmfb_crossover: float = 25e6
+    balanced_booster: bool = False
 
     @property
     def name(self):
         form = {"conventional": "conventional", "boosted": "gain-boosted"}.get(self.topology, f"recycling K={self.k}")
         form += {"shifted": ", NMOS booster behind a PMOS follower",
                  "tracking": ", NMOS booster on a PMOS pair against a replica"}.get(self.booster, "")
+        form += ", its load and replica balanced at their own drains" if self.balanced_booster else ""
         form += {"shifted": ", PMOS cascode booster behind an NMOS follower",
                  "tracking": ", PMOS cascode booster on an NMOS pair against BPC"}.get(self.pmos_booster, "")
         return f"{form}, sink L {self.sink_l:g} um, cascode L {self.cascode_l:g} um, pair {self.pair_current * 1e6:.0f} uA"
@@ -154,6 +156,8 @@ def devices(choice):
         raise ValueError(f"booster {choice.booster!r} is not plain, shifted or tracking")
     if choice.pmos_booster not in ("none", "shifted", "tracking"):
         raise ValueError(f"PMOS booster {choice.pmos_booster!r} is not none, shifted or tracking")
+    if choice.balanced_booster and choice.booster != "tracking":
+        raise ValueError(f"a balanced booster load and replica need the tracking booster, not {choice.booster!r}")
     flows = currents(choice)
     cmfb_pair = choice.cmfb_pair_current
     cmfb_diode = flows["cmfb"] / choice.cmfb_nmos_ratio
@@ -224,6 +228,13 @@ def devices(choice):
     return {device.name: device for device in listed}
 
 
+def _booster_load(choice, current):
+    """N_NBL as copies of the N_BN unit, or, balanced, a width of its own that the booster sizing sets."""
+    if choice.balanced_booster:
+        return Device("N_NBL", "nmos", current, choice.sink_l, vds=0.5)
+    return Device("N_NBL", "nmos", current, choice.sink_l, unit_of="N_BN", count=units(current), vds=0.5)
+
+
 def _boosters(choice):
     """The devices of the NMOS cascodes' boosters and of the PMOS cascodes' boosters, if any."""
     unit = UNIT_CURRENT
@@ -243,10 +254,11 @@ def _boosters(choice):
         # folding node's low VDS
         # The boosters' wells sit on VDD, whose body effect gives them more VSD over vdss
         listed += [Device("P_NB", "pmos", current, choice.tracking_l, choice.tracking_gm_id, vds=0.2, vsb=0.35),
-                   Device("P_NBR", "pmos", current, choice.tracking_l, unit_of="P_NB", vds=0.6),
+                   Device("P_NBR", "pmos", current, choice.tracking_l, vds=0.6) if choice.balanced_booster
+                   else Device("P_NBR", "pmos", current, choice.tracking_l, unit_of="P_NB", vds=0.6),
                    Device("P_NBT", "pmos", 3 * current, choice.source_l, unit_of="P_UNIT", count=units(3 * current),
                           vds=0.3),
-                   Device("N_NBL", "nmos", current, choice.sink_l, unit_of="N_BN", count=units(current), vds=0.5),
+                   _booster_load(choice, current),
                    Device("P_BNC", "pmos", unit, choice.source_l, unit_of="P_UNIT"),
                    Device("N_BNC", "nmos", unit, choice.tracking_l, vds=0.5),
                    Device("N_RC", "nmos", unit, choice.cascode_l, choice.cascode_gm_id, vds=0.3, vsb=0.25),

@@ -160,12 +160,46 @@ def _tracking_booster(choice, sized, tables):
         vsg = tables.at_id_w("pmos", point.corner, point.temp, l=booster.l, vds=max(fold + vsg - gate, TABLE_VDS),
                              vsb=well, id_w=_density(booster)).vgs
     common = fold + vsg
-    replica = tables.at_id_w("pmos", point.corner, point.temp, l=booster.l, vds=common,
-                             vsb=min(point.vdd - common, TABLE_VSB), id_w=_density(booster)).vgs
+    well = min(point.vdd - common, TABLE_VSB)
+    if choice.balanced_booster:
+        _balanced_replica(sized["P_NBR"], tables, point, vsg, common, well)
+        replica = vsg
+    else:
+        replica = tables.at_id_w("pmos", point.corner, point.temp, l=booster.l, vds=common, vsb=well,
+                                 id_w=_density(booster)).vgs
     reference = common - replica
     follower = tables.at_id_w("nmos", point.corner, point.temp, l=copy.l, vds=point.vdd - reference,
                               vsb=reference, id_w=_density(copy)).vgs
     _diode(sized["N_BNC"], tables, point, reference + follower)
+    if choice.balanced_booster:
+        _balanced_load(sized, tables, point, gate)
+
+
+def _balanced_replica(replica, tables, point, vsg, common, well):
+    """Size P_NBR to carry the booster's current at the booster's VSG with its drain on VSS.
+
+    Its drain sits a cascode's gate lower than the boosters' drains, so as a copy of P_NB it would take
+    more of the tail at the same VSG, and the folding node would settle under VREF by the difference.
+    """
+    density = tables.at_vgs("pmos", point.corner, point.temp, l=replica.l, vds=common, vsb=well, vgs=vsg).id_w
+    replica.ng, finger = fingers(replica.current / density)
+    replica.w = replica.ng * finger
+
+
+def _balanced_load(sized, tables, point, gate):
+    """Size N_NBL to sink the booster's current with its drain at the cascode's gate and its gate on VBN.
+
+    As a copy of N_BN it would sink more than N_BN carries, because its drain sits far above the diode's,
+    and the booster pair would then settle with the folding node under its replica to carry the excess.
+    """
+    load, reference = sized["N_NBL"], sized["N_BN"]
+    vgs = 0.45
+    for _ in range(4):
+        vgs = tables.at_id_w("nmos", point.corner, point.temp, l=reference.l, vds=vgs, vsb=0.0,
+                             id_w=_density(reference)).vgs
+    density = tables.at_vgs("nmos", point.corner, point.temp, l=load.l, vds=gate, vsb=0.0, vgs=vgs).id_w
+    load.ng, finger = fingers(load.current / density)
+    load.w = load.ng * finger
 
 
 def _tracking_pmos_booster(choice, sized, tables):

@@ -16,4 +16,27 @@ ROUTP OUTP VSS 1meg
 ROUTN OUTN VSS 1meg
 RVCM VCM VSS 1meg
 RIBIAS IBIAS VSS 10k
+* The inner nets that the supply bench starts from, each held to VSS by 1 GOhm, which carries under 2 nA
+RN_SENSE SENSE VSS 1G
+RN_TAIL TAIL VSS 1G
+RN_FP FP VSS 1G
+RN_FN FN VSS 1G
+RN_GP GP VSS 1G
+RN_GN GN VSS 1G
+RN_VBN VBN VSS 1G
+RN_CMD CMD VSS 1G
+RN_CMTA CMTA VSS 1G
+RN_CMTB CMTB VSS 1G
+RN_VBP VBP VSS 1G
+RN_VBT VBT VSS 1G
+RN_VBPC VBPC VSS 1G
+RN_BPC BPC VSS 1G
+RN_CN CN VSS 1G
+RN_CP CP VSS 1G
+RN_CMA CMA VSS 1G
+RN_CMB CMB VSS 1G
+RN_VREF VREF VSS 1G
+RN_VBNC VBNC VSS 1G
+RN_SB SB VSS 1G
+RN_CMX CMX VSS 1G
 .ends

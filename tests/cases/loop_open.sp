@@ -1,8 +1,8 @@
 * fc_ota open-loop gain held at its DC point through 1 TH, for the loop bench's comparison
 
 .param supply = {vdd}
-.param vcm_low = 0.605
-.param vcm_high = 0.727
+.param vcm_low = 0.554
+.param vcm_high = 0.676
 .param vcm_set = {vcm_low + (supply - 1.08) * (vcm_high - vcm_low) / 0.24}
 .param shift = {0.15 - vcm_set}
 

@@ -143,7 +143,7 @@ When the array is taller than the ring alone can tie (LU.b), tap fingers reach i
 the ring between the middle rows, and more mirrored pairs of fingers go in beside the row farthest
 from a tie until every row lies within 19 um of one. An eight-row array of 8 um units (L 2 um) that
 the generator refused before now passes the latch-up check at 12.8 um from a tie
-(`tests/test_primitives.py`). At the OTA's sizes the cell `cm_n_fold` is 111 by 63 um. N_CAS has
+(`tests/test_primitives.py`). At the first drawn OTA's sizes the cell `cm_n_fold` is 111 by 63 um. N_CAS has
 7 two-finger units per side, an odd count that no palindrome holds for two sides, so it is drawn as
 6 units of 11.32 um (67.92 um against 67.9 um).
 
@@ -276,8 +276,8 @@ makes a virtual environment in `build/extract/venv` from the first of `/usr/bin/
 pyenv's `/root/.pyenv/versions/3.12.1/bin/python` that runs, says which, and installs klayout-pex
 there. It fails when neither interpreter runs, when the install fails, and when klayout-pex exits
 with an error or writes no netlist. Before a netlist is written, every MOS line gets `pre_layout=0`,
-without which the kit's model adds its own junction estimate to the extracted one, and the labelled
-inner net CMD is taken out of the subcircuit's ports, which then follow the schematic. klayout-pex
+without which the kit's model adds its own junction estimate to the extracted one, and the inner
+nets that the top cell labels are taken out of the subcircuit's ports, which then follow the schematic. klayout-pex
 0.11.1 was tried on Debian's 3.13 before it was relied on there: it installs and extracts the OTA, and
 the comparison on commit 0d432b4 ran on it.
 
@@ -481,9 +481,10 @@ kit's models in front of a bench outside the sign-off.
 | cmfb bench at tt | `tests/cases/cmfb_open.sp`, a Tian probe between the sense node and the error pair's gate, brought out of the schematic by `putra.bench.sense_brought_out` | 10 % of crossover, 3 degrees |
 
 The cmfb bench breaks the loop at the mirror output CMD, from the path CMD to the output common mode
-in the VCM run and the path back through the error pair in the output-current run. It reads the
-crossover within 6.3 % of the sense-node probe at tt, but the phase margin 3.3 degrees low, so that
-comparison is a listed miss (`putra:bench:cmfb_reference`). H / (1 - H) from VCM to the output
+in the VCM run and the path back through the error pair in the output-current run. On the adopted
+form (attempt 5B) it reads 32.2 MHz and 64.8 degrees at tt against 31.8 MHz and 66.3 degrees from the
+sense-node probe, within the comparison's tolerances. On the first drawn design it read the phase
+margin 3.3 degrees low, a miss that this form no longer has. H / (1 - H) from VCM to the output
 common mode, the first plan, is kept as a planted case that fails, because the degenerated error
 pair also answers the common mode of its gates.
 

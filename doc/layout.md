@@ -16,21 +16,22 @@ The picture is drawn from the GDS by KLayout in batch (`make picture`, `python3 
 | part, from the top | generator | devices | size um |
 |---|---|---|---|
 | `top` | `differential_mirror`, PMOS, flipped | P_SRC (36 units per side) under P_CAS (24 units per side), P_BREF as the reference, VDD well and ntap ring | 149 by 70 |
-| `bias_p` | `device_array`, PMOS | P_GB in the bottom row, P_TAIL in four rows of 18 units above it, P_CML and P_CMM, then P_BCAS, P_BN and P_BC, then P_TREF under P_TCAS, the reference of VBT, VDD well and ntap ring | 104 by 84 |
+| `bias_p` | `device_array`, PMOS | P_TAIL in four rows of 18 units, P_CML and P_CMM, then P_BCAS, P_BN and P_BC, then P_TREF under P_TCAS, the reference of VBT, VDD well and ntap ring | 100 by 74 |
 | `pair` | `diff_pair`, PMOS | MP_IN_P (side A) and MP_IN_N (side B) in four ABBA rows, own n-well on TAIL | 29 by 51 |
-| `boost` | `device_array`, NMOS | N_GB of both sides, each as two units of 4.96 um in one ABBA row, ptap ring | 36 by 12 |
+| `track` | `device_array`, PMOS | the boosters' pairs P_NB of both sides with their replica P_NBR between them in one row, the replica's cascode source P_BNC, then the pairs' tail P_NBT, VDD well and ntap ring | 65 by 32 |
+| `boost` | `device_array`, NMOS | the boosters' loads N_NBL of both sides, the replica N_RC over N_RS, its bias diode N_BNC and the CMFB reference's cascode N_CMC, ptap ring | 56 by 36 |
 | `fold` | `differential_mirror`, NMOS | N_SINK, N_BN, N_CMFB, N_CMD and N_CAS, ptap ring | 111 by 64 |
 | `bias_n` | `device_array`, NMOS | N_REF, N_REFC, N_BP, N_BP_C, N_BPC, N_BPC_C, N_BT, N_BT_C, N_CMT and N_CM, ptap ring | 96 by 40 |
-| `deg` | `res_array` | R_DEG as two units of 5.71 um, the other resistor a dummy on VSS | 12 by 13 |
+| `deg` | `res_array` | R_DEG as two units of 1.97 um, the other resistor a dummy on VSS | 12 by 9 |
 | `caps` | `cap_array`, mirrored | C_SP and C_SN, one 12.91 um unit each, in a ring of ten dummies | 74 by 57 |
 | `res` | `res_array`, mirrored | R_SP and R_SN, 78 units of 98.62 um each in one common-centroid row | 240 by 106 |
 
-The block is 250 by 520 um (130,207 um2). The boosters N_GB sit in a small part of their own between the folding section and the pair, so that FP, FN, GP and GN no longer run into the long buses of `bias_n`; their loads P_GB stay in `bias_p`. The tail sits above the input pair, not below it as the
+The block is 250 by 566 um (141,733 um2). The NMOS cascodes' boosters are pairs that hold each folding node on VREF, the source of a replica of the cascode over a copy of the sink. The pairs and their tail sit in `track` and their NMOS loads with the replica in `boost`, both between the folding section and the input pair, so that FP, FN, GP and GN stay short and out of the long buses of `bias_n` and `bias_p`. In the rows of `bias_p` the pairs made Magic's resistance extraction of that part take 113 to 161 s; in a part of their own `bias_p` extracts in 9.9 s and `track` in 3.2 s (README, Continuous integration time). The tail sits above the input pair, not below it as the
 plan has it, so that the folding nodes run straight down from the pair's drains to the folding
 section. The sense network sits under the core on the axis, not at the sides, because each pair of
 sense devices is one array. The resistors are drawn as 78 units of 98.62 um where the schematic has
 77 of 99.9 um, because the array needs an even count. Both total 7692 um, and lvs merges the series
-units. N_CAS is drawn as six units of 11.32 um per side, as in the gallery's `cm_n_fold`.
+units. N_CAS is drawn as six units of 13.68 um per side, as in the gallery's `cm_n_fold`.
 
 Every mirror's reference sits in the part of its copies, so that reference and copies share one
 supply strap. VBP once gated P_SRC in `top` and P_TAIL, P_BN and P_GB in `bias_p` from one diode,
@@ -63,7 +64,7 @@ stubs spread along each part's supply strap), and the outputs' path from the PMO
 cascodes as if it carried 1 mA. The supply straps are routed last, into the room that the other nets
 leave. A via stack holds at most two columns of cuts, so that a wide stub does not put a block of
 cuts where the next net's stub must pass. The VSS port sits on the folding section, whose sinks carry
-most of the ground current. CMD is labelled once more in the top cell, where the cmfb bench probes it.
+most of the ground current. Every inner net that a bench probes or starts its operating point from (CMD, SENSE, TAIL, the folding nodes, the booster outputs, the bias nets and, in the tracking form, VREF, VBNC, SB and CMX) is labelled once more in the top cell, on its route or on a part's strap, because signoff names no other inner net under a layout fault, and a fault's rerun then starts from the same values as the clean run.
 
 ## Static drops
 
