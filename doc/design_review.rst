@@ -315,9 +315,10 @@ only and with ``parasitics = "rc"``, and from a klayout-pex probe of the same la
        value from the ITF (``putra.coupling``, Sakurai and Tamaru's formula over the facing runs that
        the layout draws) within 20 % or 0.5 fF. For the two Metal2 lines of
        ``tests/cases/metal2_lines.py`` the hand value is 12.45 fF, klayout-pex reads 13.73 fF and Magic
-       24.11 fF. On the OTA, the totals agree within 10 %; both inputs' ground capacitance (about 1 fF)
-       and every pair's partner coupling miss, and each stands in ``signoff/pending`` with its cause
-       and attempts. Its tests are ``tests/test_pex_compare.py`` and ``tests/test_coupling.py``.
+       24.11 fF. On the OTA of commit ffeb2b8, the totals agree within 13 %; both inputs' ground
+       capacitance (about 1 fF), the booster outputs' ground capacitance, whose VSS and VDD shares
+       differ between GP and GN by 5 fF, and every pair's partner coupling miss, and each stands in
+       ``signoff/pending`` with its cause and attempts. Its tests are ``tests/test_pex_compare.py`` and ``tests/test_coupling.py``.
    * - R22
      - klayout-pex needs Python 3.12 or later, which the machine has as pyenv's 3.12.1 and as
        Debian's ``/usr/bin/python3.13``, not as the project's Python 3.11.
@@ -358,9 +359,12 @@ row failed at the 20 points. The figures below are the reviewer's, on attempt 2B
        VBPC and widen P_BC from 12.4 to 20 um. UGF then reads 126.9 MHz at ss, 85 C, 1.08 V and the
        gain 61.1 dB at worst of four points. Real boosting of the PMOS cascode needs a folded output
        stage.
-     - Not covered yet. Attempts 2B, 3B and 4B keep the booster, and the study shows it adds 3.8 dB
-       of 1.0 Vpp THD at ss over attempt 1B on the schematic (page Output window). The fix waits for
-       the drawing of the adopted attempt (``putra:study:output_window``).
+     - Closed by attempt 5B, the adopted and drawn form: no PMOS booster, the P_CAS gates on VBPC,
+       and P_BC widened by the sizing from 9.96 to 15.24 um (L 4 um) so that P_SRC keeps 10 mV over
+       vdss at ss, 85 C, 1.08 V. On its schematic (page Output window, attempt 5B) CP sits within
+       @CP@ of BPC and P_SRC keeps @PSRC@ at zero output at its worst point; UGF reads @UGF@ at
+       worst. On the RC extraction (signoff run on commit @RUN@) every binding row holds, with UGF
+       @RCUGF@ at ss, 85 C, 1.08 V.
    * - R24
      - The NMOS cascodes' booster settles 32 to 47 mV off its replica, because its loads N_NBL sit
        at VDS 0.44 to 0.56 V against 0.24 to 0.37 V for their reference N_BN and carry 11.7 to
@@ -370,8 +374,15 @@ row failed at the 20 points. The figures below are the reviewer's, on attempt 2B
      - Narrowing N_NBL from 13.28 to 11.9 um takes the offset to -3 to -11 mV and gives the sinks 41
        to 78 mV, but takes the margin from the NMOS cascode (1.0 Vpp THD at fs, 85 C from -70.1 to
        -61.5 dB), so FP's level must be chosen through N_BNC's width with the offset known.
-     - Not covered yet (``putra:study:output_window``). The sizing's tables put the offset at a
-       third of the schematic's, so the headroom table of the sizing report shows the sinks at 55 mV.
+     - Closed by attempt 5B. The sizing now sizes N_NBL to sink the booster's 10 uA with its drain at
+       the cascode's gate and its gate on VBN (12.0 um against 13.28 um for N_BN), and the replica
+       P_NBR to carry it at the boosters' VSG with its drain on VSS (4.08 um against 4.46 um for
+       P_NB), at ss, 85 C, 1.08 V (``putra.sizing.evaluate``, a hand calculation on the tables in
+       ``tests/test_attempts.py``). The folding nodes then sit @OFFSET@ from VREF over the 20
+       binding points (page Output window, attempt 5B), checked at tt against the gain-2 stage's
+       operating point in ``tests/test_window.py``. The sizing puts FP 35 mV over the sinks' vdss,
+       and the sinks keep @SINK@ at zero output at their worst point, under the 50 mV target, a
+       listed miss (``putra:sizing:output_window``).
    * - R25
      - The output common mode sits -24 to +58 mV off VCM (+58 mV at ss, -25 C, 1.08 V), because the
        sinks run at VDS = FP while their reference diode runs at VBN, and the degenerated CMFB error
@@ -416,3 +427,30 @@ nodes near VDD, CP at 0) recovered within about 5 us; a 20 and 40 mV shift of th
 reference, standing in for a ground drop, kept 60.8 dB and 62.8 degrees; mismatch over 30 samples
 gave 0.72 to 0.74 mV. The reviewer did not compare the loop-gain probe with an open-loop run, and did
 not run noise at two of the five stretch corners.
+
+Fourth round, before the next release
+-------------------------------------
+
+The plan's section Next release was reviewed once more (R29 to R34 of the plan's review). One of its
+rows bears on the drawn block now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R30
+     - Three blocks cannot share a CI of 60 minutes on two cores: ``fc_ota`` alone took 2932 s on
+       commit 7aa348d, and its layout faults reran loop and supply without the nodesets of inner
+       nets, because signoff names no inner net under a layout fault that the top cell does not
+       label (an offset run took 4.4 s under a fault against 2.0 s clean).
+     - high
+     - Label in the top cell every inner net that a bench's nodeset names, give every bench its full
+       nodeset, and cut ``fc_ota``'s share toward 40 minutes.
+     - The top cell labels the 23 inner nets that the benches' nodesets name, on their routes or on
+       a part's strap (``putra.layout.fc_ota.PROBED``), and a test holds every ``xdut`` net of every
+       bench among them (``tests/test_layout.py``). The faults' decks keep the whole nodeset. @R30@

@@ -247,3 +247,33 @@ def test_a_balanced_booster_needs_the_tracking_form():
     choice = replace(attempts.base_choice(), balanced_booster=True)
     with pytest.raises(ValueError, match="need the tracking booster, not 'plain'"):
         devices(choice)
+
+
+NODESET_BENCH = """* a bench
+.nodeset v(outp)={vcm_set} v(ibias)=0.71 v(xdut.fp)=0.19
++ v(xdut.vref)=0.2 v(xdut.sb)={vdd-0.41}
+VDD vdd 0 1.2
+"""
+
+
+def test_an_attempts_bench_starts_only_from_the_inner_nets_its_schematic_has():
+    text = attempts.known_nodesets(NODESET_BENCH, "loop", {"FP", "VDD", "VSS"})
+    print(text)
+    assert ".nodeset v(outp)={vcm_set} v(ibias)=0.71 v(xdut.fp)=0.19\n" in text
+    assert "vref" not in text and "xdut.sb" not in text
+    assert text.endswith("VDD vdd 0 1.2\n")
+    assert attempts.known_nodesets(NODESET_BENCH, "loop", {"FP", "VREF", "SB"}).count("v(xdut.") == 3
+
+
+@pytest.mark.parametrize("text, reason", [
+    (NODESET_BENCH + ".nodeset v(outn)=0.5\n", "2 .nodeset lines"),
+    (NODESET_BENCH.replace("v(ibias)=0.71", "i(vdd)=1"), "no v\\(node\\)=value"),
+])
+def test_a_bench_whose_nodeset_cant_be_read_fails(text, reason):
+    with pytest.raises(AttemptError, match=reason):
+        attempts.known_nodesets(text, "loop", {"FP"})
+
+
+def test_the_schematic_nets_are_those_of_its_instance_lines():
+    text = ".subckt fc_ota VDD VSS\nXMP_NB_P GP FP SB VDD sg13_lv_pmos w=4.46u l=0.5u ng=2\n.ends fc_ota\n"
+    assert attempts.schematic_nets(text) == {"GP", "FP", "SB", "VDD", "SG13_LV_PMOS"}

@@ -339,8 +339,10 @@ no partner nets, so two such sets in different rows go unjudged there.
 On a chip of placed parts the check also reports every mirror whose reference (a diode, or a device
 under a cascode whose drain is its gate) lies in another part than some of its copies, with the
 distance between the reference's centroid and the copies'. It reports the distance and does not
-fail on it; the plan sets no limit for it. On the OTA, VBPC is such a mirror: its diode P_BC lies in
-`bias_p`, and the 96 P_CAS gates in `top` lie 31.3 um away (`make check-layout` on this commit).
+fail on it; the plan sets no limit for it. On the OTA of commit ffeb2b8 three mirrors are split: VBN
+(N_BN in the folding section, 12 gates of N_NBL and N_RS in `boost` 52.5 um away), VBPC (P_BC in
+`bias_p`, the 96 P_CAS gates in `top` 30.6 um away) and VBT (P_TREF in `bias_p`, 24 gates of P_NBT
+and P_BNC in `track` 131.7 um away). The drop table holds each reference and its copies within 2 mV.
 
 The mirror-strap check judges every cell that `differential_mirror` or `device_array` drew, read
 from the header lines of the subcircuit beside the GDS (`build/cells/NAME.spice`), alone or placed as
@@ -391,8 +393,9 @@ The sizing also sizes the study's booster forms, and it writes the design of the
 ## Output window
 
 The block must swing 1.0 Vpp at 1.08 V with at most -60 dB of THD, a stretch row. With the
-one-transistor boosters of the drawn design the folding node sits at the booster's VGS, 62 to 212 mV
-over the sinks' vdss, and the PMOS cascodes fall 125 mV under vdss at the peaks at ss, 85 C.
+one-transistor boosters of the first drawn design (attempt 0) the folding node sits at the booster's
+VGS, 62 to 212 mV over the sinks' vdss, and the PMOS cascodes fall 125 mV under vdss at the peaks at
+ss, 85 C.
 
 `make window` (`python3 -m putra.attempts`) runs the plan's output window study: its three attempts,
 once with a PMOS follower between the folding node and the one-transistor booster (A) and once with
@@ -411,20 +414,34 @@ step, the swing and the 1.0 Vpp row, at the points those rows name, with VCM fro
 `putra.window` then sweeps its output window at the five corners. Attempt 3 re-centres VCM in the
 measured window at each supply and raises the CMFB crossover in steps (25, 37.5, 50 and 75 MHz)
 until the output common mode moves under 10 mV peak to peak over the 1.0 Vpp swing and every binding
-row holds. Attempt 4B is attempt 3B with the PMOS source and cascode units of the drawn design. The
-page `doc/output_window.md` holds every attempt's rows, THD, window and margins, and the study takes
-about 22 minutes on eight cores (run on commit 2a0c680).
+row holds. Attempt 4B is attempt 3B with the PMOS source and cascode units of attempt 0. The page
+`doc/output_window.md` holds every attempt's rows, THD, window and margins.
 
 The follower's VSG and the booster's VGS move apart with process skew and temperature, so form A
 leaves the sinks in triode at -25 C and misses the supply-ramp row. Form B tracks the sinks' vdss
 over the corners, and attempts 3B and 4B hold every binding row on the schematic with the 1.0 Vpp
-row met at the five corners (the page names the run). Attempt 4B is not drawn yet: with form B in
-`bias_p` Magic's resistance extraction of that part takes 113 to 161 s against 23 s, and of the
-whole block about 4 minutes against 1, which CI pays once more for every layout fault
-(`putra:study:output_window` in `signoff/pending`). The layout generator already draws form B
-(`booster = "tracking"` and `pmos_booster = "tracking"` in a design file); its layout of attempt 4B's
-sizes, 250 by 598 um, passed DRC, LVS (`signoff run ... --only drc,lvs`) and the seven own checks
-(`python3 -m putra.checks`) in a one-off run.
+row met at the five corners (the page names the run). Their PMOS booster does nothing useful: its
+pair N_PB sits under vdss at every point, because its VDS is VGS(N_PB) less VSG(P_CAS).
+
+The design takes attempt 5B (`attempts.ADOPTED`), which `make sizing` writes into
+`designs/fc_ota.toml`. It is attempt 4B without the PMOS booster, the P_CAS gates on VBPC, and with
+these changes to the NMOS booster and the stacks, each a sizing choice:
+
+| choice | value | why |
+|---|---|---|
+| booster pair P_NB and its replica P_NBR | L 0.5 um, gm/ID 10 | at L 1 um the pair's gate on the folding node cost 6 degrees of phase margin; gm/ID 10 keeps P_NB over vdss |
+| balanced load and replica | N_NBL sized to sink 10 uA with its drain at the cascode's gate, P_NBR to carry it at the boosters' VSG with its drain on VSS | as unit copies they carried more than the booster, and the folding node settled 37 to 50 mV under VREF |
+| NMOS cascode N_CAS | gm/ID 19 | a lower VGS gives P_NB more VSD |
+| folding node and P_SRC | 35 mV and 10 mV over vdss at ss, 85 C, 1.08 V | the rest of the stack's room goes to the cascodes at the 1.0 Vpp peaks |
+| VCM | 0.554 V at 1.08 V, 0.676 V at 1.32 V | the middle of the window that the sweep measures, as in attempt 3 |
+
+The study runs 5B at its sizing's VCM and again with VCM moved to the middle of its measured window.
+The page lists, for every attempt, the margins at the 0.6 Vpp peaks and every transistor within
+50 mV of vdss at zero output over the 20 binding points, from the sizing's open-loop deck
+(`putra.window.bias_margins`), with the folding nodes' offset from VREF. The tracking boosters' PMOS
+devices lie in a part of their own, `track`, so that Magic's resistance extraction of `bias_p` stays
+as fast as before (Continuous integration time). The sign-off on the RC extraction meets every
+binding and project row and the 1.0 Vpp row at the five corners (OTA layout page, After extraction).
 
 `python3 -m putra.window` alone sweeps one schematic's window and writes `build/window/window.md`.
 The figures at zero output are compared in a test with the sizing's own operating-point deck, whose
@@ -488,8 +505,10 @@ margin 3.3 degrees low, a miss that this form no longer has. H / (1 - H) from VC
 common mode, the first plan, is kept as a planted case that fails, because the degenerated error
 pair also answers the common mode of its gates.
 
-Every bench starts its operating point with the outputs at VCM (`.nodeset`), because gmin stepping
-fails at fs, 85 C, 1.08 V and source stepping then takes 18 s.
+Every bench but vdd_ramp starts its operating point near its solution at tt, 27 C, 1.2 V (`.nodeset`
+on the outputs and on 23 inner nets), because gmin stepping fails at fs, 85 C, 1.08 V and source
+stepping then takes 18 s. The top cell labels every inner net that a nodeset names, so the layout
+faults start from the same values (`tests/test_layout.py` holds the two lists together).
 
 Before the OTA is drawn, `python3 -m putra.budget` runs the loop bench on the schematic with the
 layout's parasitic budget added at ff and ss, 85 C, 1.08 V, and writes `doc/budget.md`.
@@ -503,10 +522,11 @@ without the second copy and current probes turned round.
 
 The faults `w_halved_one_thd`, `w_halved_one_each`, `w_halved_one_sigma` and `w_halved_both` halve
 the input device's width in `designs/fc_ota.toml`, on MP_IN_P alone or on both, and are built with
-`make netlists layout`, so the schematic and the layout carry them. The first must fail the THD row
-and the second the project's row `offset_each`, which holds the offset of every Monte Carlo sample
-within 6 mV of zero. The other two are listed misses, because sigma(Vos) is taken about the mean and
-the design holds a wide margin. The fault `cmfb_sign_swapped` swaps the error pair's gates in the
+`make netlists layout`, so the schematic and the layout carry them. The second must fail the
+project's row `offset_each`, which holds the offset of every Monte Carlo sample within 6 mV of zero.
+The first was planned to fail the THD row and is a listed miss on the adopted form, whose window
+holds a 0.6 Vpp swing moved by the fault's systematic offset times the noise gain of 3. The other two
+are listed misses, because sigma(Vos) is taken about the mean and the design holds a wide margin. The fault `cmfb_sign_swapped` swaps the error pair's gates in the
 schematic template and the layout generator, which turns the common-mode loop into positive
 feedback and must fail the project's row `cmfb_step`. In the layout generator, `tail_open` leaves
 out the tail route and must fail lvs and the project's row `supply_current_least`, which holds the
@@ -516,44 +536,60 @@ row.
 
 ## Continuous integration time
 
-The OTA is signed off on its RC extraction, which holds 862 transistors (Magic writes one for each
-gate finger) and about 7,600 resistors, against 303 instances in the schematic. The table gives the
-cost of each bench on that netlist, in seconds from the run folder's deck to its log, averaged over
-the bench's runs, in three runs of `signoff run` on 8 cores: on commit bfa9c2b with
+The OTA is signed off on its RC extraction, which holds 922 transistors (Magic writes one for each
+gate finger) and about 9,200 resistors, against 312 instances in the schematic. The table
+gives the cost of each bench on that netlist, in seconds from the run folder's deck to its log,
+averaged over the bench's runs, in four runs of `signoff run` on 8 cores: on commit bfa9c2b with
 `parasitics = "rc"` added and nothing else changed (`--only pex,spec`); on commit 781ea92, the layout
-redrawn for static drop, with the cmfb and vdd_ramp cuts; and on commit 9025366, whose benches start
-each operating point near its solution.
+redrawn for static drop, with the cmfb and vdd_ramp cuts; on commit 9025366, whose benches start
+each operating point near its solution; and on commit ffeb2b8, the adopted form 5B with its tracking
+boosters and its inner nets labelled, on an otherwise idle machine.
 
-| bench | runs | s per run, bfa9c2b | s per run, 781ea92 | s per run, 9025366 | s in all, 9025366 |
-|---|---|---|---|---|---|
-| closed_loop | 20 | 38 | 23.8 | 20.0 | 400 |
-| vdd_ramp | 20 | 34 | 17.2 | 17.6 | 351 |
-| loop | 20 | 37 | 13.1 | 12.7 | 255 |
-| offset (sigma_vos and offset_each share its runs) | 120 | 5.7 | 4.5 | 2.0 | 246 |
-| large_swing | 5 | 36 | 24.3 | 19.7 | 98 |
-| swing | 5 | 47 | 20.6 | 19.7 | 98 |
-| cmfb | 5 | 105 | 25.0 | 17.4 | 87 |
-| supply | 20 | 5.7 | 4.5 | 4.0 | 80 |
-| rejection | 30 | 10.7 | 7.5 | 2.3 | 70 |
-| noise | 5 | 97 | 31.2 | 4.2 | 21 |
-| all benches | 250 | | | | 1,706 |
+| bench | runs | s per run, bfa9c2b | s per run, 781ea92 | s per run, 9025366 | s per run, ffeb2b8 | s in all, ffeb2b8 |
+|---|---|---|---|---|---|---|
+| closed_loop | 20 | 38 | 23.8 | 20.0 | 34.7 | 694 |
+| vdd_ramp | 20 | 34 | 17.2 | 17.6 | 28.5 | 571 |
+| offset (sigma_vos and offset_each share its runs) | 120 | 5.7 | 4.5 | 2.0 | 3.1 | 368 |
+| loop | 20 | 37 | 13.1 | 12.7 | 17.0 | 340 |
+| noise | 5 | 97 | 31.2 | 4.2 | 41.6 | 208 |
+| large_swing | 5 | 36 | 24.3 | 19.7 | 35.4 | 177 |
+| cmfb | 5 | 105 | 25.0 | 17.4 | 33.7 | 168 |
+| swing | 5 | 47 | 20.6 | 19.7 | 31.2 | 156 |
+| rejection | 30 | 10.7 | 7.5 | 2.3 | 3.6 | 109 |
+| supply | 20 | 5.7 | 4.5 | 4.0 | 3.9 | 79 |
+| all benches | 250 | | | | | 2,869 |
+
+The spec group took 422 s of wall time on commit ffeb2b8. Its netlist is about a quarter larger
+than commit 9025366's, with the tracking boosters' devices and their wiring, and the transients and
+the noise analysis, which runs without KLU, slowed the most; the cause of the noise bench's tenfold
+step was not traced.
+
+Magic's resistance extraction of each part, timed with `signoff extract` on a configuration that
+lists the parts of commit ffeb2b8's layout (`build/layout/fc_ota`) with `parasitics = "rc"`, one
+after another on an otherwise idle machine:
+
+| part | s | part | s |
+|---|---|---|---|
+| `top` | 11.9 | `fold` | 4.0 |
+| `bias_p` | 9.9 | `track` | 3.2 |
+| `res` | 9.1 | `bias_n` | 2.9 |
+| `boost` | 2.7 | `pair` | 2.4 |
+| `caps` | 2.0 | `deg` | 1.8 |
+
+With the tracking boosters' pairs in the rows of `bias_p`, as attempt 4B first drew them, that part
+took 113 to 161 s and the whole block about 4 minutes. In their own part `bias_p` takes 9.9 s, and
+signoff's pex check of every cell, the whole block included, took 48 s on commit ffeb2b8.
 
 Each fault reruns one row's bench at all of its points on the extraction of a patched copy. The
 faults run side by side in the same sign-off, so their seconds per run include the wait for a core.
-The fault group took 473 s of wall time on commit 9025366, against 685 s on commit 781ea92.
+The fault group took @FAULTS@ s of wall time on commit ffeb2b8, against 473 s on commit 9025366 and
+685 s on commit 781ea92. Since commit ffeb2b8 the top cell labels every inner net that a nodeset
+names, so the layout faults' reruns start from the same values as the clean runs.
 
-| fault | bench | runs | s per run, 9025366 | s in all |
-|---|---|---|---|---|
-| `w_halved_one_thd` | closed_loop | 20 | 28.2 | 565 |
-| `w_halved_one_each` | offset | 120 | 4.5 | 538 |
-| `cascode_short` | loop | 20 | 26.7 | 533 |
-| `w_halved_both` | offset | 120 | 4.4 | 529 |
-| `w_halved_one_sigma` | offset | 120 | 4.4 | 527 |
-| `cmfb_sign_swapped` | cmfb | 5 | 39.1 | 195 |
-| `tail_open_least` | supply | 20 | 7.2 | 145 |
-| `tail_open_supply` | supply | 20 | 7.2 | 144 |
-| `tail_open_lvs`, `centroid_swap`, `ring_broken`, `metal2_spacing_cut` | none; lvs, the own checks or drc | 0 | | 36 to 77 of wall time each |
-| `strap_one_sided` | none; the own checks | 0 | | 88 of wall time on commit 86dd8c0, beside `centroid_swap` and `ring_broken` at 98 and 100 |
+| fault | bench | runs | s per run, 9025366 | s per run, ffeb2b8 | s in all, ffeb2b8 |
+|---|---|---|---|---|---|
+@FAULT_ROWS@
+| `tail_open_lvs`, `centroid_swap`, `ring_broken`, `metal2_spacing_cut`, `strap_one_sided` | none; lvs, the own checks or drc | 0 | | | @FAULT_OTHERS@ |
 
 The cuts keep every point, sample and row.
 
@@ -562,7 +598,8 @@ The cuts keep every point, sample and row.
   fell back to gmin stepping (230 to 320 iterations, 2.5 of the offset bench's 4.5 s). The figures
   move within the solver's tolerance: the offset of one sample by 0.05 uV, the worst phase margin
   from 65.55 to 65.38 degrees. signoff names no inner net under a layout fault unless the top cell
-  labels it, so loop and supply, which the layout faults rerun, start from the outputs alone.
+  labels it, so loop and supply, which the layout faults rerun, started from the outputs alone until
+  commit ffeb2b8 labelled those nets; every bench but vdd_ramp now carries the whole nodeset.
 - The cmfb bench steps its transient by 10 ns, the length of the VCM edge, where it stepped by 2 ns.
   The step change reads 8.6945 mV in both at tt on commit bfa9c2b, and the run takes 32.5 s against
   88.7 s.

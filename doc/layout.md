@@ -75,24 +75,32 @@ port to any source, and at most 2 mV between the sources of a device that sets a
 and the devices that take it. The second rule covers each mirror's reference and its copies, each
 cascode bias diode and the source under each cascode on its gate, and each booster and the devices
 that drain into its gate. It exits with 1 when a rule is missed and 2 when it can't read an input.
-The table gives the worst figure of each kind, from the run on commit fa3f3f7 (0 of 50 rows miss).
+The table gives the worst figure of each kind, from the run on commit ffeb2b8 (0 of 53 rows miss).
+The tracking boosters' pairs take no source from a rail, so no booster row is judged there; the
+replica N_RS, which sets the folding node's level, and the sinks both copy N_BN and keep within
+0.97 and 0.90 mV of it.
 
 | rule | devices | worst mV | at | limit mV |
 |---|---|---|---|---|
-| port | N_CMD and N_CMFB (folding section, from VSS) | 2.92 | ff 85 C 1.32 V | 10 |
-| port | N_SINK (folding section, from VSS) | 2.74 | ff -25 C 1.32 V | 10 |
-| port | P_CMA, P_CMB, P_CMM (`bias_p`, from VDD) | 2.20 | ff 85 C 1.32 V | 10 |
-| port | P_SRC (`top`, from VDD) | 2.18 | ff -25 C 1.32 V | 10 |
-| port | P_TAIL (`bias_p`, from VDD) | 2.02 | ff -25 C 1.32 V | 10 |
-| booster | N_GB_P against N_CMFB_P | 1.53 | ff 85 C 1.32 V | 2 |
-| booster | N_GB_P against N_SINK_P | 1.33 | ff -25 C 1.32 V | 2 |
-| mirror | N_BN against N_SINK_N | 0.87 | ff -25 C 1.32 V | 2 |
-| cascode | P_BC against P_SRC (under P_CAS) | 0.64 | ss 85 C 1.08 V | 2 |
-| mirror | P_TREF against P_TAIL | 0.52 | ff -25 C 1.32 V | 2 |
-| mirror | P_BREF against P_SRC_N | 0.40 | ff -25 C 1.32 V | 2 |
-| mirror | N_REF against N_CMT_A | 0.30 | sf -25 C 1.32 V | 2 |
+| port | N_CMD and N_CMFB (folding section, from VSS) | 3.28 | ss -25 C 1.32 V | 10 |
+| port | N_SINK (folding section, from VSS) | 2.76 | ff 85 C 1.32 V | 10 |
+| port | P_CMA, P_CMB, P_CMM (`bias_p`, from VDD) | 2.20 | ff -25 C 1.32 V | 10 |
+| port | P_SRC (`top`, from VDD) | 2.17 | ff -25 C 1.32 V | 10 |
+| port | P_TAIL (`bias_p`, from VDD) | 2.03 | ff -25 C 1.32 V | 10 |
+| port | P_NBT (`track`, from VDD) | 1.70 | ff -25 C 1.32 V | 10 |
+| cascode | N_BNC against N_CMD (under N_CMC) | 1.46 | ss -25 C 1.08 V | 2 |
+| mirror | N_BN against N_RS | 0.97 | ff 85 C 1.32 V | 2 |
+| mirror | N_BN against N_SINK_N | 0.90 | ff 85 C 1.32 V | 2 |
+| cascode | P_BC against P_SRC (under P_CAS) | 0.62 | tt 85 C 1.08 V | 2 |
+| mirror | P_TREF against P_TAIL | 0.56 | ff -25 C 1.32 V | 2 |
+| mirror | P_BREF against P_SRC_N | 0.41 | ff -25 C 1.32 V | 2 |
+| mirror | P_TREF against P_NBT (`bias_p` to `track`) | 0.24 | ff -25 C 1.32 V | 2 |
 
-The drops under the output stacks, 2.18 mV over P_SRC and 2.74 mV under N_SINK, come off the
+The VDD strap from `bias_p` to `track` is drawn as wide as the main supply straps. Drawn for the
+boosters' 40 uA alone, it left P_NBT 4.82 mV under the VDD port and 3.29 mV away from its
+reference P_TREF, over the 2 mV rule, in a `make drops` run before commit ffeb2b8.
+
+The drops under the output stacks, 2.17 mV over P_SRC and 2.76 mV under N_SINK, come off the
 50 mV of VDS margin that the sizing leaves the cascodes. Before the redraw, on commit bfa9c2b, the
 same operating point at ss, 85 C, 1.08 V put the sources of `bias_p` 11.5 to 12.2 mV under the VDD
 port and the sinks 8.6 mV over VSS, and N_GB 6.9 mV away from the sinks whose VDS it sets.
@@ -127,20 +135,29 @@ the same layout, and its run read the same figures within 0.2 %); and resistance
 the layout of commit fa3f3f7, with the boosters in a part of their own and the buses of the parts
 redrawn toward the parasitic budget (commit 86dd8c0 drew it with P_GB in the middle of `bias_p`; its
 run read every binding row within 0.5 % of these, but for the sigma of the offset, 0.973 mV, and
-offset_each, -2.08 mV, which move with the mismatch draws).
+offset_each, -2.08 mV, which move with the mismatch draws). The last column is the adopted form,
+attempt 5B of the output window study, with its tracking boosters, drawn on commit ffeb2b8.
 
-| row | C only, 978fd09 | R and C, bfa9c2b | R and C, 9025366 | R and C, fa3f3f7 | limit |
-|---|---|---|---|---|---|
-| dc_gain | 64.22 dB, sf 85 C 1.08 V | 62.32 dB, ss 85 C 1.08 V | 63.82 dB, sf 85 C 1.08 V | 63.80 dB, sf 85 C 1.08 V | at least 55 dB |
-| ugf | 123.2 MHz, ss 85 C 1.08 V | 112.3 MHz, ss 85 C 1.08 V | 121.8 MHz, ss 85 C 1.08 V | 123.7 MHz, ss 85 C 1.08 V | at least 100 MHz |
-| phase_margin | 66.2 deg, ff 85 C 1.32 V | 67.25 deg, ff 85 C 1.32 V | 65.38 deg, ff 85 C 1.32 V | 65.48 deg, ff 85 C 1.32 V | at least 60 deg |
-| thd | -69.74 dB, ss 85 C 1.08 V | -58.14 dB, ss 85 C 1.08 V, 2 points fail | -67.91 dB, ss 85 C 1.08 V | -68.70 dB, ss 85 C 1.08 V | at most -60 dB |
-| sigma_vos | 0.764 mV, tt -25 C 1.08 V | 0.840 mV | 0.688 mV, tt -25 C 1.08 V | 0.778 mV, tt -25 C 1.08 V | at most 2 mV |
-| supply_current | 0.658 mA, ff -25 C 1.32 V | 0.618 mA | 0.665 mA, ff -25 C 1.32 V | 0.665 mA, ff -25 C 1.32 V | at most 1 mA |
-| supply_current_least | no row | no row | 0.643 mA, ss -25 C 1.08 V | 0.643 mA, ss -25 C 1.08 V | at least 0.5 mA |
-| offset_each | no row | no row | 1.70 mV, tt 85 C 1.08 V, sample 26 | -1.63 mV, tt -25 C 1.08 V, sample 14 | -6 to 6 mV |
-| thd_1v0 (stretch) | -51.3 dB, ss | -46.1 dB, ss | -50.15 dB, ss | -49.28 dB, sf | at most -60 dB |
-| input_noise (stretch) | 11.45 nV/rtHz, ss | 12.16 nV/rtHz, misses at 2 corners | 11.50 nV/rtHz, ss | 11.50 nV/rtHz, ss | at most 12 nV/rtHz |
+| row | C only, 978fd09 | R and C, bfa9c2b | R and C, 9025366 | R and C, fa3f3f7 | R and C, ffeb2b8 (5B) | limit |
+|---|---|---|---|---|---|---|
+| dc_gain | 64.22 dB, sf 85 C 1.08 V | 62.32 dB, ss 85 C 1.08 V | 63.82 dB, sf 85 C 1.08 V | 63.80 dB, sf 85 C 1.08 V | 59.25 dB, sf 85 C 1.08 V | at least 55 dB |
+| ugf | 123.2 MHz, ss 85 C 1.08 V | 112.3 MHz, ss 85 C 1.08 V | 121.8 MHz, ss 85 C 1.08 V | 123.7 MHz, ss 85 C 1.08 V | 115.2 MHz, ss 85 C 1.08 V | at least 100 MHz |
+| phase_margin | 66.2 deg, ff 85 C 1.32 V | 67.25 deg, ff 85 C 1.32 V | 65.38 deg, ff 85 C 1.32 V | 65.48 deg, ff 85 C 1.32 V | 65.83 deg, ff -25 C 1.32 V | at least 60 deg |
+| thd | -69.74 dB, ss 85 C 1.08 V | -58.14 dB, ss 85 C 1.08 V, 2 points fail | -67.91 dB, ss 85 C 1.08 V | -68.70 dB, ss 85 C 1.08 V | -81.91 dB, ss 85 C 1.08 V | at most -60 dB |
+| sigma_vos | 0.764 mV, tt -25 C 1.08 V | 0.840 mV | 0.688 mV, tt -25 C 1.08 V | 0.778 mV, tt -25 C 1.08 V | 0.765 mV, tt -25 C 1.08 V | at most 2 mV |
+| supply_current | 0.658 mA, ff -25 C 1.32 V | 0.618 mA | 0.665 mA, ff -25 C 1.32 V | 0.665 mA, ff -25 C 1.32 V | 0.708 mA, ff -25 C 1.32 V | at most 1 mA |
+| supply_current_least | no row | no row | 0.643 mA, ss -25 C 1.08 V | 0.643 mA, ss -25 C 1.08 V | 0.681 mA, ss 85 C 1.08 V | at least 0.5 mA |
+| offset_each | no row | no row | 1.70 mV, tt 85 C 1.08 V, sample 26 | -1.63 mV, tt -25 C 1.08 V, sample 14 | -1.67 mV, tt -25 C 1.08 V, sample 26 | -6 to 6 mV |
+| vdd_ramp | | | | | 37.9 mV, ss -25 C 1.08 V | at most 50 mV |
+| thd_1v0 (stretch) | -51.3 dB, ss | -46.1 dB, ss | -50.15 dB, ss | -49.28 dB, sf | -61.32 dB, ss, met at the five corners | at most -60 dB |
+| input_noise (stretch) | 11.45 nV/rtHz, ss | 12.16 nV/rtHz, misses at 2 corners | 11.50 nV/rtHz, ss | 11.50 nV/rtHz, ss | 11.79 nV/rtHz, fs | at most 12 nV/rtHz |
+
+The adopted form trades gain and UGF for swing: on its schematic the loop bench read @W_GAIN@ and
+@W_UGF@ at their worst points (page Output window, attempt 5B), against 64.20 dB and 133.08 MHz for
+attempt 0, and the RC extraction takes @W_LOSS@ of the UGF, where attempt 0 lost 7 % (its folding
+nodes carry 10 fF more than attempt 0's, the boosters' pairs on them). The phase margin holds 65.8
+degrees, and THD at 0.6 Vpp improves by 13 dB, because both output stacks keep their cascodes over
+vdss at the 0.6 Vpp peaks.
 
 Against the capacitance-only figures, the redrawn layout on R and C keeps the gain within 0.40 dB,
 the UGF within 1.2 % and the supply current within 1.1 %, and THD at 0.6 Vpp reads -67.91 dB at ss,
@@ -203,33 +220,36 @@ The sigma of the offset, 0.688 mV, is within the spread of a 30-sample estimate 
 
 `signoff run signoff/fc_ota.toml` passes `fc_ota` in drc, lvs and pex, and measures every row on
 the netlist that Magic extracts. `make check-layout` runs the project's own checks on it. The
-centroid check judges each part on its own. It judges the two bias arrays by their nets as mirror
+centroid check judges each part on its own. It judges the device arrays by their nets as mirror
 images about the axis: in `bias_n` N_CMT's partners lie 5.67 um apart and the N_CM error pair's
-3.66 um, and in `bias_p` P_CML's and P_GB's 3.66 um. The boosters N_GB share one centroid in
-`boost`. It judges the capacitor
-part, whose one unit per side can share no centroid, as mirror images too, and it reports VBPC as
-a mirror split between parts, its diode P_BC in `bias_p` 31.3 um from the P_CAS gates in `top`.
+3.66 um, in `bias_p` P_CML's 3.66 um, in `boost` the loads N_NBL 5.67 um and in `track` the boosters'
+pairs P_NB 5.32 um (`make check-layout` on commit ffeb2b8). It judges the capacitor part, whose one
+unit per side can share no centroid, as mirror images too, and it reports three mirrors split
+between parts: VBN, its diode N_BN in the folding section 52.5 um from N_NBL and N_RS in `boost`;
+VBPC, its diode P_BC in `bias_p` 30.6 um from the P_CAS gates in `top`; and VBT, its diode P_TREF in
+`bias_p` 131.7 um from P_NBT and P_BNC in `track`. The drop table holds each of them within 2 mV.
 
 The layout's faults run in the same sign-off, each on a copy of the project. The figures are from
-the run on commit fa3f3f7.
+the run on commit ffeb2b8, the adopted form 5B.
 
 | fault | planted in | must fail | result |
 |---|---|---|---|
 | `tail_open_lvs` | the generator leaves out the TAIL route | lvs | caught |
-| `tail_open_least` | the same | supply_current_least | caught, 0.333 to 0.346 mA at all 20 points |
-| `tail_open_supply` | the same | the supply row, a maximum | listed miss, 0.333 to 0.346 mA |
-| `cascode_short` | the generator joins OUTN to FN on Metal5 | dc_gain | caught, 0.55 to 11.7 dB |
-| `w_halved_one_thd` | P_IN_P halved, built with `make netlists layout` | thd | caught, -50.9 dB at ss 85 C 1.08 V, 6 points |
-| `w_halved_one_each` | the same | offset_each | caught, -41.3 to -55.8 mV, all 120 samples |
-| `w_halved_one_sigma` | the same | sigma_vos | listed miss, 0.890 mV at tt -25 C 1.32 V |
-| `w_halved_both` | P_IN_P and P_IN_N halved | sigma_vos | listed miss, 0.768 mV at tt -25 C 1.08 V |
-| `strap_one_sided` | the DA strap of `differential_mirror` one pitch further out on the left only | the own mirror-strap check | caught on `cm_n_fold` and `cm_p_diff`; the router refuses the fold |
-| `cmfb_sign_swapped` | the error pair's gates swapped in the template and the generator | cmfb_step | caught: the output common mode moves -441 to -591 mV after the step at tt, ss, ff and fs, and at sf the loop never crosses unity, so the run gives no figure (it moves -1.3 mV) |
+| `tail_open_least` | the same | supply_current_least | caught, 0.386 to 0.399 mA at all 20 points |
+| `tail_open_supply` | the same | the supply row, a maximum | listed miss, 0.386 to 0.399 mA |
+| `cascode_short` | the generator joins OUTN to FN on Metal5 | dc_gain | caught, 0.87 to 20.4 dB |
+| `w_halved_one_thd` | P_IN_P halved, built with `make netlists layout` | thd | listed miss, -63.65 dB at ss 85 C 1.08 V, its worst point; the form's window holds the 0.6 Vpp swing moved by the offset (on commit fa3f3f7 it was caught at -50.9 dB) |
+| `w_halved_one_each` | the same | offset_each | caught, -40.5 to -55.9 mV, all 120 samples |
+| `w_halved_one_sigma` | the same | sigma_vos | listed miss, 1.061 mV at tt -25 C 1.08 V |
+| `w_halved_both` | P_IN_P and P_IN_N halved | sigma_vos | listed miss, 1.217 mV at tt -25 C 1.08 V |
+| `strap_one_sided` | the DA strap of `differential_mirror` one pitch further out on the left only | the own mirror-strap check | caught |
+| `cmfb_sign_swapped` | the error pair's gates swapped in the template and the generator | cmfb_step | caught: the output common mode moves -372 to -600 mV after the step at tt, ss, ff and fs, and at sf the loop never crosses unity, so the run gives no phase figure (it moves -0.6 mV) |
 
 ## Solver
 
 Magic's netlist holds each gate finger as its own transistor (844 on the layout as first drawn, 862
-on commit 781ea92, against 303 instances in the schematic), and with `parasitics = "rc"` about 7,600
+on commit 781ea92 and 922 on commit ffeb2b8, against 303 instances in the schematic of the first
+form and 312 in that of form 5B), and with `parasitics = "rc"` about 7,600
 resistors, so a bench takes several times longer on it. The benches therefore select ngspice's KLU
 solver.
 Each bench was rerun by ngspice at one point, with and without it, from the run folders that the first
