@@ -363,8 +363,8 @@ row failed at the 20 points. The figures below are the reviewer's, on attempt 2B
        and P_BC widened by the sizing from 9.96 to 15.24 um (L 4 um) so that P_SRC keeps 10 mV over
        vdss at ss, 85 C, 1.08 V. On its schematic (page Output window, attempt 5B) CP sits within
        @CP@ of BPC and P_SRC keeps @PSRC@ at zero output at its worst point; UGF reads @UGF@ at
-       worst. On the RC extraction (signoff run on commit @RUN@) every binding row holds, with UGF
-       @RCUGF@ at ss, 85 C, 1.08 V.
+       worst. On the RC extraction (signoff run on commit ffeb2b8) every binding row holds, with UGF
+       115.2 MHz at ss, 85 C, 1.08 V.
    * - R24
      - The NMOS cascodes' booster settles 32 to 47 mV off its replica, because its loads N_NBL sit
        at VDS 0.44 to 0.56 V against 0.24 to 0.37 V for their reference N_BN and carry 11.7 to

@@ -40,12 +40,17 @@ ROW = re.compile(r"^row (\w+), (met|missed|measured) on the schematic: (.*)$")
 VALUE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 CM_LIMIT_MV = 10.0
 BIAS_MARGIN = 0.05
+
+# Phase margin and UGF that an attempt needs on its schematic before it is drawn, because the first drawn
+# design lost 3.6 degrees and 7 % between its schematic and its RC extraction
+DRAWN_MARGIN = 66.0
+DRAWN_UGF = 120.0
 CROSSOVERS = (25e6, 37.5e6, 50e6, 75e6)
 
 # The plan's three attempts, taken once with each form of level shift: A puts a PMOS follower between
 # the folding node and the one-transistor booster, B compares the folding node with a replica of it
 DESCRIPTIONS = {
-    "0": "the drawn design (the layout of commit fa3f3f7): one-transistor NMOS boosters whose VGS sets the "
+    "0": "the first drawn design (the layout of commit fa3f3f7): one-transistor NMOS boosters whose VGS sets the "
          "folding node",
     "1A": "the NMOS booster level-shifted by a PMOS follower so the folding node sits at the sink's vdss plus 50 mV "
           "at ss, 85 C, 1.08 V, and the PMOS source and cascode units sized to gm/ID 20 at ss, 85 C",
@@ -445,7 +450,7 @@ def _changed(drawn, data):
 def _section(outcome, drawn):
     name = outcome.name
     low, high = supply_line(outcome)
-    lines = [f"## Attempt {name}" if name != "0" else "## The drawn design (attempt 0)", "",
+    lines = [f"## Attempt {name}" if name != "0" else "## The first drawn design (attempt 0)", "",
              DESCRIPTIONS[name][0].upper() + DESCRIPTIONS[name][1:] + ".", "",
              f"Sized by putra.sizing as {outcome.choice.name}. VCM is {low:.3f} V at 1.08 V and {high:.3f} V at "
              f"1.32 V. The schematic is build/attempts/{outcome.folder or name}/fc_ota.spice.", ""]
@@ -516,6 +521,40 @@ def _bias_lines(bias):
     return lines
 
 
+def loop_worst(outcome):
+    """The least phase margin and UGF of an attempt's loop bench over its points."""
+    values = outcome.values.get("loop", {})
+    try:
+        return min(values["pm_deg"].values()), min(values["ugf_mhz"].values())
+    except (KeyError, ValueError):
+        raise AttemptError(f"attempt {outcome.name} has no loop figures to state") from None
+
+
+def adoption(outcomes):
+    """The sentences that say which attempt the design takes, what its schematic holds, and why the attempts with
+    less distortion are not taken."""
+    outcome = outcomes[ADOPTED]
+    if not outcome.holds():
+        missed = [row for row in BINDING if outcome.rows.get(row, ("missed",))[0] != "met"]
+        return (f"The design takes attempt {outcome.name} (putra.attempts.ADOPTED), which misses "
+                f"{', '.join(missed)} on its schematic in this run.")
+    margin, ugf = loop_worst(outcome)
+    text = (f"The design takes attempt {outcome.name} (putra.attempts.ADOPTED): it holds every binding row with "
+            f"{margin:.1f} degrees of phase margin and {ugf:.1f} MHz at its worst points, against the "
+            f"{DRAWN_MARGIN:g} degrees and {DRAWN_UGF:g} MHz that a drawing needs on the schematic, and reaches "
+            f"{outcome.worst_thd():.2f} dB at 1.0 Vpp.")
+    for other in outcomes.values():
+        if other is outcome or not other.holds() or other.worst_thd() >= outcome.worst_thd():
+            continue
+        other_margin, other_ugf = loop_worst(other)
+        short = [f"{other_margin:.1f} degrees" if other_margin < DRAWN_MARGIN else "",
+                 f"{other_ugf:.1f} MHz" if other_ugf < DRAWN_UGF else ""]
+        short = " and ".join(item for item in short if item)
+        text += (f" Attempt {other.name} reaches {other.worst_thd():.2f} dB but keeps "
+                 f"{short or 'both targets'} on its schematic.")
+    return text
+
+
 def report(outcomes, commit, seconds):
     drawn = outcomes["0"].data
     held = [outcome for name, outcome in outcomes.items() if name != "0" and outcome.holds()]
@@ -545,6 +584,8 @@ def report(outcomes, commit, seconds):
         reached = "reaches" if best.worst_thd() <= -60 else "misses"
         lines.append(f"Of the attempts that hold every binding row, attempt {best.name} has the lowest worst 1.0 Vpp "
                      f"THD, {best.worst_thd():.2f} dB, and {reached} the -60 dB of the row at the five corners.")
+    if ADOPTED in outcomes:
+        lines += ["", adoption(outcomes)]
     lines.append("")
     for outcome in outcomes.values():
         lines += _section(outcome, drawn)

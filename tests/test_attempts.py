@@ -277,3 +277,35 @@ def test_a_bench_whose_nodeset_cant_be_read_fails(text, reason):
 def test_the_schematic_nets_are_those_of_its_instance_lines():
     text = ".subckt fc_ota VDD VSS\nXMP_NB_P GP FP SB VDD sg13_lv_pmos w=4.46u l=0.5u ng=2\n.ends fc_ota\n"
     assert attempts.schematic_nets(text) == {"GP", "FP", "SB", "VDD", "SG13_LV_PMOS"}
+
+
+def holding(name, thd, margin, ugf):
+    found = outcome(name, thd)
+    found.rows.update({row: ("met", "") for row in attempts.BINDING})
+    found.values["loop"] = {"pm_deg": {"ss": margin, "ff": margin + 1}, "ugf_mhz": {"ss": ugf, "ff": ugf + 10}}
+    return found
+
+
+@pytest.mark.parametrize("margin, ugf, short", [
+    (65.9, 130.0, "keeps 65.9 degrees on its schematic"),
+    (66.0, 119.9, "keeps 119.9 MHz on its schematic"),
+    (63.5, 110.0, "keeps 63.5 degrees and 110.0 MHz on its schematic"),
+])
+def test_the_adoption_says_which_target_a_less_distorting_attempt_misses(margin, ugf, short):
+    outcomes = {"4B": holding("4B", -68.0, margin, ugf), attempts.ADOPTED: holding(attempts.ADOPTED, -63.0, 68.0, 125.0)}
+    text = attempts.adoption(outcomes)
+    print(text)
+    assert text.startswith(f"The design takes attempt {attempts.ADOPTED} (putra.attempts.ADOPTED): it holds every "
+                           "binding row with 68.0 degrees of phase margin and 125.0 MHz")
+    assert f"Attempt 4B reaches -68.00 dB but {short}." in text
+
+
+def test_the_adoption_names_nothing_with_more_distortion_and_says_a_miss():
+    outcomes = {"4B": holding("4B", -60.0, 63.0, 130.0), attempts.ADOPTED: holding(attempts.ADOPTED, -63.0, 68.0, 125.0)}
+    assert "Attempt 4B" not in attempts.adoption(outcomes)
+    outcomes[attempts.ADOPTED].rows["ugf"] = ("missed", "")
+    assert attempts.adoption(outcomes).endswith("which misses ugf on its schematic in this run.")
+    del outcomes[attempts.ADOPTED].values["loop"]
+    outcomes[attempts.ADOPTED].rows["ugf"] = ("met", "")
+    with pytest.raises(AttemptError, match="no loop figures"):
+        attempts.adoption(outcomes)

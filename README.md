@@ -374,20 +374,22 @@ VTH, Cgg and Cdd per width. A lookup outside the swept range raises an error and
 conventional folded cascode and the recycling form with K of 2 and 3, over sink lengths of 2 to 4 um,
 NMOS cascode lengths of 0.5 to 2 um and two pair currents. Every candidate is judged on the tables at
 the 20 binding points. No conventional or recycling candidate holds 55 dB of gain everywhere, so the
-gain-boosted NMOS cascode is brought forward, and it is the chosen form. Each NMOS cascode's gate is
-driven by a one-transistor booster whose gate is the folding node. The report `doc/sizing.md` holds
+gain-boosted NMOS cascode is brought forward, and it is the chosen form. The decision sizes it with
+one-transistor boosters whose gate is the folding node; the design takes attempt 5B of the output
+window study on that form, whose boosters are PMOS pairs that hold each folding node on a replica
+(Output window). The report `doc/sizing.md` holds
 the decision, the budgets at every point, the chosen VCM at each supply, the operating point of the
 rendered schematic in ngspice, the four textbook relations against that operating point, the
 headroom at ss, 85 C, 1.08 V of the form that the output window study put to review, and every miss.
 The sizing also sizes the study's booster forms, and it writes the design of the attempt that
-`putra.attempts` names as adopted, when one is named; none is yet.
+`putra.attempts` names as adopted, attempt 5B, with the VCM that the study measured for it.
 
 | port | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V; the substrate is VSS |
 | INP, INN | input | differential input at 0.15 V common mode |
 | OUTP, OUTN | output | differential output |
-| VCM | input | output common mode: 0.605 V at 1.08 V and 0.727 V at 1.32 V |
+| VCM | input | output common mode: 0.554 V at 1.08 V and 0.676 V at 1.32 V |
 | IBIAS | input | 10 uA sourced into the block |
 
 ## Output window
@@ -452,7 +454,7 @@ feedback is ideal, within 5 mV.
 The sign-off benches in `benches/` are plain ngspice decks that `signoff run` runs on the schematic
 now and on the extracted netlist once the layout exists. Each feeds the block from `{vdd}`, sources
 10 uA into IBIAS from VDD, loads each output with 1 pF and takes VCM from the sizing's straight line
-through 0.605 V at 1.08 V and 0.727 V at 1.32 V. Each binding row runs at the 20 points, and
+through 0.554 V at 1.08 V and 0.676 V at 1.32 V. Each binding row runs at the 20 points, and
 sigma(Vos) over 30 mismatch samples at tt at the four supply and temperature ends.
 
 | bench | circuit | prints |
@@ -582,14 +584,26 @@ signoff's pex check of every cell, the whole block included, took 48 s on commit
 
 Each fault reruns one row's bench at all of its points on the extraction of a patched copy. The
 faults run side by side in the same sign-off, so their seconds per run include the wait for a core.
-The fault group took @FAULTS@ s of wall time on commit ffeb2b8, against 473 s on commit 9025366 and
+The fault group took 926 s of wall time on commit ffeb2b8, against 473 s on commit 9025366 and
 685 s on commit 781ea92. Since commit ffeb2b8 the top cell labels every inner net that a nodeset
-names, so the layout faults' reruns start from the same values as the clean runs.
+names, so the layout faults' reruns start from the same values as the clean runs. Eight reruns
+sharing eight cores, each beside its own build and extraction, still take 1.7 to 3.6 times as long a
+run as the clean benches: closed_loop 57.3 s under `w_halved_one_thd` against 34.7 s clean, loop
+40.4 s under `cascode_short` against 17.0 s, supply 14.0 s against 3.9 s. The
+faults that halve the input devices start far from the nodeset, whose values are the intact
+design's, because their systematic offset of 40 to 56 mV moves the outputs.
 
 | fault | bench | runs | s per run, 9025366 | s per run, ffeb2b8 | s in all, ffeb2b8 |
 |---|---|---|---|---|---|
-@FAULT_ROWS@
-| `tail_open_lvs`, `centroid_swap`, `ring_broken`, `metal2_spacing_cut`, `strap_one_sided` | none; lvs, the own checks or drc | 0 | | | @FAULT_OTHERS@ |
+| `w_halved_one_thd` | closed_loop | 20 | 28.2 | 57.3 | 1,147 |
+| `w_halved_both` | offset | 120 | 4.4 | 7.4 | 886 |
+| `w_halved_one_sigma` | offset | 120 | 4.4 | 7.4 | 885 |
+| `w_halved_one_each` | offset | 120 | 4.5 | 7.3 | 877 |
+| `cascode_short` | loop | 20 | 26.7 | 40.4 | 809 |
+| `cmfb_sign_swapped` | cmfb | 5 | 39.1 | 80.8 | 404 |
+| `tail_open_least` | supply | 20 | 7.2 | 14.6 | 291 |
+| `tail_open_supply` | supply | 20 | 7.2 | 14.0 | 281 |
+| `tail_open_lvs`, `centroid_swap`, `ring_broken`, `metal2_spacing_cut`, `strap_one_sided` | none; lvs, the own checks or drc | 0 | | | 50 to 156 of wall time each |
 
 The cuts keep every point, sample and row.
 
