@@ -361,9 +361,9 @@ row failed at the 20 points. The figures below are the reviewer's, on attempt 2B
        stage.
      - Closed by attempt 5B, the adopted and drawn form: no PMOS booster, the P_CAS gates on VBPC,
        and P_BC widened by the sizing from 9.96 to 15.24 um (L 4 um) so that P_SRC keeps 10 mV over
-       vdss at ss, 85 C, 1.08 V. On its schematic (page Output window, attempt 5B) CP sits within
-       @CP@ of BPC and P_SRC keeps @PSRC@ at zero output at its worst point; UGF reads @UGF@ at
-       worst. On the RC extraction (signoff run on commit ffeb2b8) every binding row holds, with UGF
+       vdss at ss, 85 C, 1.08 V. On its schematic (page Output window, attempt 5B) P_SRC keeps
+       7.4 mV over vdss at zero output at its worst point, ff, 85 C, 1.08 V, and UGF reads 125.1 MHz
+       at worst. On the RC extraction (signoff run on commit ffeb2b8) every binding row holds, with UGF
        115.2 MHz at ss, 85 C, 1.08 V.
    * - R24
      - The NMOS cascodes' booster settles 32 to 47 mV off its replica, because its loads N_NBL sit
@@ -378,10 +378,10 @@ row failed at the 20 points. The figures below are the reviewer's, on attempt 2B
        the cascode's gate and its gate on VBN (12.0 um against 13.28 um for N_BN), and the replica
        P_NBR to carry it at the boosters' VSG with its drain on VSS (4.08 um against 4.46 um for
        P_NB), at ss, 85 C, 1.08 V (``putra.sizing.evaluate``, a hand calculation on the tables in
-       ``tests/test_attempts.py``). The folding nodes then sit @OFFSET@ from VREF over the 20
+       ``tests/test_attempts.py``). The folding nodes then sit -9.1 to +1.0 mV from VREF over the 20
        binding points (page Output window, attempt 5B), checked at tt against the gain-2 stage's
        operating point in ``tests/test_window.py``. The sizing puts FP 35 mV over the sinks' vdss,
-       and the sinks keep @SINK@ at zero output at their worst point, under the 50 mV target, a
+       and the sinks keep 31.8 mV at zero output at their worst point, under the 50 mV target, a
        listed miss (``putra:sizing:output_window``).
    * - R25
      - The output common mode sits -24 to +58 mV off VCM (+58 mV at ss, -25 C, 1.08 V), because the

@@ -417,7 +417,8 @@ step, the swing and the 1.0 Vpp row, at the points those rows name, with VCM fro
 measured window at each supply and raises the CMFB crossover in steps (25, 37.5, 50 and 75 MHz)
 until the output common mode moves under 10 mV peak to peak over the 1.0 Vpp swing and every binding
 row holds. Attempt 4B is attempt 3B with the PMOS source and cascode units of attempt 0. The page
-`doc/output_window.md` holds every attempt's rows, THD, window and margins.
+`doc/output_window.md` holds every attempt's rows, THD, window and margins; the study took 1277 s
+on six cores (`make window` on commit 6e49627).
 
 The follower's VSG and the booster's VGS move apart with process skew and temperature, so form A
 leaves the sinks in triode at -25 C and misses the supply-ramp row. Form B tracks the sinks' vdss
@@ -435,7 +436,7 @@ these changes to the NMOS booster and the stacks, each a sizing choice:
 | balanced load and replica | N_NBL sized to sink 10 uA with its drain at the cascode's gate, P_NBR to carry it at the boosters' VSG with its drain on VSS | as unit copies they carried more than the booster, and the folding node settled 37 to 50 mV under VREF |
 | NMOS cascode N_CAS | gm/ID 19 | a lower VGS gives P_NB more VSD |
 | folding node and P_SRC | 35 mV and 10 mV over vdss at ss, 85 C, 1.08 V | the rest of the stack's room goes to the cascodes at the 1.0 Vpp peaks |
-| VCM | 0.554 V at 1.08 V, 0.676 V at 1.32 V | the middle of the window that the sweep measures, as in attempt 3 |
+| VCM | 0.554 V at 1.08 V, 0.676 V at 1.32 V | the middle of the window that the sweep measures, as in attempt 3; the study's run on commit 6e49627 re-centres the high end 1 mV higher, which the design does not take |
 
 The study runs 5B at its sizing's VCM and again with VCM moved to the middle of its measured window.
 The page lists, for every attempt, the margins at the 0.6 Vpp peaks and every transistor within

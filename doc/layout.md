@@ -152,9 +152,9 @@ attempt 5B of the output window study, with its tracking boosters, drawn on comm
 | thd_1v0 (stretch) | -51.3 dB, ss | -46.1 dB, ss | -50.15 dB, ss | -49.28 dB, sf | -61.32 dB, ss, met at the five corners | at most -60 dB |
 | input_noise (stretch) | 11.45 nV/rtHz, ss | 12.16 nV/rtHz, misses at 2 corners | 11.50 nV/rtHz, ss | 11.50 nV/rtHz, ss | 11.79 nV/rtHz, fs | at most 12 nV/rtHz |
 
-The adopted form trades gain and UGF for swing: on its schematic the loop bench read @W_GAIN@ and
-@W_UGF@ at their worst points (page Output window, attempt 5B), against 64.20 dB and 133.08 MHz for
-attempt 0, and the RC extraction takes @W_LOSS@ of the UGF, where attempt 0 lost 7 % (its folding
+The adopted form trades gain and UGF for swing: on its schematic the loop bench read 59.12 dB and
+125.14 MHz at their worst points (page Output window, attempt 5B), against 64.20 dB and 133.08 MHz for
+attempt 0, and the RC extraction takes 8 % of the UGF, where attempt 0 lost 7 % (its folding
 nodes carry 10 fF more than attempt 0's, the boosters' pairs on them). The phase margin holds 65.8
 degrees, and THD at 0.6 Vpp improves by 13 dB, because both output stacks keep their cascodes over
 vdss at the 0.6 Vpp peaks.
