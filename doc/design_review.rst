@@ -453,4 +453,9 @@ rows bears on the drawn block now.
        nodeset, and cut ``fc_ota``'s share toward 40 minutes.
      - The top cell labels the 23 inner nets that the benches' nodesets name, on their routes or on
        a part's strap (``putra.layout.fc_ota.PROBED``), and a test holds every ``xdut`` net of every
-       bench among them (``tests/test_layout.py``). The faults' decks keep the whole nodeset. @R30@
+       bench among them (``tests/test_layout.py``). The faults' decks keep the whole nodeset: the
+       signoff run on commit ffeb2b8 ran the layout faults' loop and supply benches with all 23
+       inner nets set, and its fault group took 926 s of wall time on eight cores, a rerun still
+       taking 1.7 to 3.6 times a clean run of its bench because eight share the cores beside their
+       builds (README, Continuous integration time, which also gives the time of ``.ci/run`` on two
+       cores).
