@@ -631,7 +631,9 @@ The benches that these cuts leave unchanged, such as loop, also run faster on co
 bfa9c2b; the cause was not traced.
 
 `.ci/run` was timed on clean clones with an empty HOME, with core-minutes as user plus system time
-from `/usr/bin/time -v`. The limit is 60 minutes on two cores.
+from `/usr/bin/time -v`. The limit is 60 minutes on two cores. The run of commit 2203da4, the
+adopted form 5B with its labelled nets, took 77 minutes and misses it (`putra:ci:two_core_time` in
+`signoff/pending`); commit f2ed9f8, the first drawn form, took 4187 s on two cores.
 
 | commit | cores | wall time | core-minutes | unit tests | own extraction and comparison | rows | faults |
 |---|---|---|---|---|---|---|---|
@@ -641,3 +643,4 @@ from `/usr/bin/time -v`. The limit is 60 minutes on two cores.
 | 3e0088f | 8 | 1159 s | 85.3 | 131 s | | | |
 | f28be88 | 8 | 1303 s | not timed | 166 s | | 270 s | 524 s |
 | 7aa348d | 2 (`taskset -c 0,1`) | 2932 s | 91.5 | 176 s | | 882 s | 1416 s |
+| 2203da4 | 2 (`taskset -c 0,1`), the other six cores busy with `make window` and a second `.ci/run` | 4636 s | 144.9 | 396 s | | 1455 s | 2169 s |
