@@ -181,7 +181,10 @@ def bias_point(folder, schematic_text, point, vcm):
             raise WindowError(f"{folder}: ngspice printed no {missing} of {label}") from None
     offsets = {}
     if nodes:
-        offsets = {"FP": values["v(x1.fp)"] - values["v(x1.vref)"], "FN": values["v(x1.fn)"] - values["v(x1.vref)"]}
+        try:
+            offsets = {"FP": values["v(x1.fp)"] - values["v(x1.vref)"], "FN": values["v(x1.fn)"] - values["v(x1.vref)"]}
+        except KeyError as missing:
+            raise WindowError(f"{folder}: ngspice printed no {missing} of the boosters") from None
     return margins, offsets
 
 

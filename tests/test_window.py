@@ -188,3 +188,13 @@ def test_bias_margins_and_booster_offset_match_the_closed_loop_at_tt(tmp_path):
     assert offsets["FP"] == pytest.approx(closed[0], abs=0.002)
     for name, value in zip(names, closed[1:]):
         assert margins[name] == pytest.approx(value, abs=0.005)
+
+
+def test_a_booster_node_that_ngspice_did_not_print_fails(monkeypatch, tmp_path):
+    text = SCHEMATIC_LINES + "XMP_NB_P GP FP SB VDD sg13_lv_pmos w=4.46u l=0.5u ng=2\n"
+    printed = {f"@n.x1.{name}.nsg13_lv_{kind}[{quantity}]": 0.3 for name, kind in
+               (("xmn_ref", "nmos"), ("xmp_src_p_1", "pmos"), ("xmp_nb_p", "pmos")) for quantity in ("vds", "vdss")}
+    monkeypatch.setattr(simulate, "run", lambda *arguments: dict(printed, **{"v(x1.fp)": 0.2, "v(x1.fn)": 0.2}))
+    point = SimpleNamespace(corner="tt", temp=27, vdd=1.2)
+    with pytest.raises(WindowError, match="no 'v\\(x1.vref\\)' of the boosters"):
+        bias_point(tmp_path, text, point, 0.6)

@@ -545,7 +545,7 @@ def route(block, router, booster="plain", pmos_booster="none"):
     left, right = -1, 1
     tracking, boosted_top = booster == "tracking", pmos_booster == "tracking"
 
-    # The replica's nets first, because their straps in bias_p are short and lie among the folding nodes'
+    # The replica's nets first, because their straps in track are short and lie among the folding nodes'
     if tracking:
         router.connect("VREF", [pin(block, "track", "VREF"), pin(block, "boost", "VREF")], partner="VREF")
         router.connect("VBNC", [pin(block, "track", "VBNC"), pin(block, "boost", "VBNC")], partner="VBNC")
